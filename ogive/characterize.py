@@ -81,19 +81,31 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS)
         full = wave.duration(shape, slew, lower_rise, upper_rise)
         settle = full + window * SETTLE_TAUS * DRIVE_OHMS * (load + SELF_FARADS)
         start = 0.2 * full + 10e-12
-        pairs = [(0.0, 0.0)]
+        # past the last measured instant, because find at the stop time is out of interval
+        stop = start + 1.02 * settle
+        step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
         edges = []
+        # one transient per edge, each from the DC state of its start level
         for input_rising in (True, False):
             lower, upper = (lower_rise, upper_rise) if input_rising else (lower_fall, upper_fall)
+            start_level = 0.0 if input_rising else vdd
+            pairs = [(0.0, start_level)]
             pairs += wave.edge(shape, start, slew, vdd, input_rising, lower, upper)
+            times = [_time(time) for time, _ in pairs]
+            if any(float(b) <= float(a) for a, b in zip(times, times[1:])):
+                raise ValueError(f"input edge times do not rise at slew {slew}, load {load}")
             output_rising = input_rising == positive
             out_lower, out_upper = ((lower_rise, upper_rise) if output_rising
                                     else (lower_fall, upper_fall))
             tag = f"p{number}{'r' if output_rising else 'f'}"
             edges.append({
                 "tag": tag,
+                "pwl": " ".join(f"{time} {_format(level)}"
+                                for time, (_, level) in zip(times, pairs)),
+                "start_level": _format(start_level),
                 "start": _time(start),
                 "end": _time(start + settle),
+                "stop": _time(stop),
                 "input_dir": "rise" if input_rising else "fall",
                 "output_dir": "rise" if output_rising else "fall",
                 "output_mid": _format(vdd * header.threshold(
@@ -103,20 +115,12 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS)
             })
             for kind in ("d", "s", "q"):
                 expected[f"{tag}_{kind}"] = None
+            expected[f"{tag}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd)
             expected[f"{tag}_v"] = (vdd if output_rising else 0.0, SETTLED_SHARE * vdd)
-            start += settle
-        # past the last measured instant, because find at the stop time is out of interval
-        stop = start + 0.02 * settle
-        step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
-        times = [_time(time) for time, _ in pairs]
-        if any(float(b) <= float(a) for a, b in zip(times, times[1:])):
-            raise ValueError(f"input edge times do not rise at slew {slew}, load {load}")
         rendered_points.append({
             "slew": _format(slew),
             "load": _format(load),
-            "pwl": " ".join(f"{time} {_format(level)}" for time, (_, level) in zip(times, pairs)),
             "step": _format(step),
-            "stop": _time(stop),
             "edges": edges,
         })
 
@@ -127,7 +131,7 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS)
         raise ValueError("input thresholds differ between rise and fall")
     return render("arc.sp", cell=cell.name, pin=run.pin, side=run.label, corner=corner.name,
                   section=corner.section, temp=_format(corner.temp), options=options,
-                  vdd=_format(vdd), statics=statics, start_level="0", nodes=" ".join(nodes),
+                  vdd=_format(vdd), statics=statics, nodes=" ".join(nodes),
                   output=cell.output, points=rendered_points, input_mid=input_mid), expected
 
 

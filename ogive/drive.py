@@ -85,25 +85,27 @@ def gate_job(kit, corner, cell, run):
     nodes = _nodes(cell, {port: port.lower() for port in cell.inputs + [cell.output]})
 
     vdd = corner.vdd
-    fall_start = SOURCE_START + WINDOW
-    stop = fall_start + WINDOW
-    source = [(0.0, 0.0), (SOURCE_START, 0.0), (SOURCE_START + SOURCE_EDGE, vdd),
-              (fall_start, vdd), (fall_start + SOURCE_EDGE, 0.0)]
+    stop = SOURCE_START + WINDOW
     # every stage inverts, the driver included
-    pin_rises_first = (CHAIN_STAGES + 1) % 2 == 0
+    pin_rises_with_source = (CHAIN_STAGES + 1) % 2 == 0
     positive = run.sense == "positive_unate"
 
+    # one transient per edge, each from the DC state of the source's start level
     edges, expected = [], {}
-    for start, pin_rising in ((SOURCE_START, pin_rises_first),
-                              (fall_start, not pin_rises_first)):
+    for source_rising in (True, False):
+        low, high = (0.0, vdd) if source_rising else (vdd, 0.0)
+        source = [(0.0, low), (SOURCE_START, low), (SOURCE_START + SOURCE_EDGE, high)]
+        pin_rising = source_rising == pin_rises_with_source
         output_rising = pin_rising == positive
         tag = "r" if output_rising else "f"
         input_from, input_mid, input_to = _crossings(corner, pin_rising, "input")
         output_from, output_mid, output_to = _crossings(corner, output_rising, "output")
         edges.append({
-            "tag": tag, "start": _format(start),
+            "tag": tag, "start": _format(SOURCE_START),
+            "source": " ".join(f"{_format(t)} {_format(v)}" for t, v in source),
+            "source_dir": "rising" if source_rising else "falling",
             # find at the stop time is out of interval
-            "end": _format(start + 0.98 * WINDOW),
+            "end": _format(SOURCE_START + 0.98 * WINDOW),
             "input_dir": "rise" if pin_rising else "fall",
             "output_dir": "rise" if output_rising else "fall",
             "input_from": input_from, "input_mid": input_mid, "input_to": input_to,
@@ -111,14 +113,14 @@ def gate_job(kit, corner, cell, run):
         })
         for kind in ("slew", "d", "s"):
             expected[f"{tag}_{kind}"] = None
-        expected[f"{tag}_v"] = (vdd if output_rising else 0.0,
-                                characterize.SETTLED_SHARE * vdd)
+        settled = characterize.SETTLED_SHARE * vdd
+        expected[f"{tag}_i"] = (0.0 if output_rising else vdd, settled)
+        expected[f"{tag}_v"] = (vdd if output_rising else 0.0, settled)
 
     deck = render("gate_driven.sp", cell=cell.name, pin=run.pin, side=run.label,
                   corner=corner.name, driver=driver.name, section=corner.section,
                   temp=_format(corner.temp), options=characterize.OPTIONS, vdd=_format(vdd),
                   statics=[(name, _format(vdd * level)) for name, level in run.side],
-                  source=" ".join(f"{_format(t)} {_format(v)}" for t, v in source),
                   chain=chain, fanout=FANOUT, driver_nodes=driver_nodes, extra=_format(EXTRA),
                   nodes=nodes, output=cell.output, load=_format(LOAD), step=_format(STEP),
                   stop=_format(stop), edges=edges)

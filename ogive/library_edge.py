@@ -15,8 +15,7 @@ PROBE = "n3"
 def job(corner):
     deck = render("fo4.sp", corner=corner.name, section=corner.section, temp=f"{corner.temp:g}",
                   options="reltol=1e-4", vdd=corner.vdd, ramp_start="50p",
-                  ramp_end="80p", fall_start="2n", fall_end="2.03n", step="0.1p", stop="4n",
-                  levels=LEVELS, probe=PROBE)
+                  ramp_end="80p", step="0.1p", stop="2n", levels=LEVELS, probe=PROBE)
     expected = {f"{edge}{number}": None for number in range(len(LEVELS)) for edge in "rf"}
     return Job(name=f"library waveform at {corner.name}", deck=deck, expected=expected)
 

@@ -15,7 +15,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from tqdm import tqdm
 
 # Bump when parsing or the meaning of a measurement changes, so cached results go stale.
-MEASURE_VERSION = "ogive-measure-1"
+MEASURE_VERSION = "ogive-measure-2"
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -114,7 +114,7 @@ def parse_log(text, expected, name="deck"):
             target, tolerance = check
             if abs(values[key] - target) > tolerance:
                 raise WindowError(f"{name}: {key} = {values[key]:.4g}, not within "
-                                  f"{tolerance:.3g} of {target:.4g} at the end of its window")
+                                  f"{tolerance:.3g} of {target:.4g}")
     return values
 
 

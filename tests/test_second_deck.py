@@ -1,67 +1,74 @@
-"""Our arc measurement against a plain ngspice deck written apart from our templates."""
+"""Our arc measurement against plain ngspice decks written apart from our templates."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from ogive import characterize
 from ogive import waveform as wave
 from ogive.cells import load_cell
-from ogive.kit import Kit
 from ogive.spice import Runner
 
 from conftest import run_plain_deck
 
-DECK = Path(__file__).parent / "cases" / "nand3_independent.sp"
-CORNER = "typ_1p20V_25C"
+CASES = Path(__file__).parent / "cases"
 SLEW = 174e-12
-LOAD = 39e-15
-RISE_START = 200e-12
-FALL_START = 3200e-12
+EDGE_START = 200e-12
 VDD = 1.2
 
+# deck, cell, pin, side state, load, and the allowed error of delay and slew
+DECKS = {
+    "nand3": ("nand3_independent.sp", "sg13g2_nand3_1", "A", {"B": 1, "C": 1}, 39e-15,
+              0.005, 0.5e-12),
+    # the stack node case: a falling A edge measured after a rising one read 5.9% fast here
+    "nor2": ("nor2_independent.sp", "sg13g2_nor2_2", "A", {"B": 0}, 1e-15, 0.01, 0.0),
+}
 
-def run_independent(tmp_path, kit):
-    return run_plain_deck(DECK, tmp_path, kit, ("fall_delay", "rise_delay"))
+NAMES = {"cell_fall": "fall_delay", "fall_transition": "fall_slew",
+         "cell_rise": "rise_delay", "rise_transition": "rise_slew"}
 
 
-def deck_edges():
-    text = DECK.read_text()
-    body = re.search(r"^va .*?\)", text, re.M | re.S).group(0)
+def source_edge(text, source):
+    body = re.search(rf"^{source} .*?\)", text, re.M | re.S).group(0)
     numbers = re.findall(r"([0-9.]+)p\s+([0-9.]+)", body)
-    pairs = np.array([(float(time) * 1e-12, float(volts)) for time, volts in numbers])
-    half = len(pairs) // 2
-    return pairs[:half], pairs[half:]
+    return np.array([(float(time) * 1e-12, float(volts)) for time, volts in numbers])
 
 
-def test_deck_follows_library_waveform():
+@pytest.mark.parametrize("case", DECKS)
+def test_deck_follows_library_waveform(case):
+    text = (CASES / DECKS[case][0]).read_text()
     shape = wave.load()
-    rising, falling = deck_edges()
-    for edge, start, is_rising in ((rising, RISE_START, True), (falling, FALL_START, False)):
-        expected = np.array(wave.edge(shape, start, SLEW, VDD, is_rising))
+    for source, rising in (("vup", True), ("vdown", False)):
+        edge = source_edge(text, source)
+        expected = np.array(wave.edge(shape, EDGE_START, SLEW, VDD, rising))
         assert edge.shape == expected.shape, "deck was written for another library waveform"
         assert np.allclose(edge[:, 0], expected[:, 0], rtol=0, atol=1e-15)
         assert np.allclose(edge[:, 1], expected[:, 1], rtol=0, atol=1e-4)
 
 
-def test_second_deck_agrees(tmp_path):
-    kit = Kit("ihp-sg13g2")
-    corner = kit.corner(CORNER)
-    independent = run_independent(tmp_path, kit)
-
-    cell = load_cell(kit, CORNER, "sg13g2_nand3_1")
+def measured(kit, corner, folder, cell_name, pin, side, load):
+    cell = load_cell(kit, corner.name, cell_name)
     run = next(run for run in characterize.arc_runs(cell)
-               if run.pin == "A" and run.side_state == {"B": 1, "C": 1})
-    runner = Runner(kit, build=tmp_path / "build", workers=1, progress=False)
-    ours = characterize.measure(runner, kit, corner, cell, [run], [(SLEW, LOAD)],
-                                wave.load())[run][(SLEW, LOAD)]
+               if run.pin == pin and run.side_state == side)
+    runner = Runner(kit, build=folder, workers=1, progress=False)
+    return characterize.measure(runner, kit, corner, cell, [run], [(SLEW, load)],
+                                wave.load())[run][(SLEW, load)]
 
-    for name, theirs in (("cell_fall", independent["fall_delay"]),
-                         ("cell_rise", independent["rise_delay"])):
-        print(f"{name}: ours {ours[name] * 1e12:.3f} ps, second deck {theirs * 1e12:.3f} ps")
-        allowed = max(0.005 * theirs, 0.5e-12)
-        assert abs(ours[name] - theirs) <= allowed, (
-            f"{name}: ours {ours[name] * 1e12:.2f} ps, second deck {theirs * 1e12:.2f} ps")
+
+@pytest.mark.parametrize("case", DECKS)
+def test_second_deck_agrees(case, kit, corner, tmp_path):
+    deck, cell_name, pin, side, load, share, floor = DECKS[case]
+    independent = run_plain_deck(CASES / deck, tmp_path, kit, tuple(NAMES.values()))
+    ours = measured(kit, corner, tmp_path / "build", cell_name, pin, side, load)
+
+    misses = []
+    for name, theirs_name in NAMES.items():
+        theirs = independent[theirs_name]
+        print(f"{cell_name} {name}: ours {ours[name] * 1e12:.3f} ps, "
+              f"second deck {theirs * 1e12:.3f} ps")
+        if abs(ours[name] - theirs) > max(share * theirs, floor):
+            misses.append(f"{name}: ours {ours[name] * 1e12:.2f} ps, "
+                          f"second deck {theirs * 1e12:.2f} ps")
+    assert not misses, "; ".join(misses)

@@ -12,10 +12,10 @@ FIXTURES = Path(__file__).parent / "fixtures"
 # ngspice-45 log of one deck_for point of sg13g2_inv_8, slew 174 ps and load 64.8 fF
 GOOD_LOG = FIXTURES / "sg13g2_inv_8_A_typ_1p20V_25C.out"
 
-# what deck_for expects of that deck: settled output levels within 1% of VDD
+# what deck_for expects of that deck: start and settled output levels within 1% of VDD
 EXPECTED = {
-    "p0f_d": None, "p0f_s": None, "p0f_q": None, "p0f_v": (0.0, 0.012),
-    "p0r_d": None, "p0r_s": None, "p0r_q": None, "p0r_v": (1.2, 0.012),
+    "p0f_d": None, "p0f_s": None, "p0f_q": None, "p0f_i": (1.2, 0.012), "p0f_v": (0.0, 0.012),
+    "p0r_d": None, "p0r_s": None, "p0r_q": None, "p0r_i": (0.0, 0.012), "p0r_v": (1.2, 0.012),
 }
 
 
@@ -26,10 +26,11 @@ def good_log():
 def test_good_log():
     values = parse_log(good_log(), EXPECTED, "inv_8")
     assert set(values) == set(EXPECTED)
-    assert values["p0f_d"] == 9.446271e-11
-    assert values["p0r_s"] == 8.022388e-11
-    assert values["p0f_q"] == -2.94503e-14
+    assert values["p0f_d"] == 9.446208e-11
+    assert values["p0r_s"] == 8.022223e-11
+    assert values["p0f_q"] == -2.94450e-14
     assert values["p0r_v"] == 1.2
+    assert values["p0r_i"] == 5.453701e-08
 
 
 def test_failed_measure():
@@ -53,17 +54,32 @@ def test_missing_measurement():
         parse_log(good_log(), {**EXPECTED, "p1f_d": None}, "inv_8")
 
 
-@pytest.mark.parametrize("level", ["1.187900e+00", "1.212100e+00"])
-def test_settle_just_outside(level):
-    text = good_log().replace("1.200000e+00", level)
-    with pytest.raises(WindowError, match="p0r_v"):
-        parse_log(text, EXPECTED, "inv_8")
+def with_level(name, level):
+    """The good log with one measured level replaced."""
+    line = next(line for line in good_log().splitlines() if line.startswith(f"{name} "))
+    text = good_log().replace(line, f"{name:20s}=  {level}")
+    assert text != good_log()
+    return text
 
 
-@pytest.mark.parametrize("level", ["1.188100e+00", "1.211900e+00"])
-def test_settle_just_inside(level):
-    text = good_log().replace("1.200000e+00", level)
-    assert parse_log(text, EXPECTED, "inv_8")["p0r_v"] == float(level)
+@pytest.mark.parametrize("name, level", [
+    ("p0r_v", "1.187900e+00"), ("p0r_v", "1.212100e+00"),
+    # the output must also start at its rail, from the DC state of the input's start level
+    ("p0r_i", "1.210000e-02"), ("p0r_i", "-1.210000e-02"),
+    ("p0f_i", "1.187900e+00"), ("p0f_i", "1.212100e+00"),
+])
+def test_level_just_outside(name, level):
+    with pytest.raises(WindowError, match=name):
+        parse_log(with_level(name, level), EXPECTED, "inv_8")
+
+
+@pytest.mark.parametrize("name, level", [
+    ("p0r_v", "1.188100e+00"), ("p0r_v", "1.211900e+00"),
+    ("p0r_i", "1.190000e-02"), ("p0r_i", "-1.190000e-02"),
+    ("p0f_i", "1.188100e+00"), ("p0f_i", "1.211900e+00"),
+])
+def test_level_just_inside(name, level):
+    assert parse_log(with_level(name, level), EXPECTED, "inv_8")[name] == float(level)
 
 
 @pytest.mark.parametrize("number", [
@@ -71,7 +87,7 @@ def test_settle_just_inside(level):
     "9.446271e-", "9.44x6e-11", "0,9446271",
 ])
 def test_garbled_number(number):
-    text = good_log().replace("=  9.446271e-11", f"=  {number}")
+    text = good_log().replace("=  9.446208e-11", f"=  {number}")
     assert text != good_log()
     with pytest.raises(SpiceError):
         parse_log(text, EXPECTED, "inv_8")
@@ -91,7 +107,7 @@ def job(deck="* deck one\n.end\n"):
     return Job(name="inv_8 A", deck=deck, expected={"p0f_d": None, "p0r_d": None})
 
 
-VALUES = {"p0f_d": 9.446271e-11, "p0r_d": 9.869268e-11}
+VALUES = {"p0f_d": 9.446208e-11, "p0r_d": 9.869132e-11}
 
 
 def result_path(folder, deck, fingerprint):

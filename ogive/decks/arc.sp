@@ -8,7 +8,7 @@ vdd vdd 0 {{ vdd }}
 {% for name, level in statics %}
 v{{ name | lower }} {{ name | lower }} 0 {{ level }}
 {% endfor %}
-vin {{ pin | lower }} 0 pwl(0 {{ start_level }} 1 {{ start_level }})
+vin {{ pin | lower }} 0 pwl(0 0 1 0)
 xdut {{ nodes }} {{ cell }}
 cload {{ output | lower }} 0 1f
 
@@ -17,16 +17,18 @@ set num_threads=1
 {% for point in points %}
 
 * point {{ loop.index0 }}: slew {{ point.slew }} load {{ point.load }}
-alter @vin[pwl] = [ {{ point.pwl }} ]
 alter @cload[capacitance] = {{ point.load }}
-tran {{ point.step }} {{ point.stop }}
 {% for edge in point.edges %}
+* {{ pin }} {{ "rising" if edge.input_dir == "rise" else "falling" }} from its DC state at {{ edge.start_level }} V
+alter @vin[pwl] = [ {{ edge.pwl }} ]
+tran {{ point.step }} {{ edge.stop }}
+meas tran {{ edge.tag }}_i find v({{ output | lower }}) at=0
 meas tran {{ edge.tag }}_d trig v({{ pin | lower }}) val={{ input_mid }} td={{ edge.start }} {{ edge.input_dir }}=1 targ v({{ output | lower }}) val={{ edge.output_mid }} td={{ edge.start }} {{ edge.output_dir }}=1
 meas tran {{ edge.tag }}_s trig v({{ output | lower }}) val={{ edge.slew_from }} td={{ edge.start }} {{ edge.output_dir }}=1 targ v({{ output | lower }}) val={{ edge.slew_to }} td={{ edge.start }} {{ edge.output_dir }}=1
 meas tran {{ edge.tag }}_q integ i(vin) from={{ edge.start }} to={{ edge.end }}
 meas tran {{ edge.tag }}_v find v({{ output | lower }}) at={{ edge.end }}
-{% endfor %}
 destroy all
+{% endfor %}
 {% endfor %}
 quit
 .endc

@@ -20,10 +20,17 @@ the cornerMOSlv section (``typ`` is ``mos_tt``, ``slow`` is ``mos_ss``, ``fast``
 Measurements
 ------------
 
-Each single-input arc is measured in one transient per table point. The input rises, the
-output settles, the input falls and the output settles again, so one transient gives both
-output edges. Side inputs are DC sources at a sensitising state, and the load is a capacitor to
-ground.
+Each single-input arc is measured in two transients per table point, one for the rising and
+one for the falling input edge. Each transient starts from the DC operating point of its start
+state, with the input at its start level and the side inputs at a sensitising state, and holds
+no earlier edge. A weakly driven stack node otherwise keeps the charge of the edge before. In
+nor2_2 with B low, the node between the two PMOS sits at 0.19 V at DC with A high, but at
+0.43 V 0.5 ns after A rises and still at 0.29 V after 50 ns (``tests/test_review_cases.py``).
+The first release measured the falling A edge after the rising one in the same transient, and
+its A to Y rise read 65.93 ps at 174 ps and 1 fF against 70.09 ps from DC (-5.9%, the nor2
+case of ``tests/test_second_deck.py`` run on that deck). The pin capacitance, ``ogive drive`` and
+``ogive waveform`` follow the same rule. Side inputs are DC sources, and the load is a
+capacitor to ground.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +44,9 @@ ground.
    * - Pin capacitance
      - charge drawn from the input source over the whole edge, divided by VDD, for the rising
        and the falling input edge
-   * - Settled output
-     - at the end of each edge's window the output must lie within 1% of VDD of its rail
+   * - Start and settled output
+     - at time zero the output must lie within 1% of VDD of its start rail, and at the end
+       of the window within 1% of VDD of the other rail
 
 The charge over a full swing depends only on the start and end states, so the capacitance is
 the same at every slew and load. We report it at the middle point of the kit's index and take
@@ -116,6 +124,9 @@ term AT_j + D(s_(k*-1) -> s_j) and of AT_i + D(s_(i-1) -> s_j) for every input i
 Without it, three inputs of a21oi (output rising) or o21ai (output falling) switching together
 give a result that depends on the order of the tie and is faster than D(v0 -> v1). The rules
 part must show on a21oi and o21ai that equal arrivals give D(v0 -> v1) in every order.
+
+The skew sweeps of the propagation study follow the rule of the measurements: each skew
+point is a transient of its own that starts from the DC operating point of v0.
 
 The LVF checks will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each

@@ -5,7 +5,8 @@ This table keeps every finding against the design, with its fix and the test or 
 covers it. R1 to R10 come from the document Design review of the architecture, made from the
 requirements and the architecture alone. Cases S1 to S4 come from a second review of the
 architecture, made by reading it and the specification without simulating. Every finding is
-serious unless its row says otherwise. A finding whose part is not built yet names that part,
+serious unless its row says otherwise. D1 came from direct ngspice runs against the first
+committed library. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
 .. list-table::
@@ -131,3 +132,20 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        points (``ogive characterize --index-from``). Refinement runs in ``make release``, and
        signoff checks between grid points.
      - the ``rebuild`` step time that ``.ci/run`` prints
+   * - D1
+     - An edge measured after another edge in the same transient starts from the wrong state.
+       The first release measured each arc's falling input edge after its rising one. In
+       nor2_2 with B low, the node between the two PMOS still held 0.29 V 50 ns after A rose,
+       against 0.19 V at DC, so A to Y rise read 65.93 ps at 174 ps and 1 fF against
+       70.09 ps from DC (-5.9%). Signoff's one grid point per table, at 23.4 fF, missed it.
+     - serious
+     - Every measured edge has a transient of its own that starts from the DC operating
+       point of its start state: the arc tables and pin capacitance (``ogive/decks/arc.sp``),
+       ``ogive drive`` and ``ogive waveform``. Each transient also checks that the output
+       starts within 1% of VDD of its start rail. The release library was remade with
+       ``make release``. The skew sweeps, not built yet, follow the same rule.
+     - ``tests/test_second_deck.py`` (nor2_2 A at 174 ps and 1 fF within 1% of a second deck
+       that runs each edge in its own cell copy; it fails on the first release's deck),
+       ``tests/test_arc_deck.py`` (one edge per transient, each from its start level),
+       ``tests/test_review_cases.py`` (the stack node's charge),
+       ``tests/test_spice.py`` (start level just past 1% of VDD fails)

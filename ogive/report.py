@@ -30,18 +30,21 @@ def nldm_summary(models, corner, command, runner, seconds, path):
         rows.append(f"| {model['cell']} | {len(model['slews'])} x {len(model['loads'])} | "
                     f"{rounds} | {state} | {worst} | {model['points_measured']} |")
     points = sum(model["points_measured"] for model in models)
+    transients = sum(2 * model["points_measured"] * len(model["runs"]) for model in models)
     text = "\n".join([
         f"# NLDM characterisation at {corner}",
         "",
-        "Each point is one transient with a rising and a falling input edge. The worst miss is",
-        "the interpolation error, against the threshold of 2% or 1 ps, that comes closest to",
-        "it among the midpoints and cell centres checked in the last round.",
+        "Each point of each arc is two transients, one for each input edge, and each starts",
+        "from the DC operating point of its start state. The worst miss is the interpolation",
+        "error, against the threshold of 2% or 1 ps, that comes closest to it among the",
+        "midpoints and cell centres checked in the last round.",
         "",
         "| Cell | Index (slews x loads) | Rounds | Refinement | Worst remaining miss | Points |",
         "| --- | --- | --- | --- | --- | --- |",
         *rows,
         "",
-        f"The {points} points lie in {runner.simulated + runner.hits} decks. Of these decks "
+        f"The {points} points are {transients} transients in "
+        f"{runner.simulated + runner.hits} decks. Of these decks "
         f"{runner.used.get('longer', 0)} needed longer windows and "
         f"{runner.used.get('fallback', 0)} the fallback integration method. This run "
         f"simulated {runner.simulated} decks and took {runner.hits} from the cache, in "

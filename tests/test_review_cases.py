@@ -17,3 +17,16 @@ def test_a21oi_settled_b1_is_faster_than_three_inputs_together(tmp_path, kit):
     settled = crossing["b1_settled"] - 1e-9
     assert together > 1.02 * settled
     assert crossing["a2_high"] > crossing["all_three"]
+
+
+def test_nor2_stack_node_keeps_the_charge_of_an_earlier_edge(tmp_path, kit):
+    """Design review D1: why every measured edge starts from its DC state.
+
+    The node between the two PMOS of nor2_2 sits near 0.19 V at DC with A high. After a
+    rising A edge it is still well above that 50 ns later, so a falling A edge measured in
+    the same transient would find it part way charged.
+    """
+    level = run_plain_deck(CASES / "nor2_stack_node.sp", tmp_path, kit,
+                           ("dc_high", "after_half", "after_fifty"))
+    print({name: f"{value:.3f} V" for name, value in level.items()})
+    assert level["after_half"] > level["after_fifty"] > level["dc_high"] + 0.05

@@ -44,7 +44,7 @@ missing, the best last line is `SIGNOFF OPEN`, and what is open stands in `signo
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Kit median error at typ_1p20V_25C (plain netlists, bound 25%) | 3.30% | `signoff run signoff/sg13g2.toml` on the committed library |
+| Kit median error at typ_1p20V_25C (plain netlists, bound 25%) | 3.28% | `signoff run signoff/sg13g2.toml` on the committed library |
 | Signoff arcs items (5% or 2 ps, on and between grid points) | 54 of 54 pass | the same run |
 | Index after refinement | see doc/results/nldm_typ_1p20V_25C.md | `make release` |
 | Gate-driven input against the library edge | see doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |

@@ -26,15 +26,53 @@ def test_committed_list_is_accepted():
     "ogive:check:sigma",
     "ogive:check:timed-paths",
 ])
-def test_accuracy_rows_are_refused(tmp_path, key):
-    path = write(tmp_path, f"{key}  misses by 6%\n")
+@pytest.mark.parametrize("reason", ["misses by 6%", "tool: signoff cannot read the table"])
+def test_accuracy_rows_are_refused(tmp_path, key, reason):
+    path = write(tmp_path, f"{key}  {reason}\n")
     assert [row[0] for row in pending.refused(pending.read(path))] == [key]
     assert pending.main(path) == 1
 
 
-def test_corner_row_is_accepted(tmp_path):
-    path = write(tmp_path, "# corners\n\nsg13g2:liberty:typ_1p50V_25C/present  not characterised yet\n")
+@pytest.mark.parametrize("key", [
+    # whole checks and items that must pass, not stand open
+    "sg13g2:rebuilt",
+    "sg13g2:rebuilt:typ_1p20V_25C/sg13g2_nand3_1.lib",
+    "sg13g2:logic",
+    "sg13g2:liberty",
+    "sg13g2:liberty:typ_1p20V_25C/opensta",
+    "sg13g2:lock",
+    "sg13g2:faults",
+    # left-out forms that name no corner, or more than a cell
+    "sg13g2:liberty:sg13g2_nand3_1/present",
+    "sg13g2:liberty:nokit_1p20V_25C/present",
+    "sg13g2:liberty:typ_1p20V_25C/present/A",
+    "sg13g2:liberty:sg13g2_nand3_1/A/typ_1p20V_25C/present",
+    # the project's own rows other than unbuilt parts
+    "ogive:miss:nor2",
+])
+def test_other_rows_are_refused(tmp_path, key):
+    path = write(tmp_path, f"{key}  not met yet\n")
+    assert [row[0] for row in pending.refused(pending.read(path))] == [key]
+    assert pending.main(path) == 1
+
+
+@pytest.mark.parametrize("key", [
+    "sg13g2:liberty:typ_1p50V_25C/present",
+    "sg13g2:liberty:slow_1p08V_125C/present",
+    "sg13g2:liberty:sg13g2_a21oi_1/fast_1p65V_m40C/present",
+])
+def test_left_out_parts_are_accepted(tmp_path, key):
+    path = write(tmp_path, f"# a part left out\n\n{key}  not characterised yet\n")
     assert pending.main(path) == 0
+
+
+@pytest.mark.parametrize("key", ["sg13g2:rebuilt", "sg13g2:liberty", "sg13g2:logic:x"])
+def test_tool_rows_are_accepted_off_accuracy_checks(tmp_path, key):
+    path = write(tmp_path, f"{key}  tool: signoff stops on this file\n")
+    assert pending.main(path) == 0
+    # the reason must start with it
+    path = write(tmp_path, f"{key}  signoff stops on this file (tool: read)\n")
+    assert pending.main(path) == 1
 
 
 def test_unbuilt_row_must_say_so(tmp_path):

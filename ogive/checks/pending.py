@@ -1,4 +1,4 @@
-"""The open-items list: printed by CI, and refused where it holds an accuracy check."""
+"""The open-items list: printed by CI, and refused where it holds a row that may not be open."""
 
 import re
 from pathlib import Path
@@ -7,6 +7,9 @@ from pathlib import Path
 SIGNOFF_ACCURACY = {"arcs", "reference"}
 OWN_ACCURACY = "ogive:check:"
 UNBUILT = "ogive:build:"
+
+# a part left out of the written library: a corner, or a cell at a corner
+LEFT_OUT = re.compile(r"[^:\s]+:liberty:(?:[A-Za-z]\w*/)?(?:typ|slow|fast)_\w+/present")
 
 
 class PendingError(Exception):
@@ -28,17 +31,34 @@ def read(path):
     return rows
 
 
+def _accuracy(key):
+    parts = key.split(":")
+    if key.startswith("ogive:"):
+        return key.startswith(OWN_ACCURACY)
+    return parts[1] in SIGNOFF_ACCURACY
+
+
 def refused(rows):
-    """Rows that name an accuracy check, or unbuilt rows that do not say so."""
+    """Rows that may not stand open, each with the reason.
+
+    Open may be: a part left out of the library, a 'tool:' row on a key that is no accuracy
+    check, and an unbuilt part of the project whose reason says so.
+    """
     found = []
     for key, reason in rows:
-        parts = key.split(":")
-        if not key.startswith("ogive:") and len(parts) > 1 and parts[1] in SIGNOFF_ACCURACY:
-            found.append((key, "a missed delay, slew or kit median can't be pending"))
-        elif key.startswith(OWN_ACCURACY):
+        if _accuracy(key):
             found.append((key, "an accuracy check fails CI when missed; it can't be pending"))
-        elif key.startswith(UNBUILT) and not reason.lower().startswith("not built"):
-            found.append((key, "an unbuilt part's reason must start with 'not built'"))
+        elif reason.startswith("tool:") or LEFT_OUT.fullmatch(key):
+            continue
+        elif key.startswith(UNBUILT):
+            if not reason.lower().startswith("not built"):
+                found.append((key, "an unbuilt part's reason must start with 'not built'"))
+        elif key.startswith("ogive:"):
+            found.append((key, "the project's own rows are ogive:build: rows"))
+        else:
+            found.append((key, "a signoff item may be open only as a part left out "
+                               "(NAME:liberty:CORNER/present or NAME:liberty:CELL/CORNER/present) "
+                               "or with a 'tool:' reason"))
     return found
 
 

@@ -30,7 +30,7 @@ one per core by default.
 | `ogive waveform` | measures the library input edge into `spec/waveform.toml` |
 | `ogive characterize` | NLDM tables and Liberty for the given cells and corner |
 | `ogive drive` | compares a gate-driven input with the library edge and a ramp |
-| `ogive pending` | prints `signoff/pending` and refuses rows that name an accuracy check |
+| `ogive pending` | prints `signoff/pending` and refuses rows that may not stand open, such as an accuracy check |
 
 ## Signoff
 

@@ -73,7 +73,9 @@ Library waveform
 Every input edge follows the library waveform in ``spec/waveform.toml``. It is the output of
 the third of five sg13g2_inv_1 stages, each loaded by four sg13g2_inv_1 inputs, measured at
 31 levels. The rising and falling edges are each normalised to their 20% to 80% time and
-averaged level by level. ``ogive waveform`` remakes the file. Signoff reads the same shape
+averaged level by level. ``ogive waveform`` remakes the file, and replaces it only when the
+new shape has finite values, rising times, levels that do not fall and a 20% to 80% time of
+exactly 1. Signoff reads the same shape
 through ``[models] waveform``. The comparison of a gate-driven input with the library
 waveform and with a straight ramp is in doc/results/waveform_typ_1p20V_25C.md.
 
@@ -87,6 +89,8 @@ simulated. A midpoint that bilinear interpolation misses by more than 2% or 1 ps
 larger, adds that midpoint to its own axis. A centre that misses adds the axis whose own
 midpoints at that cell miss more. The step repeats for at most six rounds and 24 points per
 axis, and one more round checks the last index. One index serves every arc of a cell. The
+unconditional table of a pin with several side states is checked as a table of its own,
+because where two states cross between grid points its interpolated slew mixes the states. The
 result of each release is in doc/results/nldm_typ_1p20V_25C.md.
 
 CI does not refine. It reads the index of each committed Liberty file and measures only those

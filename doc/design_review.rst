@@ -6,7 +6,7 @@ covers it. R1 to R10 come from the document Design review of the architecture, m
 requirements and the architecture alone. Cases S1 to S4 come from a second review of the
 architecture, made by reading it and the specification without simulating. Every finding is
 serious unless its row says otherwise. D1 came from direct ngspice runs against the first
-committed library. A finding whose part is not built yet names that part,
+committed library, and L1 to L8 from reading the code of the first landing. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
 .. list-table::
@@ -80,14 +80,18 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - ``tests/test_grid.py``; the index sizes and worst remaining misses of ``make release``
        in doc/results/nldm_typ_1p20V_25C.md
    * - R9
-     - Straight-ramp tables read 5% to 8% optimistic per stage and use up the timed-path
-       bound.
+     - The plan held that straight-ramp tables read 5% to 8% optimistic per stage against a
+       gate-driven input and would use up the timed-path bound.
      - serious
      - Every input edge follows the library waveform in ``spec/waveform.toml``, the output edge
        of sg13g2_inv_1 into a fanout of four, which signoff also uses through
-       ``[models] waveform``.
-     - ``ogive drive`` (doc/results/waveform_typ_1p20V_25C.md); signoff's ``arcs`` check
-       runs with ``models.waveform``
+       ``[models] waveform``. The premise did not hold where it was measured. On nand3_1 A
+       into 30 fF, against a gate-driven input, the straight ramp reads -2.8% (output fall)
+       and -2.9% (rise) and the library waveform +0.5% and +4.4%, so the library waveform is
+       the worse of the two on the rising output there. Which edge serves is decided by the
+       timed paths, which are not built yet.
+     - ``ogive drive`` (doc/results/waveform_typ_1p20V_25C.md) for the figures; the timed
+       paths, pending as ``ogive:build:timed-paths``, for the choice of edge
    * - R10
      - Yosys cannot map onto one-cell Liberty files, nor onto a library without a buffer.
      - serious
@@ -149,3 +153,61 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        ``tests/test_arc_deck.py`` (one edge per transient, each from its start level),
        ``tests/test_review_cases.py`` (the stack node's charge),
        ``tests/test_spice.py`` (start level just past 1% of VDD fails)
+   * - L1
+     - The pending guard refused only ``arcs`` and ``reference`` rows, so a row
+       ``sg13g2:rebuilt``, ``sg13g2:logic`` or ``sg13g2:liberty`` kept CI green while signoff
+       said OPEN on a check that must pass.
+     - serious
+     - ``ogive pending`` allows only a part left out (``NAME:liberty:CORNER/present``,
+       ``NAME:liberty:CELL/CORNER/present``), a ``tool:`` row on a key that is no accuracy
+       check, and ``ogive:build:`` rows. Every other row fails CI.
+     - ``tests/test_pending.py`` (each refused and each allowed form)
+   * - L2
+     - The must-fail test of a rebuild without a committed file checked only the exit status,
+       so it also passed when the kit was missing.
+     - minor
+     - The test asserts the message that names the missing committed file.
+     - ``tests/test_cli.py``
+   * - L3
+     - Worst-first insertion on a full axis was tested in one order on one axis, so taking
+       the last interval first also passed.
+     - minor
+     - The test runs with the worse bend in either interval, on the slew and the load axis.
+     - ``tests/test_grid.py``
+   * - L4
+     - The capacitance test accepted 0.65 to 1.35 of a hand figure that reads about 30% high,
+       so charge divided by 0.6 VDD passed.
+     - serious
+     - The rise and fall capacitance of nand3_1 A and nor2_2 A are held to 2% of a second
+       deck, and the largest value over side states is tested with two unequal states in
+       both orders.
+     - ``tests/test_second_deck.py``, ``tests/test_measure.py``
+   * - L5
+     - ``ogive waveform`` wrote ``spec/waveform.toml`` before checking it, and the check let
+       NaN and infinity through, so a bad run replaced the committed shape.
+     - serious
+     - The check refuses non-finite values, falling times or levels and a 20% to 80% time
+       other than 1, and the new shape replaces the spec only after it passes.
+     - ``tests/test_waveform.py`` (a missing file, each garbled form, a bad run that keeps
+       the spec)
+   * - L6
+     - Limits without a test just past them: the settle check on a falling output, the guard
+       against non-finite and non-positive measurements, and ``max_transition`` and
+       ``max_capacitance`` against the last index values.
+     - minor
+     - Tests at each limit. No code change was needed.
+     - ``tests/test_spice.py``, ``tests/test_measure.py``, ``tests/test_liberty.py``
+   * - L7
+     - Row R9 of this table said that straight ramps read 5% to 8% optimistic and named
+       ``ogive drive`` as its cover, which measured -2.8% and -2.9%.
+     - minor
+     - The row now gives what was measured and leaves the choice of edge to the timed paths.
+     - row R9
+   * - L8
+     - Refinement checked each side state's tables but not the unconditional table that
+       signoff compares between grid points. Where two states cross between points, its
+       interpolated slew mixes the two states.
+     - serious
+     - The unconditional table of a pin with several side states is refined as a table of
+       its own. The committed cells have one state per pin, so their index is unchanged.
+     - ``tests/test_measure.py`` (two a21oi_1 B1 states that cross at 300 ps)

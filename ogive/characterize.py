@@ -180,12 +180,28 @@ def measure(runner, kit, corner, cell, runs, points, shape):
     return table
 
 
+def pin_capacitance(measured):
+    """{pin: (rise, fall)}, each the largest over the pin's side states.
+
+    measured is {arc run: (rise capacitance, fall capacitance)}.
+    """
+    found = {}
+    for run, (rise, fall) in measured.items():
+        old = found.get(run.pin)
+        found[run.pin] = (rise, fall) if old is None else (max(old[0], rise), max(old[1], fall))
+    return found
+
+
 def characterize(runner, kit, corner, cell, shape, index=None, log=print):
     """Model dict of one cell: refined index (or the given one), tables and capacitance."""
-    from . import grid
+    from . import grid, liberty
 
     runs = arc_runs(cell)
     names = [f"{run_number}:{name}" for run_number in range(len(runs)) for name in TIMES]
+    # the unconditional arc of a pin with several side states is refined as a table of its
+    # own, because interpolating it mixes states where they cross between grid points
+    merged_pins = [pin for pin in cell.inputs if sum(run.pin == pin for run in runs) > 1]
+    names += [f"{pin}-unconditional:{name}" for pin in merged_pins for name in TIMES]
 
     def ask(points):
         measured = measure(runner, kit, corner, cell, runs, points, shape)
@@ -193,6 +209,11 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
         for point in points:
             found[point] = {f"{number}:{name}": measured[run][point][name]
                             for number, run in enumerate(runs) for name in TIMES}
+            for pin in merged_pins:
+                merged = liberty.unconditional([measured[run][point] for run in runs
+                                                if run.pin == pin])
+                found[point].update({f"{pin}-unconditional:{name}": float(merged[name])
+                                     for name in TIMES})
             found[point]["capacitance"] = {
                 run: (measured[run][point]["rise_capacitance"],
                       measured[run][point]["fall_capacitance"]) for run in runs}
@@ -218,11 +239,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
     middle = (corner.slews[len(corner.slews) // 2], corner.loads[len(corner.loads) // 2])
     if middle not in known:
         middle = (slews[len(slews) // 2], loads[len(loads) // 2])
-    capacitance = {}
-    for run in runs:
-        rise, fall = known[middle]["capacitance"][run]
-        old = capacitance.get(run.pin, (0.0, 0.0))
-        capacitance[run.pin] = (max(old[0], rise), max(old[1], fall))
+    capacitance = pin_capacitance(known[middle]["capacitance"])
 
     model_runs = []
     for number, run in enumerate(runs):

@@ -32,9 +32,17 @@ def cmd_waveform(arguments):
     values = runner.run([library_edge.job(corner)], label="waveform")[0]
     points, rising, falling = library_edge.shape(values)
     text = library_edge.toml_text(points, rising, falling, _command_line(), corner.name)
-    Path(arguments.output).write_text(text)
-    wave.load(arguments.output)
-    print(f"wrote {arguments.output}")
+    # the spec is replaced only by a shape that passes the check
+    output = Path(arguments.output)
+    scratch = output.with_name(output.name + ".part")
+    scratch.write_text(text)
+    try:
+        wave.load(scratch)
+    except wave.WaveformError:
+        scratch.unlink()
+        raise
+    os.replace(scratch, output)
+    print(f"wrote {output}")
 
 
 def index_from_liberty(path):

@@ -28,6 +28,8 @@ def load(path=WAVEFORM):
 def check(points, source="waveform"):
     if points.ndim != 2 or points.shape[1] != 2 or len(points) < 3:
         raise WaveformError(f"{source}: expected rows of time and share")
+    if not np.all(np.isfinite(points)):
+        raise WaveformError(f"{source}: every time and share must be a finite number")
     times, shares = points[:, 0], points[:, 1]
     if times[0] != 0 or shares[0] != 0 or shares[-1] != 1:
         raise WaveformError(f"{source}: must run from (0, 0) to share 1")

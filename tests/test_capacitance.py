@@ -96,5 +96,6 @@ def test_pin_capacitance_against_device_sizes(tmp_path):
           f"{measured['fall_capacitance'] * 1e15:.3f} fF")
     for name in ("rise_capacitance", "fall_capacitance"):
         ratio = measured[name] / calculated
-        # within 35%, which still fails a factor of 2 either way
+        # Within 35%, which fails a factor of 2 either way but not a divisor of 0.6 VDD. The
+        # second deck in test_second_deck.py holds the measurement to 2%.
         assert 0.65 <= ratio <= 1.35, f"{name} is {ratio:.2f} times the calculation"

@@ -47,7 +47,8 @@ def test_rebuild_measures_the_committed_index_only(tmp_path):
     assert model["loads"] == pytest.approx([1e-15, 39e-15])
 
 
-def test_rebuild_without_a_committed_file_fails(tmp_path):
+def test_rebuild_without_a_committed_file_fails(tmp_path, capsys):
     status = cli.main(["--build", str(tmp_path / "build"), "-q", "characterize",
                        "--cells", "sg13g2_inv_8", "--index-from", str(tmp_path)])
     assert status == 1
+    assert f"{tmp_path / 'sg13g2_inv_8.lib'} is missing" in capsys.readouterr().err

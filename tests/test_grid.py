@@ -170,13 +170,30 @@ def test_narrow_interval_adds_no_duplicate():
     assert len(result.slews) == len(set(result.slews))
 
 
-def test_full_axis_takes_the_worst_interval_first():
-    # two bent slew intervals, the second worse, and room for one more slew
-    def measure(points):
-        def bend(slew):
-            return 0.3 * max(0.0, 1 - abs(slew - 1.5)) + 0.9 * max(0.0, 1 - abs(slew - 2.5))
-        return {point: {"d": 1e-9 * (1 + bend(point[0])) + point[1] * 1e-12}
-                for point in points}
+@pytest.mark.parametrize("first, second, taken", [
+    (0.3, 0.9, 2.5),
+    # the worse bend in the first interval, so taking the last interval first would fail
+    (0.9, 0.3, 1.5),
+])
+@pytest.mark.parametrize("axis", ["slew", "load"])
+def test_full_axis_takes_the_worst_interval_first(first, second, taken, axis):
+    # two bent intervals on one axis, and room for one more point on it
+    def bend(value):
+        return (first * max(0.0, 1 - abs(value - 1.5))
+                + second * max(0.0, 1 - abs(value - 2.5)))
 
-    result = refine(measure, [1.0, 2.0, 3.0], [1.0, 2.0], ["d"], max_points=4, max_rounds=1)
-    assert result.slews == [1.0, 2.0, 2.5, 3.0]
+    def measure(points):
+        found = {}
+        for slew, load in points:
+            bent, straight = (slew, load) if axis == "slew" else (load, slew)
+            found[(slew, load)] = {"d": 1e-9 * (1 + bend(bent)) + straight * 1e-12}
+        return found
+
+    bent_index, straight_index = [1.0, 2.0, 3.0], [1.0, 2.0]
+    slews, loads = ((bent_index, straight_index) if axis == "slew"
+                    else (straight_index, bent_index))
+    result = refine(measure, slews, loads, ["d"], max_points=4, max_rounds=1)
+    grown, kept = ((result.slews, result.loads) if axis == "slew"
+                   else (result.loads, result.slews))
+    assert grown == sorted(bent_index + [taken])
+    assert kept == straight_index

@@ -118,3 +118,11 @@ def test_read_back_delay_in_nanoseconds(written):
         (30e-12 * 2 + 2e-12) / 1e-9, rel=1e-6)
     assert cell_rise.get_array("index_1")[0].tolist() == pytest.approx([0.02, 0.2])
     assert cell_rise.get_array("index_2")[0].tolist() == pytest.approx([0.001, 0.01, 0.1])
+
+
+def test_limits_are_the_last_index_values(written):
+    cell = parse_liberty(written).get_groups("cell")[0]
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    for name in ("A", "B"):
+        assert pins[name]["max_transition"] == pytest.approx(0.2, rel=1e-9)
+    assert pins["Y"]["max_capacitance"] == pytest.approx(0.1, rel=1e-9)

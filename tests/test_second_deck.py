@@ -29,6 +29,11 @@ DECKS = {
 NAMES = {"cell_fall": "fall_delay", "fall_transition": "fall_slew",
          "cell_rise": "rise_delay", "rise_transition": "rise_slew"}
 
+# pin capacitance is the charge over the swing divided by VDD; a source that charges the
+# pin carries negative current in ngspice's convention
+CHARGES = {"rise_capacitance": ("charge_up", -1.0), "fall_capacitance": ("charge_down", 1.0)}
+CAPACITANCE_SHARE = 0.02
+
 
 def source_edge(text, source):
     body = re.search(rf"^{source} .*?\)", text, re.M | re.S).group(0)
@@ -60,7 +65,9 @@ def measured(kit, corner, folder, cell_name, pin, side, load):
 @pytest.mark.parametrize("case", DECKS)
 def test_second_deck_agrees(case, kit, corner, tmp_path):
     deck, cell_name, pin, side, load, share, floor = DECKS[case]
-    independent = run_plain_deck(CASES / deck, tmp_path, kit, tuple(NAMES.values()))
+    independent = run_plain_deck(CASES / deck, tmp_path, kit,
+                                 tuple(NAMES.values()) + tuple(name for name, _ in
+                                                               CHARGES.values()))
     ours = measured(kit, corner, tmp_path / "build", cell_name, pin, side, load)
 
     misses = []
@@ -71,4 +78,11 @@ def test_second_deck_agrees(case, kit, corner, tmp_path):
         if abs(ours[name] - theirs) > max(share * theirs, floor):
             misses.append(f"{name}: ours {ours[name] * 1e12:.2f} ps, "
                           f"second deck {theirs * 1e12:.2f} ps")
+    for name, (charge, sign) in CHARGES.items():
+        theirs = sign * independent[charge] / VDD
+        print(f"{cell_name} {name}: ours {ours[name] * 1e15:.4f} fF, "
+              f"second deck {theirs * 1e15:.4f} fF")
+        if abs(ours[name] - theirs) > CAPACITANCE_SHARE * theirs:
+            misses.append(f"{name}: ours {ours[name] * 1e15:.3f} fF, "
+                          f"second deck {theirs * 1e15:.3f} fF")
     assert not misses, "; ".join(misses)

@@ -67,6 +67,7 @@ def with_level(name, level):
     # the output must also start at its rail, from the DC state of the input's start level
     ("p0r_i", "1.210000e-02"), ("p0r_i", "-1.210000e-02"),
     ("p0f_i", "1.187900e+00"), ("p0f_i", "1.212100e+00"),
+    ("p0f_v", "1.210000e-02"), ("p0f_v", "-1.210000e-02"),
 ])
 def test_level_just_outside(name, level):
     with pytest.raises(WindowError, match=name):
@@ -77,6 +78,7 @@ def test_level_just_outside(name, level):
     ("p0r_v", "1.188100e+00"), ("p0r_v", "1.211900e+00"),
     ("p0r_i", "1.190000e-02"), ("p0r_i", "-1.190000e-02"),
     ("p0f_i", "1.188100e+00"), ("p0f_i", "1.211900e+00"),
+    ("p0f_v", "1.190000e-02"), ("p0f_v", "-1.190000e-02"),
 ])
 def test_level_just_inside(name, level):
     assert parse_log(with_level(name, level), EXPECTED, "inv_8")[name] == float(level)

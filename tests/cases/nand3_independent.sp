@@ -38,6 +38,9 @@ meas tran fall_delay trig v(a_up) val=0.6 rise=1 targ v(y_up) val=0.6 fall=1
 meas tran fall_slew trig v(y_up) val=0.96 fall=1 targ v(y_up) val=0.24 fall=1
 meas tran rise_delay trig v(a_down) val=0.6 fall=1 targ v(y_down) val=0.6 rise=1
 meas tran rise_slew trig v(y_down) val=0.24 rise=1 targ v(y_down) val=0.96 rise=1
+* charge delivered by each input source over its whole edge
+meas tran charge_up integ i(vup) from=0 to=2.9n
+meas tran charge_down integ i(vdown) from=0 to=2.9n
 quit
 .endc
 .end

@@ -80,8 +80,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - ``tests/test_grid.py``; the index sizes and worst remaining misses of ``make release``
        in doc/results/nldm_typ_1p20V_25C.md
    * - R9
-     - The plan held that straight-ramp tables read 5% to 8% optimistic per stage against a
-       gate-driven input and would use up the timed-path bound.
+     - The architecture held that straight-ramp tables read 5% to 8% optimistic per stage
+       against a gate-driven input and would use up the timed-path bound.
      - serious
      - Every input edge follows the library waveform in ``spec/waveform.toml``, the output edge
        of sg13g2_inv_1 into a fanout of four, which signoff also uses through

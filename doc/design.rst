@@ -54,7 +54,8 @@ the larger value over a pin's side states.
 
 A window is the input edge plus six time constants of an upper estimate of the drive (12 kohm
 into the load and 5 fF). A crossing that is not found or an output that has not settled raises
-an error, and the deck runs once more with windows four times longer.
+an error, and the deck runs once more with windows four times longer. An output that does
+not start at its rail is an error with no retry, because a longer window cannot mend it.
 
 The transient step, which ngspice also takes as its largest step, is 1/25 of the larger of 5%
 of the input slew and 500 ohm into the load, an estimate of the shortest output edge at that

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import waveform as wave
 from .cells import Cell, when
-from .spice import Job, render
+from .spice import START, Job, render
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
               "rise_capacitance", "fall_capacitance")
@@ -115,7 +115,7 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS)
             })
             for kind in ("d", "s", "q"):
                 expected[f"{tag}_{kind}"] = None
-            expected[f"{tag}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd)
+            expected[f"{tag}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd, START)
             expected[f"{tag}_v"] = (vdd if output_rising else 0.0, SETTLED_SHARE * vdd)
         rendered_points.append({
             "slew": _format(slew),

@@ -38,8 +38,8 @@ def cmd_waveform(arguments):
     scratch.write_text(text)
     try:
         wave.load(scratch)
-    except wave.WaveformError:
-        scratch.unlink()
+    except Exception:
+        scratch.unlink(missing_ok=True)
         raise
     os.replace(scratch, output)
     print(f"wrote {output}")

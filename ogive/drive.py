@@ -10,7 +10,7 @@ from . import waveform as wave
 from .cells import load_cell
 from .kit import Kit
 from .report import commit
-from .spice import Job, Runner, render
+from .spice import START, Job, Runner, render
 
 CELL = "sg13g2_nand3_1"
 PIN = "A"
@@ -114,7 +114,7 @@ def gate_job(kit, corner, cell, run):
         for kind in ("slew", "d", "s"):
             expected[f"{tag}_{kind}"] = None
         settled = characterize.SETTLED_SHARE * vdd
-        expected[f"{tag}_i"] = (0.0 if output_rising else vdd, settled)
+        expected[f"{tag}_i"] = (0.0 if output_rising else vdd, settled, START)
         expected[f"{tag}_v"] = (vdd if output_rising else 0.0, settled)
 
     deck = render("gate_driven.sp", cell=cell.name, pin=run.pin, side=run.label,

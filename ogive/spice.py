@@ -86,8 +86,16 @@ ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted|singular matri
                      r"gmin stepping failed|source stepping failed", re.I)
 
 
+START = "start"
+
+
 def parse_log(text, expected, name="deck"):
-    """Measurements by name. Each expected entry is None or (target, tolerance)."""
+    """Measurements by name.
+
+    Each expected entry is None, (target, tolerance) for a level the window must reach, or
+    (target, tolerance, START) for the level at time zero. A missed start level is no window
+    miss, so it is not retried with a longer window.
+    """
     failed = [match.group(1) for match in map(FAILED_MEAS.match, text.splitlines()) if match]
     # a failed meas prints "Error: measure ..." before its "failed" line
     errors = [line.strip() for line in text.splitlines()
@@ -111,10 +119,11 @@ def parse_log(text, expected, name="deck"):
         raise SpiceError(f"{name}: measurement {missing[0]} missing from the log")
     for key, check in expected.items():
         if check is not None:
-            target, tolerance = check
+            target, tolerance, *kind = check
             if abs(values[key] - target) > tolerance:
-                raise WindowError(f"{name}: {key} = {values[key]:.4g}, not within "
-                                  f"{tolerance:.3g} of {target:.4g}")
+                error = SpiceError if kind == [START] else WindowError
+                raise error(f"{name}: {key} = {values[key]:.4g}, not within "
+                            f"{tolerance:.3g} of {target:.4g}")
     return values
 
 

@@ -16,7 +16,10 @@ def load(path=WAVEFORM):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path} is missing; run `ogive waveform`")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WaveformError(f"{path}: unreadable TOML: {error}") from error
     try:
         points = np.array(data["models"]["waveform"], dtype=float)
     except (KeyError, ValueError) as error:

@@ -31,7 +31,7 @@ def test_one_edge_per_transient_from_its_start_level(kit, corner):
     found = transients(deck)
     assert len(found) == 2 * len(POINTS)
 
-    for number, (levels, line, measures) in enumerate(found):
+    for levels, line, measures in found:
         assert "uic" not in line
         rising = levels[-1] > levels[0]
         assert levels[0] == (0.0 if rising else corner.vdd)

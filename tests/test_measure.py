@@ -117,4 +117,3 @@ def test_refinement_covers_the_unconditional_table(kit, corner, monkeypatch):
     assert worst.startswith("B1-unconditional:")
     assert all(entry["ratio"] <= 1 for name, entry in refinement["worst"].items()
                if "unconditional" not in name)
-

@@ -14,8 +14,10 @@ GOOD_LOG = FIXTURES / "sg13g2_inv_8_A_typ_1p20V_25C.out"
 
 # what deck_for expects of that deck: start and settled output levels within 1% of VDD
 EXPECTED = {
-    "p0f_d": None, "p0f_s": None, "p0f_q": None, "p0f_i": (1.2, 0.012), "p0f_v": (0.0, 0.012),
-    "p0r_d": None, "p0r_s": None, "p0r_q": None, "p0r_i": (0.0, 0.012), "p0r_v": (1.2, 0.012),
+    "p0f_d": None, "p0f_s": None, "p0f_q": None, "p0f_i": (1.2, 0.012, spice.START),
+    "p0f_v": (0.0, 0.012),
+    "p0r_d": None, "p0r_s": None, "p0r_q": None, "p0r_i": (0.0, 0.012, spice.START),
+    "p0r_v": (1.2, 0.012),
 }
 
 
@@ -70,8 +72,10 @@ def with_level(name, level):
     ("p0f_v", "1.210000e-02"), ("p0f_v", "-1.210000e-02"),
 ])
 def test_level_just_outside(name, level):
-    with pytest.raises(WindowError, match=name):
+    with pytest.raises(SpiceError, match=name) as caught:
         parse_log(with_level(name, level), EXPECTED, "inv_8")
+    # a longer window can help a settle level, never a start level
+    assert isinstance(caught.value, WindowError) == name.endswith("_v")
 
 
 @pytest.mark.parametrize("name, level", [

@@ -27,6 +27,13 @@ def test_file_without_a_waveform(tmp_path):
         wave.load(path)
 
 
+def test_unreadable_toml(tmp_path):
+    path = tmp_path / "waveform.toml"
+    path.write_text("[models]\nwaveform = [[0, 0], [1,\n")
+    with pytest.raises(wave.WaveformError, match="unreadable"):
+        wave.load(path)
+
+
 def garbled(kind):
     points = good()
     middle = len(points) // 2

@@ -160,3 +160,72 @@ def load_cell(kit: Kit, corner: str, name: str) -> Cell:
     inputs = [port for port in signal_ports if port in inputs]
     return Cell(name=name, ports=ports, inputs=inputs, output=outputs[0], function=function,
                 area=kit.area(name))
+
+
+@dataclass(frozen=True)
+class Transition:
+    """An input-vector transition v0 -> v1, states as bit strings in input order."""
+
+    v0: str
+    v1: str
+    inputs: tuple
+
+    @property
+    def name(self):
+        return f"{self.v0}->{self.v1}"
+
+    @property
+    def switching(self):
+        return [pin for pin, old, new in zip(self.inputs, self.v0, self.v1) if old != new]
+
+
+def state_text(cell, state):
+    return "".join(str(state[pin]) for pin in cell.inputs)
+
+
+def state_dict(cell, text):
+    if len(text) != len(cell.inputs) or set(text) - {"0", "1"}:
+        raise FunctionError(f"{cell.name}: {text!r} is not a state of {''.join(cell.inputs)}")
+    return {pin: int(bit) for pin, bit in zip(cell.inputs, text)}
+
+
+def output(cell, text):
+    return cell.value(state_dict(cell, text))
+
+
+def edge(cell, v0, v1):
+    """Output edge of a transition, or None when the output ends where it started."""
+    before, after = output(cell, v0), output(cell, v1)
+    if before == after:
+        return None
+    return "rise" if after else "fall"
+
+
+def transitions(cell):
+    """Every input-vector transition that changes the output."""
+    states = [state_text(cell, state) for state in cell.states(cell.inputs)]
+    return [Transition(v0, v1, tuple(cell.inputs)) for v0 in states for v1 in states
+            if v0 != v1 and edge(cell, v0, v1)]
+
+
+def prefixes(cell, transition, order):
+    """States s_0 = v0, ..., s_n = v1 with the switching inputs flipped in the given order."""
+    if sorted(order) != sorted(transition.switching):
+        raise FunctionError(f"{cell.name} {transition.name}: order {order} is not the "
+                            f"switching set {transition.switching}")
+    bits = list(transition.v0)
+    states = [transition.v0]
+    for pin in order:
+        position = cell.inputs.index(pin)
+        bits[position] = transition.v1[position]
+        states.append("".join(bits))
+    return states
+
+
+def deciding(cell, states):
+    """k*: the first prefix from which the output holds its final value."""
+    final = output(cell, states[-1])
+    found = len(states) - 1
+    while found > 0 and output(cell, states[found - 1]) == final:
+        found -= 1
+    return found

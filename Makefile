@@ -5,9 +5,10 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CORNER ?= typ_1p20V_25C
 CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_inv_8
+STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2
 OGIVE := $(BIN)/ogive -j $(JOBS)
 
-.PHONY: all venv test waveform characterize release ci-rebuild signoff pending drive clean
+.PHONY: all venv test waveform characterize release ci-rebuild study ci-study signoff pending drive clean
 
 # main job: characterise the built cells at the default corner, then sign off
 all: characterize signoff
@@ -40,6 +41,16 @@ release: venv
 ci-rebuild: venv
 	$(OGIVE) -q characterize --scope tests/cases/ci_scope.toml --index-from lib/$(CORNER) \
 		--made-by "make ci-rebuild"
+
+# transition tables, skew sweeps and rule errors against the committed library
+study: venv
+	$(OGIVE) mis --corner $(CORNER) --cells $(STUDY_CELLS) --made-by "make study"
+	mkdir -p doc/results
+	cp build/report/mis_$(CORNER).md doc/results/
+
+# the CI sample of the study
+ci-study: venv
+	$(OGIVE) -q mis --scope tests/cases/ci_scope.toml --made-by "make ci-study"
 
 signoff:
 	signoff run signoff/sg13g2.toml

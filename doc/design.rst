@@ -120,6 +120,52 @@ version string of the measurement code and the settle checks. A run that exits w
 logs an error line, aborts its transient or misses a measurement raises an error naming the
 deck, and is never cached.
 
+Propagation rules
+-----------------
+
+A vector transition v0 -> v1 is a pair of input states whose outputs differ. States are
+written as one bit per input in the cell's pin order, so ``001->111`` of nand3_1 has A and B
+rising with C high. nand3_1 has 14 such transitions (8 with two or more switching inputs) and
+nor2_2 has 6 (2). ``ogive/cells.py`` lists them, and for an arrival order it gives the prefix
+states s_0 = v0 to s_n = v1 and k*, the first prefix from which the output keeps its final
+value.
+
+``ogive/rules.py`` holds the three rules of the architecture and a fourth column. STA adds to
+each switching input the worst delay of any transition with the same output edge in which that
+input switches. Naive adds D(v0 -> v1) to the last arrival. The transition-aware rule takes
+A_late over the inputs up to k* and, when inputs follow k*, the MIN of A_late and A_early. A
+late candidate whose start state already shows the final output is skipped. Liberty STA adds
+each input's unconditional arc from our written Liberty, which is what OpenSTA does with
+per-arc tables. A missing table entry, arc or arrival is an error. The example of On the
+Improvement of Statistical Timing Analysis (slides 12 to 15) is a unit test, with the falling
+and the rising NAND2 output in separate tests, and the planted fault
+``tests/faults/rising_min_to_max.patch`` turns the rising 60.5 ps into 65.5 ps.
+
+Multiple-input switching study
+------------------------------
+
+``ogive mis`` measures each cell at three slews and three loads of its refined index (the kit
+index points 18.6, 174 and 640.8 ps, and 1, 39 and 108 fF). Every transition gets one deck
+with a transient per point, all switching inputs crossing 50% at the same instant, and its
+delay is the last 50% crossing of the output in its final direction minus that instant. Each
+single-input transition must agree with the delay and slew of our Liberty arc of the same side
+state within 1%, or the study stops. The two are separate decks of the same measurement, so a
+swapped edge or a wrong state shows there.
+
+Every transition with two or more switching inputs then gets one deck per slew and load. Two
+switching inputs take 21 skews from -1.5 to +1.5 times (slew / 0.6 + the larger single-input
+delay), spaced as the square of an even step so that they are denser near zero. Three take a
+9 by 9 grid of the same skews for the second and third input. Every skew point is a transient
+of its own from the DC state of v0, and the input crossings are measured, not assumed. The
+four rules use the transition table at the same slew and load, so no table is interpolated.
+An error is the prediction minus ngspice, in ps and in percent of the ngspice delay from the
+deciding input k*. ``tests/test_mis_second_deck.py`` compares one skew point with a deck
+written apart from the template.
+
+Tables go to ``build/study/CORNER/CELL.json``, plots and histograms to ``build/report/mis/``,
+and ``make study`` copies the summary to ``doc/results/``. CI runs one two-input and one
+three-input transition of nand3_1 at 174 ps and 39 fF (``tests/cases/ci_scope.toml``).
+
 Parts not built yet
 -------------------
 
@@ -129,9 +175,6 @@ term AT_j + D(s_(k*-1) -> s_j) and of AT_i + D(s_(i-1) -> s_j) for every input i
 Without it, three inputs of a21oi (output rising) or o21ai (output falling) switching together
 give a result that depends on the order of the tie and is faster than D(v0 -> v1). The rules
 part must show on a21oi and o21ai that equal arrivals give D(v0 -> v1) in every order.
-
-The skew sweeps of the propagation study follow the rule of the measurements: each skew
-point is a transient of its own that starts from the DC operating point of v0.
 
 The LVF checks will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each

@@ -59,8 +59,11 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        no catch.
      - serious
      - The transition-aware rule returns A_late alone when no input follows k*, and the
-       rising and falling NAND2 cases are separate tests. Not built yet.
-     - pending as ``ogive:build:rules`` and ``ogive:build:fault/rising_min_to_max``
+       rising and falling NAND2 cases are separate tests.
+     - ``test_slides_nand2_falling`` and ``test_slides_nand2_rising`` in
+       ``tests/test_rules.py``. Signoff's faults check plants
+       ``tests/faults/rising_min_to_max.patch``, and the rising test fails on its assertion
+       with 65.5 ps against 60.5 ps while the falling test passes
    * - R7
      - The cache key hashed the ``.spiceinit`` text only, so a rebuilt OSDI binary, an ngspice
        upgrade or a parser change left stale results in place.
@@ -110,7 +113,7 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        every i before k*. The rule is written into the rules part's description in
        doc/design.rst. Not built yet.
      - a test that equal arrivals give D(v0 -> v1) in every tie order on a21oi and o21ai,
-       with the rules part (pending as ``ogive:build:rules``); the simulated fact behind the
+       with the early term (pending as ``ogive:build:early-term``); the simulated fact behind the
        case in ``tests/test_review_cases.py``
    * - S2
      - No check compares the sigmas in the shipped LVF with a simulation, so swapped rise and

@@ -1,4 +1,4 @@
-"""Command line: ogive waveform | characterize | drive | pending."""
+"""Command line: ogive waveform | characterize | mis | drive | pending."""
 
 import argparse
 import json
@@ -12,6 +12,7 @@ from .kit import Kit, KitError
 
 DEFAULT_CORNER = "typ_1p20V_25C"
 DEFAULT_CELLS = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_inv_8"]
+STUDY_CELLS = ["sg13g2_nand3_1", "sg13g2_nor2_2"]
 
 
 def _command_line():
@@ -105,6 +106,61 @@ def cmd_characterize(arguments):
     print(f"wrote {summary}")
 
 
+def cmd_mis(arguments):
+    from . import mis, plots, report
+    from .cells import load_cell, transitions
+
+    points, names = None, None
+    if arguments.scope:
+        import tomllib
+        scope = tomllib.loads(Path(arguments.scope).read_text())["mis"]
+        arguments.corner, arguments.cells = scope["corner"], [scope["cell"]]
+        names = scope["transitions"]
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    if arguments.scope:
+        points = [(scope["slew"] * corner.header.time_unit,
+                   scope["load"] * corner.header.cap_unit)]
+    shape = wave.load(arguments.waveform)
+    runner = _runner(arguments, kit)
+    liberty_folder = Path(arguments.liberty_from or f"lib/{corner.name}")
+    made_by = arguments.made_by or _command_line()
+    out_study = Path(arguments.build) / "study" / corner.name
+    out_study.mkdir(parents=True, exist_ok=True)
+
+    studies = []
+    for name in arguments.cells:
+        started = time.time()
+        cell = load_cell(kit, corner.name, name)
+        library = liberty_folder / f"{name}.lib"
+        if not library.is_file():
+            raise KitError(f"{library} is missing; the study reads the cell's written Liberty")
+        slews, loads = index_from_liberty(library)
+        index = ([value * corner.header.time_unit for value in slews],
+                 [value * corner.header.cap_unit for value in loads])
+        steps = None
+        if names is not None:
+            steps = [step for step in transitions(cell) if step.name in names]
+            if len(steps) != len(names):
+                raise KitError(f"{name}: scope names transitions {names}, found "
+                               f"{[step.name for step in steps]}")
+        simulated = runner.simulated
+        record = mis.study(runner, corner, cell, index, library, shape, points, steps)
+        record.update(made_by=made_by, commit=report.commit(), workers=runner.workers,
+                      seconds=round(time.time() - started, 1),
+                      decks_simulated=runner.simulated - simulated)
+        path = out_study / f"{name}.json"
+        path.write_text(json.dumps(record, indent=1))
+        print(f"{path}: {len(record['sweeps'])} sweeps, {record['transients']} transients, "
+              f"{record['seconds']:.0f} s on {runner.workers} workers")
+        studies.append(record)
+
+    figures = plots.all_plots(studies, Path(arguments.build) / "report" / "mis" / corner.name)
+    summary = Path(arguments.build) / "report" / f"mis_{corner.name}.md"
+    report.mis_summary(studies, corner.name, made_by, summary)
+    print(f"wrote {len(figures)} plots and {summary}")
+
+
 def cmd_drive(arguments):
     from . import drive
     output = arguments.output or f"doc/results/waveform_{arguments.corner}.md"
@@ -140,6 +196,15 @@ def main(argv=None):
     command.add_argument("--scope", help="TOML with the corner and cells to build")
     command.add_argument("--made-by", help="command named in each file's first comment")
     command.set_defaults(run=cmd_characterize)
+
+    command = commands.add_parser("mis", help="transition tables, skew sweeps and rule errors")
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.add_argument("--cells", nargs="+", default=STUDY_CELLS)
+    command.add_argument("--waveform", default=str(wave.WAVEFORM))
+    command.add_argument("--liberty-from", help="folder of the written Liberty (lib/CORNER)")
+    command.add_argument("--scope", help="TOML whose [mis] table names a sample of the study")
+    command.add_argument("--made-by", help="command named in the summary")
+    command.set_defaults(run=cmd_mis)
 
     command = commands.add_parser("drive", help="gate-driven input against the library edge")
     command.add_argument("--corner", default=DEFAULT_CORNER)

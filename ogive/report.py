@@ -1,5 +1,7 @@
 """Short Markdown summaries of the studies, for doc/results/."""
 
+import math
+import statistics
 import subprocess
 from pathlib import Path
 
@@ -49,6 +51,180 @@ def nldm_summary(models, corner, command, runner, seconds, path):
         f"{runner.used.get('fallback', 0)} the fallback integration method. This run "
         f"simulated {runner.simulated} decks and took {runner.hits} from the cache, in "
         f"{seconds:.0f} s of wall time on {runner.workers} workers.",
+        "",
+        f"Made by `{command}` at commit {commit()}.",
+        "",
+    ])
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+
+
+RULES = {"sta": "STA", "naive": "naive", "aware": "transition-aware", "liberty": "Liberty STA"}
+EDGES = ("rise", "fall")
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{where} is {value!r}, not a finite number")
+
+
+def check_sweep(sweep, where):
+    for key in ("name", "edge", "switching", "reference", "slew", "load", "rows"):
+        if key not in sweep:
+            raise ValueError(f"{where} has no '{key}' field")
+    if sweep["edge"] not in EDGES:
+        raise ValueError(f"{where} has output edge {sweep['edge']!r}, not rise or fall")
+    switching = sweep["switching"]
+    if len(switching) < 2 or sweep["reference"] not in switching:
+        raise ValueError(f"{where} needs two or more switching inputs with the reference "
+                         f"among them, not {switching} and {sweep['reference']!r}")
+    finite(sweep["slew"], f"{where} slew")
+    finite(sweep["load"], f"{where} load")
+    if not sweep["rows"]:
+        raise ValueError(f"{where} has no rows")
+
+    skewed = sorted(pin for pin in switching if pin != sweep["reference"])
+    for index, row in enumerate(sweep["rows"]):
+        place = f"{where} row {index}"
+        for key in ("skew", "arrival", "spice", "deciding", "predictions", "error_ps",
+                    "error_pct"):
+            if key not in row:
+                raise ValueError(f"{place} has no '{key}' field")
+        if sorted(row["skew"]) != skewed:
+            raise ValueError(f"{place} has skews for {sorted(row['skew'])}, not {skewed}")
+        for pin, value in row["skew"].items():
+            finite(value, f"{place} skew of {pin}")
+        for pin in switching:
+            if pin not in row["arrival"]:
+                raise ValueError(f"{place} has no arrival for {pin}")
+            finite(row["arrival"][pin], f"{place} arrival of {pin}")
+        finite(row["spice"], f"{place} ngspice arrival")
+        if row["deciding"] not in switching:
+            raise ValueError(f"{place} names {row['deciding']!r} as deciding input, "
+                             f"which does not switch")
+        for group in ("predictions", "error_ps", "error_pct"):
+            for rule in RULES:
+                if rule not in row[group]:
+                    raise ValueError(f"{place} has no '{rule}' in {group}")
+                finite(row[group][rule], f"{place} {group} of {rule}")
+
+
+def check_study(study):
+    cell = study.get("cell", "a study without a cell name")
+    for key in ("cell", "corner", "inputs", "transients", "seconds", "workers", "sweeps"):
+        if key not in study:
+            raise ValueError(f"{cell}: the study has no '{key}' field")
+    for key in ("transients", "seconds", "workers"):
+        finite(study[key], f"{cell} {key}")
+    if not study["sweeps"]:
+        raise ValueError(f"{cell}: the study has no sweeps")
+    for index, sweep in enumerate(study["sweeps"]):
+        where = f"{cell} sweep {index} ({sweep.get('name', 'unnamed')})"
+        check_sweep(sweep, where)
+        for pin in sweep["switching"]:
+            if pin not in study["inputs"]:
+                raise ValueError(f"{where} switches {pin}, which is not an input of {cell}")
+
+
+def study_points(study):
+    """Every row of every sweep, carrying its sweep's transition, edge, slew and load."""
+    check_study(study)
+    points = []
+    for sweep in study["sweeps"]:
+        for row in sweep["rows"]:
+            points.append(dict(row, transition=sweep["name"], edge=sweep["edge"],
+                               slew=sweep["slew"], load=sweep["load"],
+                               switching=sweep["switching"], reference=sweep["reference"]))
+    return points
+
+
+def extremes(points, rule, unit="pct"):
+    """The point with the least and the point with the largest error of a rule."""
+    if unit not in ("pct", "ps"):
+        raise ValueError(f"error unit {unit!r} is neither pct nor ps")
+    if not points:
+        raise ValueError(f"no points to pick the extremes of {rule} from")
+    key = f"error_{unit}"
+    least = min(points, key=lambda point: point[key][rule])
+    largest = max(points, key=lambda point: point[key][rule])
+    return least, largest
+
+
+def skew_text(point):
+    reference = point["reference"]
+    pins = [pin for pin in point["switching"] if pin != reference]
+    skews = " and ".join(f"{pin} at {point['skew'][pin] * 1e12:+.1f} ps" for pin in pins)
+    return f"{skews} from {reference}"
+
+
+def place_text(point):
+    return (f"{point['transition']} {point['edge']}, slew {point['slew'] * 1e12:.1f} ps, "
+            f"load {point['load'] * 1e15:.2f} fF, {skew_text(point)}")
+
+
+def error_text(point, rule):
+    return (f"{point['error_pct'][rule]:+.2f}% or {point['error_ps'][rule]:+.2f} ps "
+            f"({place_text(point)})")
+
+
+def mis_summary(studies, corner, command, path):
+    if not studies:
+        raise ValueError("no MIS studies to summarise")
+    cells = [study.get("cell") for study in studies]
+    for study in studies:
+        check_study(study)
+        if study["corner"] != corner:
+            raise ValueError(f"{study['cell']}: the study is at {study['corner']}, not {corner}")
+        if cells.count(study["cell"]) > 1:
+            raise ValueError(f"{study['cell']} appears in more than one study")
+
+    # one table per cell, a row per rule and output edge
+    sections = []
+    for study in studies:
+        points = study_points(study)
+        rows = []
+        for rule, label in RULES.items():
+            for edge in EDGES:
+                chosen = [point for point in points if point["edge"] == edge]
+                if not chosen:
+                    continue
+                optimistic, pessimistic = extremes(chosen, rule)
+                median = statistics.median(point["error_pct"][rule] for point in chosen)
+                rows.append(f"| {label} | {edge} | {median:+.2f}% | "
+                            f"{error_text(optimistic, rule)} | {error_text(pessimistic, rule)} |")
+        sta = extremes(points, "sta", "ps")[1]
+        liberty = extremes(points, "liberty", "ps")[0]
+        sections += [
+            f"## {study['cell']}",
+            "",
+            "| Rule | Output | Median error | Most optimistic | Most pessimistic |",
+            "| --- | --- | --- | --- | --- |",
+            *rows,
+            "",
+            f"The largest STA pessimism is {sta['error_ps']['sta']:+.2f} ps "
+            f"({place_text(sta)}). The largest Liberty STA optimism is "
+            f"{liberty['error_ps']['liberty']:+.2f} ps ({place_text(liberty)}).",
+            "",
+        ]
+
+    # run totals
+    sweeps = sum(len(study["sweeps"]) for study in studies)
+    points = sum(len(sweep["rows"]) for study in studies for sweep in study["sweeps"])
+    transients = sum(study["transients"] for study in studies)
+    seconds = sum(study["seconds"] for study in studies)
+    workers = " and ".join(str(count) for count in sorted({study["workers"] for study in studies}))
+
+    text = "\n".join([
+        f"# Multiple-input switching at {corner}",
+        "",
+        "Every point is an ngspice transient of its own, and each skew point starts from the",
+        "DC operating point of its start vector. An error is the prediction minus the ngspice",
+        "output arrival, in ps and in percent of the ngspice delay from the deciding input.",
+        "A negative error is optimistic. The extremes in each table are picked by percent.",
+        "",
+        *sections,
+        f"The {sweeps} sweeps hold {points} points. The runs took {transients} transients and "
+        f"{seconds:.0f} s of wall time on {workers} workers.",
         "",
         f"Made by `{command}` at commit {commit()}.",
         "",

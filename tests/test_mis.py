@@ -1,0 +1,204 @@
+"""Skew sweeps: decks, parsing, study points and the errors reported per point."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ogive import mis
+from ogive import waveform as wave
+from ogive.cells import Cell, Transition, load_cell
+from ogive.spice import START, SpiceError, parse_log
+
+CASES = Path(__file__).parent / "cases"
+LIBRARY = Path(__file__).parent.parent / "lib" / "typ_1p20V_25C"
+
+NAND2 = Cell(name="nand2", ports=["Y", "A", "B", "VDD", "VSS"], inputs=["A", "B"],
+             output="Y", function="!(A&B)", area=1.0)
+PS = 1e-12
+
+
+def nand3(kit, corner):
+    return load_cell(kit, corner.name, "sg13g2_nand3_1")
+
+
+def test_skews_are_symmetric_and_denser_near_zero():
+    skews = mis.skew_values(21, 300.0)
+    assert len(skews) == 21 and skews[0] == -300.0 and skews[-1] == 300.0 and skews[10] == 0.0
+    assert np.allclose(skews, [-value for value in reversed(skews)])
+    steps = np.diff(skews[10:])
+    assert np.all(np.diff(steps) > 0)
+
+
+def test_sweep_sizes():
+    assert len(mis.sweep_offsets(["A", "B"], 1e-10)) == 21
+    grid = mis.sweep_offsets(["A", "B", "C"], 1e-10)
+    assert len(grid) == 81 and all(offset["A"] == 0.0 for offset in grid)
+    assert len({(offset["B"], offset["C"]) for offset in grid}) == 81
+    with pytest.raises(mis.StudyError):
+        mis.sweep_offsets(["A", "B", "C", "D"], 1e-10)
+
+
+def test_study_points_come_from_the_refined_index(corner):
+    slews = sorted(set(corner.slews) | {25e-12})
+    loads = sorted(set(corner.loads) | {2e-15})
+    found_slews, found_loads = mis.study_points(corner, slews, loads)
+    assert found_slews == [corner.slews[position] for position in mis.POSITIONS]
+    assert found_loads == [corner.loads[position] for position in mis.POSITIONS]
+    with pytest.raises(mis.StudyError, match="not in the refined index"):
+        mis.study_points(corner, slews[1:], loads)
+
+
+def test_every_run_starts_from_the_dc_state_of_v0(kit, corner):
+    cell = nand3(kit, corner)
+    step = Transition("111", "001", tuple(cell.inputs))
+    runs = [(174e-12, 39e-15, {"A": 0.0, "B": 60e-12}),
+            (174e-12, 39e-15, {"A": 0.0, "B": -60e-12})]
+    deck, expected = mis.deck_for(corner, cell, step, runs, wave.load())
+    control = deck[deck.index(".control"):]
+    assert control.count("\ntran ") == 2 and control.count("destroy all") == 2
+    for source in ("va", "vb"):
+        edges = re.findall(rf"alter @{source}\[pwl\] = \[ (\S+) (\S+) ", control)
+        assert edges == [("0", "1.2"), ("0", "1.2")]
+    assert re.search(r"^vc c 0 1\.2$", deck, re.M)
+    assert "when v(y)=0.6 rise=LAST" in deck
+    assert expected["r0_i"] == (0.0, 0.012, START) and expected["r1_v"] == (1.2, 0.012)
+    assert {"r0_ta", "r0_tb", "r0_a", "r0_s", "r1_a"} <= set(expected)
+
+
+def test_transition_with_held_output_has_no_deck(kit, corner):
+    cell = nand3(kit, corner)
+    with pytest.raises(mis.StudyError, match="unchanged"):
+        mis.deck_for(corner, cell, Transition("110", "001", tuple(cell.inputs)),
+                     [(174e-12, 39e-15, {"A": 0.0, "B": 0.0, "C": 0.0})], wave.load())
+
+
+def test_garbled_sweep_log_fails(kit, corner):
+    cell = nand3(kit, corner)
+    step = Transition("111", "001", tuple(cell.inputs))
+    runs = [(174e-12, 39e-15, {"A": 0.0, "B": 0.0}), (174e-12, 39e-15, {"A": 0.0, "B": 60e-12})]
+    _, expected = mis.deck_for(corner, cell, step, runs, wave.load())
+    with pytest.raises(SpiceError, match="r1_(a|tb) missing"):
+        parse_log((CASES / "sweep_garbled.out").read_text(), expected)
+
+
+def job_values(kit, corner, arrival_b, output=413e-12):
+    cell = nand3(kit, corner)
+    step = Transition("111", "001", tuple(cell.inputs))
+    job = mis.job_for(corner, cell, step, [(174e-12, 39e-15, {"A": 0.0, "B": 60e-12})],
+                      wave.load(), "case")
+    values = {key: 0.0 for key in job.expected}
+    values.update(r0_ta=248e-12, r0_tb=arrival_b, r0_a=output, r0_s=190e-12)
+    return job, values
+
+
+def test_read_runs_takes_the_measured_crossings(kit, corner):
+    job, values = job_values(kit, corner, 308e-12)
+    record = mis.read_runs(job, values)[0]
+    assert record["arrival"] == {"A": 248e-12, "B": 308e-12} and record["spice"] == 413e-12
+
+
+@pytest.mark.parametrize("arrival_b, output", [(308.1e-12, 413e-12), (308e-12, math.nan)])
+def test_read_runs_refuses_a_misplaced_or_missing_figure(kit, corner, arrival_b, output):
+    job, values = job_values(kit, corner, arrival_b, output)
+    with pytest.raises(mis.StudyError):
+        mis.read_runs(job, values)
+
+
+SLIDES = {("00", "11"): 55.3 * PS, ("01", "11"): 46.5 * PS, ("10", "11"): 42.7 * PS,
+          ("11", "00"): 30.5 * PS, ("11", "01"): 50.5 * PS, ("11", "10"): 53.0 * PS}
+ARCS = {("A", "fall"): 50.0 * PS, ("B", "fall"): 44.0 * PS,
+        ("A", "rise"): 51.0 * PS, ("B", "rise"): 54.0 * PS}
+
+
+def test_errors_of_a_falling_point_by_hand():
+    # deciding input B (k* = 2), so the delay from it is 80 - 35 = 45 ps
+    record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 80 * PS,
+              "offset": {"A": 0.0, "B": 25 * PS}}
+    row = mis.evaluate(NAND2, Transition("00", "11", ("A", "B")), record, SLIDES, ARCS)
+    assert row["deciding"] == "B"
+    assert row["skew"]["B"] == pytest.approx(25 * PS)
+    expected = {"sta": 10.3, "naive": 10.3, "aware": -2.3, "liberty": -1.0}
+    for rule, error in expected.items():
+        assert row["error_ps"][rule] == pytest.approx(error, abs=1e-6)
+        assert row["error_pct"][rule] == pytest.approx(100 * error / 45.0, abs=1e-6)
+
+
+def test_errors_of_a_rising_point_by_hand():
+    # deciding input A (k* = 1): the delay is measured from A at 10 ps
+    record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 58 * PS,
+              "offset": {"A": 0.0, "B": 25 * PS}}
+    row = mis.evaluate(NAND2, Transition("11", "00", ("A", "B")), record, SLIDES, ARCS)
+    assert row["deciding"] == "A"
+    assert row["error_ps"]["aware"] == pytest.approx(2.5, abs=1e-6)
+    assert row["error_pct"]["aware"] == pytest.approx(100 * 2.5 / 48.0, abs=1e-6)
+    assert row["error_ps"]["sta"] == pytest.approx(30.0, abs=1e-6)
+    assert row["error_ps"]["liberty"] == pytest.approx(35.0 + 54.0 - 58.0, abs=1e-6)
+
+
+def test_output_before_its_deciding_input_fails():
+    record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 30 * PS,
+              "offset": {"A": 0.0, "B": 25 * PS}}
+    with pytest.raises(mis.StudyError, match="deciding input B"):
+        mis.evaluate(NAND2, Transition("00", "11", ("A", "B")), record, SLIDES, ARCS)
+
+
+@pytest.mark.parametrize("first, second", [(42.7, 46.5), (46.5, 42.7)])
+def test_reach_takes_the_larger_single_input_delay(first, second):
+    entries = {key: {"delay": value} for key, value in SLIDES.items()}
+    entries[("01", "11")] = {"delay": first * PS}
+    entries[("10", "11")] = {"delay": second * PS}
+    reach = mis.reach(NAND2, Transition("00", "11", ("A", "B")), entries, 60 * PS)
+    assert reach == pytest.approx(1.5 * (100.0 + 46.5) * PS)
+
+
+def flat(value):
+    return (np.array([10.0, 20.0]) * PS, np.array([1.0, 2.0]) * 1e-15,
+            np.full((2, 2), value * PS))
+
+
+@pytest.mark.parametrize("low, high", [("01", "10"), ("10", "01")])
+def test_liberty_agreement_reports_the_worst_share(low, high):
+    arcs = {(pin, edge, None): {"delay": flat(100.0), "slew_out": flat(80.0)}
+            for pin in "AB" for edge in ("rise", "fall")}
+    entries = {(start, end): {"delay": 100.0 * PS, "slew_out": 80.0 * PS}
+               for start, end in SLIDES}
+    entries[(low, "11")]["delay"] = 98.0 * PS
+    entries[(high, "11")]["delay"] = 103.0 * PS
+    share, where = mis.liberty_agreement(NAND2, {(15 * PS, 1.5e-15): entries}, arcs)
+    assert share == pytest.approx(100.0 / 103.0 - 1.0)
+    assert where.startswith(f"delay of {high}->11")
+
+
+def test_state_arc_prefers_the_group_of_its_own_side_state():
+    arcs = {("A", "fall", None): {"delay": flat(100.0)},
+            ("A", "fall", "B"): {"delay": flat(90.0)}}
+    step = Transition("01", "11", ("A", "B"))
+    assert mis.state_arc(arcs, NAND2, step)["delay"][2][0, 0] == pytest.approx(90.0 * PS)
+    del arcs[("A", "fall", "B")]
+    arcs[("A", "fall", "!B")] = {"delay": flat(90.0)}
+    with pytest.raises(mis.StudyError, match="when B"):
+        mis.state_arc(arcs, NAND2, step)
+
+
+def test_liberty_arcs_of_the_committed_library(kit, corner):
+    cell = nand3(kit, corner)
+    arcs = mis.liberty_arcs(LIBRARY / "sg13g2_nand3_1.lib", cell, corner.header)
+    assert set(arcs) == {(pin, edge, None) for pin in "ABC" for edge in ("rise", "fall")}
+    slews, loads, values = arcs[("A", "fall", None)]["delay"]
+    assert slews[0] == pytest.approx(18.6e-12) and loads[0] == pytest.approx(1e-15)
+    assert 10e-12 < values[0, 0] < 1e-9
+
+
+def test_liberty_arcs_missing_file_or_arc_fails(kit, corner, tmp_path):
+    cell = nand3(kit, corner)
+    with pytest.raises(mis.StudyError, match="missing"):
+        mis.liberty_arcs(tmp_path / "none.lib", cell, corner.header)
+    text = (LIBRARY / "sg13g2_nand3_1.lib").read_text()
+    cut = text.replace('related_pin : "C";', 'related_pin : "D";')
+    assert cut != text
+    (tmp_path / "cut.lib").write_text(cut)
+    with pytest.raises(mis.StudyError, match="'C'"):
+        mis.liberty_arcs(tmp_path / "cut.lib", cell, corner.header)

@@ -67,13 +67,16 @@ def _time(value):
     return f"{value:.12g}"
 
 
+def slew_thresholds(header):
+    """Lower and upper slew shares, rise then fall."""
+    return tuple(header.threshold(f"slew_{bound}_threshold_pct_{edge}")
+                 for edge in ("rise", "fall") for bound in ("lower", "upper"))
+
+
 def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS):
     header = corner.header
     vdd = corner.vdd
-    lower_rise = header.threshold("slew_lower_threshold_pct_rise")
-    upper_rise = header.threshold("slew_upper_threshold_pct_rise")
-    lower_fall = header.threshold("slew_lower_threshold_pct_fall")
-    upper_fall = header.threshold("slew_upper_threshold_pct_fall")
+    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
     positive = run.sense == "positive_unate"
 
     rendered_points, expected = [], {}

@@ -9,7 +9,7 @@ from . import cells, grid, rules
 from . import waveform as wave
 from .characterize import (DRIVE_OHMS, FALLBACK_METHOD, FAST_OHMS, OPTIONS, SELF_FARADS,
                            SETTLE_TAUS, SETTLED_SHARE, STEP_SLEW_SHARE, STEPS_PER_EDGE,
-                           _format, _time)
+                           _format, _time, slew_thresholds)
 from .spice import START, Job, render
 
 # study points: positions in the kit's template index, which every refined index keeps
@@ -66,10 +66,7 @@ def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS)
     """
     header = corner.header
     vdd = corner.vdd
-    lower_rise = header.threshold("slew_lower_threshold_pct_rise")
-    upper_rise = header.threshold("slew_upper_threshold_pct_rise")
-    lower_fall = header.threshold("slew_lower_threshold_pct_fall")
-    upper_fall = header.threshold("slew_upper_threshold_pct_fall")
+    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
     if header.threshold("input_threshold_pct_rise") != header.threshold("input_threshold_pct_fall"):
         raise ValueError("input thresholds differ between rise and fall")
     middle = header.threshold("input_threshold_pct_rise")

@@ -167,6 +167,20 @@ def error_text(point, rule):
             f"({place_text(point)})")
 
 
+def transition_rows(points):
+    """A table row per transition: least and greatest error of each rule, in percent."""
+    names = list(dict.fromkeys(point["transition"] for point in points))
+    rows = []
+    for name in names:
+        chosen = [point for point in points if point["transition"] == name]
+        ranges = []
+        for rule in RULES:
+            least, largest = extremes(chosen, rule)
+            ranges.append(f"{least['error_pct'][rule]:+.1f} to {largest['error_pct'][rule]:+.1f}")
+        rows.append(f"| {name} | {chosen[0]['edge']} | " + " | ".join(ranges) + " |")
+    return rows
+
+
 def mis_summary(studies, corner, command, path):
     if not studies:
         raise ValueError("no MIS studies to summarise")
@@ -200,6 +214,13 @@ def mis_summary(studies, corner, command, path):
             "| Rule | Output | Median error | Most optimistic | Most pessimistic |",
             "| --- | --- | --- | --- | --- |",
             *rows,
+            "",
+            "Per transition, the least and the greatest error of each rule over all its slews,",
+            "loads and skews, in percent:",
+            "",
+            "| Transition | Output | " + " | ".join(RULES.values()) + " |",
+            "| --- | --- |" + " --- |" * len(RULES),
+            *transition_rows(points),
             "",
             f"The largest STA pessimism is {sta['error_ps']['sta']:+.2f} ps "
             f"({place_text(sta)}). The largest Liberty STA optimism is "

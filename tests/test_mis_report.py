@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ogive import plots
-from ogive.report import extremes, mis_summary
+from ogive.report import extremes, mis_summary, study_points, transition_rows
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p20V_25C"
@@ -114,3 +114,10 @@ def test_all_plots(tmp_path):
     assert len(paths) == 3 + 8
     assert tmp_path / "sg13g2_nand3_1_000_to_111_150.0ps_10.00fF.png" in paths
     assert all(path.stat().st_size > 0 for path in paths)
+
+
+def test_transition_rows_of_small_case():
+    rows = transition_rows(study_points(small_study()))
+    assert len(rows) == 2
+    assert rows[0].startswith("| 001->111 | fall | +9.0 to +30.0 | ")
+    assert rows[1].startswith("| 000->111 | fall | ")

@@ -2,18 +2,19 @@
 
 ogive-skew measures how pessimistic per-arc worst-case delays are when two or more inputs of a
 gate switch close together, for users of the open SG13G2 kit. We characterise sg13g2_stdcell
-cells with our own ngspice runs, write Liberty that OpenSTA and Yosys read, and (in parts still
-to come) compare three arrival-propagation rules against ngspice.
+cells with our own ngspice runs, write Liberty that OpenSTA and Yosys read, and compare three
+arrival-propagation rules against ngspice.
 
 Built so far are the characteriser and its first cells, sg13g2_nand3_1, sg13g2_nor2_2 and
-sg13g2_inv_8 at typ_1p20V_25C, written as NLDM Liberty in `lib/typ_1p20V_25C/`. Everything not
-built yet has a row in `signoff/pending`. doc/design.rst explains the method.
+sg13g2_inv_8 at typ_1p20V_25C, written as NLDM Liberty in `lib/typ_1p20V_25C/`, and the
+multiple-input switching study of nand3_1 and nor2_2. Everything not built yet has a row in
+`signoff/pending`. doc/design.rst explains the method.
 
 ## Set-up and the two commands
 
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`,
 GNU make and Python 3.11 or newer. The Python packages (numpy, scipy, jinja2, liberty-parser,
-tqdm and pytest) come from PyPI into `.venv`, which the Makefile creates on first use. Every
+tqdm, matplotlib and pytest) come from PyPI into `.venv`, which the Makefile creates on first use. Every
 package is served under its own name.
 
     make          # main job: characterise the built cells at typ_1p20V_25C, then signoff
@@ -21,14 +22,17 @@ package is served under its own name.
 
 `make` refines the table index from scratch and writes `build/lib/typ_1p20V_25C/`, then runs
 signoff. `make release` does the same characterisation and copies the files into the
-committed `lib/`. `make ci-rebuild` measures only the committed index, as CI does, and
-`.ci/run` is the whole CI job. `-j` (or `JOBS=N` for make) sets the number of ngspice workers,
+committed `lib/`. `make ci-rebuild` measures only the committed index, as CI does. `make study`
+runs the multiple-input switching study of nand3_1 and nor2_2 against the committed library
+and copies its summary to `doc/results/`, and `make ci-study` runs the sample of it that CI
+runs. `.ci/run` is the whole CI job. `-j` (or `JOBS=N` for make) sets the number of ngspice workers,
 one per core by default.
 
 | Command | What it does |
 | --- | --- |
 | `ogive waveform` | measures the library input edge into `spec/waveform.toml` |
 | `ogive characterize` | NLDM tables and Liberty for the given cells and corner |
+| `ogive mis` | vector-transition tables, skew sweeps and the errors of the four propagation rules |
 | `ogive drive` | compares a gate-driven input with the library edge and a ramp |
 | `ogive pending` | prints `signoff/pending` and refuses rows that may not stand open, such as an accuracy check |
 
@@ -48,3 +52,4 @@ missing, the best last line is `SIGNOFF OPEN`, and what is open stands in `signo
 | Signoff arcs items (5% or 2 ps, on and between grid points) | 54 of 54 pass | the same run |
 | Index after refinement | see doc/results/nldm_typ_1p20V_25C.md | `make release` |
 | Gate-driven input against the library edge | see doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
+| Rule errors under multiple-input switching, nand3_1 and nor2_2 | see doc/results/mis_typ_1p20V_25C.md | `make study` |

@@ -4,7 +4,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CORNER ?= typ_1p20V_25C
-CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_inv_8
+CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 \
+	sg13g2_inv_8 sg13g2_buf_1
 STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2
 OGIVE := $(BIN)/ogive -j $(JOBS)
 
@@ -32,9 +33,11 @@ characterize: venv
 
 # refined index from scratch, written into the committed library
 release: venv
-	$(OGIVE) characterize --corner $(CORNER) --cells $(CELLS) --made-by "make release"
-	mkdir -p lib/$(CORNER) doc/results
+	$(OGIVE) characterize --corner $(CORNER) --cells $(CELLS) --made-by "make release" \
+		--combined build/lib/combined/$(CORNER).lib
+	mkdir -p lib/$(CORNER) lib/combined doc/results
 	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib) lib/$(CORNER)/
+	cp build/lib/combined/$(CORNER).lib lib/combined/
 	cp build/report/nldm_$(CORNER).md doc/results/
 
 # the CI sample, measured on the committed index only

@@ -7,9 +7,10 @@ CORNER ?= typ_1p20V_25C
 CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 \
 	sg13g2_inv_8 sg13g2_buf_1
 STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2
-OGIVE := $(BIN)/ogive -j $(JOBS)
+# the package is taken from this folder, so a patched copy of the project runs its own code
+OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
-.PHONY: all venv test waveform characterize release ci-rebuild study ci-study signoff pending drive clean
+.PHONY: all venv test waveform characterize release relib ci-rebuild study ci-study signoff pending drive clean
 
 # main job: characterise the built cells at the default corner, then sign off
 all: characterize signoff
@@ -40,6 +41,12 @@ release: venv
 	cp build/lib/combined/$(CORNER).lib lib/combined/
 	cp build/report/nldm_$(CORNER).md doc/results/
 
+# one committed cell written again on its committed index, for a fault that patches the writer
+relib: venv
+	$(OGIVE) -q characterize --corner $(CORNER) --cells $(CELL) --index-from lib/$(CORNER) \
+		--made-by "make relib CELL=$(CELL)"
+	cp build/lib/$(CORNER)/$(CELL).lib lib/$(CORNER)/
+
 # the CI sample, measured on the committed index only
 ci-rebuild: venv
 	$(OGIVE) -q characterize --scope tests/cases/ci_scope.toml --index-from lib/$(CORNER) \
@@ -59,7 +66,7 @@ signoff:
 	signoff run signoff/sg13g2.toml
 
 pending: venv
-	$(BIN)/ogive pending
+	$(OGIVE) pending
 
 drive: venv
 	$(OGIVE) drive --corner $(CORNER)

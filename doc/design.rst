@@ -108,6 +108,19 @@ unconditional group per pin follows. Each of its points is taken whole from the 
 largest delay at that point, delay and slew together, because signoff compares the
 unconditional arc with the slowest state. Its ``timing_sense`` is taken over all states.
 
+Two states can tie on delay and still differ in slew. On a21oi_1 B1 with the output falling,
+A1 high and A2 low is the slowest state at 538 of the 552 points of the first release run, and
+at the other 14 A1 and A2 low is slower by at most 0.034%, with a slew up to 29% smaller.
+Taking the slowest state point by point made the slew table jump between the two, so that
+interpolation missed by 18% at 2469 ps and 4.4 fF and the index grew to its limit of 24
+points without converging. States whose delays lie within 0.2% or 0.25 ps of the largest
+therefore count as tied, which is the resolution of our measurement (``tests/test_step.py``),
+and among tied states the one with the largest slew is taken. On a21oi_1 B1 this picks A1 high
+and A2 low at every point. Signoff still compares with the strictly slowest state, so
+``[models] differs`` names the tie with its measured figures, and ``tests/test_library.py``
+checks on the committed files that every unconditional point is one conditional state's delay
+and slew, with a delay within the tie band of the largest.
+
 Runs and cache
 --------------
 

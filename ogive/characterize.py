@@ -201,10 +201,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
 
     runs = arc_runs(cell)
     names = [f"{run_number}:{name}" for run_number in range(len(runs)) for name in TIMES]
-    # the unconditional arc of a pin with several side states is refined as a table of its
-    # own, because interpolating it mixes states where they cross between grid points
     merged_pins = [pin for pin in cell.inputs if sum(run.pin == pin for run in runs) > 1]
-    names += [f"{pin}-unconditional:{name}" for pin in merged_pins for name in TIMES]
 
     def ask(points):
         measured = measure(runner, kit, corner, cell, runs, points, shape)
@@ -212,9 +209,11 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
         for point in points:
             found[point] = {f"{number}:{name}": measured[run][point][name]
                             for number, run in enumerate(runs) for name in TIMES}
+            # point by point, for a table that no single state can serve
             for pin in merged_pins:
-                merged = liberty.unconditional([measured[run][point] for run in runs
-                                                if run.pin == pin])
+                merged = liberty.unconditional(
+                    [measured[run][point] for run in runs if run.pin == pin],
+                    {delay: None for delay, _ in liberty.PAIRS})
                 found[point].update({f"{pin}-unconditional:{name}": float(merged[name])
                                      for name in TIMES})
             found[point]["capacitance"] = {
@@ -222,11 +221,42 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
                       measured[run][point]["fall_capacitance"]) for run in runs}
         return found
 
+    def choose(known):
+        """Per pin and output edge, the state that serves the whole unconditional table."""
+        chosen = {}
+        for pin in merged_pins:
+            numbers = [number for number, run in enumerate(runs) if run.pin == pin]
+            chosen[pin] = {}
+            for delay, slew in liberty.PAIRS:
+                delays = [[known[point][f"{number}:{delay}"] for point in known]
+                          for number in numbers]
+                slews = [[known[point][f"{number}:{slew}"] for point in known]
+                         for number in numbers]
+                chosen[pin][delay] = liberty.single_state(delays, slews)
+        return chosen
+
     if index is None:
         result = grid.refine(ask, grid.first_interval(corner.slews),
                              grid.first_interval(corner.loads), names)
+        rounds, log_rounds, split = result.rounds, list(result.log), []
+        # a table that no single state serves is refined as a table of its own, because
+        # interpolating it mixes states where they cross between grid points
+        while True:
+            chosen = choose(result.known)
+            more = [f"{pin}-unconditional:{name}" for pin, pairs in chosen.items()
+                    for delay, slew in liberty.PAIRS if pairs[delay] is None
+                    for name in (delay, slew)]
+            more = [name for name in more if name not in split]
+            if not more:
+                break
+            split += more
+            result = grid.refine(ask, result.slews, result.loads, names + split,
+                                 max_rounds=max(grid.MAX_ROUNDS - rounds, 0))
+            rounds += result.rounds
+            log_rounds += result.log
+        result.rounds = rounds
         slews, loads, known = result.slews, result.loads, result.known
-        refinement = {"rounds": result.rounds, "log": result.log,
+        refinement = {"rounds": result.rounds, "log": log_rounds, "split": split,
                       "worst": {name: {"ratio": float(ratio), "point": list(point),
                                        "measured": float(measured), "interpolated": float(value)}
                                 for name, (ratio, point, measured, value)
@@ -237,6 +267,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
     else:
         slews, loads = sorted(index[0]), sorted(index[1])
         known = ask([(s, l) for s in slews for l in loads])
+        chosen = choose(known)
         refinement = None
 
     middle = (corner.slews[len(corner.slews) // 2], corner.loads[len(corner.loads) // 2])
@@ -253,6 +284,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
     return {
         "cell": cell.name, "corner": corner.name, "inputs": cell.inputs, "output": cell.output,
         "function": cell.function, "area": round(cell.area, 6), "slews": slews, "loads": loads,
-        "runs": model_runs, "capacitance": capacitance, "capacitance_point": list(middle),
+        "runs": model_runs, "unconditional": chosen, "capacitance": capacitance,
+        "capacitance_point": list(middle),
         "refinement": refinement, "points_measured": len(known),
     }

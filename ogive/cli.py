@@ -64,6 +64,7 @@ def index_from_liberty(path):
 def cmd_characterize(arguments):
     from . import characterize, liberty
     from .cells import load_cell
+    from .checks.library import unconditional_problems
 
     if arguments.scope:
         import tomllib
@@ -94,6 +95,9 @@ def cmd_characterize(arguments):
                      f"of the kit's {name}; do not edit.")
         path = liberty.write([model], corner.header, corner.name, kit.name,
                              f"ogive_{name}_{corner.name}", generated, out_lib / f"{name}.lib")
+        problems, _ = unconditional_problems(path, corner.header.time_unit)
+        if problems:
+            raise KitError(f"{path}: unconditional arc is not the slowest state: {problems[0]}")
         print(f"{path}: index {len(model['slews'])} x {len(model['loads'])}, "
               f"{model['points_measured']} points")
         models.append(model)
@@ -182,6 +186,29 @@ def cmd_pending(arguments):
         raise SystemExit(status)
 
 
+def cmd_mapping(arguments):
+    from .checks import mapping
+    mapping.main(arguments.corner, arguments.liberty or f"lib/combined/{arguments.corner}.lib",
+                 arguments.liberty_from or f"lib/{arguments.corner}", arguments.build,
+                 arguments.made_by or _command_line(), arguments.design, arguments.top)
+
+
+def cmd_paths(arguments):
+    from . import paths
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    shape = wave.load(arguments.waveform)
+    runner = _runner(arguments, kit)
+    chains = arguments.chains or sorted(Path("tests/cases/paths").glob("*.v"))
+    summary = Path(arguments.build) / "report" / f"paths_{corner.name}.md"
+    failures = paths.main(kit, corner, chains, Path(arguments.liberty or f"lib/{corner.name}"),
+                          [value * 1e-12 for value in arguments.slews], shape, runner,
+                          arguments.hand_sum, arguments.build, _command_line(), summary)
+    print(f"wrote {summary}")
+    if failures:
+        raise paths.PathError(f"{len(failures)} failed: " + "; ".join(failures))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogive")
     parser.add_argument("--kit", default="ihp-sg13g2")
@@ -222,6 +249,29 @@ def main(argv=None):
     command = commands.add_parser("pending", help="print the open items; refuse accuracy rows")
     command.add_argument("path", nargs="?", default="signoff/pending")
     command.set_defaults(run=cmd_pending)
+
+    command = commands.add_parser("mapping", help="Yosys mapping onto the combined library, "
+                                  "proved and timed")
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.add_argument("--liberty", help="combined Liberty (lib/combined/CORNER.lib)")
+    command.add_argument("--liberty-from", help="folder of the per-cell Liberty (lib/CORNER)")
+    command.add_argument("--design", default="tests/cases/adder4.v")
+    command.add_argument("--top", default="adder4")
+    command.add_argument("--made-by", help="command named in the summary")
+    command.set_defaults(run=cmd_mapping)
+
+    command = commands.add_parser("paths", help="path delays of cell chains, OpenSTA "
+                                  "against ngspice")
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.add_argument("--liberty", help="folder of our Liberty, a file per cell (lib/CORNER)")
+    command.add_argument("--chains", nargs="+", help="structural Verilog of the chains "
+                         "(tests/cases/paths/*.v)")
+    command.add_argument("--slews", nargs="+", type=float, default=[18.6, 174.0],
+                         help="input slews in ps")
+    command.add_argument("--hand-sum", default="all_five",
+                         help="chain whose rising path at the last slew is summed by hand")
+    command.add_argument("--waveform", default=str(wave.WAVEFORM))
+    command.set_defaults(run=cmd_paths)
 
     arguments = parser.parse_args(argv)
     try:

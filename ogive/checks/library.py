@@ -1,0 +1,106 @@
+"""Checks on written Liberty that signoff makes only in part."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from ..liberty import TIE_FLOOR, TIE_SHARE
+
+PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+
+
+class LibraryError(Exception):
+    pass
+
+
+def _values(timing, name, path):
+    tables = timing.get_groups(name)
+    if len(tables) != 1:
+        raise LibraryError(f"{path}: a timing group has {len(tables)} {name} tables")
+    return np.asarray(tables[0].get_array("values"), dtype=float)
+
+
+def unconditional_problems(path, time_unit):
+    """Unconditional points that are no conditional state's own delay and slew, or too fast.
+
+    signoff accepts any one state once `[models] differs` names side states, so this keeps
+    the unconditional arc at the slowest state within the tie band.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"{path} is missing")
+    library = parse_liberty(path.read_text())
+    problems, checked = [], 0
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            groups = {}
+            for timing in pin.get_groups("timing"):
+                related = str(timing.get("related_pin")).strip('"')
+                condition = timing.get("when")
+                groups.setdefault(related, []).append(
+                    (None if condition is None else str(condition).strip('"'), timing))
+            for related, timings in groups.items():
+                plain = [timing for condition, timing in timings if condition is None]
+                states = [(condition, timing) for condition, timing in timings
+                          if condition is not None]
+                if len(plain) != 1:
+                    raise LibraryError(f"{path}: {name} {related} has {len(plain)} "
+                                       f"unconditional groups")
+                if not states:
+                    continue
+                for delay, slew in PAIRS:
+                    merged = (_values(plain[0], delay, path), _values(plain[0], slew, path))
+                    each = [(_values(timing, delay, path), _values(timing, slew, path))
+                            for _, timing in states]
+                    delays = np.array([pair[0] for pair in each])
+                    largest = delays.max(axis=0)
+                    for point in np.ndindex(merged[0].shape):
+                        checked += 1
+                        owners = [condition for (condition, _), pair in zip(states, each)
+                                  if pair[0][point] == merged[0][point]
+                                  and pair[1][point] == merged[1][point]]
+                        where = f"{name} {related} {delay} at {point}"
+                        if not owners:
+                            problems.append(f"{where}: {merged[0][point]:g} with "
+                                            f"{merged[1][point]:g} is no state's pair")
+                            continue
+                        band = max(TIE_SHARE * largest[point], TIE_FLOOR / time_unit)
+                        if largest[point] - merged[0][point] > band:
+                            problems.append(f"{where}: {merged[0][point]:g} is below the "
+                                            f"slowest state's {largest[point]:g}")
+    return problems, checked
+
+
+def cell_groups(text, path):
+    """Each cell group's text, by name, from a Liberty file we wrote."""
+    found = {}
+    for match in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M):
+        end = text.find("\n  }\n", match.end())
+        if end < 0:
+            raise LibraryError(f"{path}: cell {match.group(1)} is not closed")
+        found[match.group(1)] = text[match.start():end]
+    if not found:
+        raise LibraryError(f"{path}: no cell group")
+    return found
+
+
+def combined_problems(combined, singles):
+    """Cells of the combined library that differ from their own files, or are missing."""
+    combined = Path(combined)
+    if not combined.is_file():
+        raise LibraryError(f"{combined} is missing")
+    together = cell_groups(combined.read_text(), combined)
+    problems = []
+    for single in map(Path, singles):
+        for name, text in cell_groups(single.read_text(), single).items():
+            if name not in together:
+                problems.append(f"{name} is missing from {combined}")
+            elif together[name] != text:
+                problems.append(f"{name} in {combined} differs from {single}")
+    extra = set(together) - {name for single in map(Path, singles)
+                             for name in cell_groups(single.read_text(), single)}
+    problems += [f"{name} in {combined} has no file of its own" for name in sorted(extra)]
+    return problems

@@ -147,7 +147,13 @@ value.
 each switching input the worst delay of any transition with the same output edge in which that
 input switches. Naive adds D(v0 -> v1) to the last arrival. The transition-aware rule takes
 A_late over the inputs up to k* and, when inputs follow k*, the MIN of A_late and A_early. A
-late candidate whose start state already shows the final output is skipped. Liberty STA adds
+late candidate whose start state already shows the final output is skipped. One change from
+the second review of the plan is built in. Each early candidate j after k* takes the MAX of
+its own term AT_j + D(s_(k*-1) -> s_j) and of AT_i + D(s_(i-1) -> s_j) for every input i
+before k*. Without it, three inputs of a21oi (output rising) or o21ai (output falling)
+switching together give a result that depends on the order of the tie and is faster than
+D(v0 -> v1). NAND and NOR outputs have no input both before k* and after it, so the change
+leaves them as the slides have them. Liberty STA adds
 each input's unconditional arc from our written Liberty, which is what OpenSTA does with
 per-arc tables. A missing table entry, arc or arrival is an error. The example of On the
 Improvement of Statistical Timing Analysis (slides 12 to 15) is a unit test, with the falling
@@ -182,12 +188,8 @@ three-input transition of nand3_1 at 174 ps and 39 fF (``tests/cases/ci_scope.to
 Parts not built yet
 -------------------
 
-The propagation rules follow the architecture, with one change from the second review of the
-plan. In the transition-aware rule, each early candidate j after k* takes the MAX of its own
-term AT_j + D(s_(k*-1) -> s_j) and of AT_i + D(s_(i-1) -> s_j) for every input i before k*.
-Without it, three inputs of a21oi (output rising) or o21ai (output falling) switching together
-give a result that depends on the order of the tie and is faster than D(v0 -> v1). The rules
-part must show on a21oi and o21ai that equal arrivals give D(v0 -> v1) in every order.
+The study of a21oi_1, o21ai_1 and mux2_1 must show on the measured tables of a21oi and o21ai
+that equal arrivals give D(v0 -> v1) in every tie order.
 
 The LVF checks will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each

@@ -54,6 +54,9 @@ def naive(cell, table, transition, arrivals):
 def aware(cell, table, transition, arrivals, order=None):
     """Transition-aware arrival: the inputs up to k* must all arrive, later ones can only help.
 
+    Each early candidate j also takes AT_i + D(s_(i-1) -> s_j) for every input i before k*,
+    so that inputs arriving together give D(v0 -> v1) whatever order the tie is sorted in.
+
     order fixes the arrival order, for ties; by default inputs are sorted by arrival.
     """
     _switching(cell, transition, arrivals)
@@ -68,8 +71,13 @@ def aware(cell, table, transition, arrivals, order=None):
             if cells.output(cell, states[j - 1]) != final]
     if not late:
         raise RuleError(f"{cell.name} {transition.name}: no input decides the output")
-    early = [arrivals[order[j - 1]] + _delay(table, states[decided - 1], states[j])
-             for j in range(decided + 1, len(states))]
+    # an early candidate cannot beat the inputs before k* either, each switching with it
+    early = []
+    for j in range(decided + 1, len(states)):
+        terms = [arrivals[order[j - 1]] + _delay(table, states[decided - 1], states[j])]
+        terms += [arrivals[order[i - 1]] + _delay(table, states[i - 1], states[j])
+                  for i in range(1, decided) if cells.output(cell, states[i - 1]) != final]
+        early.append(max(terms))
 
     # a NAND output falling has no input after k*, so A_late stands alone
     if not early:

@@ -168,3 +168,17 @@ def test_prefixes_and_deciding_input_on_a_nand3_hazard():
 def test_prefixes_refuse_a_wrong_order():
     with pytest.raises(cells.FunctionError):
         cells.prefixes(NAND3, transition(NAND3, "000->111"), ["A", "B"])
+
+
+A21OI = gate("a21oi", "!((A1&A2)|B1)", ["A1", "A2", "B1"])
+
+
+def test_early_term_counts_the_inputs_before_k():
+    # the second review's case: B1, A1, A2 falling together, sorted in that order, so k* = 2
+    # and the early candidate A2 would otherwise take D(110->000) = 101.5 ps from s_1
+    entries = table({"111->010": 130.0, "110->010": 125.0, "110->000": 101.5,
+                     "111->000": 113.0})
+    step = transition(A21OI, "111->000")
+    arrivals = {"A1": 0.0, "A2": 0.0, "B1": 0.0}
+    got = rules.aware(A21OI, entries, step, arrivals, order=["B1", "A1", "A2"])
+    assert got == pytest.approx(113.0, abs=TOLERANCE)

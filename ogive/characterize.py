@@ -73,7 +73,7 @@ def slew_thresholds(header):
                  for edge in ("rise", "fall") for bound in ("lower", "upper"))
 
 
-def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS):
+def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS, half=False):
     header = corner.header
     vdd = corner.vdd
     lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
@@ -101,8 +101,15 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS)
             out_lower, out_upper = ((lower_rise, upper_rise) if output_rising
                                     else (lower_fall, upper_fall))
             tag = f"p{number}{'r' if output_rising else 'f'}"
+            middle = start + wave.crossing(shape, header.threshold("input_threshold_pct_rise"),
+                                           slew, lower, upper)
+            if not input_rising:
+                middle = start + wave.crossing(
+                    shape, 1.0 - header.threshold("input_threshold_pct_fall"), slew, lower,
+                    upper)
             edges.append({
                 "tag": tag,
+                "middle": _time(middle) if half else None,
                 "pwl": " ".join(f"{time} {_format(level)}"
                                 for time, (_, level) in zip(times, pairs)),
                 "start_level": _format(start_level),
@@ -116,7 +123,7 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS)
                 "slew_from": _format(vdd * (out_lower if output_rising else out_upper)),
                 "slew_to": _format(vdd * (out_upper if output_rising else out_lower)),
             })
-            for kind in ("d", "s", "q"):
+            for kind in ("d", "s", "q") + (("h",) if half else ()):
                 expected[f"{tag}_{kind}"] = None
             expected[f"{tag}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd, START)
             expected[f"{tag}_v"] = (vdd if output_rising else 0.0, SETTLED_SHARE * vdd)
@@ -181,6 +188,37 @@ def measure(runner, kit, corner, cell, runs, points, shape):
                     raise ValueError(f"{job.name}: {key} = {value} at point {point}")
             table[run][point] = record
     return table
+
+
+def half_swing_capacitance(runner, kit, corner, cell, runs, point, shape):
+    """{arc run: (rise, fall)}: charge up to the input's 50% crossing over that part of the swing.
+
+    A driver's delay to its own 50% crossing sees only this charge. The gate-to-drain charge
+    of the load gate mostly follows when the load gate's output moves, after its input
+    has passed 50%, so the charge over the whole edge overstates the load.
+    """
+    jobs = []
+    for run in runs:
+        deck, expected = deck_for(kit, corner, cell, run, [point], shape, half=True)
+        longer, _ = deck_for(kit, corner, cell, run, [point], shape, window=4.0, half=True)
+        fallback, _ = deck_for(kit, corner, cell, run, [point], shape, window=4.0,
+                               options=f"{OPTIONS} method={FALLBACK_METHOD}", half=True)
+        jobs.append(Job(name=f"{cell.name} {run.pin} {run.label} {corner.name} capacitance",
+                        deck=deck, expected=expected, longer=longer, fallback=fallback))
+    results = runner.run(jobs, label=f"{cell.name} capacitance")
+    header, vdd = corner.header, corner.vdd
+    rise_swing = header.threshold("input_threshold_pct_rise") * vdd
+    fall_swing = (1.0 - header.threshold("input_threshold_pct_fall")) * vdd
+    found = {}
+    for run, values in zip(runs, results):
+        positive = run.sense == "positive_unate"
+        # input rising charges the pin: the source current is negative
+        rise = -values[f"p0{'r' if positive else 'f'}_h"] / rise_swing
+        fall = values[f"p0{'f' if positive else 'r'}_h"] / fall_swing
+        if not (np.isfinite(rise) and np.isfinite(fall)) or rise <= 0 or fall <= 0:
+            raise ValueError(f"{cell.name} {run.pin} {run.label}: capacitance {rise}, {fall}")
+        found[run] = (rise, fall)
+    return found
 
 
 def pin_capacitance(measured):
@@ -273,7 +311,9 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
     middle = (corner.slews[len(corner.slews) // 2], corner.loads[len(corner.loads) // 2])
     if middle not in known:
         middle = (slews[len(slews) // 2], loads[len(loads) // 2])
-    capacitance = pin_capacitance(known[middle]["capacitance"])
+    capacitance = pin_capacitance(half_swing_capacitance(runner, kit, corner, cell, runs, middle,
+                                                         shape))
+    full_swing = pin_capacitance(known[middle]["capacitance"])
 
     model_runs = []
     for number, run in enumerate(runs):
@@ -285,6 +325,6 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
         "cell": cell.name, "corner": corner.name, "inputs": cell.inputs, "output": cell.output,
         "function": cell.function, "area": round(cell.area, 6), "slews": slews, "loads": loads,
         "runs": model_runs, "unconditional": chosen, "capacitance": capacitance,
-        "capacitance_point": list(middle),
+        "capacitance_full_swing": full_swing, "capacitance_point": list(middle),
         "refinement": refinement, "points_measured": len(known),
     }

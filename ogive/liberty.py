@@ -115,6 +115,8 @@ def cell_view(model, header):
                        "capacitance": number(max(rise, fall) / cap)})
     return {
         "name": model["cell"],
+        # a template per cell, because ABC wants each table's index the size of its template
+        "template": f"delay_{model['cell']}",
         "area": f"{model['area']:.6g}",
         "inputs": inputs,
         "output": model["output"],
@@ -131,8 +133,7 @@ def write(models, header, corner, kit, library, generated, path):
     text = _environment.get_template("cell.lib").render(
         generated=generated, library=library, kit=kit, corner=corner,
         attributes=header.attributes, cap_unit=header.cap_unit_text, thresholds=THRESHOLDS,
-        operating=header.operating, template="delay_template",
-        template_slews=numbers(header.slews), template_loads=numbers(header.loads),
+        operating=header.operating,
         cells=[cell_view(model, header) for model in models])
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -32,6 +32,8 @@ NAMES = {"cell_fall": "fall_delay", "fall_transition": "fall_slew",
 # pin capacitance is the charge over the swing divided by VDD; a source that charges the
 # pin carries negative current in ngspice's convention
 CHARGES = {"rise_capacitance": ("charge_up", -1.0), "fall_capacitance": ("charge_down", 1.0)}
+# the Liberty figure: charge up to the input's 50% crossing over half the swing
+HALF_CHARGES = {"rise": ("half_up", -1.0), "fall": ("half_down", 1.0)}
 CAPACITANCE_SHARE = 0.02
 
 
@@ -84,5 +86,28 @@ def test_second_deck_agrees(case, kit, corner, tmp_path):
               f"second deck {theirs * 1e15:.4f} fF")
         if abs(ours[name] - theirs) > CAPACITANCE_SHARE * theirs:
             misses.append(f"{name}: ours {ours[name] * 1e15:.3f} fF, "
+                          f"second deck {theirs * 1e15:.3f} fF")
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.parametrize("case", DECKS)
+def test_half_swing_capacitance_against_second_deck(case, kit, corner, tmp_path):
+    deck, cell_name, pin, side, load, _, _ = DECKS[case]
+    independent = run_plain_deck(CASES / deck, tmp_path, kit,
+                                 tuple(name for name, _ in HALF_CHARGES.values()))
+    cell = load_cell(kit, corner.name, cell_name)
+    run = next(run for run in characterize.arc_runs(cell)
+               if run.pin == pin and run.side_state == side)
+    runner = Runner(kit, build=tmp_path / "build", workers=1, progress=False)
+    ours = characterize.half_swing_capacitance(runner, kit, corner, cell, [run], (SLEW, load),
+                                               wave.load())[run]
+
+    misses = []
+    for number, (edge, (charge, sign)) in enumerate(HALF_CHARGES.items()):
+        theirs = sign * independent[charge] / (VDD / 2)
+        print(f"{cell_name} {pin} {edge} capacitance to 50%: ours {ours[number] * 1e15:.4f} fF, "
+              f"second deck {theirs * 1e15:.4f} fF")
+        if abs(ours[number] - theirs) > CAPACITANCE_SHARE * theirs:
+            misses.append(f"{edge}: ours {ours[number] * 1e15:.3f} fF, "
                           f"second deck {theirs * 1e15:.3f} fF")
     assert not misses, "; ".join(misses)

@@ -26,6 +26,9 @@ meas tran {{ edge.tag }}_i find v({{ output | lower }}) at=0
 meas tran {{ edge.tag }}_d trig v({{ pin | lower }}) val={{ input_mid }} td={{ edge.start }} {{ edge.input_dir }}=1 targ v({{ output | lower }}) val={{ edge.output_mid }} td={{ edge.start }} {{ edge.output_dir }}=1
 meas tran {{ edge.tag }}_s trig v({{ output | lower }}) val={{ edge.slew_from }} td={{ edge.start }} {{ edge.output_dir }}=1 targ v({{ output | lower }}) val={{ edge.slew_to }} td={{ edge.start }} {{ edge.output_dir }}=1
 meas tran {{ edge.tag }}_q integ i(vin) from={{ edge.start }} to={{ edge.end }}
+{% if edge.middle %}
+meas tran {{ edge.tag }}_h integ i(vin) from={{ edge.start }} to={{ edge.middle }}
+{% endif %}
 meas tran {{ edge.tag }}_v find v({{ output | lower }}) at={{ edge.end }}
 destroy all
 {% endfor %}

@@ -21,12 +21,14 @@ library ({{ library }}) {
     voltage : {{ "%g" % operating.voltage }};
   }
   default_operating_conditions : {{ operating.name }};
-  lu_table_template ({{ template }}) {
+{% for cell in cells %}
+  lu_table_template ({{ cell.template }}) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("{{ template_slews }}");
-    index_2 ("{{ template_loads }}");
+    index_1 ("{{ cell.slews }}");
+    index_2 ("{{ cell.loads }}");
   }
+{% endfor %}
 {% for cell in cells %}
 
   cell ({{ cell.name }}) {
@@ -54,7 +56,7 @@ library ({{ library }}) {
         sdf_cond : "{{ arc.sdf_cond }}";
 {% endif %}
 {% for table in arc.tables %}
-        {{ table.name }} ({{ template }}) {
+        {{ table.name }} ({{ cell.template }}) {
           index_1 ("{{ cell.slews }}");
           index_2 ("{{ cell.loads }}");
           values ( \

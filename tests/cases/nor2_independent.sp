@@ -39,6 +39,11 @@ meas tran rise_slew trig v(y_down) val=0.24 rise=1 targ v(y_down) val=0.96 rise=
 * charge delivered by each input source over its whole edge
 meas tran charge_up integ i(vup) from=0 to=1.4n
 meas tran charge_down integ i(vdown) from=0 to=1.4n
+* charge up to each input's own 50% crossing, the part a driver's delay sees
+meas tran up_middle when v(a_up)=0.6 rise=1
+meas tran down_middle when v(a_down)=0.6 fall=1
+meas tran half_up integ i(vup) from=0 to=$&up_middle
+meas tran half_down integ i(vdown) from=0 to=$&down_middle
 quit
 .endc
 .end

@@ -110,9 +110,12 @@ def cell_view(model, header):
     inputs = []
     for pin in model["inputs"]:
         rise, fall = model["capacitance"][pin]
+        # rise and fall carry the charge up to 50%, which OpenSTA loads its drivers with;
+        # capacitance carries the charge over the whole edge, which the supply delivers
+        whole = max(model.get("capacitance_full_swing", {pin: (rise, fall)})[pin])
         inputs.append({"name": pin, "rise_capacitance": number(rise / cap),
                        "fall_capacitance": number(fall / cap),
-                       "capacitance": number(max(rise, fall) / cap)})
+                       "capacitance": number(whole / cap)})
     return {
         "name": model["cell"],
         # a template per cell, because ABC wants each table's index the size of its template

@@ -233,8 +233,13 @@ def pin_capacitance(measured):
     return found
 
 
-def characterize(runner, kit, corner, cell, shape, index=None, log=print):
-    """Model dict of one cell: refined index (or the given one), tables and capacitance."""
+def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=print):
+    """Model dict of one cell: refined index (or the given one), tables and capacitance.
+
+    left_out names pins whose unconditional arc is not written. Refinement decides it for a
+    pin whose unconditional table misses interpolation after the last round; with a given
+    index it is taken from the caller.
+    """
     from . import grid, liberty
 
     runs = arc_runs(cell)
@@ -294,12 +299,21 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
             log_rounds += result.log
         result.rounds = rounds
         slews, loads, known = result.slews, result.loads, result.known
+        # a pin's unconditional arc that still misses is left out, its conditional arcs stay
+        left_out = sorted({name.split("-unconditional:")[0]
+                           for name, (ratio, *_) in result.worst.items()
+                           if "-unconditional:" in name and ratio > 1})
         refinement = {"rounds": result.rounds, "log": log_rounds, "split": split,
+                      "left_out": left_out,
                       "worst": {name: {"ratio": float(ratio), "point": list(point),
                                        "measured": float(measured), "interpolated": float(value)}
                                 for name, (ratio, point, measured, value)
                                 in result.worst.items()},
-                      "converged": result.converged}
+                      "converged": result.converged,
+                      "converged_written": all(
+                          ratio <= 1 for name, (ratio, *_) in result.worst.items()
+                          if name.split("-unconditional:")[0] not in left_out
+                          or "-unconditional:" not in name)}
         log(f"{cell.name}: index {len(slews)} x {len(loads)} after {result.rounds} rounds, "
             f"{'converged' if result.converged else 'NOT converged'}")
     else:
@@ -324,7 +338,8 @@ def characterize(runner, kit, corner, cell, shape, index=None, log=print):
     return {
         "cell": cell.name, "corner": corner.name, "inputs": cell.inputs, "output": cell.output,
         "function": cell.function, "area": round(cell.area, 6), "slews": slews, "loads": loads,
-        "runs": model_runs, "unconditional": chosen, "capacitance": capacitance,
+        "runs": model_runs, "unconditional": chosen, "left_out": list(left_out),
+        "capacitance": capacitance,
         "capacitance_full_swing": full_swing, "capacitance_point": list(middle),
         "refinement": refinement, "points_measured": len(known),
     }

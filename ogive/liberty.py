@@ -95,6 +95,8 @@ def cell_view(model, header):
                 side = dict(run["side"])
                 arcs.append({"pin": pin, "sense": run["sense"], "when": when(side),
                              "sdf_cond": sdf_cond(side), "tables": run["tables"]})
+        if pin in model.get("left_out", []):
+            continue
         chosen = model.get("unconditional", {}).get(pin)
         merged = unconditional([{name: np.array(run["tables"][name]) for name in TABLES}
                                 for run in runs], chosen)

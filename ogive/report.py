@@ -15,20 +15,35 @@ def commit():
     return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def miss_text(name, entry):
+    error = entry["interpolated"] - entry["measured"]
+    slew, load = entry["point"]
+    return (f"{100 * error / entry['measured']:+.2f}% or {error * 1e12:+.2f} ps "
+            f"({name.split(':')[1]} at {slew * 1e12:.1f} ps, {load * 1e15:.2f} fF)")
+
+
 def nldm_summary(models, corner, command, runner, seconds, path):
-    rows = []
+    rows, misses = [], []
     for model in models:
         refinement = model["refinement"]
         if refinement is None:
             rounds, worst, state = "none (index reused)", "", "not refined"
         else:
             rounds = str(refinement["rounds"])
-            name, entry = max(refinement["worst"].items(), key=lambda item: item[1]["ratio"])
-            error = entry["interpolated"] - entry["measured"]
-            slew, load = entry["point"]
-            worst = (f"{100 * error / entry['measured']:+.2f}% or {error * 1e12:+.2f} ps "
-                     f"({name.split(':')[1]} at {slew * 1e12:.1f} ps, {load * 1e15:.2f} fF)")
-            state = "converged" if refinement["converged"] else "NOT converged"
+            left_out = refinement.get("left_out", [])
+            written = {name: entry for name, entry in refinement["worst"].items()
+                       if name.split("-unconditional:")[0] not in left_out
+                       or "-unconditional:" not in name}
+            name, entry = max(written.items(), key=lambda item: item[1]["ratio"])
+            worst = miss_text(name, entry)
+            state = ("converged" if refinement.get("converged_written", refinement["converged"])
+                     else "NOT converged")
+            if left_out:
+                state += f", unconditional arcs of {', '.join(left_out)} left out"
+                misses += [f"- {model['cell']} {name.split(':')[0]}: "
+                           f"{miss_text(name, entry)}"
+                           for name, entry in refinement["worst"].items()
+                           if name not in written and entry["ratio"] > 1]
         rows.append(f"| {model['cell']} | {len(model['slews'])} x {len(model['loads'])} | "
                     f"{rounds} | {state} | {worst} | {model['points_measured']} |")
     points = sum(model["points_measured"] for model in models)
@@ -45,6 +60,9 @@ def nldm_summary(models, corner, command, runner, seconds, path):
         "| --- | --- | --- | --- | --- | --- |",
         *rows,
         "",
+        *([("An unconditional arc whose table still misses after the last round is left "
+            "out, and the pin keeps its conditional arcs. These misses are the side states "
+            "crossing with different slews:"), "", *misses, ""] if misses else []),
         f"The {points} points are {transients} transients in "
         f"{runner.simulated + runner.hits} decks. Of these decks "
         f"{runner.used.get('longer', 0)} needed longer windows and "

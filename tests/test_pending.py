@@ -47,8 +47,11 @@ def test_accuracy_rows_are_refused(tmp_path, key, reason):
     "sg13g2:liberty:nokit_1p20V_25C/present",
     "sg13g2:liberty:typ_1p20V_25C/present/A",
     "sg13g2:liberty:sg13g2_nand3_1/A/typ_1p20V_25C/present",
-    # the project's own rows other than unbuilt parts
+    # the project's own rows other than unbuilt parts and left-out arcs
     "ogive:miss:nor2",
+    "ogive:arc:sg13g2_mux2_1/S/unconditional",
+    "ogive:arc:sg13g2_mux2_1/nokit_1p20V_25C/S/unconditional",
+    "ogive:arc:sg13g2_mux2_1/typ_1p20V_25C/S",
 ])
 def test_other_rows_are_refused(tmp_path, key):
     path = write(tmp_path, f"{key}  not met yet\n")
@@ -91,3 +94,10 @@ def test_garbled_row_fails(tmp_path, line):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(pending.PendingError):
         pending.read(tmp_path / "pending")
+
+
+def test_left_out_arc_needs_its_reason(tmp_path):
+    key = "ogive:arc:sg13g2_mux2_1/typ_1p20V_25C/S/unconditional"
+    assert pending.main(write(tmp_path, f"{key}  left out: misses by 46%\n")) == 0
+    path = write(tmp_path, f"{key}  misses by 46%\n")
+    assert [row[0] for row in pending.refused(pending.read(path))] == [key]

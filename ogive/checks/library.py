@@ -46,10 +46,11 @@ def unconditional_problems(path, time_unit):
                 plain = [timing for condition, timing in timings if condition is None]
                 states = [(condition, timing) for condition, timing in timings
                           if condition is not None]
-                if len(plain) != 1:
+                if len(plain) > 1 or not plain and not states:
                     raise LibraryError(f"{path}: {name} {related} has {len(plain)} "
                                        f"unconditional groups")
-                if not states:
+                # a left-out unconditional arc is listed by left_out_arcs
+                if not states or not plain:
                     continue
                 for delay, slew in PAIRS:
                     merged = (_values(plain[0], delay, path), _values(plain[0], slew, path))
@@ -71,6 +72,53 @@ def unconditional_problems(path, time_unit):
                         if largest[point] - merged[0][point] > band:
                             problems.append(f"{where}: {merged[0][point]:g} is below the "
                                             f"slowest state's {largest[point]:g}")
+    return problems, checked
+
+
+def left_out_arcs(path):
+    """(cell, pin) of every pin whose conditional arcs have no unconditional arc beside them."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"{path} is missing")
+    found = []
+    for cell in parse_liberty(path.read_text()).get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            plain, conditional = set(), set()
+            for timing in pin.get_groups("timing"):
+                related = str(timing.get("related_pin")).strip('"')
+                (plain if timing.get("when") is None else conditional).add(related)
+            found += [(name, related) for related in sorted(conditional - plain)]
+    return found
+
+
+# rise and fall capacitance (charge up to 50%) against capacitance (the whole edge): the
+# release measured 0.71 to 0.83, and the band catches a factor of 2 or a whole-edge figure
+HALF_SWING_SHARE = (0.67, 0.95)
+
+
+def capacitance_problems(path):
+    """Pins whose rise or fall capacitance is out of its band against the whole-edge figure."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"{path} is missing")
+    problems, checked = [], 0
+    low, high = HALF_SWING_SHARE
+    for cell in parse_liberty(path.read_text()).get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            if str(pin.get("direction")).strip('"') != "input":
+                continue
+            values = {key: pin.get(key) for key in
+                      ("capacitance", "rise_capacitance", "fall_capacitance")}
+            if any(value is None for value in values.values()):
+                raise LibraryError(f"{path}: {name} {pin.args[0]} lacks one of {list(values)}")
+            whole = float(values["capacitance"])
+            for key in ("rise_capacitance", "fall_capacitance"):
+                checked += 1
+                share = float(values[key]) / whole
+                if not low <= share <= high:
+                    problems.append(f"{name} {pin.args[0]} {key} is {share:.3f} of capacitance")
     return problems, checked
 
 

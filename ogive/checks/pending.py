@@ -10,6 +10,8 @@ UNBUILT = "ogive:build:"
 
 # a part left out of the written library: a corner, or a cell at a corner
 LEFT_OUT = re.compile(r"[^:\s]+:liberty:(?:[A-Za-z]\w*/)?(?:typ|slow|fast)_\w+/present")
+# an arc left out of the written library, which the project lists under a key of its own
+ARC_LEFT_OUT = re.compile(r"ogive:arc:[A-Za-z]\w*/(?:typ|slow|fast)_\w+/\w+/unconditional")
 
 
 class PendingError(Exception):
@@ -41,8 +43,9 @@ def _accuracy(key):
 def refused(rows):
     """Rows that may not stand open, each with the reason.
 
-    Open may be: a part left out of the library, a 'tool:' row on a key that is no accuracy
-    check, and an unbuilt part of the project whose reason says so.
+    Open may be: a part left out of the library, an arc left out with its measured miss, a
+    'tool:' row on a key that is no accuracy check, and an unbuilt part of the project whose
+    reason says so.
     """
     found = []
     for key, reason in rows:
@@ -50,11 +53,15 @@ def refused(rows):
             found.append((key, "an accuracy check fails CI when missed; it can't be pending"))
         elif reason.startswith("tool:") or LEFT_OUT.fullmatch(key):
             continue
+        elif ARC_LEFT_OUT.fullmatch(key):
+            if not reason.lower().startswith("left out"):
+                found.append((key, "a left-out arc's reason must start with 'left out'"))
         elif key.startswith(UNBUILT):
             if not reason.lower().startswith("not built"):
                 found.append((key, "an unbuilt part's reason must start with 'not built'"))
         elif key.startswith("ogive:"):
-            found.append((key, "the project's own rows are ogive:build: rows"))
+            found.append((key, "the project's own rows are ogive:build: rows and left-out "
+                               "arcs (ogive:arc:CELL/CORNER/PIN/unconditional)"))
         else:
             found.append((key, "a signoff item may be open only as a part left out "
                                "(NAME:liberty:CORNER/present or NAME:liberty:CELL/CORNER/present) "

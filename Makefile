@@ -10,7 +10,8 @@ STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2
 # the package is taken from this folder, so a patched copy of the project runs its own code
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
-.PHONY: all venv test waveform characterize release relib ci-rebuild study ci-study signoff pending drive clean
+.PHONY: all venv test waveform characterize release relib ci-rebuild study ci-study paths mapping \
+	signoff pending drive clean
 
 # main job: characterise the built cells at the default corner, then sign off
 all: characterize signoff
@@ -61,6 +62,13 @@ study: venv
 # the CI sample of the study
 ci-study: venv
 	$(OGIVE) -q mis --scope tests/cases/ci_scope.toml --made-by "make ci-study"
+
+# chains timed by OpenSTA against ngspice, and a design mapped by Yosys onto the library
+paths: venv
+	$(OGIVE) -q paths
+
+mapping: venv
+	$(OGIVE) mapping --made-by "make mapping"
 
 signoff:
 	signoff run signoff/sg13g2.toml

@@ -204,7 +204,8 @@ def half_swing_capacitance(runner, kit, corner, cell, runs, point, shape):
         fallback, _ = deck_for(kit, corner, cell, run, [point], shape, window=4.0,
                                options=f"{OPTIONS} method={FALLBACK_METHOD}", half=True)
         jobs.append(Job(name=f"{cell.name} {run.pin} {run.label} {corner.name} capacitance",
-                        deck=deck, expected=expected, longer=longer, fallback=fallback))
+                        deck=deck, expected=expected, longer=longer, fallback=fallback,
+                        tags={"run": run, "points": [point]}))
     results = runner.run(jobs, label=f"{cell.name} capacitance")
     header, vdd = corner.header, corner.vdd
     rise_swing = header.threshold("input_threshold_pct_rise") * vdd

@@ -1,4 +1,4 @@
-"""Command line: ogive waveform | characterize | mis | drive | pending."""
+"""Command line: ogive waveform | characterize | mis | paths | mapping | drive | pending."""
 
 import argparse
 import json

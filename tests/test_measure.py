@@ -97,6 +97,7 @@ class CrossingRunner:
                     values[f"p{number}{edge}_s"] = transition
                     # a21oi is negative unate: the output falls while the input charges the pin
                     values[f"p{number}{edge}_q"] = -1e-14 if edge == "f" else 1e-14
+                    values[f"p{number}{edge}_h"] = -0.4e-14 if edge == "f" else 0.4e-14
             results.append(values)
         return results
 
@@ -117,3 +118,6 @@ def test_refinement_covers_the_unconditional_table(kit, corner, monkeypatch):
     assert worst.startswith("B1-unconditional:")
     assert all(entry["ratio"] <= 1 for name, entry in refinement["worst"].items()
                if "unconditional" not in name)
+    # the crossing table is refined but never converges, so its arc is left out
+    assert model["left_out"] == ["B1"] and refinement["converged_written"]
+    assert model["capacitance"]["B1"] == pytest.approx((0.4e-14 / 0.6, 0.4e-14 / 0.6))

@@ -1,0 +1,166 @@
+from pathlib import Path
+
+import pytest
+
+from ogive import paths
+from ogive import waveform as wave
+from ogive.paths import PathError
+
+CASES = Path(__file__).parent / "cases" / "paths"
+LIBRARY = Path(__file__).parent.parent / "lib" / "typ_1p20V_25C"
+SLEWS = ["18.6", "174"]
+PS = 1e-12
+
+# OpenSTA 3.1.0 on nand_nor.v at 18.6 and 174 ps with the committed library
+GOOD_LOG = CASES / "nand_nor_sta.log"
+
+
+@pytest.fixture(scope="module")
+def chain(kit, corner):
+    return paths.load_chain(kit, corner, CASES / "nand_nor.v")
+
+
+def good_log():
+    return GOOD_LOG.read_text()
+
+
+def garbled(old, new="", count=1):
+    text = good_log()
+    assert old in text
+    return text.replace(old, new, count)
+
+
+# Verilog and the deck
+
+def test_expansion_follows_the_kit_port_order(chain):
+    lines = paths.instance_lines(chain)
+    assert "xdrive n0 in vdd 0 sg13g2_inv_8" in lines
+    assert "xstage2 n2 0 n1 vdd 0 sg13g2_nor2_2" in lines
+    assert "xstage3 n3 vdd vdd n2 vdd 0 sg13g2_nand3_1" in lines
+    assert [stage.label for stage in chain.stages] == [
+        "inv_8 A", "nand3_1 A", "nor2_2 B", "nand3_1 C", "nor2_2 A"]
+    assert chain.edge(chain.timed, "rise") == "fall"
+
+
+def test_deck_has_one_transient_per_edge_from_dc(chain, corner):
+    deck, expected = paths.deck_for(corner, chain, 174 * PS, wave.load(), [5e-15] * 5)
+    control = deck[deck.index(".control"):]
+    assert control.count("\ntran ") == 2 and control.count("destroy all") == 2
+    assert "[ 0 0 " in control and "[ 0 1.2 " in control
+    # out falls for a rising input
+    assert expected["r_i4"][0] == 1.2 and expected["r_i4"][2] == paths.START
+    assert expected["r_v4"][0] == 0.0 and expected["f_v4"][0] == 1.2
+
+
+NETLIST = """module broken (in, out);
+  input in;
+  output out;
+  wire n0, y;
+
+  sg13g2_inv_8 drive (.A(in), .Y(n0));
+  {stage}
+  sg13g2_inv_8 load (.A(out), .Y(y));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("stage, message", [
+    ("sg13g2_nand9_1 stage1 (.A(n0), .B(1'b1), .C(1'b1), .Y(out));", "unknown cell"),
+    ("sg13g2_nand3_1 stage1 (.A(n0), .B(1'b1), .Y(out));", "leaves C unconnected"),
+    ("sg13g2_nand3_1 stage1 (.A(n0), .B(1'b1), .C(), .Y(out));", "unconnected"),
+    ("sg13g2_nand3_1 stage1 (.A(n0), .B(1'b1), .D(1'b1), .C(1'b1), .Y(out));", "no pin D"),
+    ("assign out = n0;", "unparsed line"),
+    ("sg13g2_nand3_1 stage1 (n0, 1'b1, 1'b1, out);", "unparsed connection"),
+    ("sg13g2_nand3_1 stage1 (.A(n0), .B(1'b0), .C(1'b1), .Y(out));", "do not sensitise"),
+    ("sg13g2_nand3_1 stage1 (.A(n0), .B(n0), .C(1'b1), .Y(out));", "drives 2 pins"),
+    ("sg13g2_nand3_1 stage1 (.A(n0), .B(1'b1), .C(1'b1), .Y(y2));", "not declared"),
+])
+def test_bad_netlist_fails(kit, corner, stage, message):
+    with pytest.raises(PathError, match=message):
+        paths.chain_from_text(kit, corner, NETLIST.format(stage=stage))
+
+
+def test_missing_timed_node_fails(kit, corner):
+    text = NETLIST.format(stage="sg13g2_nand3_1 stage1 (.A(n0), .B(1'b1), .C(1'b1), .Y(out));")
+    with pytest.raises(PathError, match="one input and one output port"):
+        paths.chain_from_text(kit, corner, text.replace("output out;", "wire out;")
+                              .replace("(in, out)", "(in)"))
+
+
+# the OpenSTA report
+
+def test_good_report(chain):
+    result = paths.parse_sta_log(good_log(), chain, SLEWS)
+    path = result.paths[("174", "rise")]
+    assert path.arrival == pytest.approx(235.257 * PS)
+    assert path.stage_delays(chain)[1] == pytest.approx(49.469 * PS)
+    assert result.paths[("18.6", "fall")].arrival == pytest.approx(394.654 * PS)
+    assert all(arcs["used"] == [None] for arcs in result.arcs.values())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("   6.719   41.638   49.469   85.124", "   6.719   41.638   49.4x9   85.124"),
+    ("                            235.257   data arrival time\n", ""),
+    ("  85.124 ^ stage1/Y", "  85.124 v stage1/Y"),
+    ("          49.305    0.000  235.257 v out (out)\n", ""),
+    ("Endpoint: out (output port)", "Endpoint: y (output port)"),
+    ("ogive path 174 fall", "ogive path 174 falls"),
+    ("ogive arcs stage3/C stage3/Y", "ogive arcs stage3/B stage3/Y"),
+    ("ogive end", ""),
+    (" time 1ps\n", ""),
+    ("ogive path 18.6 rise\n", "ogive path 18.6 rise\nWarning 198: a cell is missing\n"),
+    ("ogive path 18.6 rise\n", "ogive path 18.6 rise\nNo paths found.\n"),
+])
+def test_garbled_report_fails(chain, old, new):
+    with pytest.raises(PathError):
+        paths.parse_sta_log(garbled(old, new), chain, SLEWS)
+
+
+def test_missing_sta_fails(chain, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PathError, match="not on PATH"):
+        paths.run_sta(chain, LIBRARY, [174 * PS], tmp_path / "sta.log")
+
+
+def test_sta_crash_fails(chain, monkeypatch, tmp_path):
+    script = tmp_path / "crash.tcl"
+    script.write_text("puts \"ogive end\"\nexit 3\n")
+    monkeypatch.setattr(paths, "SCRIPT", script)
+    with pytest.raises(PathError, match="exit status 3"):
+        paths.run_sta(chain, LIBRARY, [174 * PS], tmp_path / "sta.log")
+
+
+def test_sta_agrees_with_the_hand_sum(chain, tmp_path):
+    libraries = paths.read_libraries(LIBRARY, [chain])
+    result = paths.run_sta(chain, LIBRARY, [18.6 * PS, 174 * PS], tmp_path / "sta.log")
+    for slew in SLEWS:
+        for edge in paths.EDGES:
+            total, _ = paths.hand_sum(chain, libraries, float(slew) * PS, edge)
+            assert total == pytest.approx(result.paths[(slew, edge)].arrival, rel=0.001)
+
+
+# the limits
+
+@pytest.mark.parametrize("sta, passes", [(110.02, False), (109.98, True), (89.98, False),
+                                         (90.02, True)])
+def test_ten_percent_limit(sta, passes):
+    assert paths.within(sta * PS, 100 * PS) is passes
+    row = {"chain": "c", "slew": "174", "edge": "rise", "error": paths.error_percent(sta, 100),
+           "pass": paths.within(sta, 100)}
+    hand = {"chain": "c", "error": 0.0, "pass": True}
+    assert bool(paths.failures([row], hand)) is not passes
+
+
+@pytest.mark.parametrize("errors", [(4.0, -7.5, 3.0), (-7.5, 3.0, 4.0), (3.0, 4.0, -7.5)])
+def test_worst_path_in_any_order(errors):
+    rows = [{"name": number, "error": error} for number, error in enumerate(errors)]
+    assert paths.worst(rows)["error"] == -7.5
+
+
+def test_when_arc_of_the_side_state():
+    arcs = [paths.Arc("A0&!A1", "negative_unate", "d1", "t1"),
+            paths.Arc("!A0&A1", "positive_unate", "d2", "t2"),
+            paths.Arc(None, "non_unate", "d", "t")]
+    assert paths.opensta_arc(arcs, {"A0": 0, "A1": 1}, "mux2 S").delay == "d2"
+    with pytest.raises(PathError, match="0 when groups"):
+        paths.opensta_arc(arcs, {"A0": 1, "A1": 1}, "mux2 S")

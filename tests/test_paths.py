@@ -11,8 +11,8 @@ LIBRARY = Path(__file__).parent.parent / "lib" / "typ_1p20V_25C"
 SLEWS = ["18.6", "174"]
 PS = 1e-12
 
-# OpenSTA 3.1.0 on nand_nor.v at 18.6 and 174 ps with the committed library
-GOOD_LOG = CASES / "nand_nor_sta.log"
+# OpenSTA 3.1.0 on nand_nor.v at 18.6 and 174 ps, with the library of commit 993edc3
+GOOD_LOG = Path(__file__).parent / "fixtures" / "paths_nand_nor_sta.out"
 
 
 @pytest.fixture(scope="module")

@@ -42,15 +42,25 @@ capacitor to ground.
    * - Output slew
      - output 20% to 80% time, not derated
    * - Pin capacitance
-     - charge drawn from the input source over the whole edge, divided by VDD, for the rising
-       and the falling input edge
+     - charge drawn from the input source from the start of the edge to the input's 50%
+       crossing, divided by half of VDD, for the rising and the falling input edge
    * - Start and settled output
      - at time zero the output must lie within 1% of VDD of its start rail, and at the end
        of the window within 1% of VDD of the other rail
 
-The charge over a full swing depends only on the start and end states, so the capacitance is
-the same at every slew and load. We report it at the middle point of the kit's index and take
-the larger value over a pin's side states.
+A driver's delay to its own 50% crossing sees only the charge that its load pins draw until
+then. The gate-to-drain charge of a load gate mostly follows later, when that gate's own
+output moves, so the charge over the whole edge overstates the load. With the whole-edge
+figure (inv_8 A 24.5 fF) every timed path read 10% to 15% slow in OpenSTA, although each arc
+matched ngspice within 0.2 ps into a capacitor. Up to the 50% crossing, inv_8 A draws the
+equivalent of 16.7 fF to 19.9 fF over input slews of 30 ps to 550 ps and loads of 1 fF to
+100 fF. We measure it at the middle point of the kit's index (329.4 ps and 64.8 fF), in a deck
+of its own with one transient per edge from DC, and take the larger value over a pin's side
+states. The figures are 1.21 to 1.41 times below the whole-edge charge, which is still
+measured and kept in the model as ``capacitance_full_swing``. Signoff compares pin
+capacitance with the whole-edge charge, so ``[models] differs`` names the definition and the
+measured ratios, and ``tests/test_second_deck.py`` holds our figure within 2% of a deck
+written apart from the templates.
 
 A window is the input edge plus six time constants of an upper estimate of the drive (12 kohm
 into the load and 5 fF). A crossing that is not found or an output that has not settled raises
@@ -102,7 +112,10 @@ Liberty
 -------
 
 One file is written per cell and corner, each with the full header so that OpenSTA and
-signoff read it alone. For every input pin with more than one sensitising side state, one
+signoff read it alone. ``lib/combined/CORNER.lib`` holds every cell of the corner in one file
+for Yosys, because ABC refuses a library with one cell class and crashes without a buffer.
+Each cell has its own ``lu_table_template`` with its refined index, because ABC stops on a
+table whose index differs in size from its template's. For every input pin with more than one sensitising side state, one
 conditional ``timing`` group is written per state, with ``when`` and ``sdf_cond``. One
 unconditional group per pin follows. Each of its points is taken whole from the state with the
 largest delay at that point, delay and slew together, because signoff compares the
@@ -115,8 +128,14 @@ Taking the slowest state point by point made the slew table jump between the two
 interpolation missed by 18% at 2469 ps and 4.4 fF and the index grew to its limit of 24
 points without converging. States whose delays lie within 0.2% or 0.25 ps of the largest
 therefore count as tied, which is the resolution of our measurement (``tests/test_step.py``),
-and among tied states the one with the largest slew is taken. On a21oi_1 B1 this picks A1 high
-and A2 low at every point. Signoff still compares with the strictly slowest state, so
+and among tied states the one with the largest slew is taken. A state whose delay stays in
+that band at every point measured, midpoints and centres included, serves the whole table.
+On a21oi_1 B1 this is A1 high and A2 low. A table that no single state serves is taken point by point and refined as a table of its
+own. Where the states cross with different slews, as on every mux2_1 input, the slew of the
+slowest state jumps at the crossing and no index can interpolate it. After six rounds such an
+unconditional arc is left out of the file, its pin keeps its conditional arcs, and
+``signoff/pending`` lists it with its miss. OpenSTA times a pin with ``when`` groups from
+those groups. Signoff still compares with the strictly slowest state, so
 ``[models] differs`` names the tie with its measured figures, and ``tests/test_library.py``
 checks on the committed files that every unconditional point is one conditional state's delay
 and slew, with a delay within the tie band of the largest.
@@ -184,6 +203,27 @@ written apart from the template.
 Tables go to ``build/study/CORNER/CELL.json``, plots and histograms to ``build/report/mis/``,
 and ``make study`` copies the summary to ``doc/results/``. CI runs one two-input and one
 three-input transition of nand3_1 at 174 ps and 39 fF (``tests/cases/ci_scope.toml``).
+
+Timed paths and Yosys
+---------------------
+
+``ogive paths`` times four chains of ``tests/cases/paths/`` in OpenSTA with the per-cell
+Liberty, with ``set_input_transition`` at the driver input and no wire parasitics, and
+simulates the same Verilog expanded into kit subcircuits in ngspice, with the library input
+edge at the same slew and one transient per edge from DC. Every chain is driven and loaded by
+sg13g2_inv_8, holds its side inputs at sensitising constants, and passes at least three
+study cells. ``all_five`` passes all five. OpenSTA takes, for a pin with ``when`` groups,
+the group that the constants make true. Every path, rise and fall, must lie within 10% of
+ngspice, and ``ogive paths`` fails otherwise. One path is also summed by hand from our tables
+with ``ogive.grid.bilinear`` and must agree with OpenSTA within 1%. At 18.6 ps and 174 ps input
+slew all 16 paths lie within 1.8% (doc/results/paths_typ_1p20V_25C.md), so the library
+waveform serves.
+
+``ogive mapping`` synthesises ``tests/cases/adder4.v`` with Yosys, maps it with
+``abc -liberty`` onto the combined library alone, refuses any cell that is not ours, proves
+the mapped netlist equal to the design with ``equiv_simple``, ``equiv_induct`` and
+``equiv_status -assert``, and has OpenSTA read the combined library alone and time the mapped
+netlist with no warning (doc/results/mapping_typ_1p20V_25C.md).
 
 Parts not built yet
 -------------------

@@ -6,7 +6,10 @@ covers it. R1 to R10 come from the document Design review of the architecture, m
 requirements and the architecture alone. Cases S1 to S4 come from a second review of the
 architecture, made by reading it and the specification without simulating. Every finding is
 serious unless its row says otherwise. D1 came from direct ngspice runs against the first
-committed library, and L1 to L8 from reading the code of the first landing. A finding whose part is not built yet names that part,
+committed library, D2 to D5 from the release run of the remaining cells and its timed paths
+and mapping, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4 by reviewers who
+saw only the requirements and the plan, and L1 to L8 from
+reading the code of the first landing. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
 .. list-table::
@@ -50,10 +53,12 @@ and the part's row in ``signoff/pending`` carries it until it is built.
    * - R5
      - A pointwise worst over side states pairs one state's delay with another state's slew.
      - serious
-     - ``ogive.liberty.unconditional`` takes delay and slew together from the state with the
-       largest delay at each point. The ``differs`` reason for a21oi B1 comes with that cell.
-     - ``tests/test_liberty.py`` (crossing states in both orders); a21oi pending as
-       ``ogive:build:cell/sg13g2_a21oi_1``
+     - ``ogive.liberty.unconditional`` takes delay and slew together from one state. With
+       ties handled as in D2, a21oi_1 B1 follows A1 high and A2 low whole, and ``[models]
+       differs`` carries the measured tie (140.42 ps with a 256.7 ps slew against 140.11 ps
+       with 195.0 ps at 2507.4 ps and 1 fF).
+     - ``tests/test_liberty.py`` (crossing states in both orders); ``tests/test_library.py``
+       on every committed file; signoff's arcs check on a21oi_1 (all items pass)
    * - R6
      - The planted MIN-to-MAX fault would be caught by a crash on the falling test, which is
        no catch.
@@ -92,14 +97,18 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        into 30 fF, against a gate-driven input, the straight ramp reads -2.8% (output fall)
        and -2.9% (rise) and the library waveform +0.5% and +4.4%, so the library waveform is
        the worse of the two on the rising output there. Which edge serves is decided by the
-       timed paths, which are not built yet.
-     - ``ogive drive`` (doc/results/waveform_typ_1p20V_25C.md) for the figures; the timed
-       paths, pending as ``ogive:build:timed-paths``, for the choice of edge
+       timed paths. With pin capacitance as in D4, all 16 paths (four chains, 18.6 ps and
+       174 ps, rise and fall) lie within 1.8% of ngspice, so the library waveform serves.
+     - ``ogive drive`` (doc/results/waveform_typ_1p20V_25C.md) for the figures; ``ogive
+       paths`` in CI (a path past 10% fails it) and doc/results/paths_typ_1p20V_25C.md for
+       the choice of edge
    * - R10
      - Yosys cannot map onto one-cell Liberty files, nor onto a library without a buffer.
      - serious
-     - One combined Liberty per corner, and sg13g2_buf_1 joins the cells. Not built yet.
-     - pending as ``ogive:build:combined-library`` and ``ogive:build:cell/sg13g2_buf_1``
+     - One combined Liberty per corner (``lib/combined/``), and sg13g2_buf_1 joins the cells.
+       ABC also needs each table's index the size of its template (D3).
+     - ``ogive mapping`` in CI; doc/results/mapping_typ_1p20V_25C.md;
+       ``tests/test_library.py`` (the combined file holds every cell unchanged)
    * - S1
      - With three inputs of a21oi (output rising) or o21ai (output falling) switching
        together, the transition-aware early term uses D(s_(k*-1) -> s_j), which assumes that
@@ -110,10 +119,10 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        D(s_1 -> s_3) (``tests/test_review_cases.py``).
      - serious
      - Each early candidate j takes the MAX of its own term and AT_i + D(s_(i-1) -> s_j) for
-       every i before k*. The rule is written into the rules part's description in
-       doc/design.rst. Not built yet.
-     - a test that equal arrivals give D(v0 -> v1) in every tie order on a21oi and o21ai,
-       with the early term (pending as ``ogive:build:early-term``); the simulated fact behind the
+       every i before k* (``ogive.rules.aware``).
+     - ``test_early_term_counts_the_inputs_before_k`` on the case's figures; the test that
+       equal arrivals give D(v0 -> v1) in every tie order on the measured tables of a21oi and
+       o21ai comes with their study (pending as ``ogive:build:early-term``); the simulated fact behind the
        case in ``tests/test_review_cases.py``
    * - S2
      - No check compares the sigmas in the shipped LVF with a simulation, so swapped rise and
@@ -156,6 +165,136 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        ``tests/test_arc_deck.py`` (one edge per transient, each from its start level),
        ``tests/test_review_cases.py`` (the stack node's charge),
        ``tests/test_spice.py`` (start level just past 1% of VDD fails)
+   * - D2
+     - The unconditional slew table jumps between two states that tie on delay. On a21oi_1
+       B1 with the output falling, A1 high and A2 low is the slowest state at 538 of 552
+       points and A1 and A2 low at the other 14, slower there by at most 0.034% with a slew up
+       to 29% smaller. The unconditional slew missed interpolation by 18% at 2469 ps and
+       4.4 fF, and refinement stopped at 23 by 24 points without converging, which would
+       have left the cell out of the library.
+     - serious
+     - A state whose delay lies within 0.2% or 0.25 ps of the slowest at every point of the
+       refined index and every midpoint and centre serves the whole unconditional table
+       (``ogive.liberty.single_state``). A table that no state serves is taken point by point,
+       with ties at the larger slew, and refined as a table of its own. The ``differs`` reason
+       carries the measured tie, because signoff compares with the strictly slowest state.
+     - ``tests/test_liberty.py`` (ties in both orders, just past the band, the floor, three
+       states, the band edge); ``tests/test_library.py`` on every committed file; the
+       release run in doc/results/nldm_typ_1p20V_25C.md
+   * - D3
+     - ABC stops on the combined library (``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)``,
+       status 6), because every table pointed at one template with the kit's 7 by 7 index
+       while carrying its own refined index.
+     - serious
+     - One ``lu_table_template`` per cell with that cell's index.
+     - ``ogive mapping`` in CI
+   * - D4
+     - With pin capacitance taken as the charge over the whole edge, every timed path read
+       10.1% to 15.4% slow in OpenSTA. A real load gate draws its gate-to-drain charge only
+       when its own output moves, after its input has passed 50%; inv_8 A draws the
+       equivalent of 16.7 fF to 19.9 fF by then against 24.5 fF over the whole edge.
+     - serious
+     - ``rise_capacitance`` and ``fall_capacitance`` are the charge up to the input's 50%
+       crossing over half of VDD, and ``capacitance`` keeps the whole-edge charge. Signoff
+       compares with the whole edge, so ``[models] differs`` names the definition.
+     - doc/results/paths_typ_1p20V_25C.md (all 16 paths within 1.8%);
+       ``test_half_swing_capacitance_against_second_deck``; ``tests/test_library.py``
+       (every pin within 0.67 to 0.95 of the whole-edge figure)
+   * - D5
+     - On every mux2_1 input the side states cross in delay with output slews up to 2.4 times
+       apart, so the unconditional slew table of the slowest state jumps and misses
+       interpolation by up to 48% after six rounds at 24 by 24 points.
+     - serious
+     - The unconditional arcs of mux2_1 A0, A1 and S are left out and listed in
+       ``signoff/pending`` with their misses. The pins keep their conditional arcs, which
+       converge, and OpenSTA times them from those. A representation that signoff accepts for
+       crossing states is not found yet.
+     - ``test_left_out_arcs_stand_on_the_pending_list``; doc/results/nldm_typ_1p20V_25C.md
+   * - C1
+     - ``[models] differs`` turns off signoff's capacitance comparison for every pin, and a
+       second deck covers only two pins, so a wrong divisor or a swapped edge elsewhere
+       would ship.
+     - serious
+     - ``capacitance`` keeps the whole-edge charge. ``tests/test_library.py`` holds each
+       pin's rise and fall figure within 0.67 to 0.95 of it on every committed file, which
+       catches a factor of 2 or the whole-edge figure written in its place.
+     - ``test_capacitance_band`` (just inside and just past each end)
+   * - C2
+     - A capacitance that gets the delay to 50% right gives OpenSTA a net slew that is too
+       fast, and nothing checks path-end slews.
+     - minor
+     - None yet. The path delays, which carry each stage's slew into the next, lie within
+       1.8%. Path-end slews are not compared.
+     - doc/results/paths_typ_1p20V_25C.md
+   * - C3
+     - The half-swing charge depends on the input slew and on the load of the gate, and it is
+       measured at one point.
+     - minor
+     - None needed for the paths measured. inv_8 A ranges from 16.7 fF to 19.9 fF over slews
+       of 30 ps to 550 ps and loads of 1 fF to 100 fF, against 18.9 fF written.
+     - the timed paths at 18.6 ps and 174 ps
+   * - C4
+     - Power or capacitance limits computed from pin capacitance would read low.
+     - minor
+     - ``capacitance`` carries the whole-edge charge, which the supply delivers.
+     - ``tests/test_library.py``
+   * - C5
+     - The second-deck check of the half-swing charge could fail for harmless reasons, and it
+       cannot catch a wrong definition.
+     - minor
+     - Its deck writes the library waveform out and covers both edges. The band check of C1
+       catches a wrong definition.
+     - ``tests/test_second_deck.py``
+   * - C6
+     - Which of rise and fall capacitance OpenSTA loads a rising net with is not stated.
+     - minor
+     - None needed. The timed paths run both edges through every stage.
+     - doc/results/paths_typ_1p20V_25C.md
+   * - C7
+     - The ``differs`` reason states measured ratios that can go stale.
+     - minor
+     - The band test holds every committed pin inside the range that the reason states.
+     - ``tests/test_library.py``
+   * - T1
+     - A state chosen point by point still jumps where a tie ends, for example a state slower
+       by 0.5% in one region and tied in the next, where the other state has the larger slew.
+     - serious
+     - One state serves the whole table where one qualifies over every point measured.
+       Point by point is only the fallback, and its table is refined on its own.
+     - ``test_one_state_serves_a_table_across_the_band_edge``
+   * - T2
+     - A check that each unconditional point equals one state's pair has nothing to compare
+       at points that only the unconditional table holds.
+     - minor
+     - None needed. One refined index serves every arc of a cell, so the conditional and
+       unconditional tables share every point.
+     - ``tests/test_library.py`` compares at every index point
+   * - T3
+     - ``[models] differs`` makes signoff accept any one state for the whole library, and a
+       library that is rebuilt but not committed would get only that weaker check.
+     - minor
+     - ``ogive characterize`` runs the same check on every file it writes and stops on a
+       miss, and the unit tests run it on every committed file.
+     - ``ogive/cli.py`` (characterize), ``tests/test_library.py``
+   * - T4
+     - The tie decision lies within measurement noise, so neighbouring points, refinement
+       runs and signoff's runs may class a pair differently.
+     - minor
+     - The choice is made once per table over every point measured, so one point's noise
+       cannot flip the state. The step test covers both extreme corners of the index.
+     - ``tests/test_step.py``, ``tests/test_liberty.py``
+   * - T5
+     - Outside a tie the slowest state is taken even when a slightly faster state has a much
+       larger slew, so the next stage can be optimistic and such errors add along a path.
+     - minor
+     - None in the tables. The timed paths measure whole chains with their real side states
+       against ngspice.
+     - the timed paths (doc/results/paths_typ_1p20V_25C.md)
+   * - T6
+     - The tie tests left out the band edge, three states, equal slews and negative delays.
+     - minor
+     - Added.
+     - ``tests/test_liberty.py``
    * - L1
      - The pending guard refused only ``arcs`` and ``reference`` rows, so a row
        ``sg13g2:rebuilt``, ``sg13g2:logic`` or ``sg13g2:liberty`` kept CI green while signoff

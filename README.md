@@ -5,9 +5,12 @@ gate switch close together, for users of the open SG13G2 kit. We characterise sg
 cells with our own ngspice runs, write Liberty that OpenSTA and Yosys read, and compare three
 arrival-propagation rules against ngspice.
 
-Built so far are the characteriser and its first cells, sg13g2_nand3_1, sg13g2_nor2_2 and
-sg13g2_inv_8 at typ_1p20V_25C, written as NLDM Liberty in `lib/typ_1p20V_25C/`, and the
-multiple-input switching study of nand3_1 and nor2_2. Everything not built yet has a row in
+Built so far are the seven cells at typ_1p20V_25C (sg13g2_nand3_1, sg13g2_nor2_2,
+sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_mux2_1, sg13g2_inv_8 and sg13g2_buf_1), written as NLDM
+Liberty in `lib/typ_1p20V_25C/` and together in `lib/combined/`, timed paths against ngspice,
+a Yosys mapping onto the library, and the multiple-input switching study of nand3_1 and
+nor2_2. The unconditional arcs of mux2_1 are left out, because its side states cross with
+different slews; its conditional arcs are written. Everything not built yet has a row in
 `signoff/pending`. doc/design.rst explains the method.
 
 ## Set-up and the two commands
@@ -33,6 +36,8 @@ one per core by default.
 | `ogive waveform` | measures the library input edge into `spec/waveform.toml` |
 | `ogive characterize` | NLDM tables and Liberty for the given cells and corner |
 | `ogive mis` | vector-transition tables, skew sweeps and the errors of the four propagation rules |
+| `ogive paths` | times chains in OpenSTA against ngspice of the same netlists (`make paths`) |
+| `ogive mapping` | maps a design with Yosys onto the combined library, proves it equal and times it (`make mapping`) |
 | `ogive drive` | compares a gate-driven input with the library edge and a ramp |
 | `ogive pending` | prints `signoff/pending` and refuses rows that may not stand open, such as an accuracy check |
 
@@ -48,8 +53,10 @@ missing, the best last line is `SIGNOFF OPEN`, and what is open stands in `signo
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Kit median error at typ_1p20V_25C (plain netlists, bound 25%) | 3.28% | `signoff run signoff/sg13g2.toml` on the committed library |
-| Signoff arcs items (5% or 2 ps, on and between grid points) | 54 of 54 pass | the same run |
+| Kit median error at typ_1p20V_25C (plain netlists, bound 25%) | 2.98% | `signoff run signoff/sg13g2.toml` on the committed library |
+| Signoff arcs items (5% or 2 ps, on and between grid points) | 200 of 200 pass | the same run |
+| Timed paths, worst of 16 against ngspice (bound 10%) | -1.78% | `make paths`, doc/results/paths_typ_1p20V_25C.md |
+| Yosys mapping of a 4-bit adder | 47 cells, all ours, proved equal | `make mapping`, doc/results/mapping_typ_1p20V_25C.md |
 | Index after refinement | see doc/results/nldm_typ_1p20V_25C.md | `make release` |
 | Gate-driven input against the library edge | see doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
 | Rule errors under multiple-input switching, nand3_1 and nor2_2 | see doc/results/mis_typ_1p20V_25C.md | `make study` |

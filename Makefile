@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typ_1p20V_25C
 CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 \
 	sg13g2_inv_8 sg13g2_buf_1
-STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2
+STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1
 # the package is taken from this folder, so a patched copy of the project runs its own code
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 

@@ -229,3 +229,10 @@ def deciding(cell, states):
     while found > 0 and output(cell, states[found - 1]) == final:
         found -= 1
     return found
+
+
+def held(cell):
+    """Input-vector transitions after which the output ends where it started."""
+    states = [state_text(cell, state) for state in cell.states(cell.inputs)]
+    return [Transition(v0, v1, tuple(cell.inputs)) for v0 in states for v1 in states
+            if v0 != v1 and not edge(cell, v0, v1)]

@@ -13,7 +13,8 @@ from .kit import Kit, KitError
 DEFAULT_CORNER = "typ_1p20V_25C"
 DEFAULT_CELLS = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_o21ai_1",
                  "sg13g2_mux2_1", "sg13g2_inv_8", "sg13g2_buf_1"]
-STUDY_CELLS = ["sg13g2_nand3_1", "sg13g2_nor2_2"]
+STUDY_CELLS = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_o21ai_1",
+               "sg13g2_mux2_1"]
 
 
 def _command_line():
@@ -125,17 +126,19 @@ def cmd_mis(arguments):
     from . import mis, plots, report
     from .cells import load_cell, transitions
 
-    points, names = None, None
+    # a sample names, per cell, its transitions and one slew and load
+    samples = {}
     if arguments.scope:
         import tomllib
         scope = tomllib.loads(Path(arguments.scope).read_text())["mis"]
-        arguments.corner, arguments.cells = scope["corner"], [scope["cell"]]
-        names = scope["transitions"]
+        corners = {sample["corner"] for sample in scope}
+        if len(corners) != 1:
+            raise KitError(f"{arguments.scope}: the [[mis]] samples name corners {corners}")
+        arguments.corner = corners.pop()
+        samples = {sample["cell"]: sample for sample in scope}
+        arguments.cells = list(samples)
     kit = Kit(arguments.kit)
     corner = kit.corner(arguments.corner)
-    if arguments.scope:
-        points = [(scope["slew"] * corner.header.time_unit,
-                   scope["load"] * corner.header.cap_unit)]
     shape = wave.load(arguments.waveform)
     runner = _runner(arguments, kit)
     liberty_folder = Path(arguments.liberty_from or f"lib/{corner.name}")
@@ -153,12 +156,15 @@ def cmd_mis(arguments):
         slews, loads = index_from_liberty(library)
         index = ([value * corner.header.time_unit for value in slews],
                  [value * corner.header.cap_unit for value in loads])
-        steps = None
-        if names is not None:
+        steps, points = None, None
+        if name in samples:
+            names = samples[name]["transitions"]
             steps = [step for step in transitions(cell) if step.name in names]
             if len(steps) != len(names):
                 raise KitError(f"{name}: scope names transitions {names}, found "
                                f"{[step.name for step in steps]}")
+            points = [(samples[name]["slew"] * corner.header.time_unit,
+                       samples[name]["load"] * corner.header.cap_unit)]
         simulated = runner.simulated
         record = mis.study(runner, corner, cell, index, library, shape, points, steps)
         record.update(made_by=made_by, commit=report.commit(), workers=runner.workers,
@@ -241,7 +247,7 @@ def main(argv=None):
     command.add_argument("--cells", nargs="+", default=STUDY_CELLS)
     command.add_argument("--waveform", default=str(wave.WAVEFORM))
     command.add_argument("--liberty-from", help="folder of the written Liberty (lib/CORNER)")
-    command.add_argument("--scope", help="TOML whose [mis] table names a sample of the study")
+    command.add_argument("--scope", help="TOML whose [[mis]] tables name a sample of the study")
     command.add_argument("--made-by", help="command named in the summary")
     command.set_defaults(run=cmd_mis)
 

@@ -59,10 +59,12 @@ def sweep_offsets(switching, reach):
     raise StudyError(f"no sweep for {len(switching)} switching inputs")
 
 
-def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS):
+def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS, held=False):
     """One deck of transients, each from the DC state of v0.
 
-    runs holds (slew, load, {pin: offset of its 50% crossing}) per transient.
+    runs holds (slew, load, {pin: offset of its 50% crossing}) per transient. A held
+    transition, whose output ends where it started, measures the output's extremes instead
+    of its arrival.
     """
     header = corner.header
     vdd = corner.vdd
@@ -71,9 +73,12 @@ def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS)
         raise ValueError("input thresholds differ between rise and fall")
     middle = header.threshold("input_threshold_pct_rise")
     edge = cells.edge(cell, transition.v0, transition.v1)
-    if edge is None:
-        raise StudyError(f"{cell.name} {transition.name} leaves the output unchanged")
+    if (edge is None) != held:
+        raise StudyError(f"{cell.name} {transition.name} "
+                         f"{'changes' if held else 'leaves'} the output "
+                         f"{'' if held else 'un'}changed")
     rising = edge == "rise"
+    level = vdd * cells.output(cell, transition.v0)
     start_state = cells.state_dict(cell, transition.v0)
     end_state = cells.state_dict(cell, transition.v1)
 
@@ -111,9 +116,14 @@ def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS)
                          "sources": sources,
                          "comment": f"run {number}: slew {_format(slew)} load {_format(load)}"
                                     + (f" skew {skews}" if skews else "")})
-        expected[f"{tag}_i"] = (0.0 if rising else vdd, SETTLED_SHARE * vdd, START)
-        expected[f"{tag}_v"] = (vdd if rising else 0.0, SETTLED_SHARE * vdd)
-        for kind in ["a", "s"] + [f"t{pin.lower()}" for pin in transition.switching]:
+        if held:
+            expected[f"{tag}_i"] = (level, SETTLED_SHARE * vdd, START)
+            expected[f"{tag}_v"] = (level, SETTLED_SHARE * vdd)
+        else:
+            expected[f"{tag}_i"] = (0.0 if rising else vdd, SETTLED_SHARE * vdd, START)
+            expected[f"{tag}_v"] = (vdd if rising else 0.0, SETTLED_SHARE * vdd)
+        measured = ["x", "n"] if held else ["a", "s"]
+        for kind in measured + [f"t{pin.lower()}" for pin in transition.switching]:
             expected[f"{tag}_{kind}"] = None
 
     output_rising_share = header.threshold(
@@ -122,7 +132,8 @@ def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS)
     statics = [(pin, _format(vdd * level)) for pin, level in start_state.items()
                if pin not in transition.switching]
     nodes = ["0" if port == "VSS" else port.lower() for port in cell.ports]
-    deck = render("switching.sp", cell=cell.name, title=transition.name, corner=corner.name,
+    deck = render("held.sp" if held else "switching.sp", cell=cell.name,
+                  title=transition.name, corner=corner.name, level=_format(level),
                   section=corner.section, temp=_format(corner.temp), options=options,
                   vdd=_format(vdd), statics=statics, switching=transition.switching,
                   nodes=" ".join(nodes), output=cell.output, runs=rendered, v0=transition.v0,
@@ -140,6 +151,32 @@ def job_for(corner, cell, transition, runs, shape, name):
                            options=f"{OPTIONS} method={FALLBACK_METHOD}")
     return Job(name=name, deck=deck, expected=expected, longer=longer, fallback=fallback,
                tags={"transition": transition, "runs": runs})
+
+
+def glitches(runner, corner, cell, steps, point, shape):
+    """Largest excursion of a held output from its level, in volts, per transition."""
+    slew, load = point
+    jobs = []
+    for transition in steps:
+        runs = [(slew, load, {pin: 0.0 for pin in transition.switching})]
+        deck, expected = deck_for(corner, cell, transition, runs, shape, held=True)
+        longer, _ = deck_for(corner, cell, transition, runs, shape, window=4.0, held=True)
+        jobs.append(Job(name=f"{cell.name} {transition.name} {corner.name} held", deck=deck,
+                        expected=expected, longer=longer, tags={"transition": transition}))
+    results = runner.run(jobs, label=f"{cell.name} held outputs")
+    found = {}
+    for job, values in zip(jobs, results):
+        found[job.tags["transition"].name] = glitch(job.tags["transition"], cell, corner.vdd,
+                                                    values)
+    return found
+
+
+def glitch(transition, cell, vdd, values):
+    level = vdd * cells.output(cell, transition.v0)
+    highest, lowest = values["r0_x"], values["r0_n"]
+    if not (math.isfinite(highest) and math.isfinite(lowest)) or highest < lowest:
+        raise StudyError(f"{cell.name} {transition.name}: output extremes {highest}, {lowest}")
+    return max(highest - level, level - lowest)
 
 
 def read_runs(job, values):
@@ -219,9 +256,10 @@ def liberty_arcs(path, cell, header):
                     "delay": _table(path, related, timing, f"cell_{edge}", header),
                     "slew_out": _table(path, related, timing, f"{edge}_transition", header)}
     missing = [pin for pin in cell.inputs
-               if (pin, "rise", None) not in arcs or (pin, "fall", None) not in arcs]
+               if not any(key[:2] == (pin, "rise") for key in arcs)
+               or not any(key[:2] == (pin, "fall") for key in arcs)]
     if missing:
-        raise StudyError(f"{path}: no unconditional arc of {missing} in {cell.name}")
+        raise StudyError(f"{path}: no arc of {missing} in {cell.name}")
     return arcs
 
 
@@ -236,9 +274,20 @@ def _table(path, pin, timing, name, header):
 
 
 def arcs_at(arcs, slew, load, quantity="delay"):
-    """Unconditional arcs at one point, {(pin, output edge): value}, as OpenSTA would take."""
-    return {(pin, edge): float(grid.bilinear(*tables[quantity], slew, load))
-            for (pin, edge, condition), tables in arcs.items() if condition is None}
+    """Per-arc values at one point, {(pin, output edge): value}, as OpenSTA would take them.
+
+    A pin's unconditional arc serves where it is written. A pin whose unconditional arc is
+    left out has only its conditional arcs, and with no side input held OpenSTA takes the
+    worst of them.
+    """
+    found = {}
+    for (pin, edge, condition), tables in arcs.items():
+        value = float(grid.bilinear(*tables[quantity], slew, load))
+        if condition is None:
+            found[(pin, edge)] = value
+        elif (pin, edge, None) not in arcs:
+            found[(pin, edge)] = max(value, found.get((pin, edge), value))
+    return found
 
 
 def state_arc(arcs, cell, transition):
@@ -351,6 +400,12 @@ def study(runner, corner, cell, index, liberty_path, shape, points=None, steps=N
         raise StudyError(f"{cell.name}: single-input transition {where} differs from its "
                          f"Liberty arc by {100 * agreement:+.2f}%")
     found, swept = sweeps(runner, corner, cell, points, table, arcs, shape, steps)
+
+    # held outputs: the one-input ones are static hazards, at the fastest slew and least load
+    held = cells.held(cell)
+    hazards = [transition for transition in held if len(transition.switching) == 1]
+    quickest = (min(slew for slew, _ in points), min(load for _, load in points))
+    excursions = glitches(runner, corner, cell, hazards, quickest, shape) if hazards else {}
     transitions_out = []
     for transition in cells.transitions(cell):
         transitions_out.append({
@@ -363,4 +418,5 @@ def study(runner, corner, cell, index, liberty_path, shape, points=None, steps=N
     return {"cell": cell.name, "corner": corner.name, "inputs": cell.inputs,
             "liberty": str(liberty_path), "liberty_agreement": agreement,
             "liberty_agreement_at": where, "transitions": transitions_out, "sweeps": found,
-            "transients": swept + len(points) * len(transitions_out)}
+            "held": {"count": len(held), "point": list(quickest), "glitches": excursions},
+            "transients": swept + len(points) * len(transitions_out) + len(hazards)}

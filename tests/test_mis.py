@@ -200,5 +200,15 @@ def test_liberty_arcs_missing_file_or_arc_fails(kit, corner, tmp_path):
     cut = text.replace('related_pin : "C";', 'related_pin : "D";')
     assert cut != text
     (tmp_path / "cut.lib").write_text(cut)
-    with pytest.raises(mis.StudyError, match="'C'"):
+    with pytest.raises(mis.StudyError, match="no arc of \\['C'\\]"):
         mis.liberty_arcs(tmp_path / "cut.lib", cell, corner.header)
+
+
+def test_left_out_unconditional_arc_takes_the_worst_condition():
+    arcs = {("A", "fall", None): {"delay": flat(100.0)},
+            ("S", "fall", "!A0&A1"): {"delay": flat(90.0)},
+            ("S", "fall", "A0&!A1"): {"delay": flat(120.0)}}
+    assert mis.arcs_at(arcs, 15 * PS, 1.5e-15) == pytest.approx(
+        {("A", "fall"): 100.0 * PS, ("S", "fall"): 120.0 * PS})
+    arcs[("S", "fall", "!A0&A1")] = {"delay": flat(130.0)}
+    assert mis.arcs_at(arcs, 15 * PS, 1.5e-15)[("S", "fall")] == pytest.approx(130.0 * PS)

@@ -2,11 +2,19 @@
 corner = "typ_1p20V_25C"
 cells = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_mux2_1", "sg13g2_inv_8"]
 
-# Sweeps that CI runs from the study: one two-input and one three-input transition of
-# nand3_1 at one slew (ns) and load (pF) of the study, with the transition table there
-[mis]
+# Sweeps that CI runs from the study, each at one slew (ns) and load (pF) of the study, with
+# the transition table there: one two-input and one three-input transition of nand3_1, and one
+# three-input transition of a21oi_1
+[[mis]]
 corner = "typ_1p20V_25C"
 cell = "sg13g2_nand3_1"
 transitions = ["111->001", "000->111"]
+slew = 0.174
+load = 0.039
+
+[[mis]]
+corner = "typ_1p20V_25C"
+cell = "sg13g2_a21oi_1"
+transitions = ["111->000"]
 slew = 0.174
 load = 0.039

@@ -182,7 +182,7 @@ and the rising NAND2 output in separate tests, and the planted fault
 Multiple-input switching study
 ------------------------------
 
-``ogive mis`` measures each cell at three slews and three loads of its refined index (the kit
+``ogive mis`` measures each of the five study cells at three slews and three loads of its refined index (the kit
 index points 18.6, 174 and 640.8 ps, and 1, 39 and 108 fF). Every transition gets one deck
 with a transient per point, all switching inputs crossing 50% at the same instant, and its
 delay is the last 50% crossing of the output in its final direction minus that instant. Each
@@ -200,9 +200,19 @@ An error is the prediction minus ngspice, in ps and in percent of the ngspice de
 deciding input k*. ``tests/test_mis_second_deck.py`` compares one skew point with a deck
 written apart from the template.
 
+The Liberty-STA column takes each input's unconditional arc. For a pin whose unconditional arc
+is left out (every mux2_1 input) it takes the worst of the pin's conditional arcs, as OpenSTA
+does when no side input is held.
+
+A transition whose output ends where it started is no delay. The study counts these per cell
+and, for each with a single switching input (a static hazard, such as mux2_1 S switching while
+A0 equals A1), measures the largest excursion of the output from its held level at the
+fastest slew and the smallest load of the study, in a deck of its own (``held.sp``).
+
 Tables go to ``build/study/CORNER/CELL.json``, plots and histograms to ``build/report/mis/``,
 and ``make study`` copies the summary to ``doc/results/``. CI runs one two-input and one
-three-input transition of nand3_1 at 174 ps and 39 fF (``tests/cases/ci_scope.toml``).
+three-input transition of nand3_1 and one three-input transition of a21oi_1, each at 174 ps
+and 39 fF (``tests/cases/ci_scope.toml``).
 
 Timed paths and Yosys
 ---------------------
@@ -228,8 +238,11 @@ netlist with no warning (doc/results/mapping_typ_1p20V_25C.md).
 Parts not built yet
 -------------------
 
-The study of a21oi_1, o21ai_1 and mux2_1 must show on the measured tables of a21oi and o21ai
-that equal arrivals give D(v0 -> v1) in every tie order.
+On the measured tables of a21oi_1 and o21ai_1, equal arrivals give D(v0 -> v1) in every tie
+order where all inputs move the output the same way (000->111 and 111->000). Where inputs
+switch in both directions, a later input can take away the path that an earlier one opened,
+and 36 of 48 tie orders miss (``tests/test_tie_orders.py``). A rule for those transitions is
+not built yet.
 
 The LVF checks will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each

@@ -7,7 +7,7 @@ requirements and the architecture alone. Cases S1 to S4 come from a second revie
 architecture, made by reading it and the specification without simulating. Every finding is
 serious unless its row says otherwise. D1 came from direct ngspice runs against the first
 committed library, D2 to D5 from the release run of the remaining cells and its timed paths
-and mapping, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4 by reviewers who
+and mapping, D6 from the measured tie orders of the study, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4 by reviewers who
 saw only the requirements and the plan, and L1 to L8 from
 reading the code of the first landing. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
@@ -120,9 +120,10 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - serious
      - Each early candidate j takes the MAX of its own term and AT_i + D(s_(i-1) -> s_j) for
        every i before k* (``ogive.rules.aware``).
-     - ``test_early_term_counts_the_inputs_before_k`` on the case's figures; the test that
-       equal arrivals give D(v0 -> v1) in every tie order on the measured tables of a21oi and
-       o21ai comes with their study (pending as ``ogive:build:early-term``); the simulated fact behind the
+     - ``test_early_term_counts_the_inputs_before_k`` on the case's figures;
+       ``tests/test_tie_orders.py`` on measured a21oi_1 and o21ai_1 tables, where 000->111
+       and 111->000 give D(v0 -> v1) in all six tie orders (the other transitions are D6);
+       the simulated fact behind the
        case in ``tests/test_review_cases.py``
    * - S2
      - No check compares the sigmas in the shipped LVF with a simulation, so swapped rise and
@@ -210,6 +211,19 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        converge, and OpenSTA times them from those. A representation that signoff accepts for
        crossing states is not found yet.
      - ``test_left_out_arcs_stand_on_the_pending_list``; doc/results/nldm_typ_1p20V_25C.md
+   * - D6
+     - Where the inputs of a transition switch in both directions, an input after k* can take
+       away the path that the inputs before it opened. On a21oi_1 010->101 at 174 ps and
+       39 fF, A1 rising alone pulls Y down in 157.0 ps with A2 high, but A2 falls with it and
+       only B1 pulls down, in 197.1 ps. With equal arrivals the transition-aware rule then
+       gives a result that depends on the tie order, in 36 of 48 orders on a21oi_1 and
+       o21ai_1.
+     - serious
+     - None yet. The rule assumes that inputs after k* can only speed the output up, which
+       holds where all inputs move the output the same way. It stays open in
+       ``signoff/pending`` as ``ogive:build:mixed-ties``, and the study reports the rule's
+       measured errors on these transitions.
+     - ``tests/test_tie_orders.py`` (listed misses, marked as expected failures)
    * - C1
      - ``[models] differs`` turns off signoff's capacitance comparison for every pin, and a
        second deck covers only two pins, so a wrong divisor or a swapped edge elsewhere

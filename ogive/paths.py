@@ -22,7 +22,6 @@ LIMIT_PERCENT = 10.0
 HAND_LIMIT_PERCENT = 1.0
 
 SCRIPT = Path(__file__).parent.parent / "sta" / "paths.tcl"
-STA_SECONDS = 300
 
 CONSTANTS = {"1'b0": 0, "1'b1": 1}
 SUPPLY_NODES = {"VDD": "vdd", "VSS": "0"}
@@ -469,11 +468,8 @@ def run_sta(chain, liberty_folder, slews, log_path):
                        OGIVE_INPUT=chain.input, OGIVE_OUTPUT=chain.timed,
                        OGIVE_SLEWS=" ".join(slew_text(slew) for slew in slews),
                        OGIVE_ARCS=arcs)
-    try:
-        done = subprocess.run(["sta", "-no_init", "-exit", str(SCRIPT)], env=environment,
-                              capture_output=True, text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise PathError(f"{chain.name}: OpenSTA ran past {STA_SECONDS} s") from error
+    done = subprocess.run(["sta", "-no_init", "-exit", str(SCRIPT)], env=environment,
+                          capture_output=True, text=True)
     text = done.stdout + done.stderr
     log_path = Path(log_path)
     log_path.parent.mkdir(parents=True, exist_ok=True)

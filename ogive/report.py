@@ -199,6 +199,25 @@ def transition_rows(points):
     return rows
 
 
+def answer(points, cells):
+    """The study's answer in three sentences, with the figures behind it."""
+    sta = extremes(points, "sta", "ps")[1]
+    liberty = extremes(points, "liberty", "pct")[0]
+    aware_low, aware_high = extremes(points, "aware", "pct")
+    median = statistics.median(point["error_pct"]["aware"] for point in points)
+    return [
+        f"Over {len(points)} skew points of {', '.join(cells)}, per-arc STA is pessimistic "
+        f"by up to {sta['error_ps']['sta']:+.1f} ps ({sta['error_pct']['sta']:+.0f}% of the "
+        f"delay from the deciding input), where one input decides the output and another "
+        f"arrives long after it ({place_text(sta)}). Per-arc Liberty, as OpenSTA uses it, is "
+        f"optimistic by up to {liberty['error_pct']['liberty']:+.1f}% "
+        f"({liberty['error_ps']['liberty']:+.1f} ps) where inputs switch close together "
+        f"({place_text(liberty)}). The transition-aware rule stays within "
+        f"{aware_low['error_pct']['aware']:+.1f}% and {aware_high['error_pct']['aware']:+.1f}% "
+        f"with a median of {median:+.2f}%.",
+    ]
+
+
 def mis_summary(studies, corner, command, path):
     if not studies:
         raise ValueError("no MIS studies to summarise")
@@ -246,6 +265,21 @@ def mis_summary(studies, corner, command, path):
             "",
         ]
 
+    # held outputs
+    held = []
+    for study in studies:
+        if "held" not in study:
+            continue
+        record = study["held"]
+        slew, load = record["point"]
+        line = f"- {study['cell']}: {record['count']} transitions hold the output."
+        if record["glitches"]:
+            name, worst = max(record["glitches"].items(), key=lambda item: item[1])
+            line += (f" Of those with one switching input, the largest excursion is "
+                     f"{1e3 * worst:.1f} mV ({name}) at {slew * 1e12:.1f} ps and "
+                     f"{load * 1e15:.2f} fF.")
+        held.append(line)
+
     # run totals
     sweeps = sum(len(study["sweeps"]) for study in studies)
     points = sum(len(sweep["rows"]) for study in studies for sweep in study["sweeps"])
@@ -253,8 +287,12 @@ def mis_summary(studies, corner, command, path):
     seconds = sum(study["seconds"] for study in studies)
     workers = " and ".join(str(count) for count in sorted({study["workers"] for study in studies}))
 
+    simulated = sum(study.get("decks_simulated", 0) for study in studies)
     text = "\n".join([
         f"# Multiple-input switching at {corner}",
+        "",
+        *answer([point for study in studies for point in study_points(study)],
+                [study["cell"] for study in studies]),
         "",
         "Every point is an ngspice transient of its own, and each skew point starts from the",
         "DC operating point of its start vector. An error is the prediction minus the ngspice",
@@ -262,7 +300,13 @@ def mis_summary(studies, corner, command, path):
         "A negative error is optimistic. The extremes in each table are picked by percent.",
         "",
         *sections,
-        f"The {sweeps} sweeps hold {points} points. The runs took {transients} transients and "
+        *(["## Held outputs", "",
+           "A transition whose output ends where it started is no delay. Its largest "
+           "excursion from the held level is measured for each one with a single switching "
+           "input, the static hazards, such as mux2_1 S switching while A0 equals A1.", "",
+           *held, ""] if held else []),
+        f"The {sweeps} sweeps hold {points} points in {transients} transients. This run "
+        f"simulated {simulated} decks and took the others from the cache, in "
         f"{seconds:.0f} s of wall time on {workers} workers.",
         "",
         f"Made by `{command}` at commit {commit()}.",

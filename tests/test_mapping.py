@@ -50,7 +50,7 @@ def test_sta_log_with_a_warning_fails():
 
 def test_missing_tool_fails(tmp_path):
     with pytest.raises(MappingError, match="is not on PATH"):
-        mapping.run(["ogive-no-such-tool"], tmp_path / "tool.log", 10)
+        mapping.run(["ogive-no-such-tool"], tmp_path / "tool.log")
 
 
 def test_adder_maps_proves_and_times(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ogive import mis
+from ogive import cells, mis
 from ogive import waveform as wave
 from ogive.cells import Cell, Transition, load_cell
 from ogive.spice import START, SpiceError, parse_log
@@ -212,3 +212,56 @@ def test_left_out_unconditional_arc_takes_the_worst_condition():
         {("A", "fall"): 100.0 * PS, ("S", "fall"): 120.0 * PS})
     arcs[("S", "fall", "!A0&A1")] = {"delay": flat(130.0)}
     assert mis.arcs_at(arcs, 15 * PS, 1.5e-15)[("S", "fall")] == pytest.approx(130.0 * PS)
+
+
+# sg13g2_mux2_1, states as A0 A1 S: X is 1 at 011, 100, 110 and 111
+MUX2_TOGGLING_FROM_LOW = ["000", "001", "010", "101"]
+MUX2_TOGGLING_FROM_HIGH = ["011", "100", "110", "111"]
+MUX2_HELD = [
+    "000->001", "000->010", "000->101", "001->000", "001->010", "001->101",
+    "010->000", "010->001", "010->101", "101->000", "101->001", "101->010",
+    "011->100", "011->110", "011->111", "100->011", "100->110", "100->111",
+    "110->011", "110->100", "110->111", "111->011", "111->100", "111->110",
+]
+
+
+def test_mux2_transitions_against_a_hand_list(kit, corner):
+    cell = load_cell(kit, corner.name, "sg13g2_mux2_1")
+    assert cell.inputs == ["A0", "A1", "S"]
+    toggling = {step.name for step in cells.transitions(cell)}
+    assert toggling == {f"{low}->{high}" for low in MUX2_TOGGLING_FROM_LOW
+                        for high in MUX2_TOGGLING_FROM_HIGH} | {
+        f"{high}->{low}" for low in MUX2_TOGGLING_FROM_LOW for high in MUX2_TOGGLING_FROM_HIGH}
+    assert sorted(step.name for step in cells.held(cell)) == sorted(MUX2_HELD)
+    # S switching with A0 equal to A1 is the static hazard the study measures
+    hazards = [step.name for step in cells.held(cell) if step.switching == ["S"]]
+    assert sorted(hazards) == ["000->001", "001->000", "110->111", "111->110"]
+
+
+def test_held_deck_and_glitch(kit, corner):
+    cell = load_cell(kit, corner.name, "sg13g2_mux2_1")
+    step = Transition("110", "111", tuple(cell.inputs))
+    deck, expected = mis.deck_for(corner, cell, step, [(18.6e-12, 1e-15, {"S": 0.0})],
+                                  wave.load(), held=True)
+    assert "max v(x)" in deck and "min v(x)" in deck and "_a " not in deck
+    assert expected["r0_i"] == (1.2, 0.012, START) and expected["r0_v"] == (1.2, 0.012)
+    values = {"r0_x": 1.21, "r0_n": 1.05}
+    assert mis.glitch(step, cell, 1.2, values) == pytest.approx(0.15)
+    with pytest.raises(mis.StudyError):
+        mis.deck_for(corner, cell, step, [(18.6e-12, 1e-15, {"S": 0.0})], wave.load())
+
+
+@pytest.mark.parametrize("values", [{"r0_x": 1.0, "r0_n": 1.1}, {"r0_x": math.nan, "r0_n": 1.1}])
+def test_glitch_refuses_garbled_extremes(kit, corner, values):
+    cell = load_cell(kit, corner.name, "sg13g2_mux2_1")
+    with pytest.raises(mis.StudyError):
+        mis.glitch(Transition("110", "111", tuple(cell.inputs)), cell, 1.2, values)
+
+
+def test_garbled_held_log_fails(kit, corner):
+    cell = load_cell(kit, corner.name, "sg13g2_mux2_1")
+    step = Transition("110", "111", tuple(cell.inputs))
+    _, expected = mis.deck_for(corner, cell, step, [(18.6e-12, 1e-15, {"S": 0.0})],
+                               wave.load(), held=True)
+    with pytest.raises(SpiceError, match="r0_x"):
+        parse_log((CASES / "held_garbled.out").read_text(), expected)

@@ -62,8 +62,13 @@ def test_summary_of_small_case(tmp_path):
 
     # the small case has no rising output, so it gets no rise rows
     assert "| STA | rise |" not in text
-    assert "The 3 sweeps hold 15 points." in text
-    assert "18 transients and 12 s of wall time on 2 workers." in text
+    assert "The 3 sweeps hold 15 points in 18 transients." in text
+    assert "12 s of wall time on 2 workers." in text
+
+    # the answer picks STA by ps and Liberty STA by percent, over every point
+    assert "per-arc STA is pessimistic by up to +28.0 ps (+28% of the delay" in text
+    assert "optimistic by up to -20.0% (-12.0 ps) where inputs switch close together" in text
+    assert "stays within -2.0% and +2.0% with a median of +1.00%." in text
     assert f"Made by `{COMMAND}` at commit " in text
 
 

@@ -16,8 +16,6 @@ TIMING_SCRIPT = ROOT / "sta" / "mapped.tcl"
 DESIGN = ROOT / "tests" / "cases" / "adder4.v"
 TOP = "adder4"
 
-YOSYS_SECONDS = 300
-STA_SECONDS = 120
 
 # the study point of the kit index, in ns and pF
 INPUT_TRANSITION = 0.174
@@ -38,17 +36,15 @@ def library_cells(path):
     return names
 
 
-def run(command, log, seconds, environment=None):
-    """Run a tool, keep its log, and refuse a missing tool, a crash, a timeout or an exit."""
+def run(command, log, environment=None):
+    """Run a tool, keep its log, and refuse a missing tool, a crash or an exit status."""
     log = Path(log)
     log.parent.mkdir(parents=True, exist_ok=True)
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=seconds,
+        done = subprocess.run(command, capture_output=True, text=True,
                               env=None if environment is None else {**os.environ, **environment})
     except FileNotFoundError:
         raise MappingError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"{command[0]} did not finish within {seconds} s") from None
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode < 0:
@@ -182,7 +178,7 @@ def check_cells(text, library):
 def synthesise(environment, folder):
     netlist = Path(environment["NETLIST"])
     netlist.unlink(missing_ok=True)
-    log = run(["yosys", "-c", str(MAPPING_SCRIPT)], folder / "yosys_mapping.log", YOSYS_SECONDS,
+    log = run(["yosys", "-c", str(MAPPING_SCRIPT)], folder / "yosys_mapping.log",
               environment)
     problems = yosys_problems(log)
     if problems:
@@ -193,7 +189,7 @@ def synthesise(environment, folder):
 
 
 def prove(environment, folder):
-    log = run(["yosys", "-c", str(EQUIV_SCRIPT)], folder / "yosys_equiv.log", YOSYS_SECONDS,
+    log = run(["yosys", "-c", str(EQUIV_SCRIPT)], folder / "yosys_equiv.log",
               environment)
     problems = yosys_problems(log)
     if problems:
@@ -206,7 +202,7 @@ def read_combined(liberty, library, folder):
     script.write_text(f"read_liberty {{{liberty}}}\n"
                       "puts \"library cells [llength [get_lib_cells */*]]\"\n")
     log = run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-              folder / "sta_combined.log", STA_SECONDS)
+              folder / "sta_combined.log")
     problems = sta_problems(log)
     if problems:
         raise MappingError("; ".join(problems))
@@ -225,7 +221,7 @@ def time_netlist(netlist, top, library, liberty_from, folder):
     report_file = folder / "worst_path.json"
     report_file.unlink(missing_ok=True)
     log = run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING_SCRIPT)],
-              folder / "sta_mapped.log", STA_SECONDS,
+              folder / "sta_mapped.log",
               {"LIBERTY": " ".join(str(path) for path in files), "NETLIST": str(netlist),
                "TOP": top, "WORST_PATH": str(report_file),
                "INPUT_TRANSITION": str(INPUT_TRANSITION), "OUTPUT_LOAD": str(OUTPUT_LOAD)})

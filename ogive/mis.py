@@ -343,11 +343,18 @@ def evaluate(cell, transition, record, delays, arcs):
     deciding = order[cells.deciding(cell, states) - 1]
     spice = record["spice"]
     delay = spice - arrival[deciding]
+    # Where inputs switch both ways, an earlier input can settle the output before the
+    # deciding input arrives (a21oi 010->101 falls on A1 before B1). The percentage is then
+    # taken of the delay from the first input, and the row says so.
+    early = delay <= 0
+    if early:
+        delay = spice - arrival[order[0]]
     if delay <= 0:
         raise StudyError(f"{cell.name} {transition.name}: output at {spice:.6g} s is not after "
-                         f"its deciding input {deciding} at {arrival[deciding]:.6g} s")
+                         f"its first input {order[0]} at {arrival[order[0]]:.6g} s")
     reference = transition.switching[0]
     return {
+        "settled_early": early,
         "skew": {pin: arrival[pin] - arrival[reference] for pin in transition.switching[1:]},
         "offset": {pin: record["offset"][pin] - record["offset"][reference]
                    for pin in transition.switching[1:]},

@@ -199,6 +199,16 @@ def transition_rows(points):
     return rows
 
 
+def early_text(points):
+    early = [point for point in points if point.get("settled_early")]
+    if not early:
+        return []
+    names = ", ".join(dict.fromkeys(point["transition"] for point in early))
+    return [f"At {len(early)} points ({names}) the output settled before its deciding input "
+            f"crossed 50%, because an earlier input switching the other way pulled it there "
+            f"first. Their percentages are of the delay from the first input.", ""]
+
+
 def answer(points, cells):
     """The study's answer in three sentences, with the figures behind it."""
     sta = extremes(points, "sta", "ps")[1]
@@ -263,6 +273,7 @@ def mis_summary(studies, corner, command, path):
             f"({place_text(sta)}). The largest Liberty STA optimism is "
             f"{liberty['error_ps']['liberty']:+.2f} ps ({place_text(liberty)}).",
             "",
+            *early_text(points),
         ]
 
     # held outputs

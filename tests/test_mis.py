@@ -138,10 +138,19 @@ def test_errors_of_a_rising_point_by_hand():
     assert row["error_ps"]["liberty"] == pytest.approx(35.0 + 54.0 - 58.0, abs=1e-6)
 
 
-def test_output_before_its_deciding_input_fails():
+def test_output_before_its_deciding_input_takes_the_first_input():
+    # B decides, but the output crossed at 30 ps: the percentage is of 30 - 10 ps
     record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 30 * PS,
               "offset": {"A": 0.0, "B": 25 * PS}}
-    with pytest.raises(mis.StudyError, match="deciding input B"):
+    row = mis.evaluate(NAND2, Transition("00", "11", ("A", "B")), record, SLIDES, ARCS)
+    assert row["settled_early"] and row["deciding"] == "B"
+    assert row["error_pct"]["aware"] == pytest.approx(100 * (77.7 - 30.0) / 20.0)
+
+
+def test_output_before_its_first_input_fails():
+    record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 9 * PS,
+              "offset": {"A": 0.0, "B": 25 * PS}}
+    with pytest.raises(mis.StudyError, match="first input A"):
         mis.evaluate(NAND2, Transition("00", "11", ("A", "B")), record, SLIDES, ARCS)
 
 

@@ -8,8 +8,8 @@ arrival-propagation rules against ngspice.
 Built so far are the seven cells at typ_1p20V_25C (sg13g2_nand3_1, sg13g2_nor2_2,
 sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_mux2_1, sg13g2_inv_8 and sg13g2_buf_1), written as NLDM
 Liberty in `lib/typ_1p20V_25C/` and together in `lib/combined/`, timed paths against ngspice,
-a Yosys mapping onto the library, and the multiple-input switching study of nand3_1 and
-nor2_2. The unconditional arcs of mux2_1 are left out, because its side states cross with
+a Yosys mapping onto the library, and the multiple-input switching study of the five study
+cells. The unconditional arcs of mux2_1 are left out, because its side states cross with
 different slews; its conditional arcs are written. Everything not built yet has a row in
 `signoff/pending`. doc/design.rst explains the method.
 
@@ -26,7 +26,7 @@ package is served under its own name.
 `make` refines the table index from scratch and writes `build/lib/typ_1p20V_25C/`, then runs
 signoff. `make release` does the same characterisation and copies the files into the
 committed `lib/`. `make ci-rebuild` measures only the committed index, as CI does. `make study`
-runs the multiple-input switching study of nand3_1 and nor2_2 against the committed library
+runs the multiple-input switching study of the five study cells against the committed library
 and copies its summary to `doc/results/`, and `make ci-study` runs the sample of it that CI
 runs. `.ci/run` is the whole CI job. `-j` (or `JOBS=N` for make) sets the number of ngspice workers,
 one per core by default.
@@ -59,4 +59,4 @@ missing, the best last line is `SIGNOFF OPEN`, and what is open stands in `signo
 | Yosys mapping of a 4-bit adder | 47 cells, all ours, proved equal | `make mapping`, doc/results/mapping_typ_1p20V_25C.md |
 | Index after refinement | see doc/results/nldm_typ_1p20V_25C.md | `make release` |
 | Gate-driven input against the library edge | see doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
-| Rule errors under multiple-input switching, nand3_1 and nor2_2 | see doc/results/mis_typ_1p20V_25C.md | `make study` |
+| Rule errors under multiple-input switching, five cells | see doc/results/mis_typ_1p20V_25C.md, which opens with the answer | `make study` |

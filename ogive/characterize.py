@@ -282,6 +282,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
     if index is None:
         result = grid.refine(ask, grid.first_interval(corner.slews),
                              grid.first_interval(corner.loads), names)
+        first = result
         rounds, log_rounds, split = result.rounds, list(result.log), []
         # a table that no single state serves is refined as a table of its own, because
         # interpolating it mixes states where they cross between grid points
@@ -299,22 +300,35 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
             rounds += result.rounds
             log_rounds += result.log
         result.rounds = rounds
-        slews, loads, known = result.slews, result.loads, result.known
-        # a pin's unconditional arc that still misses is left out, its conditional arcs stay
+
+        # a pin's unconditional arc that still misses is left out, its conditional arcs stay,
+        # and the written tables are refined again from the first index without it
         left_out = sorted({name.split("-unconditional:")[0]
                            for name, (ratio, *_) in result.worst.items()
                            if "-unconditional:" in name and ratio > 1})
+        missed = {name: entry for name, entry in result.worst.items()
+                  if "-unconditional:" in name and name.split("-unconditional:")[0] in left_out}
+        if left_out:
+            kept = names + [name for name in split
+                            if name.split("-unconditional:")[0] not in left_out]
+            result = grid.refine(ask, first.slews, first.loads, kept,
+                                 max_rounds=max(grid.MAX_ROUNDS - first.rounds, 0))
+            result.rounds += first.rounds
+            log_rounds += result.log
+            chosen = choose(result.known)
+        slews, loads, known = result.slews, result.loads, result.known
         refinement = {"rounds": result.rounds, "log": log_rounds, "split": split,
                       "left_out": left_out,
+                      "left_out_worst": {name: {"ratio": float(ratio), "point": list(point),
+                                                "measured": float(measured),
+                                                "interpolated": float(value)}
+                                         for name, (ratio, point, measured, value)
+                                         in missed.items()},
                       "worst": {name: {"ratio": float(ratio), "point": list(point),
                                        "measured": float(measured), "interpolated": float(value)}
                                 for name, (ratio, point, measured, value)
                                 in result.worst.items()},
-                      "converged": result.converged,
-                      "converged_written": all(
-                          ratio <= 1 for name, (ratio, *_) in result.worst.items()
-                          if name.split("-unconditional:")[0] not in left_out
-                          or "-unconditional:" not in name)}
+                      "converged": result.converged}
         log(f"{cell.name}: index {len(slews)} x {len(loads)} after {result.rounds} rounds, "
             f"{'converged' if result.converged else 'NOT converged'}")
     else:

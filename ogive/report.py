@@ -31,19 +31,15 @@ def nldm_summary(models, corner, command, runner, seconds, path):
         else:
             rounds = str(refinement["rounds"])
             left_out = refinement.get("left_out", [])
-            written = {name: entry for name, entry in refinement["worst"].items()
-                       if name.split("-unconditional:")[0] not in left_out
-                       or "-unconditional:" not in name}
-            name, entry = max(written.items(), key=lambda item: item[1]["ratio"])
+            name, entry = max(refinement["worst"].items(), key=lambda item: item[1]["ratio"])
             worst = miss_text(name, entry)
-            state = ("converged" if refinement.get("converged_written", refinement["converged"])
-                     else "NOT converged")
+            state = "converged" if refinement["converged"] else "NOT converged"
             if left_out:
                 state += f", unconditional arcs of {', '.join(left_out)} left out"
                 misses += [f"- {model['cell']} {name.split(':')[0]}: "
                            f"{miss_text(name, entry)}"
-                           for name, entry in refinement["worst"].items()
-                           if name not in written and entry["ratio"] > 1]
+                           for name, entry in refinement.get("left_out_worst", {}).items()
+                           if entry["ratio"] > 1]
         rows.append(f"| {model['cell']} | {len(model['slews'])} x {len(model['loads'])} | "
                     f"{rounds} | {state} | {worst} | {model['points_measured']} |")
     points = sum(model["points_measured"] for model in models)

@@ -109,15 +109,15 @@ def test_refinement_covers_the_unconditional_table(kit, corner, monkeypatch):
     model = characterize.characterize(CrossingRunner(), kit, corner, cell, wave.load(),
                                       log=lambda text: None)
     refinement = model["refinement"]
-    added = sorted(set(model["slews"]) - set(first_interval(corner.slews)))
-    # the states cross at 300 ps, between the index points 174 ps and 329.4 ps
+    # the states cross at 300 ps: refining the unconditional table adds slews between the
+    # index points 174 ps and 329.4 ps, and only loads of the first index
+    added = sorted({slew for entry in refinement["log"] for slew in entry["add_slews"]})
     assert added and all(174e-12 < slew < 329.4e-12 for slew in added)
+    assert all(not entry["add_loads"] for entry in refinement["log"])
+    # the crossing table never converges, so its arc is left out and the index goes back to
+    # the one that the states' own tables need
+    assert model["left_out"] == ["B1"] and refinement["converged"]
+    assert model["slews"] == first_interval(corner.slews)
     assert model["loads"] == first_interval(corner.loads)
-    assert not refinement["converged"]
-    worst = max(refinement["worst"], key=lambda name: refinement["worst"][name]["ratio"])
-    assert worst.startswith("B1-unconditional:")
-    assert all(entry["ratio"] <= 1 for name, entry in refinement["worst"].items()
-               if "unconditional" not in name)
-    # the crossing table is refined but never converges, so its arc is left out
-    assert model["left_out"] == ["B1"] and refinement["converged_written"]
+    assert refinement["left_out_worst"]["B1-unconditional:rise_transition"]["ratio"] > 1
     assert model["capacitance"]["B1"] == pytest.approx((0.4e-14 / 0.6, 0.4e-14 / 0.6))

@@ -16,31 +16,31 @@ ngspice, and every path must lie within 10%.
 
 | Chain | Input slew | Input edge | Timed node edge | OpenSTA | ngspice | Error | Check |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| all_five | 18.6 ps | rise | fall | 383.02 ps | 384.12 ps | -0.29% | pass |
-| all_five | 18.6 ps | fall | rise | 455.37 ps | 458.39 ps | -0.66% | pass |
-| all_five | 174 ps | rise | fall | 413.11 ps | 410.14 ps | +0.73% | pass |
-| all_five | 174 ps | fall | rise | 480.30 ps | 479.62 ps | +0.14% | pass |
-| b1_select | 18.6 ps | rise | rise | 332.08 ps | 335.65 ps | -1.06% | pass |
-| b1_select | 18.6 ps | fall | fall | 375.90 ps | 382.73 ps | -1.78% | pass |
-| b1_select | 174 ps | rise | rise | 359.12 ps | 358.41 ps | +0.20% | pass |
-| b1_select | 174 ps | fall | fall | 404.54 ps | 407.46 ps | -0.72% | pass |
+| all_five | 18.6 ps | rise | fall | 382.81 ps | 384.12 ps | -0.34% | pass |
+| all_five | 18.6 ps | fall | rise | 455.31 ps | 458.39 ps | -0.67% | pass |
+| all_five | 174 ps | rise | fall | 412.91 ps | 410.14 ps | +0.68% | pass |
+| all_five | 174 ps | fall | rise | 480.25 ps | 479.62 ps | +0.13% | pass |
+| b1_select | 18.6 ps | rise | rise | 332.00 ps | 335.65 ps | -1.09% | pass |
+| b1_select | 18.6 ps | fall | fall | 375.85 ps | 382.73 ps | -1.80% | pass |
+| b1_select | 174 ps | rise | rise | 359.04 ps | 358.41 ps | +0.18% | pass |
+| b1_select | 174 ps | fall | fall | 404.49 ps | 407.46 ps | -0.73% | pass |
 | nand_nor | 18.6 ps | rise | fall | 177.18 ps | 179.28 ps | -1.17% | pass |
 | nand_nor | 18.6 ps | fall | rise | 340.93 ps | 343.53 ps | -0.76% | pass |
 | nand_nor | 174 ps | rise | fall | 207.13 ps | 205.34 ps | +0.87% | pass |
 | nand_nor | 174 ps | fall | rise | 365.84 ps | 364.77 ps | +0.29% | pass |
-| second_pins | 18.6 ps | rise | fall | 477.83 ps | 481.01 ps | -0.66% | pass |
-| second_pins | 18.6 ps | fall | rise | 368.89 ps | 369.72 ps | -0.22% | pass |
-| second_pins | 174 ps | rise | fall | 508.14 ps | 506.93 ps | +0.24% | pass |
-| second_pins | 174 ps | fall | rise | 399.32 ps | 395.96 ps | +0.85% | pass |
+| second_pins | 18.6 ps | rise | fall | 477.77 ps | 481.01 ps | -0.67% | pass |
+| second_pins | 18.6 ps | fall | rise | 368.88 ps | 369.72 ps | -0.22% | pass |
+| second_pins | 174 ps | rise | fall | 508.09 ps | 506.93 ps | +0.23% | pass |
+| second_pins | 174 ps | fall | rise | 399.31 ps | 395.96 ps | +0.85% | pass |
 
-All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.78% (375.90 ps against 382.73 ps). Its largest stage difference is stage4 (nand3_1 B) at -11.74 ps of the path's -6.83 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
+All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.80% (375.85 ps against 382.73 ps). Its largest stage difference is stage4 (nand3_1 B) at -11.74 ps of the path's -6.87 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
 
 | Stage | Cell and pin | OpenSTA | ngspice | Difference |
 | --- | --- | --- | --- | --- |
 | drive | inv_8 A | 16.50 ps | 16.29 ps | +0.21 ps |
 | stage1 | a21oi_1 B1 | 26.76 ps | 25.21 ps | +1.54 ps |
-| stage2 | mux2_1 S | 122.41 ps | 121.71 ps | +0.70 ps |
-| stage3 | o21ai_1 B1 | 41.53 ps | 39.08 ps | +2.46 ps |
+| stage2 | mux2_1 S | 122.37 ps | 121.71 ps | +0.66 ps |
+| stage3 | o21ai_1 B1 | 41.53 ps | 39.08 ps | +2.45 ps |
 | stage4 | nand3_1 B | 168.70 ps | 180.44 ps | -11.74 ps |
 
 ## Arcs OpenSTA used
@@ -88,10 +88,10 @@ pins it drives, from the group OpenSTA used.
 | stage2 | nor2_2 A (unconditional) | fall | 35.12 ps | 2.731 fF | 32.95 ps | 32.95 ps | 17.44 ps | 17.43 ps | 33.90 ps |
 | stage3 | a21oi_1 A1 (unconditional) | rise | 17.44 ps | 3.229 fF | 63.73 ps | 63.73 ps | 47.34 ps | 47.34 ps | 61.84 ps |
 | stage4 | o21ai_1 A1 (unconditional) | fall | 47.34 ps | 2.530 fF | 68.94 ps | 68.94 ps | 39.02 ps | 39.02 ps | 71.00 ps |
-| stage5 | mux2_1 A0 (when !A1&!S) | fall | 39.02 ps | 18.056 fF | 169.45 ps | 169.45 ps | 76.88 ps | 76.88 ps | 170.14 ps |
+| stage5 | mux2_1 A0 (when !A1&!S) | fall | 39.02 ps | 18.056 fF | 169.24 ps | 169.24 ps | 76.92 ps | 76.92 ps | 170.14 ps |
 
-The hand sum is 413.11 ps and OpenSTA gives 413.11 ps, +0.000 ps or +0.0001% apart against a limit of 1% (pass). With each stage passing on the slew of its own arc instead of the largest, the sum would be 413.11 ps.
+The hand sum is 412.91 ps and OpenSTA gives 412.91 ps, +0.000 ps or +0.0001% apart against a limit of 1% (pass). With each stage passing on the slew of its own arc instead of the largest, the sum would be 412.91 ps.
 
 ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths` at commit 2998419.
+Made by `ogive -j 2 -q paths` at commit a621567.

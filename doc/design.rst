@@ -134,7 +134,9 @@ On a21oi_1 B1 this is A1 high and A2 low. A table that no single state serves is
 own. Where the states cross with different slews, as on every mux2_1 input, the slew of the
 slowest state jumps at the crossing and no index can interpolate it. After six rounds such an
 unconditional arc is left out of the file, its pin keeps its conditional arcs, and
-``signoff/pending`` lists it with its miss. OpenSTA times a pin with ``when`` groups from
+``signoff/pending`` lists it with its miss. The written tables are then refined again from the
+index of the first pass, so the arc left out does not grow the index (mux2_1 went from 24 by
+24 points to 12 by 10). OpenSTA times a pin with ``when`` groups from
 those groups. Signoff still compares with the strictly slowest state, so
 ``[models] differs`` names the tie with its measured figures, and ``tests/test_library.py``
 checks on the committed files that every unconditional point is one conditional state's delay

@@ -1,5 +1,6 @@
 """Multiple-input switching: vector-transition tables, skew sweeps and rule errors."""
 
+import itertools
 import math
 from pathlib import Path
 
@@ -365,6 +366,16 @@ def evaluate(cell, transition, record, delays, arcs):
     }
 
 
+def hazard(cell, transition):
+    """Whether some arrival order makes the output change more than once."""
+    for order in itertools.permutations(transition.switching):
+        levels = [cells.output(cell, state)
+                  for state in cells.prefixes(cell, transition, list(order))]
+        if sum(a != b for a, b in zip(levels, levels[1:])) > 1:
+            return True
+    return False
+
+
 def sweeps(runner, corner, cell, points, table, arcs, shape, steps=None):
     """Skew sweeps of every transition with two or more switching inputs, one deck each."""
     steps = steps or [step for step in cells.transitions(cell) if len(step.switching) >= 2]
@@ -390,6 +401,7 @@ def sweeps(runner, corner, cell, points, table, arcs, shape, steps=None):
                 for record in read_runs(job, values)]
         found.append({"name": transition.name,
                       "edge": cells.edge(cell, transition.v0, transition.v1),
+                      "hazard": hazard(cell, transition),
                       "switching": transition.switching, "reference": transition.switching[0],
                       "slew": slew, "load": load, "rows": rows})
     return found, sum(len(job.tags["runs"]) for job in jobs)

@@ -147,6 +147,7 @@ def study_points(study):
     for sweep in study["sweeps"]:
         for row in sweep["rows"]:
             points.append(dict(row, transition=sweep["name"], edge=sweep["edge"],
+                               hazard=sweep.get("hazard", False),
                                slew=sweep["slew"], load=sweep["load"],
                                switching=sweep["switching"], reference=sweep["reference"]))
     return points
@@ -191,7 +192,8 @@ def transition_rows(points):
         for rule in RULES:
             least, largest = extremes(chosen, rule)
             ranges.append(f"{least['error_pct'][rule]:+.1f} to {largest['error_pct'][rule]:+.1f}")
-        rows.append(f"| {name} | {chosen[0]['edge']} | " + " | ".join(ranges) + " |")
+        edge = chosen[0]["edge"] + (", hazard" if mixed(chosen[0]) else "")
+        rows.append(f"| {name} | {edge} | " + " | ".join(ranges) + " |")
     return rows
 
 
@@ -205,23 +207,51 @@ def early_text(points):
             f"first. Their percentages are of the delay from the first input.", ""]
 
 
+def simultaneous(point):
+    """All switching inputs cross 50% at the same instant, to a tenth of a picosecond."""
+    return all(abs(skew) < 0.1e-12 for skew in point["skew"].values())
+
+
+def mixed(point):
+    """Some arrival order of the transition makes the output change more than once."""
+    return bool(point.get("hazard", False))
+
+
 def answer(points, cells):
-    """The study's answer in three sentences, with the figures behind it."""
-    sta = extremes(points, "sta", "ps")[1]
-    liberty = extremes(points, "liberty", "pct")[0]
-    aware_low, aware_high = extremes(points, "aware", "pct")
-    median = statistics.median(point["error_pct"]["aware"] for point in points)
-    return [
-        f"Over {len(points)} skew points of {', '.join(cells)}, per-arc STA is pessimistic "
-        f"by up to {sta['error_ps']['sta']:+.1f} ps ({sta['error_pct']['sta']:+.0f}% of the "
-        f"delay from the deciding input), where one input decides the output and another "
-        f"arrives long after it ({place_text(sta)}). Per-arc Liberty, as OpenSTA uses it, is "
-        f"optimistic by up to {liberty['error_pct']['liberty']:+.1f}% "
-        f"({liberty['error_ps']['liberty']:+.1f} ps) where inputs switch close together "
-        f"({place_text(liberty)}). The transition-aware rule stays within "
-        f"{aware_low['error_pct']['aware']:+.1f}% and {aware_high['error_pct']['aware']:+.1f}% "
-        f"with a median of {median:+.2f}%.",
-    ]
+    """The study's answer in a few sentences, with the figures behind it."""
+    same_way = [point for point in points if not mixed(point)]
+    together = [point for point in same_way if simultaneous(point)]
+    if not together:
+        raise ValueError("no point has its inputs switching at the same instant")
+
+    def median(chosen, rule):
+        return statistics.median(point["error_pct"][rule] for point in chosen)
+
+    liberty_low, liberty_high = extremes(together, "liberty")
+    sta_low, sta_high = extremes(together, "sta")
+    aware_low, aware_high = extremes(same_way, "aware")
+    text = (
+        f"When the switching inputs of a transition cross 50% at the same instant and no "
+        f"arrival order makes the output change twice ({len(together)} points of "
+        f"{', '.join(cells)}), per-arc "
+        f"Liberty delays as OpenSTA adds them range from "
+        f"{liberty_low['error_pct']['liberty']:+.1f}% ({liberty_low['error_ps']['liberty']:+.1f} "
+        f"ps, {place_text(liberty_low)}) to {liberty_high['error_pct']['liberty']:+.1f}% "
+        f"({liberty_high['error_ps']['liberty']:+.1f} ps, {place_text(liberty_high)}) of the "
+        f"ngspice delay, with a median of {median(together, 'liberty'):+.1f}%. The STA "
+        f"rule on vector-transition tables ranges there from {sta_low['error_pct']['sta']:+.1f}% "
+        f"to {sta_high['error_pct']['sta']:+.1f}% (median {median(together, 'sta'):+.1f}%). "
+        f"Over every skew of these transitions ({len(same_way)} points) the transition-aware "
+        f"rule ranges from {aware_low['error_pct']['aware']:+.1f}% to "
+        f"{aware_high['error_pct']['aware']:+.1f}% (median {median(same_way, 'aware'):+.2f}%).")
+    hazards = [point for point in points if mixed(point)]
+    if hazards:
+        low, high = extremes(hazards, "aware", "ps")
+        text += (f" Where some arrival order makes the output change twice ({len(hazards)} "
+                 f"points), every rule follows a logic order that the circuit need not take, "
+                 f"and the transition-aware rule errs from {low['error_ps']['aware']:+.1f} ps to "
+                 f"{high['error_ps']['aware']:+.1f} ps.")
+    return [text]
 
 
 def mis_summary(studies, corner, command, path):
@@ -259,7 +289,8 @@ def mis_summary(studies, corner, command, path):
             *rows,
             "",
             "Per transition, the least and the greatest error of each rule over all its slews,",
-            "loads and skews, in percent:",
+            "loads and skews, in percent. A hazard is a transition that some arrival order takes",
+            "through the final output and back, where percentages of a short delay run large:",
             "",
             "| Transition | Output | " + " | ".join(RULES.values()) + " |",
             "| --- | --- |" + " --- |" * len(RULES),

@@ -274,3 +274,17 @@ def test_garbled_held_log_fails(kit, corner):
                                wave.load(), held=True)
     with pytest.raises(SpiceError, match="r0_x"):
         parse_log((CASES / "held_garbled.out").read_text(), expected)
+
+
+@pytest.mark.parametrize("cell_name, name, expected", [
+    ("sg13g2_nand3_1", "000->111", False),
+    ("sg13g2_nand3_1", "111->001", False),
+    ("sg13g2_a21oi_1", "010->101", True),
+    # mux2 111->000: A1 first drops X, S next brings A0 back, A0 last drops it again
+    ("sg13g2_mux2_1", "111->000", True),
+    ("sg13g2_mux2_1", "000->011", False),
+])
+def test_hazard_of_a_transition(kit, corner, cell_name, name, expected):
+    cell = load_cell(kit, corner.name, cell_name)
+    v0, v1 = name.split("->")
+    assert mis.hazard(cell, Transition(v0, v1, tuple(cell.inputs))) is expected

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from ogive import plots
-from ogive.report import extremes, mis_summary, study_points, transition_rows
+from ogive.report import (extremes, mis_summary, mixed, simultaneous, study_points,
+                          transition_rows)
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p20V_25C"
@@ -65,10 +66,17 @@ def test_summary_of_small_case(tmp_path):
     assert "The 3 sweeps hold 15 points in 18 transients." in text
     assert "12 s of wall time on 2 workers." in text
 
-    # the answer picks STA by ps and Liberty STA by percent, over every point
-    assert "per-arc STA is pessimistic by up to +28.0 ps (+28% of the delay" in text
-    assert "optimistic by up to -20.0% (-12.0 ps) where inputs switch close together" in text
-    assert "stays within -2.0% and +2.0% with a median of +1.00%." in text
+    # the three simultaneous points of the small case: two 001->111 at B +0.0 and the
+    # three-input one at B and C +0.0, all with inputs rising
+    assert "at the same instant and no arrival order makes the output change twice (3 points" \
+        in text
+    assert "range from -20.0% (-12.0 ps, 001->111 fall, slew 100.0 ps, load 10.00 fF" in text
+    assert "to -12.0% (-12.0 ps, 001->111 fall, slew 100.0 ps, load 20.00 fF" in text
+    assert "with a median of -18.0%" in text
+    assert "ranges there from +10.0% to +28.0% (median +20.0%)" in text
+    assert "(15 points) the transition-aware rule ranges from -2.0% to +2.0% (median +1.00%)" \
+        in text
+    assert "change twice (" not in text.split("(3 points", 1)[1]
     assert f"Made by `{COMMAND}` at commit " in text
 
 
@@ -126,3 +134,16 @@ def test_transition_rows_of_small_case():
     assert len(rows) == 2
     assert rows[0].startswith("| 001->111 | fall | +9.0 to +30.0 | ")
     assert rows[1].startswith("| 000->111 | fall | ")
+
+
+@pytest.mark.parametrize("skews, together", [({"B": 0.0}, True), ({"B": 0.09e-12}, True),
+                                             ({"B": -0.11e-12}, False),
+                                             ({"B": 0.0, "C": 0.2e-12}, False)])
+def test_simultaneous_is_within_a_tenth_of_a_picosecond(skews, together):
+    assert simultaneous({"skew": skews}) is together
+
+
+@pytest.mark.parametrize("flag, both_ways", [(None, False), (False, False), (True, True)])
+def test_hazard_flag(flag, both_ways):
+    point = {} if flag is None else {"hazard": flag}
+    assert mixed(point) is both_ways

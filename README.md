@@ -53,7 +53,7 @@ missing, the best last line is `SIGNOFF OPEN`, and what is open stands in `signo
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Kit median error at typ_1p20V_25C (plain netlists, bound 25%) | 2.98% | `signoff run signoff/sg13g2.toml` on the committed library |
+| Kit median error at typ_1p20V_25C (plain netlists, bound 25%) | 2.91% | `signoff run signoff/sg13g2.toml` on the committed library |
 | Signoff arcs items (5% or 2 ps, on and between grid points) | 200 of 200 pass | the same run |
 | Timed paths, worst of 16 against ngspice (bound 10%) | -1.80% | `make paths`, doc/results/paths_typ_1p20V_25C.md |
 | Yosys mapping of a 4-bit adder | 47 cells, all ours, proved equal | `make mapping`, doc/results/mapping_typ_1p20V_25C.md |

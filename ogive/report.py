@@ -312,10 +312,18 @@ def mis_summary(studies, corner, command, path):
         slew, load = record["point"]
         line = f"- {study['cell']}: {record['count']} transitions hold the output."
         if record["glitches"]:
-            name, worst = max(record["glitches"].items(), key=lambda item: item[1])
-            line += (f" Of those with one switching input, the largest excursion is "
-                     f"{1e3 * worst:.1f} mV ({name}) at {slew * 1e12:.1f} ps and "
-                     f"{load * 1e15:.2f} fF.")
+            # the switching input is the one bit that differs
+            by_pin = {}
+            for name, size in record["glitches"].items():
+                v0, v1 = name.split("->")
+                pin = next(pin for pin, old, new in zip(study["inputs"], v0, v1) if old != new)
+                if size >= by_pin.get(pin, (-1.0, ""))[0]:
+                    by_pin[pin] = (size, name)
+            parts = [f"{pin} {1e3 * size:.1f} mV ({name})"
+                     for pin, (size, name) in sorted(by_pin.items())]
+            line += (f" With one switching input, the largest excursion at "
+                     f"{slew * 1e12:.1f} ps and {load * 1e15:.2f} fF is, by input, "
+                     f"{', '.join(parts)}.")
         held.append(line)
 
     # run totals

@@ -147,3 +147,16 @@ def test_simultaneous_is_within_a_tenth_of_a_picosecond(skews, together):
 def test_hazard_flag(flag, both_ways):
     point = {} if flag is None else {"hazard": flag}
     assert mixed(point) is both_ways
+
+
+@pytest.mark.parametrize("first, second", [(0.0056, 0.0040), (0.0040, 0.0056)])
+def test_held_outputs_take_the_largest_excursion_per_input(tmp_path, first, second):
+    study = small_study()
+    study["held"] = {"count": 2, "point": [18.6e-12, 1e-15],
+                     "glitches": {"110->111": first, "001->000": second, "011->111": 0.002}}
+    mis_summary([study], CORNER, COMMAND, tmp_path / "mis.md")
+    text = (tmp_path / "mis.md").read_text()
+    largest = "110->111" if first > second else "001->000"
+    assert (f"- sg13g2_nand3_1: 2 transitions hold the output. With one switching input, the "
+            f"largest excursion at 18.6 ps and 1.00 fF is, by input, A 2.0 mV (011->111), "
+            f"C 5.6 mV ({largest}).") in text

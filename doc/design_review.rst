@@ -7,7 +7,7 @@ requirements and the architecture alone. Cases S1 to S4 come from a second revie
 architecture, made by reading it and the specification without simulating. Every finding is
 serious unless its row says otherwise. D1 came from direct ngspice runs against the first
 committed library, D2 to D5 from the release run of the remaining cells and its timed paths
-and mapping, D6 from the measured tie orders of the study, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4 by reviewers who
+and mapping, D6 and D7 from the study of all five cells, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4 by reviewers who
 saw only the requirements and the plan, and L1 to L8 from
 reading the code of the first landing. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
@@ -224,6 +224,19 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        ``signoff/pending`` as ``ogive:build:mixed-ties``, and the study reports the rule's
        measured errors on these transitions.
      - ``tests/test_tie_orders.py`` (listed misses, marked as expected failures)
+   * - D7
+     - On hazard transitions the output can settle before its deciding input crosses 50%. The
+       first full study stopped on a21oi_1 010->101, whose output crossed at 78.9 ps against
+       B1 at 103.1 ps, because the percentage of a negative delay is undefined. Where the
+       deciding input arrives just before the output settles (o21ai_1 100->011 at 640.8 ps
+       and 39 fF, 2 ps), percentages run past 10000%.
+     - serious
+     - Such a point takes its percentage from the first input and is counted in the summary.
+       Every sweep is marked as a hazard when some arrival order makes the output change
+       twice, the summary's answer keeps hazards apart and gives their errors in ps, and the
+       per-transition table marks them.
+     - ``test_output_before_its_deciding_input_takes_the_first_input``,
+       ``test_hazard_of_a_transition``; doc/results/mis_typ_1p20V_25C.md
    * - C1
      - ``[models] differs`` turns off signoff's capacitance comparison for every pin, and a
        second deck covers only two pins, so a wrong divisor or a swapped edge elsewhere

@@ -169,7 +169,7 @@ each switching input the worst delay of any transition with the same output edge
 input switches. Naive adds D(v0 -> v1) to the last arrival. The transition-aware rule takes
 A_late over the inputs up to k* and, when inputs follow k*, the MIN of A_late and A_early. A
 late candidate whose start state already shows the final output is skipped. One change from
-the second review of the plan is built in. Each early candidate j after k* takes the MAX of
+the second review of the architecture is built in. Each early candidate j after k* takes the MAX of
 its own term AT_j + D(s_(k*-1) -> s_j) and of AT_i + D(s_(i-1) -> s_j) for every input i
 before k*. Without it, three inputs of a21oi (output rising) or o21ai (output falling)
 switching together give a result that depends on the order of the tie and is faster than
@@ -226,8 +226,8 @@ edge at the same slew and one transient per edge from DC. Every chain is driven 
 sg13g2_inv_8, holds its side inputs at sensitising constants, and passes at least three
 study cells. ``all_five`` passes all five. OpenSTA takes, for a pin with ``when`` groups,
 the group that the constants make true. Every path, rise and fall, must lie within 10% of
-ngspice, and ``ogive paths`` fails otherwise. One path is also summed by hand from our tables
-with ``ogive.grid.bilinear`` and must agree with OpenSTA within 1%. At 18.6 ps and 174 ps input
+ngspice, and ``ogive paths`` fails otherwise. One path is also summed stage by stage from our
+tables with ``ogive.grid.bilinear`` and must agree with OpenSTA within 1%. At 18.6 ps and 174 ps input
 slew all 16 paths lie within 1.8% (doc/results/paths_typ_1p20V_25C.md), so the library
 waveform serves.
 

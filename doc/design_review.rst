@@ -7,8 +7,8 @@ requirements and the architecture alone. Cases S1 to S4 come from a second revie
 architecture, made by reading it and the specification without simulating. Every finding is
 serious unless its row says otherwise. D1 came from direct ngspice runs against the first
 committed library, D2 to D5 from the release run of the remaining cells and its timed paths
-and mapping, D6 and D7 from the study of all five cells, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4 by reviewers who
-saw only the requirements and the plan, and L1 to L8 from
+and mapping, D6 and D7 from the study of all five cells, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4, each made
+from the requirements and the proposed change alone, and L1 to L8 from
 reading the code of the first landing. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 

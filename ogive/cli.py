@@ -279,7 +279,8 @@ def main(argv=None):
     command.add_argument("--slews", nargs="+", type=float, default=[18.6, 174.0],
                          help="input slews in ps")
     command.add_argument("--hand-sum", default="all_five",
-                         help="chain whose rising path at the last slew is summed by hand")
+                         help="chain whose rising path at the last slew is also summed "
+                              "stage by stage from the tables")
     command.add_argument("--waveform", default=str(wave.WAVEFORM))
     command.set_defaults(run=cmd_paths)
 

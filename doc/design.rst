@@ -51,12 +51,14 @@ capacitor to ground.
 A driver's delay to its own 50% crossing sees only the charge that its load pins draw until
 then. The gate-to-drain charge of a load gate mostly follows later, when that gate's own
 output moves, so the charge over the whole edge overstates the load. With the whole-edge
-figure (inv_8 A 24.5 fF) every timed path read 10% to 15% slow in OpenSTA, although each arc
-matched ngspice within 0.2 ps into a capacitor. Up to the 50% crossing, inv_8 A draws the
-equivalent of 16.7 fF to 19.9 fF over input slews of 30 ps to 550 ps and loads of 1 fF to
-100 fF. We measure it at the middle point of the kit's index (329.4 ps and 64.8 fF), in a deck
+figure (inv_8 A 24.5 fF) every timed path read 10.1% to 15.4% slow in OpenSTA (``ogive
+paths`` at commit 993edc3), although each arc matched ngspice within 0.2 ps into a capacitor.
+Up to the 50% crossing, inv_8 A draws the equivalent of 16.13 fF to 20.20 fF at the corners
+of the study's slews (18.6 ps to 640.8 ps) and loads (1 fF to 108 fF), against 18.90 fF and
+18.06 fF written (``test_half_swing_capacitance_spread_of_inv_8``). We measure it at the middle point of the kit's index (329.4 ps and 64.8 fF), in a deck
 of its own with one transient per edge from DC, and take the larger value over a pin's side
-states. The figures are 1.21 to 1.41 times below the whole-edge charge, which is still
+states. In the committed library the figures are 1.21 to 1.41 times below the whole-edge
+charge (``make release``, doc/results/nldm_typ_1p20V_25C.md), which is still
 measured and kept in the model as ``capacitance_full_swing``. Signoff compares pin
 capacitance with the whole-edge charge, so ``[models] differs`` names the definition and the
 measured ratios, and ``tests/test_second_deck.py`` holds our figure within 2% of a deck
@@ -122,7 +124,8 @@ largest delay at that point, delay and slew together, because signoff compares t
 unconditional arc with the slowest state. Its ``timing_sense`` is taken over all states.
 
 Two states can tie on delay and still differ in slew. On a21oi_1 B1 with the output falling,
-A1 high and A2 low is the slowest state at 538 of the 552 points of the first release run, and
+A1 high and A2 low is the slowest state at 538 of the 552 points of the release run at commit
+c0f3983, and
 at the other 14 A1 and A2 low is slower by at most 0.034%, with a slew up to 29% smaller.
 Taking the slowest state point by point made the slew table jump between the two, so that
 interpolation missed by 18% at 2469 ps and 4.4 fF and the index grew to its limit of 24

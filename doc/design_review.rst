@@ -169,7 +169,7 @@ and the part's row in ``signoff/pending`` carries it until it is built.
    * - D2
      - The unconditional slew table jumps between two states that tie on delay. On a21oi_1
        B1 with the output falling, A1 high and A2 low is the slowest state at 538 of 552
-       points and A1 and A2 low at the other 14, slower there by at most 0.034% with a slew up
+       points of the release run at commit c0f3983 and A1 and A2 low at the other 14, slower there by at most 0.034% with a slew up
        to 29% smaller. The unconditional slew missed interpolation by 18% at 2469 ps and
        4.4 fF, and refinement stopped at 23 by 24 points without converging, which would
        have left the cell out of the library.
@@ -191,9 +191,10 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - ``ogive mapping`` in CI
    * - D4
      - With pin capacitance taken as the charge over the whole edge, every timed path read
-       10.1% to 15.4% slow in OpenSTA. A real load gate draws its gate-to-drain charge only
-       when its own output moves, after its input has passed 50%; inv_8 A draws the
-       equivalent of 16.7 fF to 19.9 fF by then against 24.5 fF over the whole edge.
+       10.1% to 15.4% slow in OpenSTA (``ogive paths`` at commit 993edc3). A real load gate
+       draws its gate-to-drain charge only when its own output moves, after its input has
+       passed 50%; inv_8 A draws the equivalent of 16.13 fF to 20.20 fF by then against
+       24.5 fF over the whole edge (``test_half_swing_capacitance_spread_of_inv_8``).
      - serious
      - ``rise_capacitance`` and ``fall_capacitance`` are the charge up to the input's 50%
        crossing over half of VDD, and ``capacitance`` keeps the whole-edge charge. Signoff
@@ -257,9 +258,9 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The half-swing charge depends on the input slew and on the load of the gate, and it is
        measured at one point.
      - minor
-     - None needed for the paths measured. inv_8 A ranges from 16.7 fF to 19.9 fF over slews
-       of 30 ps to 550 ps and loads of 1 fF to 100 fF, against 18.9 fF written.
-     - the timed paths at 18.6 ps and 174 ps
+     - None needed for the paths measured. inv_8 A ranges from 16.13 fF to 20.20 fF over slews
+       of 18.6 ps to 640.8 ps and loads of 1 fF to 108 fF, against 18.90 fF written.
+     - ``test_half_swing_capacitance_spread_of_inv_8``; the timed paths at 18.6 ps and 174 ps
    * - C4
      - Power or capacitance limits computed from pin capacitance would read low.
      - minor

@@ -36,6 +36,17 @@ TIE_FLOOR = 0.25e-12
 PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 
 
+def read_table(timing, name, header, where):
+    """One table of a parsed timing group: slews, loads and values in seconds and farads."""
+    tables = timing.get_groups(name)
+    if len(tables) != 1:
+        raise ValueError(f"{where}: a timing group has {len(tables)} {name} tables")
+    table = tables[0]
+    return (np.ravel(table.get_array("index_1")) * header.time_unit,
+            np.ravel(table.get_array("index_2")) * header.cap_unit,
+            np.asarray(table.get_array("values")) * header.time_unit)
+
+
 def tie_band(largest):
     return np.maximum(TIE_SHARE * np.abs(largest), TIE_FLOOR)
 
@@ -114,7 +125,7 @@ def cell_view(model, header):
         rise, fall = model["capacitance"][pin]
         # rise and fall carry the charge up to 50%, which OpenSTA loads its drivers with;
         # capacitance carries the charge over the whole edge, which the supply delivers
-        whole = max(model.get("capacitance_full_swing", {pin: (rise, fall)})[pin])
+        whole = max(model["capacitance_full_swing"][pin])
         inputs.append({"name": pin, "rise_capacitance": number(rise / cap),
                        "fall_capacitance": number(fall / cap),
                        "capacitance": number(whole / cap)})

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, grid, rules
+from .liberty import read_table
 from . import waveform as wave
 from .characterize import (DRIVE_OHMS, FALLBACK_METHOD, FAST_OHMS, OPTIONS, SELF_FARADS,
                            SETTLE_TAUS, SETTLED_SHARE, STEP_SLEW_SHARE, STEPS_PER_EDGE,
@@ -202,14 +203,13 @@ def read_runs(job, values):
     return found
 
 
-def transition_table(runner, corner, cell, points, shape, steps=None):
+def transition_table(runner, corner, cell, points, shape):
     """D(v0 -> v1) and output slew of every toggling transition, all inputs crossing together.
 
     Returns {(slew, load): {(v0, v1): {"delay": .., "slew_out": ..}}}.
     """
-    steps = steps or cells.transitions(cell)
     jobs = []
-    for transition in steps:
+    for transition in cells.transitions(cell):
         runs = [(slew, load, {pin: 0.0 for pin in transition.switching})
                 for slew, load in points]
         jobs.append(job_for(corner, cell, transition, runs, shape,
@@ -254,24 +254,15 @@ def liberty_arcs(path, cell, header):
             condition = None if condition is None else str(condition).strip('"')
             for edge in ("rise", "fall"):
                 arcs[(related, edge, condition)] = {
-                    "delay": _table(path, related, timing, f"cell_{edge}", header),
-                    "slew_out": _table(path, related, timing, f"{edge}_transition", header)}
+                    "delay": read_table(timing, f"cell_{edge}", header, f"{path} {related}"),
+                    "slew_out": read_table(timing, f"{edge}_transition", header,
+                                           f"{path} {related}")}
     missing = [pin for pin in cell.inputs
                if not any(key[:2] == (pin, "rise") for key in arcs)
                or not any(key[:2] == (pin, "fall") for key in arcs)]
     if missing:
         raise StudyError(f"{path}: no arc of {missing} in {cell.name}")
     return arcs
-
-
-def _table(path, pin, timing, name, header):
-    tables = timing.get_groups(name)
-    if len(tables) != 1:
-        raise StudyError(f"{path}: {pin} has {len(tables)} {name} tables")
-    table = tables[0]
-    return (np.ravel(table.get_array("index_1")) * header.time_unit,
-            np.ravel(table.get_array("index_2")) * header.cap_unit,
-            np.asarray(table.get_array("values")) * header.time_unit)
 
 
 def arcs_at(arcs, slew, load, quantity="delay"):

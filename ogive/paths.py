@@ -11,6 +11,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import grid
+from .liberty import read_table
 from . import waveform as wave
 from .cells import FunctionError, load_cell, parse_function
 from .characterize import (DRIVE_OHMS, FALLBACK_METHOD, FAST_OHMS, OPTIONS, SELF_FARADS,
@@ -336,19 +337,9 @@ def read_library_cell(path, name):
             sense = str(timing.get("timing_sense")).strip('"')
             for edge in EDGES:
                 found.arcs.setdefault((related, edge), []).append(Arc(
-                    condition, sense, _table(timing, f"cell_{edge}", header, path),
-                    _table(timing, f"{edge}_transition", header, path)))
+                    condition, sense, read_table(timing, f"cell_{edge}", header, path),
+                    read_table(timing, f"{edge}_transition", header, path)))
     return found
-
-
-def _table(timing, name, header, path):
-    tables = timing.get_groups(name)
-    if len(tables) != 1:
-        raise PathError(f"{path}: a timing group has {len(tables)} {name} tables")
-    table = tables[0]
-    return (np.ravel(table.get_array("index_1")) * header.time_unit,
-            np.ravel(table.get_array("index_2")) * header.cap_unit,
-            np.asarray(table.get_array("values")) * header.time_unit)
 
 
 def read_libraries(folder, chains):

@@ -99,3 +99,29 @@ def test_pin_capacitance_against_device_sizes(tmp_path):
         # Within 35%, which fails a factor of 2 either way but not a divisor of 0.6 VDD. The
         # second deck in test_second_deck.py holds the measurement to 2%.
         assert 0.65 <= ratio <= 1.35, f"{name} is {ratio:.2f} times the calculation"
+
+
+# corners of the study's range of slews and loads
+SPREAD_POINTS = [(18.6e-12, 1e-15), (18.6e-12, 108e-15), (640.8e-12, 1e-15), (640.8e-12, 108e-15)]
+
+
+def test_half_swing_capacitance_spread_of_inv_8(tmp_path, capsys):
+    """inv_8 A up to its 50% crossing, over the study's corners, against the written figure."""
+    kit = Kit()
+    corner = kit.corner(CORNER)
+    cell = load_cell(kit, CORNER, "sg13g2_inv_8")
+    runs = characterize.arc_runs(cell)
+    runner = Runner(kit, build=tmp_path, workers=4, progress=False)
+    found = [characterize.half_swing_capacitance(runner, kit, corner, cell, runs, point,
+                                                 wave.load())[runs[0]]
+             for point in SPREAD_POINTS]
+    written = characterize.half_swing_capacitance(
+        runner, kit, corner, cell, runs, (corner.slews[3], corner.loads[3]), wave.load())[runs[0]]
+    values = [value for pair in found for value in pair]
+    with capsys.disabled():
+        print(f"\ninv_8 A to 50%: {min(values) * 1e15:.2f} fF to {max(values) * 1e15:.2f} fF "
+              f"over the corners, {written[0] * 1e15:.2f} and {written[1] * 1e15:.2f} fF "
+              f"written")
+    # the written figure lies inside the spread, and the spread is far from a factor of 2
+    assert min(values) <= min(written) and max(written) <= max(values)
+    assert max(values) < 1.5 * min(values)

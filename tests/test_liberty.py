@@ -59,6 +59,7 @@ MODEL = {
         {"pin": "B", "side": [["A", 0]], "sense": "negative_unate", "tables": tables(30e-12)},
     ],
     "capacitance": {"A": [2.5e-15, 2.25e-15], "B": [1.5e-15, 1.75e-15]},
+    "capacitance_full_swing": {"A": [3.0e-15, 3.25e-15], "B": [2.0e-15, 2.5e-15]},
 }
 
 
@@ -106,8 +107,16 @@ def test_capacitance_in_picofarads(written):
     pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
     assert pins["A"]["rise_capacitance"] == pytest.approx(0.0025)
     assert pins["A"]["fall_capacitance"] == pytest.approx(0.00225)
-    assert pins["A"]["capacitance"] == pytest.approx(0.0025)
-    assert pins["B"]["capacitance"] == pytest.approx(0.00175)
+    # capacitance is the larger whole-edge figure, rise and fall the charge up to 50%
+    assert pins["A"]["capacitance"] == pytest.approx(0.00325)
+    assert pins["B"]["capacitance"] == pytest.approx(0.0025)
+
+
+def test_whole_edge_capacitance_is_required(corner, tmp_path):
+    model = {key: value for key, value in MODEL.items() if key != "capacitance_full_swing"}
+    with pytest.raises(KeyError, match="capacitance_full_swing"):
+        write([model], corner.header, corner.name, "ihp-sg13g2", "ogive_test_nand2",
+              "Written by the ogive tests.", tmp_path / "test_nand2.lib")
 
 
 def test_read_back_delay_in_nanoseconds(written):

@@ -6,9 +6,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from ..liberty import TIE_FLOOR, TIE_SHARE
-
-PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+from ..liberty import PAIRS, TIE_FLOOR, TIE_SHARE
 
 
 class LibraryError(Exception):

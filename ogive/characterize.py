@@ -169,9 +169,14 @@ def measure(runner, kit, corner, cell, runs, points, shape):
     results = runner.run(jobs, label=f"{cell.name} {len(points)} points")
     table = {run: {} for run in runs}
     vdd = corner.vdd
+    lower, upper, _, _ = slew_thresholds(corner.header)
+    middle = corner.header.threshold("input_threshold_pct_rise")
     for job, values in zip(jobs, results):
         run = job.tags["run"]
         for number, point in enumerate(job.tags["points"]):
+            # A slow input into a light load can move the output past 50% before the input
+            # gets there, so a delay may be negative, but never earlier than the edge's start.
+            earliest = -wave.crossing(shape, middle, point[0], lower, upper)
             record = {}
             for edge in ("r", "f"):
                 name = "rise" if edge == "r" else "fall"
@@ -184,7 +189,8 @@ def measure(runner, kit, corner, cell, runs, points, shape):
             record["rise_capacitance"] = -values[f"p{number}{rising_edge}_q"] / vdd
             record["fall_capacitance"] = values[f"p{number}{falling_edge}_q"] / vdd
             for key, value in record.items():
-                if not np.isfinite(value) or value <= 0:
+                least = earliest if key.startswith("cell_") else 0.0
+                if not np.isfinite(value) or value <= least:
                     raise ValueError(f"{job.name}: {key} = {value} at point {point}")
             table[run][point] = record
     return table

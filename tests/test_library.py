@@ -10,24 +10,41 @@ from ogive.checks.library import (LibraryError, capacitance_problems, combined_p
                                   left_out_arcs, unconditional_problems)
 from ogive.liberty import write
 
-from test_liberty import MODEL
+from test_liberty import MODEL, tables
 
 ROOT = Path(__file__).parent.parent
 CORNER = "typ_1p20V_25C"
+CORNERS = sorted(path.name for path in (ROOT / "lib").iterdir()
+                 if path.is_dir() and path.name != "combined")
 SINGLES = sorted((ROOT / "lib" / CORNER).glob("*.lib"))
-COMBINED = ROOT / "lib" / "combined" / f"{CORNER}.lib"
+LIBRARIES = [path for corner in CORNERS for path in sorted((ROOT / "lib" / corner).glob("*.lib"))]
 NANOSECOND = 1e-9
 
 
-@pytest.mark.parametrize("path", SINGLES, ids=lambda path: path.stem)
+def library_id(path):
+    return f"{path.parent.name}/{path.stem}"
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=library_id)
 def test_committed_unconditional_arcs_are_the_slowest_state(path):
     problems, _ = unconditional_problems(path, NANOSECOND)
     assert not problems, "\n".join(problems[:10])
 
 
-def test_committed_combined_library_holds_every_cell_unchanged():
-    assert len(SINGLES) >= 3
-    problems = combined_problems(COMBINED, SINGLES)
+def test_a_cell_missing_at_a_corner_stands_on_the_pending_list():
+    assert CORNER in CORNERS
+    rows = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+    for corner in CORNERS:
+        for path in SINGLES:
+            if not (ROOT / "lib" / corner / path.name).is_file():
+                assert f"sg13g2:liberty:{path.stem}/{corner}/present" in rows
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_combined_library_holds_every_cell_unchanged(corner):
+    singles = sorted((ROOT / "lib" / corner).glob("*.lib"))
+    assert len(singles) >= 3
+    problems = combined_problems(ROOT / "lib" / "combined" / f"{corner}.lib", singles)
     assert not problems, "\n".join(problems)
 
 
@@ -76,7 +93,7 @@ def test_missing_library_fails(tmp_path):
 
 
 def test_combined_missing_or_changed_cell_fails(tmp_path):
-    text = COMBINED.read_text()
+    text = (ROOT / "lib" / "combined" / f"{CORNER}.lib").read_text()
     first = SINGLES[0].stem
     start = text.index(f"  cell ({first}) {{")
     end = text.index("\n  }\n", start) + len("\n  }\n")
@@ -90,12 +107,12 @@ def test_combined_missing_or_changed_cell_fails(tmp_path):
 
 def test_left_out_arcs_stand_on_the_pending_list():
     rows = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
-    for path in SINGLES:
+    for path in LIBRARIES:
         for cell, pin in left_out_arcs(path):
-            assert f"ogive:arc:{cell}/{CORNER}/{pin}/unconditional" in rows
+            assert f"ogive:arc:{cell}/{path.parent.name}/{pin}/unconditional" in rows
 
 
-@pytest.mark.parametrize("path", SINGLES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", LIBRARIES, ids=library_id)
 def test_committed_capacitance_is_the_charge_up_to_half_swing(path):
     problems, checked = capacitance_problems(path)
     assert checked and not problems, "\n".join(problems)
@@ -126,3 +143,21 @@ def test_missing_capacitance_fails(tmp_path):
     (tmp_path / "inv.lib").write_text(re.sub(r"\s*fall_capacitance : [\d.]+;", "", text))
     with pytest.raises(LibraryError):
         capacitance_problems(tmp_path / "inv.lib")
+
+
+@pytest.mark.parametrize("gap, bad", [(0.5e-12, False), (0.7e-12, True)])
+def test_tie_band_of_negative_delays_is_a_share_of_their_size(tmp_path, corner, gap, bad):
+    # B with A low is faster by the gap and is written whole as the unconditional arc; at
+    # -300 ps the band is 0.6 ps, and at -600 ps 1.2 ps
+    model = dict(MODEL, runs=[dict(run) for run in MODEL["runs"]])
+    slower = tables(-300e-12)
+    model["runs"][1]["tables"] = slower
+    model["runs"][2]["tables"] = {name: [[value - (gap if name.startswith("cell_") else 0)
+                                          for value in row] for row in table]
+                                  for name, table in slower.items()}
+    model["unconditional"] = {"B": {"cell_rise": 1, "cell_fall": 1}}
+    path = write([model], corner.header, corner.name, "ihp-sg13g2", "ogive_test_nand2",
+                 "Written by the ogive tests.", tmp_path / "negative.lib")
+    problems, _ = unconditional_problems(path, NANOSECOND)
+    assert bool(problems) == bad
+    assert all("(0, " in problem for problem in problems)

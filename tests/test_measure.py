@@ -55,14 +55,28 @@ def test_measure_reads_values(kit, corner):
     assert record["fall_capacitance"] == pytest.approx(1e-10 / corner.vdd)
 
 
+# the library edge at a 174 ps slew reaches 50% 0.8248 slews after its start: 143.5 ps
+EARLIEST = -0.8248 * 174e-12
+
+
 @pytest.mark.parametrize("key, value", [
-    ("p0r_d", math.nan), ("p0f_s", math.inf), ("p0r_d", 0.0), ("p0f_d", -1e-15),
+    ("p0r_d", math.nan), ("p0f_s", math.inf), ("p0f_s", 0.0), ("p0r_s", -1e-15),
+    # an output that moves before the input edge starts
+    ("p0r_d", EARLIEST * 1.001), ("p0f_d", -1e-9),
     # a charge of the wrong sign is a negative capacitance
     ("p0f_q", 1e-14), ("p0r_q", -1e-14), ("p0r_q", 0.0),
 ])
 def test_measure_refuses_non_finite_and_non_positive(kit, corner, key, value):
     with pytest.raises(ValueError, match="point"):
         measure(kit, corner, FakeRunner(key, value))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("p0r_d", 0.0), ("p0f_d", -20e-12), ("p0r_d", EARLIEST * 0.999),
+])
+def test_measure_keeps_zero_and_negative_delays(kit, corner, key, value):
+    record = measure(kit, corner, FakeRunner(key, value))
+    assert record["cell_rise" if key == "p0r_d" else "cell_fall"] == value
 
 
 def test_measure_takes_the_least_positive_value(kit, corner):

@@ -66,7 +66,7 @@ def unconditional_problems(path, time_unit):
                             problems.append(f"{where}: {merged[0][point]:g} with "
                                             f"{merged[1][point]:g} is no state's pair")
                             continue
-                        band = max(TIE_SHARE * largest[point], TIE_FLOOR / time_unit)
+                        band = max(TIE_SHARE * abs(largest[point]), TIE_FLOOR / time_unit)
                         if largest[point] - merged[0][point] > band:
                             problems.append(f"{where}: {merged[0][point]:g} is below the "
                                             f"slowest state's {largest[point]:g}")

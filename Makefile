@@ -4,13 +4,16 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CORNER ?= typ_1p20V_25C
+# the six corners for which the kit ships Liberty
+CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C \
+	fast_1p65V_m40C
 CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 \
 	sg13g2_inv_8 sg13g2_buf_1
 STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1
 # the package is taken from this folder, so a patched copy of the project runs its own code
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
-.PHONY: all venv test waveform characterize release relib ci-rebuild study ci-study paths mapping \
+.PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths mapping \
 	signoff pending drive clean
 
 # main job: characterise the built cells at the default corner, then sign off
@@ -30,27 +33,34 @@ test: venv
 waveform: venv
 	$(OGIVE) waveform --corner $(CORNER)
 
+# the library edge at the slow and fast corners against the typ shape
+waveform-corners: venv
+	$(OGIVE) waveform-corners --made-by "make waveform-corners"
+
 characterize: venv
 	$(OGIVE) characterize --corner $(CORNER) --cells $(CELLS)
 
-# refined index from scratch, written into the committed library
-release: venv
-	$(OGIVE) characterize --corner $(CORNER) --cells $(CELLS) --made-by "make release" \
-		--combined build/lib/combined/$(CORNER).lib
-	mkdir -p lib/$(CORNER) lib/combined doc/results
-	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib) lib/$(CORNER)/
-	cp build/lib/combined/$(CORNER).lib lib/combined/
-	cp build/report/nldm_$(CORNER).md doc/results/
+# refined index from scratch at every corner, written into the committed library; one
+# corner alone is `make release-CORNER`
+release: $(foreach corner,$(CORNERS),release-$(corner))
+
+release-%: venv
+	$(OGIVE) characterize --corner $* --cells $(CELLS) --made-by "make release" \
+		--combined build/lib/combined
+	mkdir -p lib/$* lib/combined doc/results
+	cp $(foreach cell,$(CELLS),build/lib/$*/$(cell).lib) lib/$*/
+	cp build/lib/combined/$*.lib lib/combined/
+	cp build/report/nldm_$*.md doc/results/
 
 # one committed cell written again on its committed index, for a fault that patches the writer
 relib: venv
-	$(OGIVE) -q characterize --corner $(CORNER) --cells $(CELL) --index-from lib/$(CORNER) \
+	$(OGIVE) -q characterize --corner $(CORNER) --cells $(CELL) --index-from lib \
 		--made-by "make relib CELL=$(CELL)"
 	cp build/lib/$(CORNER)/$(CELL).lib lib/$(CORNER)/
 
 # the CI sample, measured on the committed index only
 ci-rebuild: venv
-	$(OGIVE) -q characterize --scope tests/cases/ci_scope.toml --index-from lib/$(CORNER) \
+	$(OGIVE) -q characterize --scope tests/cases/ci_scope.toml --index-from lib \
 		--made-by "make ci-rebuild"
 
 # transition tables, skew sweeps and rule errors against the committed library

@@ -34,8 +34,9 @@ def test_index_from_a_file_without_tables(tmp_path):
 def test_rebuild_measures_the_committed_index_only(tmp_path):
     # second review, case 4: CI measures the committed points and refines nothing
     committed = tmp_path / "committed"
-    committed.mkdir()
-    (committed / "sg13g2_inv_8.lib").write_text((CASES / "inv_8_index_2x2.lib").read_text())
+    (committed / "typ_1p20V_25C").mkdir(parents=True)
+    (committed / "typ_1p20V_25C" / "sg13g2_inv_8.lib").write_text(
+        (CASES / "inv_8_index_2x2.lib").read_text())
     status = cli.main(["--build", str(tmp_path / "build"), "-j", "2", "-q", "characterize",
                        "--cells", "sg13g2_inv_8", "--index-from", str(committed)])
     assert status == 0
@@ -51,4 +52,36 @@ def test_rebuild_without_a_committed_file_fails(tmp_path, capsys):
     status = cli.main(["--build", str(tmp_path / "build"), "-q", "characterize",
                        "--cells", "sg13g2_inv_8", "--index-from", str(tmp_path)])
     assert status == 1
-    assert f"{tmp_path / 'sg13g2_inv_8.lib'} is missing" in capsys.readouterr().err
+    missing = tmp_path / "typ_1p20V_25C" / "sg13g2_inv_8.lib"
+    assert f"{missing} is missing" in capsys.readouterr().err
+
+
+def test_scope_rebuilds_each_corner_on_its_own_index(tmp_path):
+    committed = tmp_path / "committed"
+    for corner in ("typ_1p20V_25C", "fast_1p65V_m40C"):
+        (committed / corner).mkdir(parents=True)
+        (committed / corner / "sg13g2_inv_8.lib").write_text(
+            (CASES / "inv_8_index_2x2.lib").read_text())
+    scope = tmp_path / "scope.toml"
+    scope.write_text('[[rebuild]]\ncorner = "fast_1p65V_m40C"\ncells = ["sg13g2_inv_8"]\n')
+    status = cli.main(["--build", str(tmp_path / "build"), "-j", "2", "-q", "characterize",
+                       "--scope", str(scope), "--index-from", str(committed)])
+    assert status == 0
+    library = (tmp_path / "build" / "lib" / "fast_1p65V_m40C" / "sg13g2_inv_8.lib").read_text()
+    assert "nom_voltage : 1.65;" in library
+    assert not (tmp_path / "build" / "lib" / "typ_1p20V_25C").exists()
+
+
+@pytest.mark.parametrize("text", [
+    # the older form, one corner at the top
+    'corner = "typ_1p20V_25C"\ncells = ["sg13g2_inv_8"]\n',
+    '[[rebuild]]\ncells = ["sg13g2_inv_8"]\n',
+    '[[rebuild]\ncorner = "typ_1p20V_25C"\n',
+])
+def test_scope_without_readable_rebuild_tables_fails(tmp_path, capsys, text):
+    scope = tmp_path / "scope.toml"
+    scope.write_text(text)
+    status = cli.main(["--build", str(tmp_path / "build"), "-q", "characterize",
+                       "--scope", str(scope)])
+    assert status == 1
+    assert "[[rebuild]]" in capsys.readouterr().err

@@ -1,6 +1,11 @@
 # Cells that CI rebuilds on the committed index, for signoff's [[rebuilt]]
+[[rebuild]]
 corner = "typ_1p20V_25C"
 cells = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_mux2_1", "sg13g2_inv_8"]
+
+[[rebuild]]
+corner = "slow_1p08V_125C"
+cells = ["sg13g2_nand3_1"]
 
 # Sweeps that CI runs from the study, each at one slew (ns) and load (pF) of the study, with
 # the transition table there: one two-input and one three-input transition of nand3_1, and one

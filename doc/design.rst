@@ -48,6 +48,12 @@ capacitor to ground.
      - at time zero the output must lie within 1% of VDD of its start rail, and at the end
        of the window within 1% of VDD of the other rail
 
+At the fast corners a slow input into a light load moves the output past 50% before the
+input gets there, so the delay is negative. nand3_1 A to Y rise at fast_1p65V_m40C, 2507.4 ps
+and 1 fF, read -20.83 ps, and the first release run of that corner stopped on it. A delay is
+refused only when the output crosses before the input edge starts (minus the time from the
+start of the edge to its 50% crossing), and slews and capacitances must be positive.
+
 A driver's delay to its own 50% crossing sees only the charge that its load pins draw until
 then. The gate-to-drain charge of a load gate mostly follows later, when that gate's own
 output moves, so the charge over the whole edge overstates the load. With the whole-edge

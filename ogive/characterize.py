@@ -302,7 +302,8 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
                 break
             split += more
             result = grid.refine(ask, result.slews, result.loads, names + split,
-                                 max_rounds=max(grid.MAX_ROUNDS - rounds, 0))
+                                 max_rounds=max(grid.MAX_ROUNDS - rounds, 0),
+                                 known=result.known)
             rounds += result.rounds
             log_rounds += result.log
         result.rounds = rounds
@@ -318,7 +319,8 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
             kept = names + [name for name in split
                             if name.split("-unconditional:")[0] not in left_out]
             result = grid.refine(ask, first.slews, first.loads, kept,
-                                 max_rounds=max(grid.MAX_ROUNDS - first.rounds, 0))
+                                 max_rounds=max(grid.MAX_ROUNDS - first.rounds, 0),
+                                 known=result.known)
             result.rounds += first.rounds
             log_rounds += result.log
             chosen = choose(result.known)

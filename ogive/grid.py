@@ -67,14 +67,15 @@ class Refinement:
 
 
 def refine(measure, slews, loads, quantities, max_rounds=MAX_ROUNDS, max_points=MAX_POINTS,
-           share=THRESHOLD_SHARE, floor=THRESHOLD_FLOOR):
+           share=THRESHOLD_SHARE, floor=THRESHOLD_FLOOR, known=None):
     """Grow the index until every interval midpoint and cell centre interpolates well.
 
     measure(points) returns {point: {table: value}}, where a table name is any key
-    that should interpolate (quantities), for every (slew, load) point asked.
+    that should interpolate (quantities), for every (slew, load) point asked. known holds
+    points measured before, which are not asked again.
     """
     slews, loads = sorted(slews), sorted(loads)
-    known = {}
+    known = dict(known or {})
 
     def ask(points):
         wanted = [point for point in dict.fromkeys(points) if point not in known]

@@ -197,3 +197,21 @@ def test_full_axis_takes_the_worst_interval_first(first, second, taken, axis):
                    else (result.loads, result.slews))
     assert grown == sorted(bent_index + [taken])
     assert kept == straight_index
+
+
+def test_refine_asks_no_known_point_again():
+    asked = []
+
+    def measure(points):
+        asked.extend(points)
+        return {point: {"d": 1e-9 * point[0] ** 2 + 1e-12 * point[1]} for point in points}
+
+    first = refine(measure, [1.0, 2.0, 4.0], [1.0, 2.0], ["d"])
+    before = len(asked)
+    again = refine(measure, first.slews, first.loads, ["d"], known=first.known)
+    assert len(asked) == before
+    assert again.slews == first.slews and again.known == first.known
+    # a known point that is not on the new index stays known, and a new point is asked
+    third = refine(measure, first.slews + [8.0], first.loads, ["d"], known=first.known)
+    assert set(asked[before:]) == set(third.known) - set(first.known)
+    assert all(point[0] == 8.0 or 4.0 < point[0] < 8.0 for point in asked[before:])

@@ -16,7 +16,8 @@ DEFAULT_CELLS = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_o2
                  "sg13g2_mux2_1", "sg13g2_inv_8", "sg13g2_buf_1"]
 STUDY_CELLS = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_o21ai_1",
                "sg13g2_mux2_1"]
-WAVEFORM_CORNERS = ["slow_1p08V_125C", "fast_1p65V_m40C"]
+WAVEFORM_CORNERS = ["slow_1p08V_125C", "fast_1p32V_m40C", "typ_1p50V_25C", "slow_1p35V_125C",
+                    "fast_1p65V_m40C"]
 
 
 def _command_line():

@@ -5,13 +5,14 @@ gate switch close together, for users of the open SG13G2 kit. We characterise sg
 cells with our own ngspice runs, write Liberty that OpenSTA and Yosys read, and compare three
 arrival-propagation rules against ngspice.
 
-Built so far are the seven cells at typ_1p20V_25C (sg13g2_nand3_1, sg13g2_nor2_2,
-sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_mux2_1, sg13g2_inv_8 and sg13g2_buf_1), written as NLDM
-Liberty in `lib/typ_1p20V_25C/` and together in `lib/combined/`, timed paths against ngspice,
-a Yosys mapping onto the library, and the multiple-input switching study of the five study
-cells. The unconditional arcs of mux2_1 are left out, because its side states cross with
-different slews; its conditional arcs are written. Everything not built yet has a row in
-`signoff/pending`. doc/design.rst explains the method.
+Built so far are the seven cells (sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_a21oi_1,
+sg13g2_o21ai_1, sg13g2_mux2_1, sg13g2_inv_8 and sg13g2_buf_1) at the six corners for which the
+kit ships Liberty, written as NLDM Liberty in `lib/CORNER/` and per corner together in
+`lib/combined/`. At typ_1p20V_25C there are also timed paths against ngspice, a Yosys mapping
+onto the library, and the multiple-input switching study of the five study cells. Some
+unconditional arcs of mux2_1 are left out, because its side states cross with different slews;
+its conditional arcs are written. Everything not built yet has a row in `signoff/pending`.
+doc/design.rst explains the method.
 
 ## Set-up and the two commands
 
@@ -24,8 +25,8 @@ package is served under its own name.
     make test     # the unit tests
 
 `make` refines the table index from scratch and writes `build/lib/typ_1p20V_25C/`, then runs
-signoff. `make release` does the same characterisation and copies the files into the
-committed `lib/`. `make ci-rebuild` measures only the committed index, as CI does. `make study`
+signoff. `make release` does the same characterisation at all six corners, one after another,
+and copies the files into the committed `lib/`. `make release-CORNER` does one corner. `make ci-rebuild` measures only the committed index, as CI does. `make study`
 runs the multiple-input switching study of the five study cells against the committed library
 and copies its summary to `doc/results/`, and `make ci-study` runs the sample of it that CI
 runs. `.ci/run` is the whole CI job. `-j` (or `JOBS=N` for make) sets the number of ngspice workers,
@@ -34,6 +35,7 @@ one per core by default.
 | Command | What it does |
 | --- | --- |
 | `ogive waveform` | measures the library input edge into `spec/waveform.toml` |
+| `ogive waveform-corners` | measures the same edge at other corners against the committed shape (`make waveform-corners`) |
 | `ogive characterize` | NLDM tables and Liberty for the given cells and corner |
 | `ogive mis` | vector-transition tables, skew sweeps and the errors of the four propagation rules |
 | `ogive paths` | times chains in OpenSTA against ngspice of the same netlists (`make paths`) |

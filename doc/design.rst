@@ -17,6 +17,10 @@ the cornerMOSlv section (``typ`` is ``mos_tt``, ``slow`` is ``mos_ss``, ``fast``
 ``.temp`` to that temperature, because ngspice defaults to 27 C. A kit name other than
 ``ihp-sg13g2``, an unknown corner or a missing kit file is an error.
 
+``make release`` characterises every cell at all six corners, one corner after another, and
+each corner refines its own index from the kit's template index. ``make release-CORNER`` runs
+one corner. The per-corner results are in doc/results/nldm_CORNER.md.
+
 Measurements
 ------------
 
@@ -98,6 +102,14 @@ exactly 1. Signoff reads the same shape
 through ``[models] waveform``. The comparison of a gate-driven input with the library
 waveform and with a straight ramp is in doc/results/waveform_typ_1p20V_25C.md.
 
+Signoff takes one waveform for every corner, so the typ shape drives all six. ``make
+waveform-corners`` measures the same inverter edge at the other five corners and drives
+nand3_1 A (B and C high) at each corner's middle kit point with both shapes. The typ shape
+serves a corner where both delays move by less than 2%. At four corners they move by 1.24% or
+less. At fast_1p65V_m40C the corner's own edge has a longer tail (99.5% comes 0.315 of a 20% to
+80% time later) and moves cell_rise by +3.94%, so a waveform of that corner's own stands open in
+``signoff/pending`` (doc/results/waveform_corners.md).
+
 Table index
 -----------
 
@@ -109,8 +121,9 @@ larger, adds that midpoint to its own axis. A centre that misses adds the axis w
 midpoints at that cell miss more. The step repeats for at most six rounds and 24 points per
 axis, and one more round checks the last index. One index serves every arc of a cell. The
 unconditional table of a pin with several side states is checked as a table of its own,
-because where two states cross between grid points its interpolated slew mixes the states. The
-result of each release is in doc/results/nldm_typ_1p20V_25C.md.
+because where two states cross between grid points its interpolated slew mixes the states.
+Such a table refines again from the index reached, and every point measured before is kept.
+The result of each release is in doc/results/nldm_CORNER.md.
 
 CI does not refine. It reads the index of each committed Liberty file and measures only those
 points (``ogive characterize --index-from``), which is what the committed tables hold.
@@ -143,7 +156,11 @@ On a21oi_1 B1 this is A1 high and A2 low. A table that no single state serves is
 own. Where the states cross with different slews, as on every mux2_1 input, the slew of the
 slowest state jumps at the crossing and no index can interpolate it. After six rounds such an
 unconditional arc is left out of the file, its pin keeps its conditional arcs, and
-``signoff/pending`` lists it with its miss. The written tables are then refined again from the
+``signoff/pending`` lists it with its miss. A midpoint that falls across such a jump misses by
+about half of it at any spacing, so where the slews of the two states differ by more than
+twice the threshold (the smaller gap of the two measured points on either side of the change)
+and the table already misses, the arc is left out at once and not refined. At the other
+corners a21oi_1 B1 grew towards 24 by 24 points in this way before the rule was added. The written tables are then refined again from the
 index of the first pass, so the arc left out does not grow the index (mux2_1 went from 24 by
 24 points to 12 by 10). OpenSTA times a pin with ``when`` groups from
 those groups. Signoff still compares with the strictly slowest state, so

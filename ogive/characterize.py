@@ -240,6 +240,45 @@ def pin_capacitance(measured):
     return found
 
 
+def slew_step(known, numbers, delay, slew):
+    """Largest step of a point-by-point unconditional slew where its slowest state changes.
+
+    known is {(slew, load): {"N:table": value}} and numbers are the runs of one pin. Between
+    two neighbouring measured points whose slowest states differ, the step is taken as the
+    smaller gap between the two states' slews at either point, over the refinement threshold.
+    Returns (multiple of the threshold, point, other point), or (0, None, None).
+    """
+    from . import grid, liberty
+
+    def pick(point):
+        delays = np.array([known[point][f"{number}:{delay}"] for number in numbers])
+        slews = np.array([known[point][f"{number}:{slew}"] for number in numbers])
+        tied = delays.max() - delays <= liberty.tie_band(delays.max())
+        return int(np.argmax(np.where(tied, slews, -np.inf)))
+
+    def gap(point, first, second):
+        low = known[point][f"{numbers[first]}:{slew}"]
+        high = known[point][f"{numbers[second]}:{slew}"]
+        return grid.miss(max(low, high), min(low, high))
+
+    picks = {point: pick(point) for point in known}
+    worst = (0.0, None, None)
+    for axis in (0, 1):
+        lines = {}
+        for point in known:
+            lines.setdefault(point[1 - axis], []).append(point)
+        for line in lines.values():
+            line.sort(key=lambda point: point[axis])
+            for here, there in zip(line, line[1:]):
+                if picks[here] == picks[there]:
+                    continue
+                step = min(gap(here, picks[here], picks[there]),
+                           gap(there, picks[here], picks[there]))
+                if step > worst[0]:
+                    worst = (step, here, there)
+    return worst
+
+
 def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=print):
     """Model dict of one cell: refined index (or the given one), tables and capacitance.
 
@@ -292,12 +331,34 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
         rounds, log_rounds, split = result.rounds, list(result.log), []
         # a table that no single state serves is refined as a table of its own, because
         # interpolating it mixes states where they cross between grid points
+        stepped = {}
         while True:
             chosen = choose(result.known)
             more = [f"{pin}-unconditional:{name}" for pin, pairs in chosen.items()
                     for delay, slew in liberty.PAIRS if pairs[delay] is None
                     for name in (delay, slew)]
-            more = [name for name in more if name not in split]
+            more = [name for name in more if name not in split
+                    and name.split("-unconditional:")[0] not in stepped]
+            # Where the slowest state changes and the slews jump by more than twice the
+            # threshold, a midpoint across the jump misses by half of it at any spacing, so
+            # a table that misses now is left out without refining.
+            for pin in sorted({name.split("-unconditional:")[0] for name in more}):
+                numbers = [number for number, run in enumerate(runs) if run.pin == pin]
+                tables = [f"{pin}-unconditional:{name}" for name in TIMES]
+                steps = [slew_step(result.known, numbers, delay, slew)
+                         for delay, slew in liberty.PAIRS if chosen[pin][delay] is None]
+                if max(step for step, _, _ in steps) <= 2:
+                    continue
+                check = grid.refine(ask, result.slews, result.loads, tables, max_rounds=0,
+                                    known=result.known)
+                if check.converged:
+                    continue
+                stepped[pin] = {name: entry for name, entry in check.worst.items()
+                                if entry[0] > 1}
+                log(f"{cell.name}: unconditional {pin} slew steps "
+                    f"{max(step for step, _, _ in steps):.1f} times the threshold where "
+                    f"its slowest state changes")
+            more = [name for name in more if name.split("-unconditional:")[0] not in stepped]
             if not more:
                 break
             split += more
@@ -312,9 +373,11 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
         # and the written tables are refined again from the first index without it
         left_out = sorted({name.split("-unconditional:")[0]
                            for name, (ratio, *_) in result.worst.items()
-                           if "-unconditional:" in name and ratio > 1})
+                           if "-unconditional:" in name and ratio > 1} | set(stepped))
         missed = {name: entry for name, entry in result.worst.items()
                   if "-unconditional:" in name and name.split("-unconditional:")[0] in left_out}
+        for entries in stepped.values():
+            missed.update(entries)
         if left_out:
             kept = names + [name for name in split
                             if name.split("-unconditional:")[0] not in left_out]
@@ -326,7 +389,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
             chosen = choose(result.known)
         slews, loads, known = result.slews, result.loads, result.known
         refinement = {"rounds": result.rounds, "log": log_rounds, "split": split,
-                      "left_out": left_out,
+                      "left_out": left_out, "stepped": sorted(stepped),
                       "left_out_worst": {name: {"ratio": float(ratio), "point": list(point),
                                                 "measured": float(measured),
                                                 "interpolated": float(value)}

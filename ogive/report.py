@@ -57,8 +57,11 @@ def nldm_summary(models, corner, command, runner, seconds, path):
         *rows,
         "",
         *([("An unconditional arc whose table still misses after the last round is left "
-            "out, and the pin keeps its conditional arcs. These misses are the side states "
-            "crossing with different slews:"), "", *misses, ""] if misses else []),
+            "out, and the pin keeps its conditional arcs. So is one whose slew steps by more "
+            "than twice the threshold where its slowest side state changes, and which misses "
+            "on the index reached, because no spacing of the index interpolates such a step. "
+            "These misses are the side states crossing with different slews:"), "", *misses,
+           ""] if misses else []),
         f"The {points} points are {transients} transients in "
         f"{runner.simulated + runner.hits} decks. Of these decks "
         f"{runner.used.get('longer', 0)} needed longer windows and "

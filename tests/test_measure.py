@@ -88,16 +88,22 @@ class CrossingRunner:
     """Linear tables for every arc of a21oi_1, where two B1 side states cross in delay.
 
     With A1 and A2 low, B1 is slower below a slew of 300 ps and has a 50 ps output slew.
-    With A1 high it is slower above 300 ps and has a 300 ps output slew. Each state's own
+    With A1 high it is slower above 300 ps and has the given output slew. Each state's own
     tables interpolate exactly, so only the unconditional B1 table can miss.
     """
+
+    def __init__(self, crossing_slew=300e-12, steep=False):
+        self.crossing_slew, self.steep = crossing_slew, steep
 
     def values(self, run, slew, load):
         side = run.side_state
         if run.pin == "B1" and side == {"A1": 0, "A2": 0}:
             return 100e-12 + 0.1 * slew + 1e3 * load, 50e-12
+        if run.pin == "B1" and side == {"A1": 1, "A2": 0} and self.steep:
+            # crosses at 250 ps with a bend in delay that only more slews can follow
+            return 20e-12 + 0.42 * slew + 1e3 * load, self.crossing_slew
         if run.pin == "B1" and side == {"A1": 1, "A2": 0}:
-            return 70e-12 + 0.2 * slew + 1e3 * load, 300e-12
+            return 70e-12 + 0.2 * slew + 1e3 * load, self.crossing_slew
         return 50e-12 + 0.1 * slew + 1e3 * load, 80e-12
 
     def run(self, jobs, label=""):
@@ -116,22 +122,79 @@ class CrossingRunner:
         return results
 
 
-def test_refinement_covers_the_unconditional_table(kit, corner, monkeypatch):
+def crossing_model(kit, corner, monkeypatch, crossing_slew, steep=False):
     # no deck is run, so none is rendered
     monkeypatch.setattr(characterize, "deck_for", lambda *arguments, **options: ("", {}))
     cell = load_cell(kit, corner.name, "sg13g2_a21oi_1")
-    model = characterize.characterize(CrossingRunner(), kit, corner, cell, wave.load(),
-                                      log=lambda text: None)
+    return characterize.characterize(CrossingRunner(crossing_slew, steep), kit, corner, cell,
+                                     wave.load(), log=lambda text: None)
+
+
+def test_a_slew_step_past_twice_the_threshold_is_left_out_unrefined(kit, corner, monkeypatch):
+    # 50 ps against 300 ps: no index can interpolate the step, so none is added for it
+    model = crossing_model(kit, corner, monkeypatch, 300e-12)
     refinement = model["refinement"]
-    # the states cross at 300 ps: refining the unconditional table adds slews between the
-    # index points 174 ps and 329.4 ps, and only loads of the first index
-    added = sorted({slew for entry in refinement["log"] for slew in entry["add_slews"]})
-    assert added and all(174e-12 < slew < 329.4e-12 for slew in added)
-    assert all(not entry["add_loads"] for entry in refinement["log"])
-    # the crossing table never converges, so its arc is left out and the index goes back to
-    # the one that the states' own tables need
-    assert model["left_out"] == ["B1"] and refinement["converged"]
+    assert model["left_out"] == ["B1"] and refinement["stepped"] == ["B1"]
+    assert refinement["converged"]
+    assert all(not entry["add_slews"] and not entry["add_loads"] for entry in refinement["log"])
     assert model["slews"] == first_interval(corner.slews)
     assert model["loads"] == first_interval(corner.loads)
     assert refinement["left_out_worst"]["B1-unconditional:rise_transition"]["ratio"] > 1
     assert model["capacitance"]["B1"] == pytest.approx((0.4e-14 / 0.6, 0.4e-14 / 0.6))
+
+
+def test_refinement_covers_the_unconditional_table(kit, corner, monkeypatch):
+    # 50 ps against 51.5 ps is a step of 1.46 times the threshold: the table is refined, and
+    # the states cross at 250 ps, so slews join between the index points 174 ps and 329.4 ps
+    model = crossing_model(kit, corner, monkeypatch, 51.5e-12, steep=True)
+    refinement = model["refinement"]
+    assert refinement["stepped"] == [] and model["left_out"] == []
+    assert refinement["converged"]
+    added = sorted({slew for entry in refinement["log"] for slew in entry["add_slews"]})
+    assert added and all(174e-12 < slew < 329.4e-12 for slew in added)
+    assert all(not entry["add_loads"] for entry in refinement["log"])
+    assert "B1-unconditional:rise_transition" in refinement["split"]
+
+
+def line_of_points(faster_slews, order):
+    """Three points along the slew axis; state 1 is slower from the third point on."""
+    known = {}
+    delays = [(100.0, 90.0), (100.0, 95.0), (100.0, 105.0)]
+    for (first, second), slow_slew, slew in zip(delays, faster_slews, (1.0, 2.0, 3.0)):
+        values = {"cell_rise": (first, second), "rise_transition": (100.0, slow_slew)}
+        known[(slew, 1.0)] = {f"{number}:{name}": pair[index]
+                              for name, pair in values.items()
+                              for number, index in zip((0, 1), order)}
+    return known
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("slews, expected", [
+    # the smaller gap at the two points of the change, 10 / (2% of 110) or 5 / (2% of 105)
+    ((110.0, 110.0, 112.0), 10.0 / 2.2),
+    ((110.0, 105.0, 112.0), 5.0 / 2.1),
+    # just past and just inside twice the threshold
+    ((104.1, 104.1, 104.1), 4.1 / 2.082),
+    ((103.9, 103.9, 103.9), 3.9 / 2.078),
+])
+def test_slew_step_by_hand(order, slews, expected):
+    # the states in either order, so a pick by position shows
+    step, here, there = characterize.slew_step(line_of_points(slews, order), list(order),
+                                               "cell_rise", "rise_transition")
+    assert step == pytest.approx(expected)
+    assert (here, there) == ((2.0, 1.0), (3.0, 1.0))
+
+
+def test_slew_step_without_a_change_of_state_is_zero():
+    known = line_of_points((150.0, 150.0, 150.0), (0, 1))
+    for point in known.values():
+        point["1:cell_rise"] = 80.0
+    assert characterize.slew_step(known, [0, 1], "cell_rise", "rise_transition") == (0.0, None,
+                                                                                     None)
+
+
+def test_slew_step_with_a_missing_value_fails():
+    known = line_of_points((110.0, 110.0, 112.0), (0, 1))
+    del known[(2.0, 1.0)]["1:rise_transition"]
+    with pytest.raises(KeyError):
+        characterize.slew_step(known, [0, 1], "cell_rise", "rise_transition")

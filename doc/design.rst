@@ -157,10 +157,16 @@ own. Where the states cross with different slews, as on every mux2_1 input, the 
 slowest state jumps at the crossing and no index can interpolate it. After six rounds such an
 unconditional arc is left out of the file, its pin keeps its conditional arcs, and
 ``signoff/pending`` lists it with its miss. A midpoint that falls across such a jump misses by
-about half of it at any spacing, so where the slews of the two states differ by more than
-twice the threshold (the smaller gap of the two measured points on either side of the change)
-and the table already misses, the arc is left out at once and not refined. At the other
-corners a21oi_1 B1 grew towards 24 by 24 points in this way before the rule was added. The written tables are then refined again from the
+about half of it at any spacing, while the delay of the slowest state has only a bend there
+(or a step no larger than the tie band). So before such a table is refined, the neighbouring
+measured points whose slowest states differ are found, and where the slowest state's slew
+lies on the same side of the other state's at both points, the smaller of the two gaps is the
+step. The three largest steps are narrowed by bisection, each halving a simulated midpoint, as
+far as the rounds left could refine, which also shows a third state that is slowest inside
+the bracket. A step still larger than twice the threshold, on a table that already misses,
+leaves the arc out at once. Before this rule a21oi_1 B1 was refined for several rounds at the
+other corners, with over a thousand new points in one round, and the remaining rule of six
+rounds still holds for every other table. The written tables are then refined again from the
 index of the first pass, so the arc left out does not grow the index (mux2_1 went from 24 by
 24 points to 12 by 10). OpenSTA times a pin with ``when`` groups from
 those groups. Signoff still compares with the strictly slowest state, so

@@ -240,29 +240,49 @@ def pin_capacitance(measured):
     return found
 
 
-def slew_step(known, numbers, delay, slew):
-    """Largest step of a point-by-point unconditional slew where its slowest state changes.
+# slew steps checked by bisection, largest first, before a table is refined instead
+STEP_PAIRS = 3
 
-    known is {(slew, load): {"N:table": value}} and numbers are the runs of one pin. Between
-    two neighbouring measured points whose slowest states differ, the step is taken as the
-    smaller gap between the two states' slews at either point, over the refinement threshold.
-    Returns (multiple of the threshold, point, other point), or (0, None, None).
+
+def _pick(values, numbers, delay, slew):
+    from . import liberty
+    delays = np.array([values[f"{number}:{delay}"] for number in numbers])
+    slews = np.array([values[f"{number}:{slew}"] for number in numbers])
+    tied = delays.max() - delays <= liberty.tie_band(delays.max())
+    return int(np.argmax(np.where(tied, slews, -np.inf)))
+
+
+def pair_step(known, numbers, delay, slew, here, there):
+    """Slew step between two points whose slowest states differ, in thresholds, or 0.
+
+    The gap is the slew of the state slowest at `there` less that of the state slowest at
+    `here`, at each point. Where its sign differs between the points the slews cross as well
+    and the table may have no step, so 0. Otherwise the smaller gap counts.
     """
-    from . import grid, liberty
+    from . import grid
+    first = _pick(known[here], numbers, delay, slew)
+    second = _pick(known[there], numbers, delay, slew)
+    if first == second:
+        return 0.0
+    gaps = [known[point][f"{numbers[second]}:{slew}"] - known[point][f"{numbers[first]}:{slew}"]
+            for point in (here, there)]
+    if gaps[0] * gaps[1] <= 0:
+        return 0.0
+    larger = [max(known[point][f"{numbers[second]}:{slew}"],
+                  known[point][f"{numbers[first]}:{slew}"]) for point in (here, there)]
+    return min(abs(gap) / max(grid.THRESHOLD_SHARE * top, grid.THRESHOLD_FLOOR)
+               for gap, top in zip(gaps, larger))
 
-    def pick(point):
-        delays = np.array([known[point][f"{number}:{delay}"] for number in numbers])
-        slews = np.array([known[point][f"{number}:{slew}"] for number in numbers])
-        tied = delays.max() - delays <= liberty.tie_band(delays.max())
-        return int(np.argmax(np.where(tied, slews, -np.inf)))
 
-    def gap(point, first, second):
-        low = known[point][f"{numbers[first]}:{slew}"]
-        high = known[point][f"{numbers[second]}:{slew}"]
-        return grid.miss(max(low, high), min(low, high))
+def unconditional_slew(values, numbers, slew):
+    delay = "cell_rise" if slew == "rise_transition" else "cell_fall"
+    return values[f"{numbers[_pick(values, numbers, delay, slew)]}:{slew}"]
 
-    picks = {point: pick(point) for point in known}
-    worst = (0.0, None, None)
+
+def slew_steps(known, numbers, delay, slew):
+    """[(step, here, there)] for neighbouring measured points on a line of constant load or
+    slew whose slowest states differ, largest step first."""
+    found = []
     for axis in (0, 1):
         lines = {}
         for point in known:
@@ -270,13 +290,35 @@ def slew_step(known, numbers, delay, slew):
         for line in lines.values():
             line.sort(key=lambda point: point[axis])
             for here, there in zip(line, line[1:]):
-                if picks[here] == picks[there]:
-                    continue
-                step = min(gap(here, picks[here], picks[there]),
-                           gap(there, picks[here], picks[there]))
-                if step > worst[0]:
-                    worst = (step, here, there)
-    return worst
+                step = pair_step(known, numbers, delay, slew, here, there)
+                if step > 0:
+                    found.append((step, here, there))
+    return sorted(found, key=lambda entry: -entry[0])
+
+
+def bisect_step(ask, known, numbers, delay, slew, here, there, count):
+    """Narrow a step down to `count` halvings; (step, here, there) at the last bracket.
+
+    Each halving measures the midpoint, and the bracket follows the half with the larger
+    step, so a third state that is slowest inside the bracket shows.
+    """
+    from . import grid
+    step = pair_step(known, numbers, delay, slew, here, there)
+    axis = 0 if here[1] == there[1] else 1
+    for _ in range(count):
+        middle = list(here)
+        middle[axis] = grid.midpoint(here[axis], there[axis])
+        middle = tuple(middle)
+        if middle in (here, there):
+            break
+        if middle not in known:
+            known.update(ask([middle]))
+        halves = [(pair_step(known, numbers, delay, slew, here, middle), here, middle),
+                  (pair_step(known, numbers, delay, slew, middle, there), middle, there)]
+        step, here, there = max(halves, key=lambda half: half[0])
+        if step == 0:
+            break
+    return step, here, there
 
 
 def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=print):
@@ -340,24 +382,40 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
             more = [name for name in more if name not in split
                     and name.split("-unconditional:")[0] not in stepped]
             # Where the slowest state changes and the slews jump by more than twice the
-            # threshold, a midpoint across the jump misses by half of it at any spacing, so
-            # a table that misses now is left out without refining.
+            # threshold, a midpoint across the jump misses by half of it at any spacing. A step
+            # narrowed by bisection as far as the rounds left could refine, on a table that
+            # misses now, is left out without refining.
             for pin in sorted({name.split("-unconditional:")[0] for name in more}):
                 numbers = [number for number, run in enumerate(runs) if run.pin == pin]
                 tables = [f"{pin}-unconditional:{name}" for name in TIMES]
-                steps = [slew_step(result.known, numbers, delay, slew)
-                         for delay, slew in liberty.PAIRS if chosen[pin][delay] is None]
-                if max(step for step, _, _ in steps) <= 2:
-                    continue
                 check = grid.refine(ask, result.slews, result.loads, tables, max_rounds=0,
                                     known=result.known)
                 if check.converged:
                     continue
-                stepped[pin] = {name: entry for name, entry in check.worst.items()
-                                if entry[0] > 1}
-                log(f"{cell.name}: unconditional {pin} slew steps "
-                    f"{max(step for step, _, _ in steps):.1f} times the threshold where "
-                    f"its slowest state changes")
+                confirmed = None
+                for delay, slew in liberty.PAIRS:
+                    if chosen[pin][delay] is not None:
+                        continue
+                    for step, here, there in slew_steps(result.known, numbers, delay,
+                                                        slew)[:STEP_PAIRS]:
+                        if step <= 2:
+                            break
+                        found = bisect_step(ask, result.known, numbers, delay, slew, here,
+                                            there, max(grid.MAX_ROUNDS - rounds, 1))
+                        if found[0] > 2 and (confirmed is None or found[0] > confirmed[0]):
+                            confirmed = (*found, slew)
+                if confirmed is None:
+                    continue
+                step, here, there, slew = confirmed
+                stepped[pin] = {
+                    "step": float(step), "table": slew,
+                    "points": [list(here), list(there)],
+                    "slews": [float(unconditional_slew(result.known[point], numbers, slew))
+                              for point in (here, there)],
+                    "worst": {name: entry for name, entry in check.worst.items()
+                              if entry[0] > 1}}
+                log(f"{cell.name}: unconditional {pin} {slew} steps {step:.1f} times the "
+                    f"threshold between {here} and {there}")
             more = [name for name in more if name.split("-unconditional:")[0] not in stepped]
             if not more:
                 break
@@ -376,8 +434,8 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
                            if "-unconditional:" in name and ratio > 1} | set(stepped))
         missed = {name: entry for name, entry in result.worst.items()
                   if "-unconditional:" in name and name.split("-unconditional:")[0] in left_out}
-        for entries in stepped.values():
-            missed.update(entries)
+        for entry in stepped.values():
+            missed.update(entry["worst"])
         if left_out:
             kept = names + [name for name in split
                             if name.split("-unconditional:")[0] not in left_out]
@@ -389,7 +447,10 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
             chosen = choose(result.known)
         slews, loads, known = result.slews, result.loads, result.known
         refinement = {"rounds": result.rounds, "log": log_rounds, "split": split,
-                      "left_out": left_out, "stepped": sorted(stepped),
+                      "left_out": left_out,
+                      "stepped": {pin: {key: value for key, value in entry.items()
+                                        if key != "worst"}
+                                  for pin, entry in stepped.items()},
                       "left_out_worst": {name: {"ratio": float(ratio), "point": list(point),
                                                 "measured": float(measured),
                                                 "interpolated": float(value)}

@@ -22,6 +22,10 @@ def miss_text(name, entry):
             f"({name.split(':')[1]} at {slew * 1e12:.1f} ps, {load * 1e15:.2f} fF)")
 
 
+def point_text(point):
+    return f"({point[0] * 1e12:.1f} ps, {point[1] * 1e15:.2f} fF)"
+
+
 def nldm_summary(models, corner, command, runner, seconds, path):
     rows, misses = [], []
     for model in models:
@@ -40,6 +44,11 @@ def nldm_summary(models, corner, command, runner, seconds, path):
                            f"{miss_text(name, entry)}"
                            for name, entry in refinement.get("left_out_worst", {}).items()
                            if entry["ratio"] > 1]
+                misses += [f"- {model['cell']} {pin}: {step['table']} steps from "
+                           f"{step['slews'][0] * 1e12:.2f} ps to {step['slews'][1] * 1e12:.2f} ps "
+                           f"between {point_text(step['points'][0])} and "
+                           f"{point_text(step['points'][1])}, {step['step']:.2f} times the "
+                           f"threshold" for pin, step in refinement.get("stepped", {}).items()]
         rows.append(f"| {model['cell']} | {len(model['slews'])} x {len(model['loads'])} | "
                     f"{rounds} | {state} | {worst} | {model['points_measured']} |")
     points = sum(model["points_measured"] for model in models)
@@ -57,9 +66,10 @@ def nldm_summary(models, corner, command, runner, seconds, path):
         *rows,
         "",
         *([("An unconditional arc whose table still misses after the last round is left "
-            "out, and the pin keeps its conditional arcs. So is one whose slew steps by more "
-            "than twice the threshold where its slowest side state changes, and which misses "
-            "on the index reached, because no spacing of the index interpolates such a step. "
+            "out, and the pin keeps its conditional arcs. So is one that misses on the index "
+            "reached and whose slew steps by more than twice the threshold where its slowest "
+            "side state changes, after bisection, because no spacing of the index "
+            "interpolates such a step. "
             "These misses are the side states crossing with different slews:"), "", *misses,
            ""] if misses else []),
         f"The {points} points are {transients} transients in "

@@ -134,7 +134,8 @@ def test_a_slew_step_past_twice_the_threshold_is_left_out_unrefined(kit, corner,
     # 50 ps against 300 ps: no index can interpolate the step, so none is added for it
     model = crossing_model(kit, corner, monkeypatch, 300e-12)
     refinement = model["refinement"]
-    assert model["left_out"] == ["B1"] and refinement["stepped"] == ["B1"]
+    assert model["left_out"] == ["B1"] and list(refinement["stepped"]) == ["B1"]
+    assert refinement["stepped"]["B1"]["step"] > 2
     assert refinement["converged"]
     assert all(not entry["add_slews"] and not entry["add_loads"] for entry in refinement["log"])
     assert model["slews"] == first_interval(corner.slews)
@@ -148,7 +149,7 @@ def test_refinement_covers_the_unconditional_table(kit, corner, monkeypatch):
     # the states cross at 250 ps, so slews join between the index points 174 ps and 329.4 ps
     model = crossing_model(kit, corner, monkeypatch, 51.5e-12, steep=True)
     refinement = model["refinement"]
-    assert refinement["stepped"] == [] and model["left_out"] == []
+    assert refinement["stepped"] == {} and model["left_out"] == []
     assert refinement["converged"]
     added = sorted({slew for entry in refinement["log"] for slew in entry["add_slews"]})
     assert added and all(174e-12 < slew < 329.4e-12 for slew in added)
@@ -176,25 +177,69 @@ def line_of_points(faster_slews, order):
     # just past and just inside twice the threshold
     ((104.1, 104.1, 104.1), 4.1 / 2.082),
     ((103.9, 103.9, 103.9), 3.9 / 2.078),
+    # the slews cross as well: the slower state's slew is larger on both sides, so no step
+    ((110.0, 96.0, 112.0), 0.0),
 ])
 def test_slew_step_by_hand(order, slews, expected):
     # the states in either order, so a pick by position shows
-    step, here, there = characterize.slew_step(line_of_points(slews, order), list(order),
-                                               "cell_rise", "rise_transition")
-    assert step == pytest.approx(expected)
-    assert (here, there) == ((2.0, 1.0), (3.0, 1.0))
+    known = line_of_points(slews, order)
+    steps = characterize.slew_steps(known, list(order), "cell_rise", "rise_transition")
+    if expected == 0:
+        assert steps == []
+        return
+    assert steps == [(pytest.approx(expected), (2.0, 1.0), (3.0, 1.0))]
 
 
-def test_slew_step_without_a_change_of_state_is_zero():
+def test_slew_step_without_a_change_of_state_is_none():
     known = line_of_points((150.0, 150.0, 150.0), (0, 1))
     for point in known.values():
         point["1:cell_rise"] = 80.0
-    assert characterize.slew_step(known, [0, 1], "cell_rise", "rise_transition") == (0.0, None,
-                                                                                     None)
+    assert characterize.slew_steps(known, [0, 1], "cell_rise", "rise_transition") == []
 
 
 def test_slew_step_with_a_missing_value_fails():
     known = line_of_points((110.0, 110.0, 112.0), (0, 1))
     del known[(2.0, 1.0)]["1:rise_transition"]
     with pytest.raises(KeyError):
-        characterize.slew_step(known, [0, 1], "cell_rise", "rise_transition")
+        characterize.slew_steps(known, [0, 1], "cell_rise", "rise_transition")
+
+
+def three_states(slew):
+    """Along the slew axis, A is slowest below 3, C from 3 to 5 and B above 5."""
+    delays = {"0": 130.0 - 10 * slew, "1": 100.0, "2": 50.0 + 10 * slew}
+    slews = {"0": 50.0, "1": 51.5, "2": 53.0}
+    return {**{f"{state}:cell_rise": value for state, value in delays.items()},
+            **{f"{state}:rise_transition": value for state, value in slews.items()}}
+
+
+def test_bisection_finds_a_third_state_inside_the_bracket():
+    # A to B is 3 ps (2.83 thresholds), but C lies between with 1.5 ps steps either side
+    asked = []
+
+    def ask(points):
+        asked.extend(points)
+        return {point: three_states(point[0]) for point in points}
+
+    known = {(0.0, 1.0): three_states(0.0), (8.0, 1.0): three_states(8.0)}
+    (first,) = characterize.slew_steps(known, [0, 1, 2], "cell_rise", "rise_transition")
+    assert first[0] == pytest.approx(3.0 / 1.06)
+    step, here, there = characterize.bisect_step(ask, known, [0, 1, 2], "cell_rise",
+                                                 "rise_transition", first[1], first[2], 4)
+    assert step == pytest.approx(1.5 / 1.03) and step < 2
+    assert asked[0] == (4.0, 1.0) and len(asked) == 4
+    # at 3 A and C tie, and the larger slew (C) is taken
+    assert here[0] < 3.0 <= there[0] and there[0] - here[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("crossing", [5.3, 2.7])
+def test_bisection_keeps_a_real_step(crossing):
+    def values(slew):
+        return {"0:cell_rise": 100.0, "1:cell_rise": 100.0 + 10 * (slew - crossing),
+                "0:rise_transition": 50.0, "1:rise_transition": 60.0}
+
+    known = {(0.0, 1.0): values(0.0), (8.0, 1.0): values(8.0)}
+    step, here, there = characterize.bisect_step(
+        lambda points: {point: values(point[0]) for point in points}, known, [0, 1],
+        "cell_rise", "rise_transition", (0.0, 1.0), (8.0, 1.0), 6)
+    assert step == pytest.approx(10.0 / 1.2)
+    assert here[0] < crossing < there[0] and there[0] - here[0] == pytest.approx(0.125)

@@ -398,8 +398,8 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
                         continue
                     for step, here, there in slew_steps(result.known, numbers, delay,
                                                         slew)[:STEP_PAIRS]:
-                        if step <= 2:
-                            break
+                        # a small gap far from the crossing can hide a large step, so every
+                        # candidate is narrowed
                         found = bisect_step(ask, result.known, numbers, delay, slew, here,
                                             there, max(grid.MAX_ROUNDS - rounds, 1))
                         if found[0] > 2 and (confirmed is None or found[0] > confirmed[0]):

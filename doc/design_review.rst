@@ -9,7 +9,8 @@ serious unless its row says otherwise. D1 came from direct ngspice runs against 
 committed library, D2 to D5 from the release run of the remaining cells and its timed paths
 and mapping, D6 and D7 from the study of all five cells, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4, each made
 from the requirements and the proposed change alone, and L1 to L8 from
-reading the code of the first landing. A finding whose part is not built yet names that part,
+reading the code of the first landing. K1 to K4 came from the release of the other five corners,
+and K5 to K9 from a review of the fix for K4, made from the requirements and the change alone. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
 .. list-table::
@@ -381,3 +382,77 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The unconditional table of a pin with several side states is refined as a table of
        its own. The committed cells have one state per pin, so their index is unchanged.
      - ``tests/test_measure.py`` (two a21oi_1 B1 states that cross at 300 ps)
+   * - K1
+     - At the fast corners a slow input into a light load moves the output past 50% before the
+       input gets there. nand3_1 A to Y rise at fast_1p65V_m40C, 2507.4 ps and 1 fF, read
+       -20.83 ps, and the release of that corner stopped, because every delay had to be
+       positive.
+     - serious
+     - A delay may be zero or negative. It is refused only when the output crosses before the
+       input edge starts. Slews and capacitances must still be positive. The tie band of the
+       library check is a share of the delay's size, as in the characteriser.
+     - ``tests/test_measure.py`` (negative delays kept, one just before the edge's start
+       refused), ``tests/test_library.py`` (tie band at -300 ps, just inside and just past)
+   * - K2
+     - Signoff takes one waveform for every corner. At fast_1p65V_m40C the corner's own
+       inverter edge moves nand3_1 A cell_rise by +3.94% against the typ shape.
+     - serious
+     - None yet. The typ shape serves the other four corners (1.24% or less), and the fast
+       corner's own waveform stands open in ``signoff/pending``.
+     - ``make waveform-corners``, doc/results/waveform_corners.md
+   * - K3
+     - A split unconditional table refined again from the index reached, and the second
+       refinement measured every grid point, midpoint and centre again, because the chunks of
+       its decks differ from the first pass and miss the cache.
+     - minor
+     - Refinement takes the points measured before and asks only for new ones.
+     - ``tests/test_grid.py`` (``test_refine_asks_no_known_point_again``)
+   * - K4
+     - a21oi_1 B1's side states cross at slow input slews with fall slews some 20% apart, so
+       its point-by-point unconditional table steps, and its refinement asked for over a
+       thousand new points in one round at fast_1p65V_m40C, where the run was stopped. No
+       spacing can interpolate a step, so such a table grows towards the limit of 24 points
+       per axis before it is left out, as mux2_1's did at typ_1p20V_25C.
+     - serious
+     - A slew step of more than twice the threshold where the slowest state changes, narrowed
+       by bisection, on a table that already misses, leaves the arc out at once. The release
+       summary names the step.
+     - ``tests/test_measure.py`` (a step of 6 thresholds left out unrefined, one of 1.46
+       refined, steps by hand in both state orders, just inside and just past twice the
+       threshold)
+   * - K5
+     - Slews that cross with the delays (the slower state also the slower edge on both sides)
+       gave an unsigned gap of 4 thresholds, although the picked slew has only a bend and the
+       table converges.
+     - serious
+     - Gaps are signed, and a pair whose gaps differ in sign is no step.
+     - ``tests/test_measure.py`` (``test_slew_step_by_hand``, the crossing case)
+   * - K6
+     - A third state slowest only between two measured points splits a step of 2.8 thresholds
+       into two of 1.4, which converge.
+     - serious
+     - Each of the three largest steps is narrowed by bisection as far as the rounds left could
+       refine, and the bracket follows the half with the larger step.
+     - ``tests/test_measure.py`` (``test_bisection_finds_a_third_state_inside_the_bracket``,
+       ``test_bisection_keeps_a_real_step``)
+   * - K7
+     - The miss that leaves the arc out is the table's worst on the index reached, which need
+       not lie at the step.
+     - minor
+     - The summary now names the step itself, its two slews and points. A step confirmed at
+       more than twice the threshold makes the midpoint across it miss at any spacing, so the
+       condition on the table's miss only guards against a step that the checks never cross.
+     - ``tests/test_nldm_report.py``
+   * - K8
+     - A small gap at the far neighbour hides a large step at the crossing, so the table was
+       refined to the limit as before.
+     - minor
+     - Every one of the three largest candidates is narrowed, whatever its first step.
+     - ``ogive/characterize.py``; the release run of the five corners
+   * - K9
+     - The design said the slowest state's delay has only a bend at a crossing. With ties
+       taken by the larger slew it can also step by up to the tie band.
+     - minor
+     - The text says so. Half the tie band is far below the refinement threshold, so delay
+       tables still refine.
+     - doc/design.rst, Liberty

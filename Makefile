@@ -73,12 +73,14 @@ study: venv
 ci-study: venv
 	$(OGIVE) -q mis --scope tests/cases/ci_scope.toml --made-by "make ci-study"
 
-# chains timed by OpenSTA against ngspice, and a design mapped by Yosys onto the library
+# chains timed by OpenSTA against ngspice, and a design mapped by Yosys onto the library,
+# at every corner
 paths: venv
-	$(OGIVE) -q paths
+	for corner in $(CORNERS); do $(OGIVE) -q paths --corner $$corner || exit 1; done
 
 mapping: venv
-	$(OGIVE) mapping --made-by "make mapping"
+	for corner in $(CORNERS); do \
+		$(OGIVE) mapping --corner $$corner --made-by "make mapping" || exit 1; done
 
 signoff:
 	signoff run signoff/sg13g2.toml

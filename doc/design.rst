@@ -126,7 +126,9 @@ Such a table refines again from the index reached, and every point measured befo
 The result of each release is in doc/results/nldm_CORNER.md.
 
 CI does not refine. It reads the index of each committed Liberty file and measures only those
-points (``ogive characterize --index-from``), which is what the committed tables hold.
+points (``ogive characterize --index-from``), which is what the committed tables hold. Its
+sample is nand3_1, nor2_2, mux2_1 and inv_8 at typ_1p20V_25C and nand3_1 at slow_1p08V_125C
+(``tests/cases/ci_scope.toml``).
 Refinement runs in ``make release``, and signoff checks the tables between grid points.
 
 Liberty
@@ -259,15 +261,16 @@ sg13g2_inv_8, holds its side inputs at sensitising constants, and passes at leas
 study cells. ``all_five`` passes all five. OpenSTA takes, for a pin with ``when`` groups,
 the group that the constants make true. Every path, rise and fall, must lie within 10% of
 ngspice, and ``ogive paths`` fails otherwise. One path is also summed stage by stage from our
-tables with ``ogive.grid.bilinear`` and must agree with OpenSTA within 1%. At 18.6 ps and 174 ps input
-slew all 16 paths lie within 1.8% (doc/results/paths_typ_1p20V_25C.md), so the library
-waveform serves.
+tables with ``ogive.grid.bilinear`` and must agree with OpenSTA within 1%. ``make paths``
+times every corner. At 18.6 ps and 174 ps input slew all 16 paths of a corner lie within 2.3%
+of ngspice at each of the six corners, the largest being +2.26% at fast_1p65V_m40C
+(doc/results/paths_CORNER.md), so the typ library waveform serves the paths there too.
 
 ``ogive mapping`` synthesises ``tests/cases/adder4.v`` with Yosys, maps it with
 ``abc -liberty`` onto the combined library alone, refuses any cell that is not ours, proves
 the mapped netlist equal to the design with ``equiv_simple``, ``equiv_induct`` and
 ``equiv_status -assert``, and has OpenSTA read the combined library alone and time the mapped
-netlist with no warning (doc/results/mapping_typ_1p20V_25C.md).
+netlist with no warning. ``make mapping`` does so at every corner (doc/results/mapping_CORNER.md).
 
 Parts not built yet
 -------------------

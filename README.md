@@ -8,11 +8,12 @@ arrival-propagation rules against ngspice.
 Built so far are the seven cells (sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_a21oi_1,
 sg13g2_o21ai_1, sg13g2_mux2_1, sg13g2_inv_8 and sg13g2_buf_1) at the six corners for which the
 kit ships Liberty, written as NLDM Liberty in `lib/CORNER/` and per corner together in
-`lib/combined/`. At typ_1p20V_25C there are also timed paths against ngspice, a Yosys mapping
-onto the library, and the multiple-input switching study of the five study cells. Some
-unconditional arcs of mux2_1 are left out, because its side states cross with different slews;
-its conditional arcs are written. Everything not built yet has a row in `signoff/pending`.
-doc/design.rst explains the method.
+`lib/combined/`, with timed paths against ngspice and a Yosys mapping onto the library at every
+corner, and the multiple-input switching study of the five study cells at typ_1p20V_25C. Where
+the side states of a pin cross with different slews, its unconditional arc is left out and its
+conditional arcs are written: mux2_1 A0, A1 and S at every corner, a21oi_1 B1 at four corners
+and o21ai_1 B1 at fast_1p65V_m40C. Everything not built yet, and every arc left out, has a row
+in `signoff/pending`. doc/design.rst explains the method.
 
 ## Set-up and the two commands
 
@@ -53,12 +54,21 @@ missing, the best last line is `SIGNOFF OPEN`, and what is open stands in `signo
 
 ## Results
 
-| Figure | Value | Run |
+Signoff figures come from `signoff run signoff/sg13g2.toml` on the committed library at commit
+1c71ceb. Paths and mappings are in doc/results/ under each corner's name and name their run.
+
+| Corner | Kit median error (plain netlists, bound 25%) | Signoff arcs items (5% or 2 ps) | Worst timed path of 16 (bound 10%) | Yosys mapping of a 4-bit adder |
+| --- | ---: | ---: | ---: | --- |
+| typ_1p20V_25C | 2.91% | 200 of 200 | -1.80% | 47 cells, proved equal |
+| slow_1p08V_125C | 3.12% | 200 of 200 | -2.25% | 47 cells, proved equal |
+| fast_1p32V_m40C | 3.16% | 192 of 192 | -1.73% | 47 cells, proved equal |
+| typ_1p50V_25C | 3.22% | 192 of 192 | +1.64% | 47 cells, proved equal |
+| slow_1p35V_125C | 2.87% | 192 of 192 | -1.15% | 47 cells, proved equal |
+| fast_1p65V_m40C | 3.31% | 184 of 184 | +2.26% | 47 cells, proved equal |
+
+| Figure | Where | Run |
 | --- | --- | --- |
-| Kit median error at typ_1p20V_25C (plain netlists, bound 25%) | 2.91% | `signoff run signoff/sg13g2.toml` on the committed library |
-| Signoff arcs items (5% or 2 ps, on and between grid points) | 200 of 200 pass | the same run |
-| Timed paths, worst of 16 against ngspice (bound 10%) | -1.80% | `make paths`, doc/results/paths_typ_1p20V_25C.md |
-| Yosys mapping of a 4-bit adder | 47 cells, all ours, proved equal | `make mapping`, doc/results/mapping_typ_1p20V_25C.md |
-| Index after refinement | see doc/results/nldm_typ_1p20V_25C.md | `make release` |
-| Gate-driven input against the library edge | see doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
-| Rule errors under multiple-input switching, five cells | see doc/results/mis_typ_1p20V_25C.md, which opens with the answer | `make study` |
+| Index after refinement, per cell and corner | doc/results/nldm_CORNER.md | `make release` |
+| Library edge at the other corners against the typ shape | doc/results/waveform_corners.md | `make waveform-corners` |
+| Gate-driven input against the library edge | doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
+| Rule errors under multiple-input switching, five cells | doc/results/mis_typ_1p20V_25C.md, which opens with the answer | `make study` |

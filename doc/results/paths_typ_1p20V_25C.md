@@ -94,4 +94,4 @@ The hand sum is 412.91 ps and OpenSTA gives 412.91 ps, +0.000 ps or +0.0001% apa
 
 ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 2 -q paths` at commit a621567.
+Made by `ogive -j 8 -q paths --corner typ_1p20V_25C` at commit ba56c0c.

@@ -1,0 +1,20 @@
+# Yosys mapping at typ_1p50V_25C
+
+`tests/cases/adder4.v` (top `adder4`) is synthesised by Yosys and mapped by `abc -liberty` onto `lib/combined/typ_1p50V_25C.lib`. The mapped netlist is proved equal to the design with `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and OpenSTA times it with the per-cell Liberty of `lib/typ_1p50V_25C` at a 174 ps input transition and a 39 fF output load, with no wire parasitics.
+
+| Check | Result |
+| --- | --- |
+| Yosys mapping | exit 0, no error or warning |
+| Cells | 47 cells, each one of ours |
+| Proof | 5 of 5 $equiv cells proven |
+| OpenSTA, combined library alone | 7 cells, no warning |
+| OpenSTA, mapped netlist | worst path b[0] to carry_out, 855.8 ps |
+
+| Cell | Count |
+| --- | --- |
+| sg13g2_a21oi_1 | 3 |
+| sg13g2_inv_8 | 19 |
+| sg13g2_nor2_2 | 24 |
+| sg13g2_o21ai_1 | 1 |
+
+Made by `make mapping` at commit ba56c0c.

@@ -418,7 +418,7 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        by bisection, on a table that already misses, leaves the arc out at once. The release
        summary names the step.
      - ``tests/test_measure.py`` (a step of 6 thresholds left out unrefined, one of 1.46
-       refined, steps by hand in both state orders, just inside and just past twice the
+       refined, steps against worked values in both state orders, just inside and just past twice the
        threshold)
    * - K5
      - Slews that cross with the delays (the slower state also the slower edge on both sides)
@@ -426,7 +426,7 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        table converges.
      - serious
      - Gaps are signed, and a pair whose gaps differ in sign is no step.
-     - ``tests/test_measure.py`` (``test_slew_step_by_hand``, the crossing case)
+     - ``tests/test_measure.py`` (``test_slew_step_against_worked_values``, the crossing case)
    * - K6
      - A third state slowest only between two measured points splits a step of 2.8 thresholds
        into two of 1.4, which converge.

@@ -246,10 +246,8 @@ STEP_PAIRS = 3
 
 def _pick(values, numbers, delay, slew):
     from . import liberty
-    delays = np.array([values[f"{number}:{delay}"] for number in numbers])
-    slews = np.array([values[f"{number}:{slew}"] for number in numbers])
-    tied = delays.max() - delays <= liberty.tie_band(delays.max())
-    return int(np.argmax(np.where(tied, slews, -np.inf)))
+    return int(liberty.slowest([values[f"{number}:{delay}"] for number in numbers],
+                               [values[f"{number}:{slew}"] for number in numbers]))
 
 
 def pair_step(known, numbers, delay, slew, here, there):

@@ -66,6 +66,15 @@ def single_state(delays, slews):
     return int(np.argmax(np.where(within, totals, -np.inf)))
 
 
+def slowest(delays, slews):
+    """Per point, the state with the largest delay, and of states tied on delay the one with
+    the largest slew. delays and slews hold one array per state."""
+    delays, slews = np.asarray(delays, dtype=float), np.asarray(slews, dtype=float)
+    largest = delays.max(axis=0)
+    tied = largest - delays <= tie_band(largest)
+    return np.argmax(np.where(tied, slews, -np.inf), axis=0)
+
+
 def unconditional(states, chosen=None):
     """The unconditional arc: delay and slew together from one state at each point.
 
@@ -85,9 +94,7 @@ def unconditional(states, chosen=None):
         if whole is not None:
             merged[delay], merged[slew] = delays[whole], slews[whole]
             continue
-        largest = delays.max(axis=0)
-        tied = largest - delays <= tie_band(largest)
-        pick = np.argmax(np.where(tied, slews, -np.inf), axis=0)
+        pick = slowest(delays, slews)
         merged[delay] = np.take_along_axis(delays, pick[None], axis=0)[0]
         merged[slew] = np.take_along_axis(slews, pick[None], axis=0)[0]
     return merged

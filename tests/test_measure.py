@@ -180,7 +180,7 @@ def line_of_points(faster_slews, order):
     # the slews cross as well: the slower state's slew is larger on both sides, so no step
     ((110.0, 96.0, 112.0), 0.0),
 ])
-def test_slew_step_by_hand(order, slews, expected):
+def test_slew_step_against_worked_values(order, slews, expected):
     # the states in either order, so a pick by position shows
     known = line_of_points(slews, order)
     steps = characterize.slew_steps(known, list(order), "cell_rise", "rise_transition")

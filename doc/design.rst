@@ -54,7 +54,8 @@ capacitor to ground.
 
 At the fast corners a slow input into a light load moves the output past 50% before the
 input gets there, so the delay is negative. nand3_1 A to Y rise at fast_1p65V_m40C, 2507.4 ps
-and 1 fF, read -20.83 ps, and the first release run of that corner stopped on it. A delay is
+and 1 fF, read -20.83 ps, and the first release run of that corner (``make release`` at
+commit 9cf5cda) stopped on it. A delay is
 refused only when the output crosses before the input edge starts (minus the time from the
 start of the edge to its 50% crossing), and slews and capacitances must be positive.
 
@@ -167,7 +168,8 @@ step. The three largest steps are narrowed by bisection, each halving a simulate
 far as the rounds left could refine, which also shows a third state that is slowest inside
 the bracket. A step still larger than twice the threshold, on a table that already misses,
 leaves the arc out at once. Before this rule a21oi_1 B1 was refined for several rounds at the
-other corners, with over a thousand new points in one round, and the remaining rule of six
+other corners, with 1062 new points in one round at fast_1p65V_m40C (``make release`` at
+commit 3879f2a), and the remaining rule of six
 rounds still holds for every other table. The written tables are then refined again from the
 index of the first pass, so the arc left out does not grow the index (mux2_1 went from 24 by
 24 points to 12 by 10). OpenSTA times a pin with ``when`` groups from

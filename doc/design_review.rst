@@ -385,8 +385,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
    * - K1
      - At the fast corners a slow input into a light load moves the output past 50% before the
        input gets there. nand3_1 A to Y rise at fast_1p65V_m40C, 2507.4 ps and 1 fF, read
-       -20.83 ps, and the release of that corner stopped, because every delay had to be
-       positive.
+       -20.83 ps, and the release of that corner (``make release`` at commit 9cf5cda)
+       stopped, because every delay had to be positive.
      - serious
      - A delay may be zero or negative. It is refused only when the output crosses before the
        input edge starts. Slews and capacitances must still be positive. The tie band of the
@@ -408,9 +408,11 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - Refinement takes the points measured before and asks only for new ones.
      - ``tests/test_grid.py`` (``test_refine_asks_no_known_point_again``)
    * - K4
-     - a21oi_1 B1's side states cross at slow input slews with fall slews some 20% apart, so
-       its point-by-point unconditional table steps, and its refinement asked for over a
-       thousand new points in one round at fast_1p65V_m40C, where the run was stopped. No
+     - a21oi_1 B1's side states cross at slow input slews with fall slews about 20% apart
+       (214.9 ps and 179.1 ps at fast_1p32V_m40C, ``make release`` at commit 4cd4e9c), so its
+       point-by-point unconditional table steps, and its refinement asked for 1062 new points
+       in one round at fast_1p65V_m40C (``make release`` at commit 3879f2a), where the run was
+       stopped. No
        spacing can interpolate a step, so such a table grows towards the limit of 24 points
        per axis before it is left out, as mux2_1's did at typ_1p20V_25C.
      - serious

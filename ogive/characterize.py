@@ -266,10 +266,10 @@ def pair_step(known, numbers, delay, slew, here, there):
             for point in (here, there)]
     if gaps[0] * gaps[1] <= 0:
         return 0.0
-    larger = [max(known[point][f"{numbers[second]}:{slew}"],
-                  known[point][f"{numbers[first]}:{slew}"]) for point in (here, there)]
-    return min(abs(gap) / max(grid.THRESHOLD_SHARE * top, grid.THRESHOLD_FLOOR)
-               for gap, top in zip(gaps, larger))
+    pairs = [(known[point][f"{numbers[second]}:{slew}"], known[point][f"{numbers[first]}:{slew}"])
+             for point in (here, there)]
+    # the refinement's own miss, taken against the larger slew of the two
+    return min(grid.miss(max(pair), min(pair)) for pair in pairs)
 
 
 def unconditional_slew(values, numbers, slew):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from ..liberty import PAIRS, TIE_FLOOR, TIE_SHARE
+from ..liberty import PAIRS, tie_band
 
 
 class LibraryError(Exception):
@@ -66,7 +66,7 @@ def unconditional_problems(path, time_unit):
                             problems.append(f"{where}: {merged[0][point]:g} with "
                                             f"{merged[1][point]:g} is no state's pair")
                             continue
-                        band = max(TIE_SHARE * abs(largest[point]), TIE_FLOOR / time_unit)
+                        band = tie_band(largest[point] * time_unit) / time_unit
                         if largest[point] - merged[0][point] > band:
                             problems.append(f"{where}: {merged[0][point]:g} is below the "
                                             f"slowest state's {largest[point]:g}")

@@ -240,85 +240,6 @@ def pin_capacitance(measured):
     return found
 
 
-# slew steps checked by bisection, largest first, before a table is refined instead
-STEP_PAIRS = 3
-
-
-def _pick(values, numbers, delay, slew):
-    from . import liberty
-    return int(liberty.slowest([values[f"{number}:{delay}"] for number in numbers],
-                               [values[f"{number}:{slew}"] for number in numbers]))
-
-
-def pair_step(known, numbers, delay, slew, here, there):
-    """Slew step between two points whose slowest states differ, in thresholds, or 0.
-
-    The gap is the slew of the state slowest at `there` less that of the state slowest at
-    `here`, at each point. Where its sign differs between the points the slews cross as well
-    and the table may have no step, so 0. Otherwise the smaller gap counts.
-    """
-    from . import grid
-    first = _pick(known[here], numbers, delay, slew)
-    second = _pick(known[there], numbers, delay, slew)
-    if first == second:
-        return 0.0
-    gaps = [known[point][f"{numbers[second]}:{slew}"] - known[point][f"{numbers[first]}:{slew}"]
-            for point in (here, there)]
-    if gaps[0] * gaps[1] <= 0:
-        return 0.0
-    pairs = [(known[point][f"{numbers[second]}:{slew}"], known[point][f"{numbers[first]}:{slew}"])
-             for point in (here, there)]
-    # the refinement's own miss, taken against the larger slew of the two
-    return min(grid.miss(max(pair), min(pair)) for pair in pairs)
-
-
-def unconditional_slew(values, numbers, slew):
-    delay = "cell_rise" if slew == "rise_transition" else "cell_fall"
-    return values[f"{numbers[_pick(values, numbers, delay, slew)]}:{slew}"]
-
-
-def slew_steps(known, numbers, delay, slew):
-    """[(step, here, there)] for neighbouring measured points on a line of constant load or
-    slew whose slowest states differ, largest step first."""
-    found = []
-    for axis in (0, 1):
-        lines = {}
-        for point in known:
-            lines.setdefault(point[1 - axis], []).append(point)
-        for line in lines.values():
-            line.sort(key=lambda point: point[axis])
-            for here, there in zip(line, line[1:]):
-                step = pair_step(known, numbers, delay, slew, here, there)
-                if step > 0:
-                    found.append((step, here, there))
-    return sorted(found, key=lambda entry: -entry[0])
-
-
-def bisect_step(ask, known, numbers, delay, slew, here, there, count):
-    """Narrow a step down to `count` halvings; (step, here, there) at the last bracket.
-
-    Each halving measures the midpoint, and the bracket follows the half with the larger
-    step, so a third state that is slowest inside the bracket shows.
-    """
-    from . import grid
-    step = pair_step(known, numbers, delay, slew, here, there)
-    axis = 0 if here[1] == there[1] else 1
-    for _ in range(count):
-        middle = list(here)
-        middle[axis] = grid.midpoint(here[axis], there[axis])
-        middle = tuple(middle)
-        if middle in (here, there):
-            break
-        if middle not in known:
-            known.update(ask([middle]))
-        halves = [(pair_step(known, numbers, delay, slew, here, middle), here, middle),
-                  (pair_step(known, numbers, delay, slew, middle, there), middle, there)]
-        step, here, there = max(halves, key=lambda half: half[0])
-        if step == 0:
-            break
-    return step, here, there
-
-
 def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=print):
     """Model dict of one cell: refined index (or the given one), tables and capacitance.
 
@@ -331,6 +252,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
     runs = arc_runs(cell)
     names = [f"{run_number}:{name}" for run_number in range(len(runs)) for name in TIMES]
     merged_pins = [pin for pin in cell.inputs if sum(run.pin == pin for run in runs) > 1]
+    merged = [f"{pin}-unconditional:{name}" for pin in merged_pins for name in TIMES]
 
     def ask(points):
         measured = measure(runner, kit, corner, cell, runs, points, shape)
@@ -338,117 +260,38 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
         for point in points:
             found[point] = {f"{number}:{name}": measured[run][point][name]
                             for number, run in enumerate(runs) for name in TIMES}
-            # point by point, for a table that no single state can serve
             for pin in merged_pins:
-                merged = liberty.unconditional(
-                    [measured[run][point] for run in runs if run.pin == pin],
-                    {delay: None for delay, _ in liberty.PAIRS})
-                found[point].update({f"{pin}-unconditional:{name}": float(merged[name])
+                tables = liberty.unconditional([measured[run][point] for run in runs
+                                                if run.pin == pin])
+                found[point].update({f"{pin}-unconditional:{name}": float(tables[name])
                                      for name in TIMES})
             found[point]["capacitance"] = {
                 run: (measured[run][point]["rise_capacitance"],
                       measured[run][point]["fall_capacitance"]) for run in runs}
         return found
 
-    def choose(known):
-        """Per pin and output edge, the state that serves the whole unconditional table."""
-        chosen = {}
-        for pin in merged_pins:
-            numbers = [number for number, run in enumerate(runs) if run.pin == pin]
-            chosen[pin] = {}
-            for delay, slew in liberty.PAIRS:
-                delays = [[known[point][f"{number}:{delay}"] for point in known]
-                          for number in numbers]
-                slews = [[known[point][f"{number}:{slew}"] for point in known]
-                         for number in numbers]
-                chosen[pin][delay] = liberty.single_state(delays, slews)
-        return chosen
+    def pin_of(name):
+        return name.split("-unconditional:")[0]
 
     if index is None:
-        result = grid.refine(ask, grid.first_interval(corner.slews),
-                             grid.first_interval(corner.loads), names)
-        first = result
-        rounds, log_rounds, split = result.rounds, list(result.log), []
-        # a table that no single state serves is refined as a table of its own, because
-        # interpolating it mixes states where they cross between grid points
-        stepped = {}
-        while True:
-            chosen = choose(result.known)
-            more = [f"{pin}-unconditional:{name}" for pin, pairs in chosen.items()
-                    for delay, slew in liberty.PAIRS if pairs[delay] is None
-                    for name in (delay, slew)]
-            more = [name for name in more if name not in split
-                    and name.split("-unconditional:")[0] not in stepped]
-            # Where the slowest state changes and the slews jump by more than twice the
-            # threshold, a midpoint across the jump misses by half of it at any spacing. A step
-            # narrowed by bisection as far as the rounds left could refine, on a table that
-            # misses now, is left out without refining.
-            for pin in sorted({name.split("-unconditional:")[0] for name in more}):
-                numbers = [number for number, run in enumerate(runs) if run.pin == pin]
-                tables = [f"{pin}-unconditional:{name}" for name in TIMES]
-                check = grid.refine(ask, result.slews, result.loads, tables, max_rounds=0,
-                                    known=result.known)
-                if check.converged:
-                    continue
-                confirmed = None
-                for delay, slew in liberty.PAIRS:
-                    if chosen[pin][delay] is not None:
-                        continue
-                    for step, here, there in slew_steps(result.known, numbers, delay,
-                                                        slew)[:STEP_PAIRS]:
-                        # a small gap far from the crossing can hide a large step, so every
-                        # candidate is narrowed
-                        found = bisect_step(ask, result.known, numbers, delay, slew, here,
-                                            there, max(grid.MAX_ROUNDS - rounds, 1))
-                        if found[0] > 2 and (confirmed is None or found[0] > confirmed[0]):
-                            confirmed = (*found, slew)
-                if confirmed is None:
-                    continue
-                step, here, there, slew = confirmed
-                stepped[pin] = {
-                    "step": float(step), "table": slew,
-                    "points": [list(here), list(there)],
-                    "slews": [float(unconditional_slew(result.known[point], numbers, slew))
-                              for point in (here, there)],
-                    "worst": {name: entry for name, entry in check.worst.items()
-                              if entry[0] > 1}}
-                log(f"{cell.name}: unconditional {pin} {slew} steps {step:.1f} times the "
-                    f"threshold between {here} and {there}")
-            more = [name for name in more if name.split("-unconditional:")[0] not in stepped]
-            if not more:
-                break
-            split += more
-            result = grid.refine(ask, result.slews, result.loads, names + split,
-                                 max_rounds=max(grid.MAX_ROUNDS - rounds, 0),
-                                 known=result.known)
-            rounds += result.rounds
-            log_rounds += result.log
-        result.rounds = rounds
+        # the unconditional tables are refined with the conditional ones, on one index
+        first_slews = grid.first_interval(corner.slews)
+        first_loads = grid.first_interval(corner.loads)
+        result = grid.refine(ask, first_slews, first_loads, names + merged)
+        log_rounds = list(result.log)
 
         # a pin's unconditional arc that still misses is left out, its conditional arcs stay,
         # and the written tables are refined again from the first index without it
-        left_out = sorted({name.split("-unconditional:")[0]
-                           for name, (ratio, *_) in result.worst.items()
-                           if "-unconditional:" in name and ratio > 1} | set(stepped))
+        left_out = sorted({pin_of(name) for name, (ratio, *_) in result.worst.items()
+                           if name in merged and ratio > 1})
         missed = {name: entry for name, entry in result.worst.items()
-                  if "-unconditional:" in name and name.split("-unconditional:")[0] in left_out}
-        for entry in stepped.values():
-            missed.update(entry["worst"])
+                  if name in merged and pin_of(name) in left_out}
         if left_out:
-            kept = names + [name for name in split
-                            if name.split("-unconditional:")[0] not in left_out]
-            result = grid.refine(ask, first.slews, first.loads, kept,
-                                 max_rounds=max(grid.MAX_ROUNDS - first.rounds, 0),
-                                 known=result.known)
-            result.rounds += first.rounds
+            kept = names + [name for name in merged if pin_of(name) not in left_out]
+            result = grid.refine(ask, first_slews, first_loads, kept, known=result.known)
             log_rounds += result.log
-            chosen = choose(result.known)
         slews, loads, known = result.slews, result.loads, result.known
-        refinement = {"rounds": result.rounds, "log": log_rounds, "split": split,
-                      "left_out": left_out,
-                      "stepped": {pin: {key: value for key, value in entry.items()
-                                        if key != "worst"}
-                                  for pin, entry in stepped.items()},
+        refinement = {"rounds": result.rounds, "log": log_rounds, "left_out": left_out,
                       "left_out_worst": {name: {"ratio": float(ratio), "point": list(point),
                                                 "measured": float(measured),
                                                 "interpolated": float(value)}
@@ -464,7 +307,6 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
     else:
         slews, loads = sorted(index[0]), sorted(index[1])
         known = ask([(s, l) for s in slews for l in loads])
-        chosen = choose(known)
         refinement = None
 
     middle = (corner.slews[len(corner.slews) // 2], corner.loads[len(corner.loads) // 2])
@@ -483,7 +325,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
     return {
         "cell": cell.name, "corner": corner.name, "inputs": cell.inputs, "output": cell.output,
         "function": cell.function, "area": round(cell.area, 6), "slews": slews, "loads": loads,
-        "runs": model_runs, "unconditional": chosen, "left_out": list(left_out),
+        "runs": model_runs, "left_out": list(left_out),
         "capacitance": capacitance,
         "capacitance_full_swing": full_swing, "capacitance_point": list(middle),
         "refinement": refinement, "points_measured": len(known),

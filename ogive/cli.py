@@ -24,6 +24,13 @@ def _command_line():
     return "ogive " + " ".join(sys.argv[1:])
 
 
+def _children_cpu():
+    """User and system time of the finished worker processes and their ngspice runs."""
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _runner(arguments, kit):
     from .spice import Runner
     return Runner(kit, build=arguments.build, workers=arguments.jobs,
@@ -121,7 +128,7 @@ def _characterize(arguments, kit, runner, shape, corner, cells):
     from .cells import load_cell
     from .checks.library import left_out_arcs, unconditional_problems
 
-    started = time.time()
+    started, cpu_started = time.time(), _children_cpu()
     out_lib = Path(arguments.build) / "lib" / corner.name
     out_model = Path(arguments.build) / "char" / corner.name
     out_model.mkdir(parents=True, exist_ok=True)
@@ -146,9 +153,9 @@ def _characterize(arguments, kit, runner, shape, corner, cells):
                      f"of the kit's {name}; do not edit.")
         path = liberty.write([model], corner.header, corner.name, kit.name,
                              f"ogive_{name}_{corner.name}", generated, out_lib / f"{name}.lib")
-        problems, _ = unconditional_problems(path, corner.header.time_unit)
+        problems, _ = unconditional_problems(path)
         if problems:
-            raise KitError(f"{path}: unconditional arc is not the slowest state: {problems[0]}")
+            raise KitError(f"{path}: {problems[0]}")
         print(f"{path}: index {len(model['slews'])} x {len(model['loads'])}, "
               f"{model['points_measured']} points")
         models.append(model)
@@ -159,13 +166,14 @@ def _characterize(arguments, kit, runner, shape, corner, cells):
         path = liberty.write(models, corner.header, corner.name, kit.name,
                              f"ogive_{corner.name}", generated, combined)
         print(f"{path}: {len(models)} cells")
-    seconds = time.time() - started
+    seconds, cpu_seconds = time.time() - started, _children_cpu() - cpu_started
     print(f"{corner.name}: {runner.simulated} decks simulated, {runner.hits} from the cache, "
-          f"{seconds:.0f} s on {runner.workers} workers")
+          f"{seconds:.0f} s of wall time and {cpu_seconds:.0f} s of CPU time on "
+          f"{runner.workers} workers")
     from . import report
     summary = Path(arguments.build) / "report" / f"nldm_{corner.name}.md"
     report.nldm_summary(models, corner.name, arguments.made_by or _command_line(), runner,
-                        seconds, summary)
+                        seconds, cpu_seconds, summary)
     print(f"wrote {summary}")
 
 

@@ -29,13 +29,6 @@ def numbers(values):
     return ", ".join(number(value) for value in values)
 
 
-# Delays closer than this count as a tie between side states. It is the resolution of our own
-# measurement (a step four times finer moves a delay by up to 0.2% or 0.25 ps).
-TIE_SHARE = 0.002
-TIE_FLOOR = 0.25e-12
-PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
-
-
 def read_table(timing, name, header, where):
     """One table of a parsed timing group: slews, loads and values in seconds and farads."""
     tables = timing.get_groups(name)
@@ -47,57 +40,16 @@ def read_table(timing, name, header, where):
             np.asarray(table.get_array("values")) * header.time_unit)
 
 
-def tie_band(largest):
-    return np.maximum(TIE_SHARE * np.abs(largest), TIE_FLOOR)
+def unconditional(states):
+    """The unconditional arc: each table, point by point, the largest over the side states.
 
-
-def single_state(delays, slews):
-    """The state whose delay is within the tie band of the slowest at every point, or None.
-
-    delays and slews hold one array per state. Of several such states, the one with the
-    larger slews in total is taken.
-    """
-    delays, slews = np.asarray(delays, dtype=float), np.asarray(slews, dtype=float)
-    largest = delays.max(axis=0)
-    within = (largest - delays <= tie_band(largest)).reshape(len(delays), -1).all(axis=1)
-    if not within.any():
-        return None
-    totals = slews.reshape(len(slews), -1).sum(axis=1)
-    return int(np.argmax(np.where(within, totals, -np.inf)))
-
-
-def slowest(delays, slews):
-    """Per point, the state with the largest delay, and of states tied on delay the one with
-    the largest slew. delays and slews hold one array per state."""
-    delays, slews = np.asarray(delays, dtype=float), np.asarray(slews, dtype=float)
-    largest = delays.max(axis=0)
-    tied = largest - delays <= tie_band(largest)
-    return np.argmax(np.where(tied, slews, -np.inf), axis=0)
-
-
-def unconditional(states, chosen=None):
-    """The unconditional arc: delay and slew together from one state at each point.
-
-    states is a list of {table: array} in seconds. chosen maps cell_rise and cell_fall to the
-    state that serves the whole table, or None, as decided over the refined index; without
-    it the choice is made on the tables given. A table that no single state can serve takes,
-    point by point, the state with the largest delay, and among states tied on delay the one
-    with the largest slew.
+    states is a list of {table: array}. Delay and slew are each taken on their own, so where
+    the slowest state changes the slew table does not step to another state's slew.
     """
     if not states:
         raise ValueError("no side state to take the unconditional arc from")
-    merged = {}
-    for delay, slew in PAIRS:
-        delays = np.array([state[delay] for state in states], dtype=float)
-        slews = np.array([state[slew] for state in states], dtype=float)
-        whole = single_state(delays, slews) if chosen is None else chosen[delay]
-        if whole is not None:
-            merged[delay], merged[slew] = delays[whole], slews[whole]
-            continue
-        pick = slowest(delays, slews)
-        merged[delay] = np.take_along_axis(delays, pick[None], axis=0)[0]
-        merged[slew] = np.take_along_axis(slews, pick[None], axis=0)[0]
-    return merged
+    return {name: np.max([np.asarray(state[name], dtype=float) for state in states], axis=0)
+            for name in TABLES}
 
 
 def cell_view(model, header):
@@ -115,9 +67,7 @@ def cell_view(model, header):
                              "sdf_cond": sdf_cond(side), "tables": run["tables"]})
         if pin in model.get("left_out", []):
             continue
-        chosen = model.get("unconditional", {}).get(pin)
-        merged = unconditional([{name: np.array(run["tables"][name]) for name in TABLES}
-                                for run in runs], chosen)
+        merged = unconditional([run["tables"] for run in runs])
         arcs.append({"pin": pin, "sense": sense, "when": None, "sdf_cond": None,
                      "tables": merged})
 

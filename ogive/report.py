@@ -22,11 +22,8 @@ def miss_text(name, entry):
             f"({name.split(':')[1]} at {slew * 1e12:.1f} ps, {load * 1e15:.2f} fF)")
 
 
-def point_text(point):
-    return f"({point[0] * 1e12:.1f} ps, {point[1] * 1e15:.2f} fF)"
 
-
-def nldm_summary(models, corner, command, runner, seconds, path):
+def nldm_summary(models, corner, command, runner, seconds, cpu_seconds, path):
     rows, misses = [], []
     for model in models:
         refinement = model["refinement"]
@@ -44,11 +41,6 @@ def nldm_summary(models, corner, command, runner, seconds, path):
                            f"{miss_text(name, entry)}"
                            for name, entry in refinement.get("left_out_worst", {}).items()
                            if entry["ratio"] > 1]
-                misses += [f"- {model['cell']} {pin}: {step['table']} steps from "
-                           f"{step['slews'][0] * 1e12:.2f} ps to {step['slews'][1] * 1e12:.2f} ps "
-                           f"between {point_text(step['points'][0])} and "
-                           f"{point_text(step['points'][1])}, {step['step']:.2f} times the "
-                           f"threshold" for pin, step in refinement.get("stepped", {}).items()]
         rows.append(f"| {model['cell']} | {len(model['slews'])} x {len(model['loads'])} | "
                     f"{rounds} | {state} | {worst} | {model['points_measured']} |")
     points = sum(model["points_measured"] for model in models)
@@ -65,19 +57,18 @@ def nldm_summary(models, corner, command, runner, seconds, path):
         "| --- | --- | --- | --- | --- | --- |",
         *rows,
         "",
-        *([("An unconditional arc whose table still misses after the last round is left "
-            "out, and the pin keeps its conditional arcs. So is one that misses on the index "
-            "reached and whose slew steps by more than twice the threshold where its slowest "
-            "side state changes, after bisection, because no spacing of the index "
-            "interpolates such a step. "
-            "These misses are the side states crossing with different slews:"), "", *misses,
+        *([("An unconditional table is, point by point, the largest value over the pin's "
+            "side states, and it is refined with the others. An unconditional arc whose "
+            "table still misses after the last round is left out, and the pin keeps its "
+            "conditional arcs. These are the misses that keep such arcs out:"), "", *misses,
            ""] if misses else []),
         f"The {points} points are {transients} transients in "
         f"{runner.simulated + runner.hits} decks. Of these decks "
         f"{runner.used.get('longer', 0)} needed longer windows and "
         f"{runner.used.get('fallback', 0)} the fallback integration method. This run "
         f"simulated {runner.simulated} decks and took {runner.hits} from the cache, in "
-        f"{seconds:.0f} s of wall time on {runner.workers} workers.",
+        f"{seconds:.0f} s of wall time and {cpu_seconds:.0f} s of CPU time on "
+        f"{runner.workers} workers.",
         "",
         f"Made by `{command}` at commit {commit()}.",
         "",

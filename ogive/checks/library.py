@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from ..liberty import PAIRS, tie_band
+from ..liberty import TABLES
 
 
 class LibraryError(Exception):
@@ -20,11 +20,12 @@ def _values(timing, name, path):
     return np.asarray(tables[0].get_array("values"), dtype=float)
 
 
-def unconditional_problems(path, time_unit):
-    """Unconditional points that are no conditional state's own delay and slew, or too fast.
+def unconditional_problems(path):
+    """Unconditional points that are not the largest value over the side states.
 
-    signoff accepts any one state once `[models] differs` names side states, so this keeps
-    the unconditional arc at the slowest state within the tie band.
+    signoff holds an unconditional delay to the slowest state and its slew only to the range
+    over states, so this keeps each table at its own largest value, point by point. Both are
+    written from the same measured values with the same digits, so they must be equal.
     """
     path = Path(path)
     if not path.is_file():
@@ -42,34 +43,26 @@ def unconditional_problems(path, time_unit):
                     (None if condition is None else str(condition).strip('"'), timing))
             for related, timings in groups.items():
                 plain = [timing for condition, timing in timings if condition is None]
-                states = [(condition, timing) for condition, timing in timings
-                          if condition is not None]
+                states = [timing for condition, timing in timings if condition is not None]
                 if len(plain) > 1 or not plain and not states:
                     raise LibraryError(f"{path}: {name} {related} has {len(plain)} "
                                        f"unconditional groups")
                 # a left-out unconditional arc is listed by left_out_arcs
                 if not states or not plain:
                     continue
-                for delay, slew in PAIRS:
-                    merged = (_values(plain[0], delay, path), _values(plain[0], slew, path))
-                    each = [(_values(timing, delay, path), _values(timing, slew, path))
-                            for _, timing in states]
-                    delays = np.array([pair[0] for pair in each])
-                    largest = delays.max(axis=0)
-                    for point in np.ndindex(merged[0].shape):
+                for table in TABLES:
+                    merged = _values(plain[0], table, path)
+                    each = [_values(timing, table, path) for timing in states]
+                    if any(values.shape != merged.shape for values in each):
+                        raise LibraryError(f"{path}: {name} {related} {table} tables differ "
+                                           f"in shape")
+                    largest = np.max(each, axis=0)
+                    for point in np.ndindex(merged.shape):
                         checked += 1
-                        owners = [condition for (condition, _), pair in zip(states, each)
-                                  if pair[0][point] == merged[0][point]
-                                  and pair[1][point] == merged[1][point]]
-                        where = f"{name} {related} {delay} at {point}"
-                        if not owners:
-                            problems.append(f"{where}: {merged[0][point]:g} with "
-                                            f"{merged[1][point]:g} is no state's pair")
-                            continue
-                        band = tie_band(largest[point] * time_unit) / time_unit
-                        if largest[point] - merged[0][point] > band:
-                            problems.append(f"{where}: {merged[0][point]:g} is below the "
-                                            f"slowest state's {largest[point]:g}")
+                        if merged[point] != largest[point]:
+                            problems.append(f"{name} {related} {table} at {point}: "
+                                            f"{merged[point]:g} is not the largest over "
+                                            f"states, {largest[point]:g}")
     return problems, checked
 
 

@@ -120,10 +120,8 @@ grid is measured, the midpoint of every interval on each axis and the centre of 
 simulated. A midpoint that bilinear interpolation misses by more than 2% or 1 ps, whichever is
 larger, adds that midpoint to its own axis. A centre that misses adds the axis whose own
 midpoints at that cell miss more. The step repeats for at most six rounds and 24 points per
-axis, and one more round checks the last index. One index serves every arc of a cell. The
-unconditional table of a pin with several side states is checked as a table of its own,
-because where two states cross between grid points its interpolated slew mixes the states.
-Such a table refines again from the index reached, and every point measured before is kept.
+axis, and one more round checks the last index. One index serves every arc of a cell, and the
+unconditional tables of a pin with several side states are refined with the conditional ones.
 The result of each release is in doc/results/nldm_CORNER.md.
 
 CI does not refine. It reads the index of each committed Liberty file and measures only those
@@ -141,42 +139,38 @@ for Yosys, because ABC refuses a library with one cell class and crashes without
 Each cell has its own ``lu_table_template`` with its refined index, because ABC stops on a
 table whose index differs in size from its template's. For every input pin with more than one sensitising side state, one
 conditional ``timing`` group is written per state, with ``when`` and ``sdf_cond``. One
-unconditional group per pin follows. Each of its points is taken whole from the state with the
-largest delay at that point, delay and slew together, because signoff compares the
-unconditional arc with the slowest state. Its ``timing_sense`` is taken over all states.
+unconditional group per pin follows. Each of its four tables is, point by point, the largest
+value of that table over the pin's side states, so the delay and the slew at one point may come
+from different states. Its ``timing_sense`` is taken over all states.
 
-Two states can tie on delay and still differ in slew. On a21oi_1 B1 with the output falling,
-A1 high and A2 low is the slowest state at 538 of the 552 points of the release run at commit
-c0f3983, and
-at the other 14 A1 and A2 low is slower by at most 0.034%, with a slew up to 29% smaller.
-Taking the slowest state point by point made the slew table jump between the two, so that
-interpolation missed by 18% at 2469 ps and 4.4 fF and the index grew to its limit of 24
-points without converging. States whose delays lie within 0.2% or 0.25 ps of the largest
-therefore count as tied, which is the resolution of our measurement (``tests/test_step.py``),
-and among tied states the one with the largest slew is taken. A state whose delay stays in
-that band at every point measured, midpoints and centres included, serves the whole table.
-On a21oi_1 B1 this is A1 high and A2 low. A table that no single state serves is taken point by point and refined as a table of its
-own. Where the states cross with different slews, as on every mux2_1 input, the slew of the
-slowest state jumps at the crossing and no index can interpolate it. After six rounds such an
-unconditional arc is left out of the file, its pin keeps its conditional arcs, and
-``signoff/pending`` lists it with its miss. A midpoint that falls across such a jump misses by
-about half of it at any spacing, while the delay of the slowest state has only a bend there
-(or a step no larger than the tie band). So before such a table is refined, the neighbouring
-measured points whose slowest states differ are found, and where the slowest state's slew
-lies on the same side of the other state's at both points, the smaller of the two gaps is the
-step. The three largest steps are narrowed by bisection, each halving a simulated midpoint, as
-far as the rounds left could refine, which also shows a third state that is slowest inside
-the bracket. A step still larger than twice the threshold, on a table that already misses,
-leaves the arc out at once. Before this rule a21oi_1 B1 was refined for several rounds at the
-other corners, with 1062 new points in one round at fast_1p65V_m40C (``make release`` at
-commit 3879f2a), and the remaining rule of six
-rounds still holds for every other table. The written tables are then refined again from the
-index of the first pass, so the arc left out does not grow the index (mux2_1 went from 24 by
-24 points to 12 by 10). OpenSTA times a pin with ``when`` groups from
-those groups. Signoff still compares with the strictly slowest state, so
-``[models] differs`` names the tie with its measured figures, and ``tests/test_library.py``
-checks on the committed files that every unconditional point is one conditional state's delay
-and slew, with a delay within the tie band of the largest.
+We take each table on its own because the side states can cross. On mux2_1 S at
+typ_1p20V_25C, at 2507.4 ps and 1 fF, A0 high and A1 low gives the slower falling output
+(383.0 ps against 369.2 ps) with less than half the slew (25.2 ps against 56.3 ps), and at
+300 fF the order of the delays turns over (1062.4 ps against 1098.2 ps, ``make release`` at
+commit d605543). The maximum of continuous tables is continuous, with a bend where the states cross, so the index
+can follow it, and the arc is pessimistic for setup in both delay and slew. Between grid points the
+interpolated maximum is never below the largest of the states' own interpolated values,
+because bilinear weights are positive. For hold
+the unconditional arc is optimistic, as any single late table is, so a hold check should hold
+the side inputs and time from the conditional groups. Taking delay and
+slew together from the slowest state made the slew table step wherever that state changed,
+and no index spacing interpolates a step. That rule left 23 unconditional arcs out of the
+releases at commits d605543 (typ_1p20V_25C) and 1c71ceb (the other corners): mux2_1 A0, A1
+and S at every corner, a21oi_1 B1 at four corners and o21ai_1 B1 at fast_1p65V_m40C. Signoff's arcs check holds an unconditional delay to the
+slowest state and its slew to the range over the states, so the maximum of each table passes
+it.
+
+An unconditional table that still misses after the last round is left out of the file, its pin
+keeps its conditional arcs, and ``signoff/pending`` lists it with its miss. The written tables
+are then refined again from the first index without it, so the arc left out does not grow the
+index. That pass can leave out another pin's unconditional arc, so it repeats until every
+written table passes. A cell with a conditional table that still misses is not written at
+all, and ``ogive characterize`` stops with the misses. OpenSTA times a pin with ``when`` groups from those groups. The writer checks each file
+it writes, and ``tests/test_library.py`` checks every committed file, that every unconditional
+point equals the largest value of its table over the conditional groups.
+``tests/test_unconditional_second_deck.py`` runs a deck written apart from the templates at
+the mux2_1 S point above and holds the written unconditional tables to the larger state's
+delay and slew within 1%.
 
 Runs and cache
 --------------
@@ -239,8 +233,8 @@ deciding input k*. ``tests/test_mis_second_deck.py`` compares one skew point wit
 written apart from the template.
 
 The Liberty-STA column takes each input's unconditional arc. For a pin whose unconditional arc
-is left out (every mux2_1 input) it takes the worst of the pin's conditional arcs, as OpenSTA
-does when no side input is held.
+is left out it takes the worst of the pin's conditional arcs, as OpenSTA does when no side
+input is held.
 
 A transition whose output ends where it started is no delay. The study counts these per cell
 and, for each with a single switching input (a static hazard, such as mux2_1 S switching while

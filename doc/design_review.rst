@@ -10,7 +10,12 @@ committed library, D2 to D5 from the release run of the remaining cells and its 
 and mapping, D6 and D7 from the study of all five cells, T1 to T6 and C1 to C7 from reviews of the fixes for D2 and D4, each made
 from the requirements and the proposed change alone, and L1 to L8 from
 reading the code of the first landing. K1 to K4 came from the release of the other five corners,
-and K5 to K9 from a review of the fix for K4, made from the requirements and the change alone. A finding whose part is not built yet names that part,
+and K5 to K9 from a review of the fix for K4, made from the requirements and the change alone.
+E1 and V5 come from the second review of the landed library (document Design review of the
+architecture, Found at the second review of the landed library), F1 from the second deck that
+came with the fix for E1, and N1 onwards from a review of that fix, made from the requirements
+and the plan alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
 .. list-table::
@@ -180,9 +185,9 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        (``ogive.liberty.single_state``). A table that no state serves is taken point by point,
        with ties at the larger slew, and refined as a table of its own. The ``differs`` reason
        carries the measured tie, because signoff compares with the strictly slowest state.
-     - ``tests/test_liberty.py`` (ties in both orders, just past the band, the floor, three
-       states, the band edge); ``tests/test_library.py`` on every committed file; the
-       release run in doc/results/nldm_typ_1p20V_25C.md
+       Replaced by the fix for E1, which takes no tie decision: the tie band, the single
+       state, the ``differs`` reason and their tests are gone.
+     - E1
    * - D3
      - ABC stops on the combined library (``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)``,
        status 6), because every table pointed at one template with the kit's 7 by 7 index
@@ -210,9 +215,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - serious
      - The unconditional arcs of mux2_1 A0, A1 and S are left out and listed in
        ``signoff/pending`` with their misses. The pins keep their conditional arcs, which
-       converge, and OpenSTA times them from those. A representation that signoff accepts for
-       crossing states is not found yet.
-     - ``test_left_out_arcs_stand_on_the_pending_list``; doc/results/nldm_typ_1p20V_25C.md
+       converge, and OpenSTA times them from those. Fixed by E1.
+     - E1
    * - D6
      - Where the inputs of a transition switch in both directions, an input after k* can take
        away the path that the inputs before it opened. On a21oi_1 010->101 at 174 ps and
@@ -288,9 +292,9 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - A state chosen point by point still jumps where a tie ends, for example a state slower
        by 0.5% in one region and tied in the next, where the other state has the larger slew.
      - serious
-     - One state serves the whole table where one qualifies over every point measured.
-       Point by point is only the fallback, and its table is refined on its own.
-     - ``test_one_state_serves_a_table_across_the_band_edge``
+     - One state served the whole table where one qualified over every point measured.
+       Replaced by the fix for E1, which makes no tie decision.
+     - E1
    * - T2
      - A check that each unconditional point equals one state's pair has nothing to compare
        at points that only the unconditional table holds.
@@ -309,20 +313,22 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The tie decision lies within measurement noise, so neighbouring points, refinement
        runs and signoff's runs may class a pair differently.
      - minor
-     - The choice is made once per table over every point measured, so one point's noise
-       cannot flip the state. The step test covers both extreme corners of the index.
-     - ``tests/test_step.py``, ``tests/test_liberty.py``
+     - The choice was made once per table over every point measured. Replaced by the fix
+       for E1: the largest value of each table makes no choice, and noise in the smaller
+       state's value cannot move it.
+     - E1
    * - T5
      - Outside a tie the slowest state is taken even when a slightly faster state has a much
        larger slew, so the next stage can be optimistic and such errors add along a path.
      - minor
-     - None in the tables. The timed paths measure whole chains with their real side states
-       against ngspice.
-     - the timed paths (doc/results/paths_typ_1p20V_25C.md)
+     - Fixed by E1. The unconditional slew is now the largest over the states, so it is
+       pessimistic for setup.
+     - E1
    * - T6
      - The tie tests left out the band edge, three states, equal slews and negative delays.
      - minor
-     - Added.
+     - Added, and removed with the tie band (E1). The new tests give states in both orders
+       and negative delays.
      - ``tests/test_liberty.py``
    * - L1
      - The pending guard refused only ``arcs`` and ``reference`` rows, so a row
@@ -379,9 +385,10 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        signoff compares between grid points. Where two states cross between points, its
        interpolated slew mixes the two states.
      - serious
-     - The unconditional table of a pin with several side states is refined as a table of
-       its own. The committed cells have one state per pin, so their index is unchanged.
-     - ``tests/test_measure.py`` (two a21oi_1 B1 states that cross at 300 ps)
+     - The unconditional table of a pin with several side states is refined with the
+       conditional tables from the first round.
+     - ``tests/test_measure.py``
+       (``test_unconditional_table_refines_where_the_slowest_state_changes``)
    * - K1
      - At the fast corners a slow input into a light load moves the output past 50% before the
        input gets there. nand3_1 A to Y rise at fast_1p65V_m40C, 2507.4 ps and 1 fF, read
@@ -389,10 +396,11 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        stopped, because every delay had to be positive.
      - serious
      - A delay may be zero or negative. It is refused only when the output crosses before the
-       input edge starts. Slews and capacitances must still be positive. The tie band of the
-       library check is a share of the delay's size, as in the characteriser.
+       input edge starts. Slews and capacitances must still be positive. The largest of
+       negative delays is the one nearest zero.
      - ``tests/test_measure.py`` (negative delays kept, one just before the edge's start
-       refused), ``tests/test_library.py`` (tie band at -300 ps, just inside and just past)
+       refused), ``tests/test_liberty.py``
+       (``test_unconditional_of_three_states_with_negative_delays``)
    * - K2
      - Signoff takes one waveform for every corner. At fast_1p65V_m40C the corner's own
        inverter edge moves nand3_1 A cell_rise by +3.94% against the typ shape.
@@ -417,26 +425,24 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        per axis before it is left out, as mux2_1's did at typ_1p20V_25C.
      - serious
      - A slew step of more than twice the threshold where the slowest state changes, narrowed
-       by bisection, on a table that already misses, leaves the arc out at once. The release
-       summary names the step.
-     - ``tests/test_measure.py`` (a step of 6 thresholds left out unrefined, one of 1.46
-       refined, steps against worked values in both state orders, just inside and just past twice the
-       threshold)
+       by bisection, on a table that already misses, left the arc out at once. Replaced by
+       the fix for E1, whose tables have no step. The rule, its bisection and their tests
+       are removed.
+     - E1
    * - K5
      - Slews that cross with the delays (the slower state also the slower edge on both sides)
        gave an unsigned gap of 4 thresholds, although the picked slew has only a bend and the
        table converges.
      - serious
      - Gaps are signed, and a pair whose gaps differ in sign is no step.
-     - ``tests/test_measure.py`` (``test_slew_step_against_worked_values``, the crossing case)
+     - removed with the slew-step rule (E1)
    * - K6
      - A third state slowest only between two measured points splits a step of 2.8 thresholds
        into two of 1.4, which converge.
      - serious
      - Each of the three largest steps is narrowed by bisection as far as the rounds left could
        refine, and the bracket follows the half with the larger step.
-     - ``tests/test_measure.py`` (``test_bisection_finds_a_third_state_inside_the_bracket``,
-       ``test_bisection_keeps_a_real_step``)
+     - removed with the slew-step rule (E1)
    * - K7
      - The miss that leaves the arc out is the table's worst on the index reached, which need
        not lie at the step.
@@ -444,17 +450,144 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The summary now names the step itself, its two slews and points. A step confirmed at
        more than twice the threshold makes the midpoint across it miss at any spacing, so the
        condition on the table's miss only guards against a step that the checks never cross.
-     - ``tests/test_nldm_report.py``
+     - removed with the slew-step rule (E1)
    * - K8
      - A small gap at the far neighbour hides a large step at the crossing, so the table was
        refined to the limit as before.
      - minor
      - Every one of the three largest candidates is narrowed, whatever its first step.
-     - ``ogive/characterize.py``; the release run of the five corners
+     - removed with the slew-step rule (E1)
    * - K9
      - The design said the slowest state's delay has only a bend at a crossing. With ties
        taken by the larger slew it can also step by up to the tie band.
      - minor
-     - The text says so. Half the tie band is far below the refinement threshold, so delay
-       tables still refine.
+     - The text said so. The fix for E1 takes no tie decision, so the delay table has only
+       the bend of a maximum.
+     - E1
+   * - E1
+     - The unconditional arc took delay and slew together from the slowest side state, so its
+       slew table stepped wherever that state changed (mux2_1 S at typ_1p20V_25C: slews up to
+       2.4 times apart). No index spacing interpolates a step, and 23 arcs were left out of the
+       committed library: mux2_1 A0, A1 and S at every corner, a21oi_1 B1 at four corners
+       and o21ai_1 B1 at fast_1p65V_m40C. OpenSTA reading the kit's library with ours took
+       the kit's tables for those arcs, with 34 warnings on gcd.
+     - serious
+     - Each unconditional table is, point by point, the largest value of that table over the
+       side states, delay and slew each on its own, and it is refined with the other tables
+       from the first round. The slew-step rule, its bisection, the tie band and
+       ``[models.differs] side_states`` are removed with their tests. Every corner was
+       released again with ``make release``.
+     - ``tests/test_liberty.py`` (crossing delays with slews a factor of 2 apart, both
+       orders), ``tests/test_measure.py`` (a table that refines where the old rule steps, and
+       one that still misses and is left out), ``tests/test_library.py`` (every committed
+       file, and the old rule's tables failing in both orders),
+       ``tests/test_unconditional_second_deck.py``, doc/results/nldm_CORNER.md
+   * - V5
+     - ``test_committed_unconditional_arcs_are_the_slowest_state`` and the ``side_states``
+       reason described the old rule.
+     - minor
+     - The test is now ``test_committed_unconditional_arcs_are_the_largest_over_states``,
+       and the reason is gone from ``signoff/sg13g2.toml``.
+     - ``tests/test_library.py``
+   * - F1
+     - The arc deck's largest step is 1/25 of 5% of the input slew, 5 ps at 2507.4 ps. A
+       buffered output such as mux2_1's switches in about 23 ps whatever the input slew, so
+       its 20% to 80% crossings fall between few steps. At 2507.4 ps and 1 fF, mux2_1 S with
+       A0 high and A1 low reads its rise and fall slews 1.3% (0.3 ps) above a deck at a
+       0.2 ps step. The same deck at a 5 ps step gives the library's figures.
+     - minor
+     - None yet. The error lies below the 1 ps floor of the refinement threshold and the 2 ps
+       floor of signoff's arcs check, and the larger of the two slews, which the unconditional
+       table takes at that point, agrees within 0.3%. A step that follows the output edge of a
+       buffered cell stands open in ``signoff/pending`` as ``ogive:build:fast-output-step``.
+     - ``tests/test_unconditional_second_deck.py`` (two listed misses, marked as expected
+       failures)
+   * - N1
+     - Signoff holds an unconditional slew only to the range over the states, so a return to
+       the old rule (25.2 ps instead of 56.3 ps at mux2_1 S, 2507.4 ps and 1 fF) would pass
+       signoff.
+     - serious
+     - None needed in signoff, which we do not change. Our own check holds every
+       unconditional point equal to the largest value of its table, in the writer and on
+       every committed file, and the old rule's tables fail it in both state orders.
+     - ``tests/test_library.py`` (``test_slew_taken_with_the_slower_delay_fails``)
+   * - N2
+     - The plan as read did not list the tests asked for, nor the removal of the slew-step
+       rule and the ``side_states`` reason.
+     - minor
+     - They are in the change and in row E1.
+     - E1
+   * - N3
+     - After one unconditional arc is left out, the second refinement could miss on another
+       pin's unconditional table, which would then be written with an unchecked miss. A cell
+       whose conditional table still missed was written too.
+     - serious
+     - Leaving arcs out repeats until every written table passes. A cell with a conditional
+       table that still misses is not written, and ``ogive characterize`` stops with its
+       misses.
+     - ``tests/test_measure.py``
+       (``test_leaving_out_one_arc_repeats_until_every_written_table_passes``),
+       ``tests/test_cli.py`` (``test_a_cell_whose_tables_still_miss_is_not_written``)
+   * - N4
+     - The largest delay and slew are optimistic for hold and for early analysis.
+     - minor
+     - None in the tables. The library has late tables only, as the kit's has, and the old
+       rule's delay was the largest too. doc/design.rst says that a hold check should hold the
+       side inputs and time from the conditional groups, and the study's early side stands
+       open with the study.
      - doc/design.rst, Liberty
+   * - N5
+     - Refinement checks midpoints, while the largest interpolation error of a bend lies at
+       the crossing, which can sit anywhere in the interval.
+     - minor
+     - None needed. Bilinear weights are positive, so the interpolated maximum is never below
+       the largest of the states' own interpolated values, and each state's table is refined
+       on its own. Signoff compares between grid points and at sharp bends.
+     - signoff's arcs check
+   * - N6
+     - A reader that takes the first ``timing`` group of a pin and ignores ``when`` would see
+       one state.
+     - minor
+     - None needed. OpenSTA selects groups by ``when``, and Yosys uses the library only to
+       map, which ``make mapping`` proves equal.
+     - ``make mapping``
+   * - N7
+     - Two states' tables written under each other's ``when`` keep the same maximum.
+     - minor
+     - The second deck compares each conditional group with its own state. Their delays
+       differ by 4% to 6% there, so a swap fails. Signoff simulates each ``when`` state too, and
+       the ``when_inverted`` fault plants such a swap on mux2_1 S.
+     - ``tests/test_unconditional_second_deck.py``, signoff's faults check
+   * - N8
+     - The equality check holds the writer to its own tables and says nothing of ngspice.
+     - minor
+     - None needed. Signoff simulates every table, and the second deck ties one merged point
+       to ngspice.
+     - ``tests/test_unconditional_second_deck.py``
+   * - N9
+     - A CI sample without a cell of several side states would never build a merged table.
+     - minor
+     - None needed. mux2_1 at typ_1p20V_25C is in the CI rebuild, and ``[[rebuilt]]``
+       compares its unconditional groups with the committed ones.
+     - ``tests/cases/ci_scope.toml``
+   * - N10
+     - Nothing counts OpenSTA's ``Warning 1111`` when our library is read with the kit's, the
+       symptom that E1 came from.
+     - minor
+     - None yet. Reading both libraries together belongs to the gcd timed paths, which stand
+       open in ``signoff/pending`` as ``ogive:build:gcd-paths``.
+     - ``ogive:build:gcd-paths``
+   * - N11
+     - A second deck whose point no longer has a 20% slew difference would pass without
+       testing anything.
+     - minor
+     - The test asserts the difference from its own deck before it compares, and measures
+       20% to 80% as the library header gives.
+     - ``tests/test_unconditional_second_deck.py``
+   * - N12
+     - Nothing confirms that OpenSTA times a path through the conditional group that its
+       constants select.
+     - minor
+     - None needed. The timed paths sum one path stage by stage from the group that the
+       constants leave enabled and compare the sum with OpenSTA's arrival.
+     - ``make paths`` (doc/results/paths_CORNER.md)

@@ -281,12 +281,16 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
         log_rounds = list(result.log)
 
         # a pin's unconditional arc that still misses is left out, its conditional arcs stay,
-        # and the written tables are refined again from the first index without it
-        left_out = sorted({pin_of(name) for name, (ratio, *_) in result.worst.items()
-                           if name in merged and ratio > 1})
-        missed = {name: entry for name, entry in result.worst.items()
-                  if name in merged and pin_of(name) in left_out}
-        if left_out:
+        # and the written tables are refined again from the first index without it; a pass
+        # can leave out another pin's arc, so this repeats until every written table passes
+        left_out, missed = [], {}
+        while True:
+            missing = {name: entry for name, entry in result.worst.items()
+                       if name in merged and entry[0] > 1}
+            if not missing:
+                break
+            missed.update(missing)
+            left_out = sorted(set(left_out) | {pin_of(name) for name in missing})
             kept = names + [name for name in merged if pin_of(name) not in left_out]
             result = grid.refine(ask, first_slews, first_loads, kept, known=result.known)
             log_rounds += result.log

@@ -85,3 +85,20 @@ def test_scope_without_readable_rebuild_tables_fails(tmp_path, capsys, text):
                        "--scope", str(scope)])
     assert status == 1
     assert "[[rebuild]]" in capsys.readouterr().err
+
+
+def test_a_cell_whose_tables_still_miss_is_not_written(tmp_path, capsys, monkeypatch):
+    from ogive import characterize
+
+    worst = {"ratio": 1.6, "point": [2.5074e-9, 1e-15], "measured": 100e-12,
+             "interpolated": 103.2e-12}
+    monkeypatch.setattr(characterize, "characterize", lambda *arguments, **options: {
+        "left_out": [], "refinement": {"converged": False, "worst": {
+            "0:cell_rise": worst, "0:cell_fall": dict(worst, ratio=0.4)}}})
+    status = cli.main(["--build", str(tmp_path / "build"), "-q", "characterize",
+                       "--cells", "sg13g2_inv_8"])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert "sg13g2_inv_8 at typ_1p20V_25C: not written, 1 tables still miss" in error
+    assert "0:cell_rise +3.20% or +3.20 ps (cell_rise at 2507.4 ps, 1.00 fF)" in error
+    assert not (tmp_path / "build" / "lib" / "typ_1p20V_25C" / "sg13g2_inv_8.lib").exists()

@@ -2,40 +2,65 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from ogive.liberty import TABLES, single_state, unconditional, write
+from ogive.liberty import TABLES, unconditional, write
 
-# cell_rise crosses: state one is slower at (0, 1) and (1, 0), state two elsewhere
+# Delays cross: state one is slower at (0, 1) and (1, 0), state two elsewhere. Each slew is
+# twice or half the other state's, and the slower state's slew is always the smaller one.
 STATE_ONE = {
     "cell_rise": np.array([[1.0, 4.0], [2.0, 3.0]]),
-    "rise_transition": np.array([[50.0, 5.0], [6.0, 70.0]]),
+    "rise_transition": np.array([[16.0, 5.0], [6.0, 18.0]]),
     "cell_fall": np.array([[9.0, 1.0], [1.0, 9.0]]),
-    "fall_transition": np.array([[1.5, 90.0], [80.0, 2.5]]),
+    "fall_transition": np.array([[1.5, 7.0], [9.0, 2.5]]),
 }
 STATE_TWO = {
     "cell_rise": np.array([[2.0, 3.0], [1.0, 5.0]]),
-    "rise_transition": np.array([[7.0, 60.0], [80.0, 8.0]]),
+    "rise_transition": np.array([[8.0, 10.0], [12.0, 9.0]]),
     "cell_fall": np.array([[8.0, 2.0], [2.0, 8.0]]),
-    "fall_transition": np.array([[40.0, 3.5], [4.5, 30.0]]),
+    "fall_transition": np.array([[3.0, 3.5], [4.5, 5.0]]),
 }
-# each point paired with the slower state's own slew, which is always the smaller slew
-SLOWER = {
+LARGEST = {
     "cell_rise": [[2.0, 4.0], [2.0, 5.0]],
-    "rise_transition": [[7.0, 5.0], [6.0, 8.0]],
+    "rise_transition": [[16.0, 10.0], [12.0, 18.0]],
     "cell_fall": [[9.0, 2.0], [2.0, 9.0]],
+    "fall_transition": [[3.0, 7.0], [9.0, 5.0]],
+}
+# the old rule's tables: delay and slew together from the slower state
+SLOWER_STATES_SLEW = {
+    "rise_transition": [[8.0, 5.0], [6.0, 9.0]],
     "fall_transition": [[1.5, 3.5], [4.5, 2.5]],
 }
 
 
 @pytest.mark.parametrize("states", [[STATE_ONE, STATE_TWO], [STATE_TWO, STATE_ONE]])
-def test_unconditional_keeps_delay_and_slew_together(states):
+def test_unconditional_takes_the_largest_of_each_table(states):
     merged = unconditional(states)
     for name in TABLES:
-        assert merged[name].tolist() == SLOWER[name]
+        assert merged[name].tolist() == LARGEST[name]
+    for name, slower in SLOWER_STATES_SLEW.items():
+        assert merged[name].tolist() != slower
+
+
+def test_unconditional_of_three_states_with_negative_delays():
+    states = [{name: np.array([[value]]) for name in TABLES}
+              for value in (-5.2e-12, -5.0e-12, -7.0e-12)]
+    assert unconditional(states)["cell_rise"].tolist() == [[-5.0e-12]]
 
 
 def test_unconditional_needs_a_state():
     with pytest.raises(ValueError):
         unconditional([])
+
+
+def test_unconditional_with_a_missing_table_fails():
+    state = {name: table for name, table in STATE_TWO.items() if name != "fall_transition"}
+    with pytest.raises(KeyError):
+        unconditional([STATE_ONE, state])
+
+
+def test_unconditional_of_tables_of_different_shape_fails():
+    state = dict(STATE_TWO, cell_fall=np.array([[8.0, 2.0, 1.0], [2.0, 8.0, 1.0]]))
+    with pytest.raises(ValueError):
+        unconditional([STATE_ONE, state])
 
 
 def tables(delay):
@@ -135,76 +160,3 @@ def test_limits_are_the_last_index_values(written):
     for name in ("A", "B"):
         assert pins[name]["max_transition"] == pytest.approx(0.2, rel=1e-9)
     assert pins["Y"]["max_capacitance"] == pytest.approx(0.1, rel=1e-9)
-
-
-def point_states(first, second):
-    return [{"cell_rise": np.array([[first[0]]]), "rise_transition": np.array([[first[1]]]),
-             "cell_fall": np.array([[1.0]]), "fall_transition": np.array([[1.0]])},
-            {"cell_rise": np.array([[second[0]]]), "rise_transition": np.array([[second[1]]]),
-             "cell_fall": np.array([[1.0]]), "fall_transition": np.array([[1.0]])}]
-
-
-# delays in seconds: at 1 ns the tie band is 0.2%, 2 ps
-@pytest.mark.parametrize("slower, faster, expected", [
-    # within the band: the larger slew wins, in either order
-    ((1000.0e-12, 240e-12), (998.1e-12, 311e-12), (998.1e-12, 311e-12)),
-    ((998.1e-12, 311e-12), (1000.0e-12, 240e-12), (998.1e-12, 311e-12)),
-    # just past the band: the larger delay wins, in either order
-    ((1000.0e-12, 240e-12), (997.9e-12, 311e-12), (1000.0e-12, 240e-12)),
-    ((997.9e-12, 311e-12), (1000.0e-12, 240e-12), (1000.0e-12, 240e-12)),
-    # 0.25 ps floor at small delays
-    ((10.0e-12, 5e-12), (9.76e-12, 7e-12), (9.76e-12, 7e-12)),
-    ((10.0e-12, 5e-12), (9.74e-12, 7e-12), (10.0e-12, 5e-12)),
-])
-def test_unconditional_tie_takes_the_larger_slew(slower, faster, expected):
-    merged = unconditional(point_states(slower, faster))
-    assert merged["cell_rise"][0, 0] == pytest.approx(expected[0], rel=1e-12)
-    assert merged["rise_transition"][0, 0] == pytest.approx(expected[1], rel=1e-12)
-
-
-def three_states(delays, slews):
-    return [{"cell_rise": np.array(delay), "rise_transition": np.array(slew),
-             "cell_fall": np.ones_like(np.array(delay)),
-             "fall_transition": np.ones_like(np.array(delay))}
-            for delay, slew in zip(delays, slews)]
-
-
-def test_three_states_two_tied_and_one_just_outside():
-    # at 1 ns the band is 2 ps: the second is tied, the third 2.1 ps short
-    merged = unconditional(three_states([[1000e-12], [998e-12], [997.9e-12]],
-                                         [[200e-12], [250e-12], [400e-12]]))
-    assert merged["cell_rise"].tolist() == [998e-12]
-    assert merged["rise_transition"].tolist() == [250e-12]
-
-
-def test_equal_slews_among_tied_states_take_the_first():
-    merged = unconditional(three_states([[1000e-12], [999e-12]], [[300e-12], [300e-12]]))
-    assert merged["cell_rise"].tolist() == [1000e-12]
-
-
-def test_tie_floor_holds_at_negative_delays():
-    merged = unconditional(three_states([[-5.0e-12], [-5.2e-12]], [[10e-12], [20e-12]]))
-    assert merged["cell_rise"].tolist() == [-5.2e-12]
-
-
-def test_one_state_serves_a_table_across_the_band_edge():
-    # Y is slower by 0.5% at the first point and tied at the second, where X has the larger
-    # slew; point by point the slew would jump from Y's to X's
-    delays = [[995e-12, 1000e-12], [1000e-12, 999.5e-12]]
-    slews = [[311e-12, 311e-12], [240e-12, 240e-12]]
-    assert single_state(delays, slews) == 1
-    merged = unconditional(three_states(delays, slews))
-    assert merged["rise_transition"].tolist() == [240e-12, 240e-12]
-
-
-def test_no_single_state_when_states_cross():
-    assert single_state([STATE_ONE["cell_rise"], STATE_TWO["cell_rise"]],
-                        [STATE_ONE["rise_transition"], STATE_TWO["rise_transition"]]) is None
-
-
-@pytest.mark.parametrize("chosen, expected", [(0, [[1.0, 4.0], [2.0, 3.0]]),
-                                              (1, [[2.0, 3.0], [1.0, 5.0]])])
-def test_chosen_state_serves_the_whole_table(chosen, expected):
-    merged = unconditional([STATE_ONE, STATE_TWO], {"cell_rise": chosen, "cell_fall": None})
-    assert merged["cell_rise"].tolist() == expected
-    assert merged["cell_fall"].tolist() == SLOWER["cell_fall"]

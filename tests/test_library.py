@@ -3,14 +3,16 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ogive.checks import pending
 from ogive.checks.library import (LibraryError, capacitance_problems, combined_problems,
                                   left_out_arcs, unconditional_problems)
-from ogive.liberty import write
+from ogive import liberty
+from ogive.liberty import TABLES, write
 
-from test_liberty import MODEL, tables
+from test_liberty import MODEL, STATE_ONE, STATE_TWO
 
 ROOT = Path(__file__).parent.parent
 CORNER = "typ_1p20V_25C"
@@ -18,7 +20,6 @@ CORNERS = sorted(path.name for path in (ROOT / "lib").iterdir()
                  if path.is_dir() and path.name != "combined")
 SINGLES = sorted((ROOT / "lib" / CORNER).glob("*.lib"))
 LIBRARIES = [path for corner in CORNERS for path in sorted((ROOT / "lib" / corner).glob("*.lib"))]
-NANOSECOND = 1e-9
 
 
 def library_id(path):
@@ -26,8 +27,8 @@ def library_id(path):
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=library_id)
-def test_committed_unconditional_arcs_are_the_slowest_state(path):
-    problems, _ = unconditional_problems(path, NANOSECOND)
+def test_committed_unconditional_arcs_are_the_largest_over_states(path):
+    problems, _ = unconditional_problems(path)
     assert not problems, "\n".join(problems[:10])
 
 
@@ -55,8 +56,48 @@ def written(tmp_path, corner):
 
 
 def test_written_model_passes(written):
-    problems, checked = unconditional_problems(written, NANOSECOND)
-    assert not problems and checked == 2 * 2 * 3
+    problems, checked = unconditional_problems(written)
+    assert not problems and checked == 4 * 2 * 3
+
+
+def crossing_model(order):
+    """B's two side states cross in delay, and each slew is twice or half the other's."""
+    states = [STATE_ONE, STATE_TWO][::order]
+    runs = [MODEL["runs"][0]] + [
+        {"pin": "B", "side": [["A", level]], "sense": "negative_unate",
+         "tables": {name: (np.asarray(state[name]) * 1e-11).tolist() for name in TABLES}}
+        for level, state in zip((1, 0), states)]
+    return dict(MODEL, slews=[20e-12, 200e-12], loads=[1e-15, 10e-15], runs=runs)
+
+
+def together_from_the_slower_state(states):
+    """The rule before the largest of each table: delay and slew from one state a point."""
+    merged = {}
+    for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        delays = np.array([state[delay] for state in states], dtype=float)
+        slews = np.array([state[slew] for state in states], dtype=float)
+        pick = np.argmax(delays, axis=0)[None]
+        merged[delay] = np.take_along_axis(delays, pick, axis=0)[0]
+        merged[slew] = np.take_along_axis(slews, pick, axis=0)[0]
+    return merged
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_states_pass_as_written(tmp_path, corner, order):
+    path = write([crossing_model(order)], corner.header, corner.name, "ihp-sg13g2",
+                 "ogive_test_nand2", "Written by the ogive tests.", tmp_path / "cross.lib")
+    problems, checked = unconditional_problems(path)
+    assert not problems and checked == 4 * 2 * 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slew_taken_with_the_slower_delay_fails(tmp_path, corner, monkeypatch, order):
+    monkeypatch.setattr(liberty, "unconditional", together_from_the_slower_state)
+    path = write([crossing_model(order)], corner.header, corner.name, "ihp-sg13g2",
+                 "ogive_test_nand2", "Written by the ogive tests.", tmp_path / "old.lib")
+    problems, _ = unconditional_problems(path)
+    assert problems and all("_transition" in problem for problem in problems)
+    assert len(problems) == 8
 
 
 def plain_group_of_b(text):
@@ -66,28 +107,26 @@ def plain_group_of_b(text):
     return start
 
 
-@pytest.mark.parametrize("old, new, message", [
-    # the slowest state's own figure, changed in the last digit
-    ("0.062", "0.0621", "no state's pair"),
-    # the faster state's delay and slew taken whole, 10 ps below the slowest
-    ("0.062", "0.042", "below the slowest"),
+@pytest.mark.parametrize("table, old, new", [
+    # the largest state's own figure, changed in the last digit
+    ("cell_rise", "0.062", "0.0621"),
+    # the smaller state's figure at that point
+    ("cell_rise", "0.062", "0.042"),
+    ("fall_transition", "0.092", "0.072"),
 ])
-def test_changed_unconditional_point_fails(written, old, new, message):
+def test_changed_unconditional_point_fails(written, table, old, new):
     text = written.read_text()
-    start = plain_group_of_b(text)
-    table = text.index("cell_rise", start)
-    changed = text[:table] + text[table:].replace(old, new, 1)
-    if message == "below the slowest":
-        slew = changed.index("rise_transition", start)
-        changed = changed[:slew] + changed[slew:].replace("0.072", "0.052", 1)
-    written.write_text(changed)
-    problems, _ = unconditional_problems(written, NANOSECOND)
-    assert problems and message in problems[0]
+    start = text.index(table, plain_group_of_b(text))
+    written.write_text(text[:start] + text[start:].replace(old, new, 1))
+    problems, _ = unconditional_problems(written)
+    assert len(problems) == 1
+    assert problems[0].startswith(f"test_nand2 B {table} at (1, 2)")
+    assert "not the largest" in problems[0]
 
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(LibraryError):
-        unconditional_problems(tmp_path / "none.lib", NANOSECOND)
+        unconditional_problems(tmp_path / "none.lib")
     with pytest.raises(LibraryError):
         combined_problems(tmp_path / "none.lib", SINGLES)
 
@@ -143,21 +182,3 @@ def test_missing_capacitance_fails(tmp_path):
     (tmp_path / "inv.lib").write_text(re.sub(r"\s*fall_capacitance : [\d.]+;", "", text))
     with pytest.raises(LibraryError):
         capacitance_problems(tmp_path / "inv.lib")
-
-
-@pytest.mark.parametrize("gap, bad", [(0.5e-12, False), (0.7e-12, True)])
-def test_tie_band_of_negative_delays_is_a_share_of_their_size(tmp_path, corner, gap, bad):
-    # B with A low is faster by the gap and is written whole as the unconditional arc; at
-    # -300 ps the band is 0.6 ps, and at -600 ps 1.2 ps
-    model = dict(MODEL, runs=[dict(run) for run in MODEL["runs"]])
-    slower = tables(-300e-12)
-    model["runs"][1]["tables"] = slower
-    model["runs"][2]["tables"] = {name: [[value - (gap if name.startswith("cell_") else 0)
-                                          for value in row] for row in table]
-                                  for name, table in slower.items()}
-    model["unconditional"] = {"B": {"cell_rise": 1, "cell_fall": 1}}
-    path = write([model], corner.header, corner.name, "ihp-sg13g2", "ogive_test_nand2",
-                 "Written by the ogive tests.", tmp_path / "negative.lib")
-    problems, _ = unconditional_problems(path, NANOSECOND)
-    assert bool(problems) == bad
-    assert all("(0, " in problem for problem in problems)

@@ -2,10 +2,10 @@ import math
 
 import pytest
 
-from ogive import characterize
+from ogive import characterize, grid, liberty
 from ogive import waveform as wave
 from ogive.cells import load_cell
-from ogive.characterize import ArcRun, pin_capacitance
+from ogive.characterize import TIMES, ArcRun, pin_capacitance
 from ogive.grid import first_interval
 
 B_HIGH = ArcRun("B", (("A", 1),), "negative_unate")
@@ -87,23 +87,19 @@ def test_measure_takes_the_least_positive_value(kit, corner):
 class CrossingRunner:
     """Linear tables for every arc of a21oi_1, where two B1 side states cross in delay.
 
-    With A1 and A2 low, B1 is slower below a slew of 300 ps and has a 50 ps output slew.
-    With A1 high it is slower above 300 ps and has the given output slew. Each state's own
-    tables interpolate exactly, so only the unconditional B1 table can miss.
+    With A1 and A2 low, B1 is slower below a slew of 250 ps. With A1 high it is slower above,
+    and its output slew is twice the other state's everywhere. Each state's own tables
+    interpolate exactly, so only the unconditional B1 delay, with its bend where the states
+    cross, needs more points.
     """
-
-    def __init__(self, crossing_slew=300e-12, steep=False):
-        self.crossing_slew, self.steep = crossing_slew, steep
 
     def values(self, run, slew, load):
         side = run.side_state
+        low_slew = 50e-12 + 0.1 * slew
         if run.pin == "B1" and side == {"A1": 0, "A2": 0}:
-            return 100e-12 + 0.1 * slew + 1e3 * load, 50e-12
-        if run.pin == "B1" and side == {"A1": 1, "A2": 0} and self.steep:
-            # crosses at 250 ps with a bend in delay that only more slews can follow
-            return 20e-12 + 0.42 * slew + 1e3 * load, self.crossing_slew
+            return 100e-12 + 0.1 * slew + 1e3 * load, low_slew
         if run.pin == "B1" and side == {"A1": 1, "A2": 0}:
-            return 70e-12 + 0.2 * slew + 1e3 * load, self.crossing_slew
+            return 20e-12 + 0.42 * slew + 1e3 * load, 2 * low_slew
         return 50e-12 + 0.1 * slew + 1e3 * load, 80e-12
 
     def run(self, jobs, label=""):
@@ -122,124 +118,114 @@ class CrossingRunner:
         return results
 
 
-def crossing_model(kit, corner, monkeypatch, crossing_slew, steep=False):
+class DiagonalRunner(CrossingRunner):
+    """B1's states cross along a diagonal of the slew and load plane, one steep in slew and
+    the other in load, a bend that 24 points per axis cannot follow to 2%."""
+
+    def values(self, run, slew, load):
+        side = run.side_state
+        if run.pin == "B1" and side == {"A1": 0, "A2": 0}:
+            return 100e-12 + 0.4 * slew, 50e-12
+        if run.pin == "B1" and side == {"A1": 1, "A2": 0}:
+            return 100e-12 + 3.3e3 * load, 60e-12
+        return 50e-12 + 0.1 * slew + 1e3 * load, 80e-12
+
+
+def characterized(kit, corner, monkeypatch, runner):
     # no deck is run, so none is rendered
     monkeypatch.setattr(characterize, "deck_for", lambda *arguments, **options: ("", {}))
     cell = load_cell(kit, corner.name, "sg13g2_a21oi_1")
-    return characterize.characterize(CrossingRunner(crossing_slew, steep), kit, corner, cell,
-                                     wave.load(), log=lambda text: None)
+    return characterize.characterize(runner, kit, corner, cell, wave.load(),
+                                     log=lambda text: None)
 
 
-def test_a_slew_step_past_twice_the_threshold_is_left_out_unrefined(kit, corner, monkeypatch):
-    # 50 ps against 300 ps: no index can interpolate the step, so none is added for it
-    model = crossing_model(kit, corner, monkeypatch, 300e-12)
+def test_unconditional_table_refines_where_the_slowest_state_changes(kit, corner, monkeypatch):
+    model = characterized(kit, corner, monkeypatch, CrossingRunner())
     refinement = model["refinement"]
-    assert model["left_out"] == ["B1"] and list(refinement["stepped"]) == ["B1"]
-    assert refinement["stepped"]["B1"]["step"] > 2
-    assert refinement["converged"]
-    assert all(not entry["add_slews"] and not entry["add_loads"] for entry in refinement["log"])
-    assert model["slews"] == first_interval(corner.slews)
-    assert model["loads"] == first_interval(corner.loads)
-    assert refinement["left_out_worst"]["B1-unconditional:rise_transition"]["ratio"] > 1
-    assert model["capacitance"]["B1"] == pytest.approx((0.4e-14 / 0.6, 0.4e-14 / 0.6))
+    assert model["left_out"] == [] and refinement["converged"]
+    for name in TIMES:
+        assert refinement["worst"][f"B1-unconditional:{name}"]["ratio"] <= 1
 
-
-def test_refinement_covers_the_unconditional_table(kit, corner, monkeypatch):
-    # 50 ps against 51.5 ps is a step of 1.46 times the threshold: the table is refined, and
-    # the states cross at 250 ps, so slews join between the index points 174 ps and 329.4 ps
-    model = crossing_model(kit, corner, monkeypatch, 51.5e-12, steep=True)
-    refinement = model["refinement"]
-    assert refinement["stepped"] == {} and model["left_out"] == []
-    assert refinement["converged"]
+    # the bend at 250 ps asks for slews between the index points 174 ps and 329.4 ps only
     added = sorted({slew for entry in refinement["log"] for slew in entry["add_slews"]})
     assert added and all(174e-12 < slew < 329.4e-12 for slew in added)
     assert all(not entry["add_loads"] for entry in refinement["log"])
-    assert "B1-unconditional:rise_transition" in refinement["split"]
+
+    # on the index reached, delay and slew taken together from the slower state would step
+    # from one state's slew to twice it across the bend
+    runner, load = CrossingRunner(), model["loads"][0]
+    below = max(slew for slew in model["slews"] if slew < 250e-12)
+    above = min(slew for slew in model["slews"] if slew > 250e-12)
+    old = []
+    for slew in (below, above):
+        pairs = [runner.values(ArcRun("B1", side, "negative_unate"), slew, load)
+                 for side in ((("A1", 0), ("A2", 0)), (("A1", 1), ("A2", 0)))]
+        old.append(max(pairs)[1])
+    assert grid.miss(old[1], old[0]) > 2
+
+    # the written slew is the state whose slew is twice the other's, at every point
+    states = [run for run in model["runs"] if run["pin"] == "B1"]
+    (larger,) = [run for run in states if dict(run["side"]) == {"A1": 1, "A2": 0}]
+    merged = liberty.unconditional([run["tables"] for run in states])
+    assert merged["rise_transition"].tolist() == larger["tables"]["rise_transition"]
 
 
-def line_of_points(faster_slews, order):
-    """Three points along the slew axis; state 1 is slower from the third point on."""
-    known = {}
-    delays = [(100.0, 90.0), (100.0, 95.0), (100.0, 105.0)]
-    for (first, second), slow_slew, slew in zip(delays, faster_slews, (1.0, 2.0, 3.0)):
-        values = {"cell_rise": (first, second), "rise_transition": (100.0, slow_slew)}
-        known[(slew, 1.0)] = {f"{number}:{name}": pair[index]
-                              for name, pair in values.items()
-                              for number, index in zip((0, 1), order)}
-    return known
+def test_unconditional_table_that_still_misses_is_left_out(kit, corner, monkeypatch):
+    model = characterized(kit, corner, monkeypatch, DiagonalRunner())
+    refinement = model["refinement"]
+    assert model["left_out"] == ["B1"]
+    assert refinement["left_out_worst"]["B1-unconditional:cell_rise"]["ratio"] > 1
+    assert not any(name.startswith("B1-unconditional") for name in refinement["worst"])
+
+    # the written tables are refined again from the first index without it
+    assert refinement["converged"]
+    assert model["slews"] == first_interval(corner.slews)
+    assert model["loads"] == first_interval(corner.loads)
+    assert sum(run["pin"] == "B1" for run in model["runs"]) == 3
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-@pytest.mark.parametrize("slews, expected", [
-    # the smaller gap at the two points of the change, 10 / (2% of 110) or 5 / (2% of 105)
-    ((110.0, 110.0, 112.0), 10.0 / 2.2),
-    ((110.0, 105.0, 112.0), 5.0 / 2.1),
-    # just past and just inside twice the threshold
-    ((104.1, 104.1, 104.1), 4.1 / 2.082),
-    ((103.9, 103.9, 103.9), 3.9 / 2.078),
-    # the slews cross as well: the slower state's slew is larger on both sides, so no step
-    ((110.0, 96.0, 112.0), 0.0),
-])
-def test_slew_step_against_worked_values(order, slews, expected):
-    # the states in either order, so a pick by position shows
-    known = line_of_points(slews, order)
-    steps = characterize.slew_steps(known, list(order), "cell_rise", "rise_transition")
-    if expected == 0:
-        assert steps == []
-        return
-    assert steps == [(pytest.approx(expected), (2.0, 1.0), (3.0, 1.0))]
+class LinearRunner:
+    """The same linear tables for every arc, with charges signed by each arc's sense."""
+
+    def run(self, jobs, label=""):
+        results = []
+        for job in jobs:
+            positive = job.tags["run"].sense == "positive_unate"
+            values = {}
+            for number, (slew, load) in enumerate(job.tags["points"]):
+                for edge in "rf":
+                    values[f"p{number}{edge}_d"] = 50e-12 + 0.1 * slew + 1e3 * load
+                    values[f"p{number}{edge}_s"] = 80e-12
+                    # the pin charges on the input's rising edge, whichever way the output goes
+                    charging = (edge == "r") == positive
+                    values[f"p{number}{edge}_q"] = -1e-14 if charging else 1e-14
+                    values[f"p{number}{edge}_h"] = -0.4e-14 if charging else 0.4e-14
+            results.append(values)
+        return results
 
 
-def test_slew_step_without_a_change_of_state_is_none():
-    known = line_of_points((150.0, 150.0, 150.0), (0, 1))
-    for point in known.values():
-        point["1:cell_rise"] = 80.0
-    assert characterize.slew_steps(known, [0, 1], "cell_rise", "rise_transition") == []
+def test_leaving_out_one_arc_repeats_until_every_written_table_passes(kit, corner, monkeypatch):
+    # the first pass misses on S; the pass without S misses on A0, which the first pass met
+    misses = [["S-unconditional:fall_transition"], ["A0-unconditional:cell_rise"], []]
+    asked, real = [], grid.refine
 
+    def scripted(ask, slews, loads, quantities, **options):
+        asked.append(list(quantities))
+        result = real(ask, slews, loads, quantities, max_rounds=0, known=options.get("known"))
+        for name in misses[len(asked) - 1]:
+            result.worst[name] = (3.0, (slews[0], loads[0]), 100e-12, 106e-12)
+        return result
 
-def test_slew_step_with_a_missing_value_fails():
-    known = line_of_points((110.0, 110.0, 112.0), (0, 1))
-    del known[(2.0, 1.0)]["1:rise_transition"]
-    with pytest.raises(KeyError):
-        characterize.slew_steps(known, [0, 1], "cell_rise", "rise_transition")
+    monkeypatch.setattr(grid, "refine", scripted)
+    monkeypatch.setattr(characterize, "deck_for", lambda *arguments, **options: ("", {}))
+    cell = load_cell(kit, corner.name, "sg13g2_mux2_1")
+    model = characterize.characterize(LinearRunner(), kit, corner, cell, wave.load(),
+                                      log=lambda text: None)
 
-
-def three_states(slew):
-    """Along the slew axis, A is slowest below 3, C from 3 to 5 and B above 5."""
-    delays = {"0": 130.0 - 10 * slew, "1": 100.0, "2": 50.0 + 10 * slew}
-    slews = {"0": 50.0, "1": 51.5, "2": 53.0}
-    return {**{f"{state}:cell_rise": value for state, value in delays.items()},
-            **{f"{state}:rise_transition": value for state, value in slews.items()}}
-
-
-def test_bisection_finds_a_third_state_inside_the_bracket():
-    # A to B is 3 ps (2.83 thresholds), but C lies between with 1.5 ps steps either side
-    asked = []
-
-    def ask(points):
-        asked.extend(points)
-        return {point: three_states(point[0]) for point in points}
-
-    known = {(0.0, 1.0): three_states(0.0), (8.0, 1.0): three_states(8.0)}
-    (first,) = characterize.slew_steps(known, [0, 1, 2], "cell_rise", "rise_transition")
-    assert first[0] == pytest.approx(3.0 / 1.06)
-    step, here, there = characterize.bisect_step(ask, known, [0, 1, 2], "cell_rise",
-                                                 "rise_transition", first[1], first[2], 4)
-    assert step == pytest.approx(1.5 / 1.03) and step < 2
-    assert asked[0] == (4.0, 1.0) and len(asked) == 4
-    # at 3 A and C tie, and the larger slew (C) is taken
-    assert here[0] < 3.0 <= there[0] and there[0] - here[0] == pytest.approx(0.5)
-
-
-@pytest.mark.parametrize("crossing", [5.3, 2.7])
-def test_bisection_keeps_a_real_step(crossing):
-    def values(slew):
-        return {"0:cell_rise": 100.0, "1:cell_rise": 100.0 + 10 * (slew - crossing),
-                "0:rise_transition": 50.0, "1:rise_transition": 60.0}
-
-    known = {(0.0, 1.0): values(0.0), (8.0, 1.0): values(8.0)}
-    step, here, there = characterize.bisect_step(
-        lambda points: {point: values(point[0]) for point in points}, known, [0, 1],
-        "cell_rise", "rise_transition", (0.0, 1.0), (8.0, 1.0), 6)
-    assert step == pytest.approx(10.0 / 1.2)
-    assert here[0] < crossing < there[0] and there[0] - here[0] == pytest.approx(0.125)
+    assert len(asked) == 3
+    assert not any(name.startswith(("S-", "A0-")) for name in asked[2])
+    assert any(name.startswith("A1-") for name in asked[2])
+    assert model["left_out"] == ["A0", "S"]
+    assert sorted(model["refinement"]["left_out_worst"]) == [
+        "A0-unconditional:cell_rise", "S-unconditional:fall_transition"]
+    assert model["refinement"]["converged"]

@@ -9,11 +9,11 @@ Built so far are the seven cells (sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_a21oi_1,
 sg13g2_o21ai_1, sg13g2_mux2_1, sg13g2_inv_8 and sg13g2_buf_1) at the six corners for which the
 kit ships Liberty, written as NLDM Liberty in `lib/CORNER/` and per corner together in
 `lib/combined/`, with timed paths against ngspice and a Yosys mapping onto the library at every
-corner, and the multiple-input switching study of the five study cells at typ_1p20V_25C. Where
-the side states of a pin cross with different slews, its unconditional arc is left out and its
-conditional arcs are written: mux2_1 A0, A1 and S at every corner, a21oi_1 B1 at four corners
-and o21ai_1 B1 at fast_1p65V_m40C. Everything not built yet, and every arc left out, has a row
-in `signoff/pending`. doc/design.rst explains the method.
+corner, and the multiple-input switching study of the five study cells at typ_1p20V_25C. A pin
+with several sensitising side states has one `when` group per state and an unconditional
+group whose every table is, point by point, the largest value over the states. Everything not
+built yet, and every arc left out, has a row in `signoff/pending`. doc/design.rst explains the
+method.
 
 ## Set-up and the two commands
 

@@ -182,3 +182,18 @@ def test_missing_capacitance_fails(tmp_path):
     (tmp_path / "inv.lib").write_text(re.sub(r"\s*fall_capacitance : [\d.]+;", "", text))
     with pytest.raises(LibraryError):
         capacitance_problems(tmp_path / "inv.lib")
+
+
+@pytest.mark.parametrize("damage", ["drop_table", "short_row"])
+def test_garbled_unconditional_group_fails(written, damage):
+    text = written.read_text()
+    start = plain_group_of_b(text)
+    table = text.index("fall_transition", start)
+    if damage == "drop_table":
+        end = text.index("        }\n", table) + len("        }\n")
+        text = text[:table] + text[end:]
+    else:
+        text = text[:table] + text[table:].replace('"0.09, 0.091, 0.092"', '"0.09, 0.091"', 1)
+    written.write_text(text)
+    with pytest.raises((LibraryError, ValueError)):
+        unconditional_problems(written)

@@ -11,19 +11,10 @@ midpoints and cell centres checked in the last round.
 | sg13g2_nor2_2 | 14 x 15 | 3 | converged | -1.93% or -19.40 ps (cell_fall at 1574.0 ps, 240.00 fF) | 783 |
 | sg13g2_a21oi_1 | 15 x 14 | 3 | converged | -1.96% or -13.02 ps (fall_transition at 1574.0 ps, 86.40 fF) | 783 |
 | sg13g2_o21ai_1 | 15 x 14 | 3 | converged | -1.89% or -18.94 ps (cell_rise at 1574.0 ps, 86.40 fF) | 783 |
-| sg13g2_mux2_1 | 12 x 10 | 3 | converged, unconditional arcs of A0, A1, S left out | -1.93% or -1.54 ps (fall_transition at 951.9 ps, 5.52 fF) | 437 |
+| sg13g2_mux2_1 | 12 x 10 | 2 | converged | -1.93% or -1.54 ps (fall_transition at 951.9 ps, 5.52 fF) | 437 |
 | sg13g2_inv_8 | 15 x 12 | 3 | converged | -1.88% or -1.35 ps (fall_transition at 212.8 ps, 51.90 fF) | 667 |
 | sg13g2_buf_1 | 9 x 10 | 2 | converged | -1.95% or -4.88 ps (cell_fall at 1885.0 ps, 5.52 fF) | 323 |
 
-An unconditional arc whose table still misses after the last round is left out, and the pin keeps its conditional arcs. These misses are the side states crossing with different slews:
+The 4501 points are 30366 transients in 1555 decks. Of these decks 0 needed longer windows and 0 the fallback integration method. This run simulated 1555 decks and took 0 from the cache, in 14641 s of wall time and 20489 s of CPU time on 2 workers.
 
-- sg13g2_mux2_1 A0-unconditional: +4.47% or +6.78 ps (rise_transition at 2507.4 ps, 29.25 fF)
-- sg13g2_mux2_1 A0-unconditional: +11.99% or +10.04 ps (fall_transition at 1651.0 ps, 11.04 fF)
-- sg13g2_mux2_1 A1-unconditional: -4.40% or -7.29 ps (rise_transition at 2507.4 ps, 29.25 fF)
-- sg13g2_mux2_1 A1-unconditional: +11.98% or +10.03 ps (fall_transition at 1651.0 ps, 11.04 fF)
-- sg13g2_mux2_1 S-unconditional: +48.17% or +9.97 ps (rise_transition at 1029.0 ps, 1.00 fF)
-- sg13g2_mux2_1 S-unconditional: +46.45% or +17.57 ps (fall_transition at 2507.4 ps, 5.19 fF)
-
-The 4501 points are 30366 transients in 3151 decks. Of these decks 0 needed longer windows and 0 the fallback integration method. This run simulated 0 decks and took 3151 from the cache, in 54 s of wall time on 2 workers.
-
-Made by `make release` at commit d605543.
+Made by `make release` at commit aadd151.

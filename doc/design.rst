@@ -158,7 +158,9 @@ and no index spacing interpolates a step. That rule left 23 unconditional arcs o
 releases at commits d605543 (typ_1p20V_25C) and 1c71ceb (the other corners): mux2_1 A0, A1
 and S at every corner, a21oi_1 B1 at four corners and o21ai_1 B1 at fast_1p65V_m40C. Signoff's arcs check holds an unconditional delay to the
 slowest state and its slew to the range over the states, so the maximum of each table passes
-it.
+it. With this rule ``make release`` at commit aadd151 wrote every unconditional arc at all six
+corners, mux2_1 on indices of 99 to 120 points (11 by 9 to 12 by 10) after two rounds, and
+signoff's arcs check passed 1344 of 1344 items on that library (commit 4587fb9).
 
 An unconditional table that still misses after the last round is left out of the file, its pin
 keeps its conditional arcs, and ``signoff/pending`` lists it with its miss. The written tables

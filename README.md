@@ -49,24 +49,26 @@ one per core by default.
 The project needs the `signoff` command of this machine, which judges the library. It reads
 the Liberty with OpenSTA and Yosys, checks each function against the transistors, simulates
 delays and slews on and between grid points with our input edge, and compares with the kit's
-own tables. Only a last line of `SIGNOFF PASS` is signed off. With all six corners built, the
-CI run of commit eb261c1 on a clean clone ended in `SIGNOFF PASS`. The project's own open items
-(left-out arcs, the fast_1p65V_m40C waveform and the parts not built yet) still stand in
-`signoff/pending`, which CI prints, and no release is cut while it holds a row.
+own tables. Only a last line of `SIGNOFF PASS` is signed off. On the library released again at
+commit 4587fb9, `signoff run signoff/sg13g2.toml` ended in `SIGNOFF PASS`. The project's own
+open items (the fast_1p65V_m40C waveform, the arc deck's step on buffered outputs and the parts
+not built yet) still stand in `signoff/pending`, which CI prints, and no release is cut while
+it holds a row.
 
 ## Results
 
 Signoff figures come from `signoff run signoff/sg13g2.toml` on the committed library at commit
-1c71ceb. Paths and mappings are in doc/results/ under each corner's name and name their run.
+4587fb9, after `make ci-rebuild`. Paths and mappings are in doc/results/ under each corner's
+name and name their run (`make paths` and `make mapping` at commit 4587fb9).
 
 | Corner | Kit median error (plain netlists, bound 25%) | Signoff arcs items (5% or 2 ps) | Worst timed path of 16 (bound 10%) | Yosys mapping of a 4-bit adder |
 | --- | ---: | ---: | ---: | --- |
-| typ_1p20V_25C | 2.91% | 200 of 200 | -1.80% | 47 cells, proved equal |
-| slow_1p08V_125C | 3.12% | 200 of 200 | -2.25% | 47 cells, proved equal |
-| fast_1p32V_m40C | 3.16% | 192 of 192 | -1.73% | 47 cells, proved equal |
-| typ_1p50V_25C | 3.22% | 192 of 192 | +1.64% | 47 cells, proved equal |
-| slow_1p35V_125C | 2.87% | 192 of 192 | -1.15% | 47 cells, proved equal |
-| fast_1p65V_m40C | 3.31% | 184 of 184 | +2.26% | 47 cells, proved equal |
+| typ_1p20V_25C | 2.74% | 224 of 224 | -1.77% | 47 cells, proved equal |
+| slow_1p08V_125C | 2.84% | 224 of 224 | -2.24% | 47 cells, proved equal |
+| fast_1p32V_m40C | 3.03% | 224 of 224 | -1.70% | 47 cells, proved equal |
+| typ_1p50V_25C | 3.07% | 224 of 224 | +1.64% | 47 cells, proved equal |
+| slow_1p35V_125C | 2.64% | 224 of 224 | -1.11% | 47 cells, proved equal |
+| fast_1p65V_m40C | 3.26% | 224 of 224 | +2.26% | 47 cells, proved equal |
 
 | Figure | Where | Run |
 | --- | --- | --- |

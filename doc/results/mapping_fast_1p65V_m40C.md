@@ -17,4 +17,4 @@
 | sg13g2_nor2_2 | 24 |
 | sg13g2_o21ai_1 | 1 |
 
-Made by `make mapping` at commit ba56c0c.
+Made by `make mapping` at commit 4587fb9.

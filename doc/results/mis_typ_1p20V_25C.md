@@ -203,6 +203,6 @@ A transition whose output ends where it started is no delay. Its largest excursi
 - sg13g2_o21ai_1: 26 transitions hold the output. With one switching input, the largest excursion at 18.6 ps and 1.00 fF is, by input, A1 40.5 mV (000->100), A2 110.9 mV (110->100), B1 116.3 mV (001->000).
 - sg13g2_mux2_1: 24 transitions hold the output. With one switching input, the largest excursion at 18.6 ps and 1.00 fF is, by input, A0 12.4 mV (111->011), A1 12.5 mV (110->100), S 5.6 mV (111->110).
 
-The 630 sweeps hold 22950 points in 24020 transients. This run simulated 0 decks and took the others from the cache, in 31 s of wall time on 8 workers.
+The 630 sweeps hold 22950 points in 24020 transients. This run simulated 576 decks and took the others from the cache, in 3160 s of wall time on 8 workers.
 
-Made by `make study` at commit 8f2a2e0.
+Made by `make study` at commit 4587fb9.

@@ -21,9 +21,9 @@ ngspice, and every path must lie within 10%.
 | all_five | 174 ps | rise | fall | 276.58 ps | 272.83 ps | +1.38% | pass |
 | all_five | 174 ps | fall | rise | 327.92 ps | 323.29 ps | +1.43% | pass |
 | b1_select | 18.6 ps | rise | rise | 224.66 ps | 225.35 ps | -0.31% | pass |
-| b1_select | 18.6 ps | fall | fall | 261.57 ps | 266.17 ps | -1.73% | pass |
+| b1_select | 18.6 ps | fall | fall | 261.65 ps | 266.17 ps | -1.70% | pass |
 | b1_select | 174 ps | rise | rise | 243.03 ps | 240.72 ps | +0.96% | pass |
-| b1_select | 174 ps | fall | fall | 279.00 ps | 281.18 ps | -0.77% | pass |
+| b1_select | 174 ps | fall | fall | 279.08 ps | 281.18 ps | -0.75% | pass |
 | nand_nor | 18.6 ps | rise | fall | 119.57 ps | 120.68 ps | -0.92% | pass |
 | nand_nor | 18.6 ps | fall | rise | 234.71 ps | 233.74 ps | +0.41% | pass |
 | nand_nor | 174 ps | rise | fall | 139.72 ps | 138.04 ps | +1.22% | pass |
@@ -33,15 +33,15 @@ ngspice, and every path must lie within 10%.
 | second_pins | 174 ps | rise | fall | 346.73 ps | 346.25 ps | +0.14% | pass |
 | second_pins | 174 ps | fall | rise | 268.56 ps | 265.97 ps | +0.97% | pass |
 
-All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.73% (261.57 ps against 266.17 ps). Its largest stage difference is stage4 (nand3_1 B) at -9.22 ps of the path's -4.60 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
+All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.70% (261.65 ps against 266.17 ps). Its largest stage difference is stage4 (nand3_1 B) at -9.20 ps of the path's -4.52 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
 
 | Stage | Cell and pin | OpenSTA | ngspice | Difference |
 | --- | --- | --- | --- | --- |
 | drive | inv_8 A | 11.65 ps | 11.44 ps | +0.21 ps |
 | stage1 | a21oi_1 B1 | 20.30 ps | 18.07 ps | +2.23 ps |
 | stage2 | mux2_1 S | 78.90 ps | 78.47 ps | +0.43 ps |
-| stage3 | o21ai_1 B1 | 27.81 ps | 26.06 ps | +1.75 ps |
-| stage4 | nand3_1 B | 122.91 ps | 132.12 ps | -9.22 ps |
+| stage3 | o21ai_1 B1 | 27.87 ps | 26.06 ps | +1.81 ps |
+| stage4 | nand3_1 B | 122.92 ps | 132.12 ps | -9.20 ps |
 
 ## Arcs OpenSTA used
 
@@ -57,10 +57,10 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | all_five | stage2 | nor2_2 A | B=0 | unconditional | none |
 | all_five | stage3 | a21oi_1 A1 | A2=1, B1=0 | unconditional | none |
 | all_five | stage4 | o21ai_1 A1 | A2=0, B1=1 | unconditional | none |
-| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | when A1*!S |
+| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | unconditional, when A1*!S |
 | b1_select | drive | inv_8 A | none | unconditional | none |
-| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | when A1*!A2, when !A1*!A2 |
-| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | when A0*!A1 |
+| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | unconditional, when A1*!A2, when !A1*!A2 |
+| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | unconditional, when A0*!A1 |
 | b1_select | stage3 | o21ai_1 B1 | A1=1, A2=0 | when A1*!A2 | unconditional, when A1*A2, when !A1*A2 |
 | b1_select | stage4 | nand3_1 B | A=1, C=1 | unconditional | none |
 | nand_nor | drive | inv_8 A | none | unconditional | none |
@@ -71,7 +71,7 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | second_pins | drive | inv_8 A | none | unconditional | none |
 | second_pins | stage1 | nor2_2 B | A=0 | unconditional | none |
 | second_pins | stage2 | o21ai_1 A2 | A1=0, B1=1 | unconditional | none |
-| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | when !A0*S |
+| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | unconditional, when !A0*S |
 | second_pins | stage4 | a21oi_1 A2 | A1=1, B1=0 | unconditional | none |
 | second_pins | stage5 | nand3_1 C | A=1, B=1 | unconditional | none |
 
@@ -94,4 +94,4 @@ The hand sum is 276.59 ps and OpenSTA gives 276.58 ps, +0.000 ps or +0.0001% apa
 
 ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths --corner fast_1p32V_m40C` at commit ba56c0c.
+Made by `ogive -j 8 -q paths --corner fast_1p32V_m40C` at commit 4587fb9.

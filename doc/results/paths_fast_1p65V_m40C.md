@@ -21,9 +21,9 @@ ngspice, and every path must lie within 10%.
 | all_five | 174 ps | rise | fall | 195.56 ps | 191.57 ps | +2.08% | pass |
 | all_five | 174 ps | fall | rise | 232.43 ps | 228.98 ps | +1.51% | pass |
 | b1_select | 18.6 ps | rise | rise | 160.90 ps | 161.16 ps | -0.16% | pass |
-| b1_select | 18.6 ps | fall | fall | 187.77 ps | 188.85 ps | -0.57% | pass |
+| b1_select | 18.6 ps | fall | fall | 187.84 ps | 188.85 ps | -0.53% | pass |
 | b1_select | 174 ps | rise | rise | 172.21 ps | 170.19 ps | +1.18% | pass |
-| b1_select | 174 ps | fall | fall | 199.77 ps | 199.54 ps | +0.12% | pass |
+| b1_select | 174 ps | fall | fall | 199.86 ps | 199.54 ps | +0.16% | pass |
 | nand_nor | 18.6 ps | rise | fall | 87.34 ps | 86.54 ps | +0.92% | pass |
 | nand_nor | 18.6 ps | fall | rise | 163.09 ps | 162.71 ps | +0.23% | pass |
 | nand_nor | 174 ps | rise | fall | 98.96 ps | 96.77 ps | +2.26% | pass |
@@ -57,11 +57,11 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | all_five | stage2 | nor2_2 A | B=0 | unconditional | none |
 | all_five | stage3 | a21oi_1 A1 | A2=1, B1=0 | unconditional | none |
 | all_five | stage4 | o21ai_1 A1 | A2=0, B1=1 | unconditional | none |
-| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | when A1*!S |
+| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | unconditional, when A1*!S |
 | b1_select | drive | inv_8 A | none | unconditional | none |
-| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | when A1*!A2, when !A1*!A2 |
-| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | when A0*!A1 |
-| b1_select | stage3 | o21ai_1 B1 | A1=1, A2=0 | when A1*!A2 | when A1*A2, when !A1*A2 |
+| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | unconditional, when A1*!A2, when !A1*!A2 |
+| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | unconditional, when A0*!A1 |
+| b1_select | stage3 | o21ai_1 B1 | A1=1, A2=0 | when A1*!A2 | unconditional, when A1*A2, when !A1*A2 |
 | b1_select | stage4 | nand3_1 B | A=1, C=1 | unconditional | none |
 | nand_nor | drive | inv_8 A | none | unconditional | none |
 | nand_nor | stage1 | nand3_1 A | B=1, C=1 | unconditional | none |
@@ -71,7 +71,7 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | second_pins | drive | inv_8 A | none | unconditional | none |
 | second_pins | stage1 | nor2_2 B | A=0 | unconditional | none |
 | second_pins | stage2 | o21ai_1 A2 | A1=0, B1=1 | unconditional | none |
-| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | when !A0*S |
+| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | unconditional, when !A0*S |
 | second_pins | stage4 | a21oi_1 A2 | A1=1, B1=0 | unconditional | none |
 | second_pins | stage5 | nand3_1 C | A=1, B=1 | unconditional | none |
 
@@ -94,4 +94,4 @@ The hand sum is 195.56 ps and OpenSTA gives 195.56 ps, -0.000 ps or -0.0001% apa
 
 ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths --corner fast_1p65V_m40C` at commit ba56c0c.
+Made by `ogive -j 8 -q paths --corner fast_1p65V_m40C` at commit 4587fb9.

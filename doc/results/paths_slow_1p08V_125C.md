@@ -21,9 +21,9 @@ ngspice, and every path must lie within 10%.
 | all_five | 174 ps | rise | fall | 644.14 ps | 642.64 ps | +0.23% | pass |
 | all_five | 174 ps | fall | rise | 748.82 ps | 752.12 ps | -0.44% | pass |
 | b1_select | 18.6 ps | rise | rise | 519.30 ps | 525.83 ps | -1.24% | pass |
-| b1_select | 18.6 ps | fall | fall | 582.32 ps | 595.75 ps | -2.25% | pass |
+| b1_select | 18.6 ps | fall | fall | 582.43 ps | 595.75 ps | -2.24% | pass |
 | b1_select | 174 ps | rise | rise | 560.06 ps | 560.73 ps | -0.12% | pass |
-| b1_select | 174 ps | fall | fall | 627.53 ps | 635.55 ps | -1.26% | pass |
+| b1_select | 174 ps | fall | fall | 627.64 ps | 635.55 ps | -1.24% | pass |
 | nand_nor | 18.6 ps | rise | fall | 271.50 ps | 275.28 ps | -1.37% | pass |
 | nand_nor | 18.6 ps | fall | rise | 536.25 ps | 543.32 ps | -1.30% | pass |
 | nand_nor | 174 ps | rise | fall | 317.67 ps | 315.95 ps | +0.54% | pass |
@@ -33,15 +33,15 @@ ngspice, and every path must lie within 10%.
 | second_pins | 174 ps | rise | fall | 793.73 ps | 794.43 ps | -0.09% | pass |
 | second_pins | 174 ps | fall | rise | 619.34 ps | 615.19 ps | +0.67% | pass |
 
-All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -2.25% (582.32 ps against 595.75 ps). Its largest stage difference is stage4 (nand3_1 B) at -18.60 ps of the path's -13.43 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
+All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -2.24% (582.43 ps against 595.75 ps). Its largest stage difference is stage4 (nand3_1 B) at -18.59 ps of the path's -13.32 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
 
 | Stage | Cell and pin | OpenSTA | ngspice | Difference |
 | --- | --- | --- | --- | --- |
 | drive | inv_8 A | 22.01 ps | 21.75 ps | +0.26 ps |
 | stage1 | a21oi_1 B1 | 39.88 ps | 39.46 ps | +0.42 ps |
 | stage2 | mux2_1 S | 193.58 ps | 192.57 ps | +1.01 ps |
-| stage3 | o21ai_1 B1 | 64.04 ps | 60.54 ps | +3.49 ps |
-| stage4 | nand3_1 B | 262.82 ps | 281.42 ps | -18.60 ps |
+| stage3 | o21ai_1 B1 | 64.13 ps | 60.54 ps | +3.59 ps |
+| stage4 | nand3_1 B | 262.83 ps | 281.42 ps | -18.59 ps |
 
 ## Arcs OpenSTA used
 
@@ -57,10 +57,10 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | all_five | stage2 | nor2_2 A | B=0 | unconditional | none |
 | all_five | stage3 | a21oi_1 A1 | A2=1, B1=0 | unconditional | none |
 | all_five | stage4 | o21ai_1 A1 | A2=0, B1=1 | unconditional | none |
-| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | when A1*!S |
+| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | unconditional, when A1*!S |
 | b1_select | drive | inv_8 A | none | unconditional | none |
 | b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | unconditional, when A1*!A2, when !A1*!A2 |
-| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | when A0*!A1 |
+| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | unconditional, when A0*!A1 |
 | b1_select | stage3 | o21ai_1 B1 | A1=1, A2=0 | when A1*!A2 | unconditional, when A1*A2, when !A1*A2 |
 | b1_select | stage4 | nand3_1 B | A=1, C=1 | unconditional | none |
 | nand_nor | drive | inv_8 A | none | unconditional | none |
@@ -71,7 +71,7 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | second_pins | drive | inv_8 A | none | unconditional | none |
 | second_pins | stage1 | nor2_2 B | A=0 | unconditional | none |
 | second_pins | stage2 | o21ai_1 A2 | A1=0, B1=1 | unconditional | none |
-| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | when !A0*S |
+| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | unconditional, when !A0*S |
 | second_pins | stage4 | a21oi_1 A2 | A1=1, B1=0 | unconditional | none |
 | second_pins | stage5 | nand3_1 C | A=1, B=1 | unconditional | none |
 
@@ -94,4 +94,4 @@ The hand sum is 644.14 ps and OpenSTA gives 644.14 ps, +0.000 ps or +0.0001% apa
 
 ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths --corner slow_1p08V_125C` at commit ba56c0c.
+Made by `ogive -j 8 -q paths --corner slow_1p08V_125C` at commit 4587fb9.

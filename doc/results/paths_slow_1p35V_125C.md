@@ -21,9 +21,9 @@ ngspice, and every path must lie within 10%.
 | all_five | 174 ps | rise | fall | 418.49 ps | 414.88 ps | +0.87% | pass |
 | all_five | 174 ps | fall | rise | 481.80 ps | 479.23 ps | +0.54% | pass |
 | b1_select | 18.6 ps | rise | rise | 341.52 ps | 344.31 ps | -0.81% | pass |
-| b1_select | 18.6 ps | fall | fall | 382.88 ps | 387.33 ps | -1.15% | pass |
+| b1_select | 18.6 ps | fall | fall | 383.02 ps | 387.33 ps | -1.11% | pass |
 | b1_select | 174 ps | rise | rise | 362.01 ps | 361.15 ps | +0.24% | pass |
-| b1_select | 174 ps | fall | fall | 406.71 ps | 408.08 ps | -0.33% | pass |
+| b1_select | 174 ps | fall | fall | 406.85 ps | 408.08 ps | -0.30% | pass |
 | nand_nor | 18.6 ps | rise | fall | 183.51 ps | 184.88 ps | -0.74% | pass |
 | nand_nor | 18.6 ps | fall | rise | 340.54 ps | 341.02 ps | -0.14% | pass |
 | nand_nor | 174 ps | rise | fall | 206.44 ps | 204.65 ps | +0.88% | pass |
@@ -33,15 +33,15 @@ ngspice, and every path must lie within 10%.
 | second_pins | 174 ps | rise | fall | 508.49 ps | 506.72 ps | +0.35% | pass |
 | second_pins | 174 ps | fall | rise | 402.55 ps | 399.83 ps | +0.68% | pass |
 
-All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.15% (382.88 ps against 387.33 ps). Its largest stage difference is stage4 (nand3_1 B) at -11.30 ps of the path's -4.44 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
+All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.11% (383.02 ps against 387.33 ps). Its largest stage difference is stage4 (nand3_1 B) at -11.29 ps of the path's -4.31 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
 
 | Stage | Cell and pin | OpenSTA | ngspice | Difference |
 | --- | --- | --- | --- | --- |
 | drive | inv_8 A | 15.88 ps | 15.66 ps | +0.22 ps |
 | stage1 | a21oi_1 B1 | 29.53 ps | 27.70 ps | +1.83 ps |
 | stage2 | mux2_1 S | 124.75 ps | 123.09 ps | +1.66 ps |
-| stage3 | o21ai_1 B1 | 42.81 ps | 39.66 ps | +3.15 ps |
-| stage4 | nand3_1 B | 169.91 ps | 181.21 ps | -11.30 ps |
+| stage3 | o21ai_1 B1 | 42.93 ps | 39.66 ps | +3.28 ps |
+| stage4 | nand3_1 B | 169.93 ps | 181.21 ps | -11.29 ps |
 
 ## Arcs OpenSTA used
 
@@ -57,10 +57,10 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | all_five | stage2 | nor2_2 A | B=0 | unconditional | none |
 | all_five | stage3 | a21oi_1 A1 | A2=1, B1=0 | unconditional | none |
 | all_five | stage4 | o21ai_1 A1 | A2=0, B1=1 | unconditional | none |
-| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | when A1*!S |
+| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | unconditional, when A1*!S |
 | b1_select | drive | inv_8 A | none | unconditional | none |
-| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | when A1*!A2, when !A1*!A2 |
-| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | when A0*!A1 |
+| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | unconditional, when A1*!A2, when !A1*!A2 |
+| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | unconditional, when A0*!A1 |
 | b1_select | stage3 | o21ai_1 B1 | A1=1, A2=0 | when A1*!A2 | unconditional, when A1*A2, when !A1*A2 |
 | b1_select | stage4 | nand3_1 B | A=1, C=1 | unconditional | none |
 | nand_nor | drive | inv_8 A | none | unconditional | none |
@@ -71,7 +71,7 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | second_pins | drive | inv_8 A | none | unconditional | none |
 | second_pins | stage1 | nor2_2 B | A=0 | unconditional | none |
 | second_pins | stage2 | o21ai_1 A2 | A1=0, B1=1 | unconditional | none |
-| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | when !A0*S |
+| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | unconditional, when !A0*S |
 | second_pins | stage4 | a21oi_1 A2 | A1=1, B1=0 | unconditional | none |
 | second_pins | stage5 | nand3_1 C | A=1, B=1 | unconditional | none |
 
@@ -92,6 +92,6 @@ pins it drives, from the group OpenSTA used.
 
 The hand sum is 418.49 ps and OpenSTA gives 418.49 ps, +0.000 ps or +0.0001% apart against a limit of 1% (pass). With each stage passing on the slew of its own arc instead of the largest, the sum would be 418.49 ps.
 
-ngspice ran 8 decks, 6 of them in this run and 2 from the cache. 0 needed longer windows and 0 the fallback integration method.
+ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths --corner slow_1p35V_125C` at commit ba56c0c.
+Made by `ogive -j 8 -q paths --corner slow_1p35V_125C` at commit 4587fb9.

@@ -21,9 +21,9 @@ ngspice, and every path must lie within 10%.
 | all_five | 174 ps | rise | fall | 412.91 ps | 410.14 ps | +0.68% | pass |
 | all_five | 174 ps | fall | rise | 480.25 ps | 479.62 ps | +0.13% | pass |
 | b1_select | 18.6 ps | rise | rise | 332.00 ps | 335.65 ps | -1.09% | pass |
-| b1_select | 18.6 ps | fall | fall | 375.85 ps | 382.73 ps | -1.80% | pass |
+| b1_select | 18.6 ps | fall | fall | 375.95 ps | 382.73 ps | -1.77% | pass |
 | b1_select | 174 ps | rise | rise | 359.04 ps | 358.41 ps | +0.18% | pass |
-| b1_select | 174 ps | fall | fall | 404.49 ps | 407.46 ps | -0.73% | pass |
+| b1_select | 174 ps | fall | fall | 404.60 ps | 407.46 ps | -0.70% | pass |
 | nand_nor | 18.6 ps | rise | fall | 177.18 ps | 179.28 ps | -1.17% | pass |
 | nand_nor | 18.6 ps | fall | rise | 340.93 ps | 343.53 ps | -0.76% | pass |
 | nand_nor | 174 ps | rise | fall | 207.13 ps | 205.34 ps | +0.87% | pass |
@@ -33,15 +33,15 @@ ngspice, and every path must lie within 10%.
 | second_pins | 174 ps | rise | fall | 508.09 ps | 506.93 ps | +0.23% | pass |
 | second_pins | 174 ps | fall | rise | 399.31 ps | 395.96 ps | +0.85% | pass |
 
-All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.80% (375.85 ps against 382.73 ps). Its largest stage difference is stage4 (nand3_1 B) at -11.74 ps of the path's -6.87 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
+All 16 paths lie within 10% of ngspice. The worst path is b1_select at 18.6 ps with a fall input, -1.77% (375.95 ps against 382.73 ps). Its largest stage difference is stage4 (nand3_1 B) at -11.73 ps of the path's -6.78 ps, and OpenSTA is slower than ngspice in 4 of its 5 stages.
 
 | Stage | Cell and pin | OpenSTA | ngspice | Difference |
 | --- | --- | --- | --- | --- |
 | drive | inv_8 A | 16.50 ps | 16.29 ps | +0.21 ps |
 | stage1 | a21oi_1 B1 | 26.76 ps | 25.21 ps | +1.54 ps |
 | stage2 | mux2_1 S | 122.37 ps | 121.71 ps | +0.66 ps |
-| stage3 | o21ai_1 B1 | 41.53 ps | 39.08 ps | +2.45 ps |
-| stage4 | nand3_1 B | 168.70 ps | 180.44 ps | -11.74 ps |
+| stage3 | o21ai_1 B1 | 41.62 ps | 39.08 ps | +2.54 ps |
+| stage4 | nand3_1 B | 168.71 ps | 180.44 ps | -11.73 ps |
 
 ## Arcs OpenSTA used
 
@@ -57,10 +57,10 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | all_five | stage2 | nor2_2 A | B=0 | unconditional | none |
 | all_five | stage3 | a21oi_1 A1 | A2=1, B1=0 | unconditional | none |
 | all_five | stage4 | o21ai_1 A1 | A2=0, B1=1 | unconditional | none |
-| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | when A1*!S |
+| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | unconditional, when A1*!S |
 | b1_select | drive | inv_8 A | none | unconditional | none |
 | b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | unconditional, when A1*!A2, when !A1*!A2 |
-| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | when A0*!A1 |
+| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | unconditional, when A0*!A1 |
 | b1_select | stage3 | o21ai_1 B1 | A1=1, A2=0 | when A1*!A2 | unconditional, when A1*A2, when !A1*A2 |
 | b1_select | stage4 | nand3_1 B | A=1, C=1 | unconditional | none |
 | nand_nor | drive | inv_8 A | none | unconditional | none |
@@ -71,7 +71,7 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | second_pins | drive | inv_8 A | none | unconditional | none |
 | second_pins | stage1 | nor2_2 B | A=0 | unconditional | none |
 | second_pins | stage2 | o21ai_1 A2 | A1=0, B1=1 | unconditional | none |
-| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | when !A0*S |
+| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | unconditional, when !A0*S |
 | second_pins | stage4 | a21oi_1 A2 | A1=1, B1=0 | unconditional | none |
 | second_pins | stage5 | nand3_1 C | A=1, B=1 | unconditional | none |
 
@@ -94,4 +94,4 @@ The hand sum is 412.91 ps and OpenSTA gives 412.91 ps, +0.000 ps or +0.0001% apa
 
 ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths --corner typ_1p20V_25C` at commit ba56c0c.
+Made by `ogive -j 8 -q paths --corner typ_1p20V_25C` at commit 4587fb9.

@@ -21,9 +21,9 @@ ngspice, and every path must lie within 10%.
 | all_five | 174 ps | rise | fall | 279.47 ps | 274.95 ps | +1.64% | pass |
 | all_five | 174 ps | fall | rise | 325.45 ps | 321.24 ps | +1.31% | pass |
 | b1_select | 18.6 ps | rise | rise | 228.67 ps | 229.76 ps | -0.47% | pass |
-| b1_select | 18.6 ps | fall | fall | 257.99 ps | 259.28 ps | -0.49% | pass |
+| b1_select | 18.6 ps | fall | fall | 258.10 ps | 259.28 ps | -0.46% | pass |
 | b1_select | 174 ps | rise | rise | 243.08 ps | 241.26 ps | +0.75% | pass |
-| b1_select | 174 ps | fall | fall | 274.56 ps | 273.81 ps | +0.27% | pass |
+| b1_select | 174 ps | fall | fall | 274.67 ps | 273.81 ps | +0.31% | pass |
 | nand_nor | 18.6 ps | rise | fall | 123.82 ps | 124.39 ps | -0.46% | pass |
 | nand_nor | 18.6 ps | fall | rise | 227.59 ps | 226.90 ps | +0.30% | pass |
 | nand_nor | 174 ps | rise | fall | 139.65 ps | 137.73 ps | +1.39% | pass |
@@ -58,10 +58,10 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | all_five | stage2 | nor2_2 A | B=0 | unconditional | none |
 | all_five | stage3 | a21oi_1 A1 | A2=1, B1=0 | unconditional | none |
 | all_five | stage4 | o21ai_1 A1 | A2=0, B1=1 | unconditional | none |
-| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | when A1*!S |
+| all_five | stage5 | mux2_1 A0 | A1=0, S=0 | when !A1*!S | unconditional, when A1*!S |
 | b1_select | drive | inv_8 A | none | unconditional | none |
-| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | when A1*!A2, when !A1*!A2 |
-| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | when A0*!A1 |
+| b1_select | stage1 | a21oi_1 B1 | A1=0, A2=1 | when !A1*A2 | unconditional, when A1*!A2, when !A1*!A2 |
+| b1_select | stage2 | mux2_1 S | A0=0, A1=1 | when !A0*A1 | unconditional, when A0*!A1 |
 | b1_select | stage3 | o21ai_1 B1 | A1=1, A2=0 | when A1*!A2 | unconditional, when A1*A2, when !A1*A2 |
 | b1_select | stage4 | nand3_1 B | A=1, C=1 | unconditional | none |
 | nand_nor | drive | inv_8 A | none | unconditional | none |
@@ -72,7 +72,7 @@ groups of the pin, the disabled ones included. A `when` group times 5 of the 22 
 | second_pins | drive | inv_8 A | none | unconditional | none |
 | second_pins | stage1 | nor2_2 B | A=0 | unconditional | none |
 | second_pins | stage2 | o21ai_1 A2 | A1=0, B1=1 | unconditional | none |
-| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | when !A0*S |
+| second_pins | stage3 | mux2_1 A1 | A0=1, S=1 | when A0*S | unconditional, when !A0*S |
 | second_pins | stage4 | a21oi_1 A2 | A1=1, B1=0 | unconditional | none |
 | second_pins | stage5 | nand3_1 C | A=1, B=1 | unconditional | none |
 
@@ -93,6 +93,6 @@ pins it drives, from the group OpenSTA used.
 
 The hand sum is 279.47 ps and OpenSTA gives 279.47 ps, -0.000 ps or -0.0001% apart against a limit of 1% (pass). With each stage passing on the slew of its own arc instead of the largest, the sum would be 279.47 ps.
 
-ngspice ran 8 decks, 6 of them in this run and 2 from the cache. 0 needed longer windows and 0 the fallback integration method.
+ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths --corner typ_1p50V_25C` at commit ba56c0c.
+Made by `ogive -j 8 -q paths --corner typ_1p50V_25C` at commit 4587fb9.

@@ -14,7 +14,7 @@ and K5 to K9 from a review of the fix for K4, made from the requirements and the
 E1 and V5 come from the second review of the landed library (document Design review of the
 architecture, Found at the second review of the landed library), F1 from the second deck that
 came with the fix for E1, and N1 onwards from a review of that fix, made from the requirements
-and the plan alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+and the design text alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -494,7 +494,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        buffered output such as mux2_1's switches in about 23 ps whatever the input slew, so
        its 20% to 80% crossings fall between few steps. At 2507.4 ps and 1 fF, mux2_1 S with
        A0 high and A1 low reads its rise and fall slews 1.3% (0.3 ps) above a deck at a
-       0.2 ps step. The same deck at a 5 ps step gives the library's figures.
+       0.2 ps step. A scratch copy of that deck at a 5 ps step gave the library's figures
+       within 0.02 ps, and one at 0.05 ps gave the 0.2 ps figures within 0.001 ps.
      - minor
      - None yet. The error lies below the 1 ps floor of the refinement threshold and the 2 ps
        floor of signoff's arcs check, and the larger of the two slews, which the unconditional
@@ -512,7 +513,7 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        every committed file, and the old rule's tables fail it in both state orders.
      - ``tests/test_library.py`` (``test_slew_taken_with_the_slower_delay_fails``)
    * - N2
-     - The plan as read did not list the tests asked for, nor the removal of the slew-step
+     - The design text did not list the tests asked for, nor the removal of the slew-step
        rule and the ``side_states`` reason.
      - minor
      - They are in the change and in row E1.

@@ -88,9 +88,9 @@ def test_deck_follows_library_waveform():
 
 
 # A listed miss. The arc deck's largest step is 5% of the input slew over 25, 5 ps here, and
-# the buffered output's own edge is about 23 ps, so the 20% to 80% crossings of the faster
-# state's slews are read about 0.3 ps (1.3%) late. The same deck at a 5 ps step gives the
-# library's figures.
+# the buffered output's own edge is about 23 ps, so the faster state's slews read about 0.3 ps
+# (1.3%) high. A scratch copy of this deck at a 5 ps step gave the library's figures within
+# 0.02 ps.
 COARSE_STEP = pytest.mark.xfail(strict=False, reason="the arc deck's step is a share of the "
                                 "input slew, coarse for a buffered output's fast edge (a "
                                 "listed miss)")

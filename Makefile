@@ -65,7 +65,8 @@ ci-rebuild: venv
 
 # transition tables, skew sweeps and rule errors against the committed library
 study: venv
-	$(OGIVE) mis --corner $(CORNER) --cells $(STUDY_CELLS) --made-by "make study"
+	$(OGIVE) mis --corner $(CORNER) --cells $(STUDY_CELLS) --made-by "make study" \
+		--figures doc/results
 	mkdir -p doc/results
 	cp build/report/mis_$(CORNER).md doc/results/
 

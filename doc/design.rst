@@ -203,15 +203,35 @@ A_late over the inputs up to k* and, when inputs follow k*, the MIN of A_late an
 late candidate whose start state already shows the final output is skipped. One change from
 the second review of the architecture is built in. Each early candidate j after k* takes the MAX of
 its own term AT_j + D(s_(k*-1) -> s_j) and of AT_i + D(s_(i-1) -> s_j) for every input i
-before k*. Without it, three inputs of a21oi (output rising) or o21ai (output falling)
-switching together give a result that depends on the order of the tie and is faster than
-D(v0 -> v1). NAND and NOR outputs have no input both before k* and after it, so the change
-leaves them as the slides have them. Liberty STA adds
-each input's unconditional arc from our written Liberty, which is what OpenSTA does with
-per-arc tables. A missing table entry, arc or arrival is an error. The example of On the
-Improvement of Statistical Timing Analysis (slides 12 to 15) is a unit test, with the falling
-and the rising NAND2 output in separate tests, and the planted fault
-``tests/faults/rising_min_to_max.patch`` turns the rising 60.5 ps into 65.5 ps.
+before k*. NAND and NOR outputs have no input both before k* and after it, so the change
+leaves them as the slides have them.
+
+Inputs whose arrivals lie within 0.1 ps of each other switch together in the circuit, so the
+transition-aware rule takes them as one step, with the measured table of that step. The
+prefix states are taken at the ends of these groups, a group arrives with its latest input,
+and k* counts groups. A group is anchored at its first input, so arrivals at 0, 0.09 and
+0.19 ps make two groups. With all inputs tied the rule gives D(v0 -> v1) in every order. Taken
+one after another in an arbitrary order, tied inputs that switch in both directions gave a
+result that depended on the order (a21oi_1 010->101 at 174 ps and 39 fF gave 157.0 ps or
+197.1 ps, 36 of 48 tie orders on a21oi_1 and o21ai_1 missing). The band lies below the
+study's smallest nonzero skew (0.8 ps), so only true ties group. Just outside it the rule
+takes the inputs one after another again, and on those transitions it still jumps (a21oi_1
+011->100 with A2, B1 and A1 0.2 ps apart gives 281.8 ps against 359.9 ps tied). That stays
+open in ``signoff/pending``. ``tests/test_tie_orders.py`` holds all six orders of every
+three-input transition of both cells, tied and 0.2 ps apart (the latter listed misses where
+inputs switch both ways), and two inputs tied with the third 200 ps before or after.
+
+Liberty STA adds each input's arc from our written Liberty, which is what OpenSTA does with
+per-arc tables. For the late arrival it takes the largest of the pin's groups and for the early
+arrival (hold) the least input arrival plus the smallest group, unconditional and ``when``
+groups alike, as OpenSTA does when no side input is held. ``tests/test_liberty_sta_opensta.py``
+runs OpenSTA on one nand3_1 and one a21oi_1 with ``set_input_delay`` per switching input and
+a false path from a still one (case analysis would disable ``when`` groups), and compares its
+max and min arrivals with the Python figures within 0.01 ps. A missing table entry, arc
+or arrival is an error. The example of On the Improvement of Statistical Timing Analysis
+(slides 12 to 15) is a unit test, with the falling and the rising NAND2 output in separate
+tests, and the planted fault ``tests/faults/rising_min_to_max.patch`` turns the rising
+60.5 ps into 65.5 ps.
 
 Multiple-input switching study
 ------------------------------
@@ -231,22 +251,37 @@ delay), spaced as the square of an even step so that they are denser near zero. 
 of its own from the DC state of v0, and the input crossings are measured, not assumed. The
 four rules use the transition table at the same slew and load, so no table is interpolated.
 An error is the prediction minus ngspice, in ps and in percent of the ngspice delay from the
-deciding input k*. ``tests/test_mis_second_deck.py`` compares one skew point with a deck
-written apart from the template.
+deciding step k* (its latest input). ``tests/test_mis_second_deck.py`` compares one skew
+point with a deck written apart from the template.
 
-The Liberty-STA column takes each input's unconditional arc. For a pin whose unconditional arc
-is left out it takes the worst of the pin's conditional arcs, as OpenSTA does when no side
-input is held.
+The summary picks each extreme by ps and gives the range in percent beside it. It reads every
+rule for setup, where an early prediction is optimistic, and Liberty STA's earliest arrival and
+the transition-aware rule also for hold, where a late one is. Hazard transitions are left out
+of the hold figures, because the sweep measures their last output crossing and a hold check
+would need the first.
+
+Inputs overlap where some step crosses 50% before the output settles from the step before
+it. From the state that a step leaves, the output settles at the step's arrival plus the
+delay of the first transition from that state to a later prefix state with another output,
+plus the part of that transition's output slew from the delay threshold to the far slew
+threshold (half of it with the kit's thresholds). On nand3_1 falling with A at 0, B at 300 ps and C at 302 ps, B and C
+overlap although A is long settled. The summary gives the transition-aware errors over
+overlapping points beside those over every skew, because at most skews of a sweep the inputs
+no longer interact and the rule is exact there. Points with every input tied are left out of
+the overlap figures, since there naive and the transition-aware rule equal ngspice by
+construction (D(v0 -> v1) comes from an identical transient), and the tables say so where
+such a +0.00 appears.
 
 A transition whose output ends where it started is no delay. The study counts these per cell
 and, for each with a single switching input (a static hazard, such as mux2_1 S switching while
 A0 equals A1), measures the largest excursion of the output from its held level at the
 fastest slew and the smallest load of the study, in a deck of its own (``held.sp``).
 
-Tables go to ``build/study/CORNER/CELL.json``, plots and histograms to ``build/report/mis/``,
-and ``make study`` copies the summary to ``doc/results/``. CI runs one two-input and one
-three-input transition of nand3_1 and one three-input transition of a21oi_1, each at 174 ps
-and 39 fF (``tests/cases/ci_scope.toml``).
+Tables go to ``build/study/CORNER/CELL.json`` and every sweep's plot to ``build/report/mis/``.
+``make study`` writes the summary to ``doc/results/`` with two error histograms (one per output
+edge) and, per cell, the plot of the sweep with the largest Liberty STA optimism, all
+generated files. CI runs one two-input and one three-input transition of nand3_1 and one
+three-input transition of a21oi_1, each at 174 ps and 39 fF (``tests/cases/ci_scope.toml``).
 
 Timed paths and Yosys
 ---------------------
@@ -272,12 +307,6 @@ netlist with no warning. ``make mapping`` does so at every corner (doc/results/m
 
 Parts not built yet
 -------------------
-
-On the measured tables of a21oi_1 and o21ai_1, equal arrivals give D(v0 -> v1) in every tie
-order where all inputs move the output the same way (000->111 and 111->000). Where inputs
-switch in both directions, a later input can take away the path that an earlier one opened,
-and 36 of 48 tie orders miss (``tests/test_tie_orders.py``). A rule for those transitions is
-not built yet.
 
 The LVF checks will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each

@@ -14,7 +14,9 @@ and K5 to K9 from a review of the fix for K4, made from the requirements and the
 E1 and V5 come from the second review of the landed library (document Design review of the
 architecture, Found at the second review of the landed library), F1 from the second deck that
 came with the fix for E1, and N1 onwards from a review of that fix, made from the requirements
-and the design text alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+and the design text alone. G1 to G9 come from a review of the fixes to the study's report
+(tied arrivals as one step, the early side and overlapping inputs), made from the
+requirements and the design text alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -225,11 +227,11 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        gives a result that depends on the tie order, in 36 of 48 orders on a21oi_1 and
        o21ai_1.
      - serious
-     - None yet. The rule assumes that inputs after k* can only speed the output up, which
-       holds where all inputs move the output the same way. It stays open in
-       ``signoff/pending`` as ``ogive:build:mixed-ties``, and the study reports the rule's
-       measured errors on these transitions.
-     - ``tests/test_tie_orders.py`` (listed misses, marked as expected failures)
+     - Inputs within the tie band of 0.1 ps are one step with the table of that step, so
+       equal arrivals give D(v0 -> v1) in all 48 orders. Just outside the band the rule
+       still takes the inputs one after another, and 36 of 48 orders jump (G1), so
+       ``ogive:build:mixed-ties`` stays open with that figure.
+     - ``tests/test_tie_orders.py`` (ties pass; the near-tie orders are listed misses)
    * - D7
      - On hazard transitions the output can settle before its deciding input crosses 50%. The
        first full study stopped on a21oi_1 010->101, whose output crossed at 78.9 ps against
@@ -592,3 +594,77 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - None needed. The timed paths sum one path stage by stage from the group that the
        constants leave enabled and compare the sum with OpenSTA's arrival.
      - ``make paths`` (doc/results/paths_CORNER.md)
+   * - G1
+     - The tie band fixes exact ties only. On a21oi_1 011->100 at 174 ps and 39 fF, A2, B1
+       and A1 0.2 ps apart give 281.8 ps against 359.9 ps tied, a jump that ngspice does not
+       have, in 36 of 48 orders on a21oi_1 and o21ai_1.
+     - serious
+     - None yet. A rule that stays continuous across the band where inputs switch both ways
+       changes the rule itself. It stays open as ``ogive:build:mixed-ties`` with these
+       figures, and the study reports these transitions apart as hazards.
+     - ``test_arrivals_just_outside_the_band_stay_near_the_tie`` (listed misses)
+   * - G2
+     - With every input tied the transition-aware rule gives D(v0 -> v1) from a transient
+       identical to the zero-skew point, so it is exact there by construction, and tied points
+       would pull the overlap median to zero.
+     - serious
+     - The summary marks such table cells as equal by construction for naive, STA and the
+       transition-aware rule, and the overlap figures leave out points whose inputs are all
+       tied.
+     - ``test_zero_skew_rows_say_they_hold_by_construction``, ``test_summary_of_small_case``
+   * - G3
+     - Overlap judged only between the first two steps misses later pairs (nand3_1 falling
+       with A at 0, B at 300 ps and C at 302 ps), and for a NAND output falling the first
+       input alone does not move the output.
+     - serious
+     - A point overlaps where any step crosses 50% before the output settles from the step
+       before it, measured from the state that step leaves, to the first later state that
+       changes the output. A step after which the output no longer changes is skipped.
+     - ``test_overlap_of_any_neighbouring_pair``,
+       ``test_overlap_ends_when_the_output_settles_from_the_first_input``
+   * - G4
+     - On hazard transitions the sweep measures the last output crossing, so a hold reading
+       would miss an earlier glitch crossing (a21oi_1 011->100 goes 0, 1, 0, 1 in some
+       orders).
+     - serious
+     - Hazard transitions are left out of the hold figures, and the summary says so. Their
+       first crossing is not measured yet and stands open as
+       ``ogive:build:study-hold-hazards``.
+     - ``test_summary_of_small_case``
+   * - G5
+     - The tests would pass a pick by magnitude, and the two-tied-one-apart case at 200 ps
+       could pass code that splits the tie where one term dominates.
+     - serious
+     - The extreme test adds a large positive point, and the tie test records every table
+       entry the rule reads and refuses any state with one of the tied pair switched.
+     - ``test_extreme_by_ps_differs_from_extreme_by_percent``, ``test_two_tied_and_one_apart``
+   * - G6
+     - The OpenSTA comparison needs ps resolution, the right output edge, a reported path to
+       an output with no check, and a case with an input that does not switch.
+     - minor
+     - The script reports in ps with four digits, selects the output edge, reports
+       unconstrained paths, and keeps a still input out with a false path rather than case
+       analysis, which would disable the ``when`` groups that the study reads. A two-input
+       a21oi_1 point joins the two three-input ones.
+     - ``tests/test_liberty_sta_opensta.py``
+   * - G7
+     - An order given for ties that is not sorted within the band would stop the study, and
+       groups anchored at their first input should be documented.
+     - minor
+     - An order may run backwards within the band, and the docstring and the design give the
+       anchoring (0, 0.09 and 0.19 ps make two groups).
+     - ``test_tie_band_edge``, ``test_group_order_must_follow_the_arrivals``
+   * - G8
+     - Percent histograms repeat the exaggeration of short delays, cutting only the positive
+       tail hides pessimism and hold optimism, and a three-input plot needs its cut named.
+     - minor
+     - The committed histograms are in ps, cut at the 1st and 99th percentile with the counts
+       and extremes beyond each cut written in the panel, and the captions name the cut.
+     - ``tests/test_plots.py``
+   * - G9
+     - The summary should name the library it read and keep an extreme over every skew.
+     - minor
+     - The summary names the Liberty folder and the commit that last changed it, and the
+       opening gives the largest setup and hold optimism over every skew beside the zero-skew
+       figures.
+     - ``test_summary_of_small_case``; doc/results/mis_typ_1p20V_25C.md

@@ -238,10 +238,14 @@ def cmd_mis(arguments):
               f"{record['seconds']:.0f} s on {runner.workers} workers")
         studies.append(record)
 
-    figures = plots.all_plots(studies, Path(arguments.build) / "report" / "mis" / corner.name)
+    plotted = plots.all_plots(studies, Path(arguments.build) / "report" / "mis" / corner.name)
+    figures = []
+    if arguments.figures:
+        figures = plots.committed_figures(studies, arguments.figures, corner.name, made_by)
+        print(f"wrote {len(figures)} figures into {arguments.figures}")
     summary = Path(arguments.build) / "report" / f"mis_{corner.name}.md"
-    report.mis_summary(studies, corner.name, made_by, summary)
-    print(f"wrote {len(figures)} plots and {summary}")
+    report.mis_summary(studies, corner.name, made_by, summary, figures=figures)
+    print(f"wrote {len(plotted)} plots and {summary}")
 
 
 def cmd_drive(arguments):
@@ -321,6 +325,8 @@ def main(argv=None):
     command.add_argument("--liberty-from", help="folder of the written Liberty (lib/CORNER)")
     command.add_argument("--scope", help="TOML whose [[mis]] tables name a sample of the study")
     command.add_argument("--made-by", help="command named in the summary")
+    command.add_argument("--figures", help="also write the figures that the summary links "
+                         "into this folder (doc/results)")
     command.set_defaults(run=cmd_mis)
 
     command = commands.add_parser("drive", help="gate-driven input against the library edge")

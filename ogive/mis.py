@@ -265,20 +265,18 @@ def liberty_arcs(path, cell, header):
     return arcs
 
 
-def arcs_at(arcs, slew, load, quantity="delay"):
+def arcs_at(arcs, slew, load, quantity="delay", early=False):
     """Per-arc values at one point, {(pin, output edge): value}, as OpenSTA would take them.
 
-    A pin's unconditional arc serves where it is written. A pin whose unconditional arc is
-    left out has only its conditional arcs, and with no side input held OpenSTA takes the
-    worst of them.
+    With no side input held, OpenSTA takes every group of a pin, the unconditional one and
+    each `when` group, and keeps the largest for the late arrival and the smallest for the
+    early one.
     """
     found = {}
+    pick = min if early else max
     for (pin, edge, condition), tables in arcs.items():
         value = float(grid.bilinear(*tables[quantity], slew, load))
-        if condition is None:
-            found[(pin, edge)] = value
-        elif (pin, edge, None) not in arcs:
-            found[(pin, edge)] = max(value, found.get((pin, edge), value))
+        found[(pin, edge)] = pick(value, found.get((pin, edge), value))
     return found
 
 
@@ -326,15 +324,48 @@ def reach(cell, transition, entries, slew):
     return REACH * (slew / 0.6 + max(single))
 
 
-def evaluate(cell, transition, record, delays, arcs):
-    """The four predictions of one sweep point, with errors against ngspice."""
+def settle_share(header, edge):
+    """Share of the output slew from the delay threshold to the far slew threshold."""
+    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
+    middle = header.threshold(f"output_threshold_pct_{edge}")
+    if edge == "rise":
+        return (upper_rise - middle) / (upper_rise - lower_rise)
+    return (middle - lower_fall) / (upper_fall - lower_fall)
+
+
+def overlaps(cell, transition, arrival, entries, share):
+    """Whether some input step crosses 50% before the output settles from the step before it.
+
+    The output settles from step j at its arrival plus the delay of the first transition from
+    s_(j-1) that changes the output, and the part of that transition's output slew up to the
+    far slew threshold. A step after which the output no longer changes has nothing to settle.
+    Tied inputs are one step, so a point with every input tied has no such pair.
+    """
+    groups = rules.arrival_groups(transition, arrival)
+    states = rules.group_states(cell, transition, groups)
+    times = [max(arrival[pin] for pin in group) for group in groups]
+    for j in range(1, len(groups)):
+        start = cells.output(cell, states[j - 1])
+        changed = [k for k in range(j, len(states)) if cells.output(cell, states[k]) != start]
+        if not changed:
+            continue
+        step = entries[(states[j - 1], states[changed[0]])]
+        settled = times[j - 1] + step["delay"] + share * step["slew_out"]
+        if min(arrival[pin] for pin in groups[j]) < settled:
+            return True
+    return False
+
+
+def evaluate(cell, transition, record, entries, arcs, early_arcs, share):
+    """The rules' predictions of one sweep point, with errors against ngspice."""
     arrival = record["arrival"]
-    predictions = rules.predict(cell, delays, arcs, transition, arrival)
+    delays = {key: entry["delay"] for key, entry in entries.items()}
+    predictions = rules.predict(cell, delays, arcs, transition, arrival, early_arcs)
+    group, decided_at = rules.deciding_group(cell, transition, arrival)
+    deciding = max(group, key=lambda pin: arrival[pin])
     order = rules.arrival_order(transition, arrival)
-    states = cells.prefixes(cell, transition, order)
-    deciding = order[cells.deciding(cell, states) - 1]
     spice = record["spice"]
-    delay = spice - arrival[deciding]
+    delay = spice - decided_at
     # Where inputs switch both ways, an earlier input can settle the output before the
     # deciding input arrives (a21oi 010->101 falls on A1 before B1). The percentage is then
     # taken of the delay from the first input, and the row says so.
@@ -347,6 +378,7 @@ def evaluate(cell, transition, record, delays, arcs):
     reference = transition.switching[0]
     return {
         "settled_early": early,
+        "overlap": overlaps(cell, transition, arrival, entries, share),
         "skew": {pin: arrival[pin] - arrival[reference] for pin in transition.switching[1:]},
         "offset": {pin: record["offset"][pin] - record["offset"][reference]
                    for pin in transition.switching[1:]},
@@ -386,9 +418,10 @@ def sweeps(runner, corner, cell, points, table, arcs, shape, steps=None):
     for job, values in zip(jobs, results):
         transition = job.tags["transition"]
         slew, load, _ = job.tags["runs"][0]
-        delays = {key: entry["delay"] for key, entry in table[(slew, load)].items()}
-        delay_arcs = arcs_at(arcs, slew, load)
-        rows = [evaluate(cell, transition, record, delays, delay_arcs)
+        edge = cells.edge(cell, transition.v0, transition.v1)
+        rows = [evaluate(cell, transition, record, table[(slew, load)],
+                         arcs_at(arcs, slew, load), arcs_at(arcs, slew, load, early=True),
+                         settle_share(corner.header, edge))
                 for record in read_runs(job, values)]
         found.append({"name": transition.name,
                       "edge": cells.edge(cell, transition.v0, transition.v1),

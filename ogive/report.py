@@ -5,12 +5,26 @@ import statistics
 import subprocess
 from pathlib import Path
 
+from .rules import TIE_BAND
+
 
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "ogive", "spec"],
                            capture_output=True, text=True)
     if done.returncode != 0:
+        return "no commit"
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def last_change(paths):
+    """The commit that last changed the given files, and whether they differ from it."""
+    paths = [str(path) for path in paths]
+    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths],
+                          capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths],
+                           capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
         return "no commit"
     return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
@@ -79,6 +93,10 @@ def nldm_summary(models, corner, command, runner, seconds, cpu_seconds, path):
 
 RULES = {"sta": "STA", "naive": "naive", "aware": "transition-aware", "liberty": "Liberty STA"}
 EDGES = ("rise", "fall")
+# the per-arc Liberty arrival for hold: the earliest input plus its smallest arc
+EARLY = "liberty_early"
+# read for hold, where a late prediction is the optimistic one
+HOLD = {EARLY: "Liberty STA, earliest arc", "aware": "transition-aware"}
 
 
 def finite(value, where):
@@ -104,8 +122,8 @@ def check_sweep(sweep, where):
     skewed = sorted(pin for pin in switching if pin != sweep["reference"])
     for index, row in enumerate(sweep["rows"]):
         place = f"{where} row {index}"
-        for key in ("skew", "arrival", "spice", "deciding", "predictions", "error_ps",
-                    "error_pct"):
+        for key in ("skew", "arrival", "spice", "deciding", "overlap", "predictions",
+                    "error_ps", "error_pct"):
             if key not in row:
                 raise ValueError(f"{place} has no '{key}' field")
         if sorted(row["skew"]) != skewed:
@@ -117,11 +135,13 @@ def check_sweep(sweep, where):
                 raise ValueError(f"{place} has no arrival for {pin}")
             finite(row["arrival"][pin], f"{place} arrival of {pin}")
         finite(row["spice"], f"{place} ngspice arrival")
+        if not isinstance(row["overlap"], bool):
+            raise ValueError(f"{place} overlap is {row['overlap']!r}, not true or false")
         if row["deciding"] not in switching:
             raise ValueError(f"{place} names {row['deciding']!r} as deciding input, "
                              f"which does not switch")
         for group in ("predictions", "error_ps", "error_pct"):
-            for rule in RULES:
+            for rule in [*RULES, EARLY]:
                 if rule not in row[group]:
                     raise ValueError(f"{place} has no '{rule}' in {group}")
                 finite(row[group][rule], f"{place} {group} of {rule}")
@@ -142,6 +162,19 @@ def check_study(study):
         for pin in sweep["switching"]:
             if pin not in study["inputs"]:
                 raise ValueError(f"{where} switches {pin}, which is not an input of {cell}")
+
+
+def check_studies(studies, corner, purpose):
+    """One study per cell, all at the corner; purpose completes 'no MIS studies to ...'."""
+    if not studies:
+        raise ValueError(f"no MIS studies to {purpose}")
+    cells = [study.get("cell") for study in studies]
+    for study in studies:
+        check_study(study)
+        if study["corner"] != corner:
+            raise ValueError(f"{study['cell']}: the study is at {study['corner']}, not {corner}")
+        if cells.count(study["cell"]) > 1:
+            raise ValueError(f"{study['cell']} appears in more than one study")
 
 
 def study_points(study):
@@ -182,8 +215,31 @@ def place_text(point):
 
 
 def error_text(point, rule):
-    return (f"{point['error_pct'][rule]:+.2f}% or {point['error_ps'][rule]:+.2f} ps "
+    text = (f"{point['error_ps'][rule]:+.2f} ps or {point['error_pct'][rule]:+.2f}% "
             f"({place_text(point)})")
+    if rule in ("sta", "naive", "aware") and simultaneous(point) \
+            and abs(point["error_ps"][rule]) < 0.005:
+        text += ", equal to ngspice by construction at zero skew"
+    return text
+
+
+def percent_range(points, rule):
+    least, largest = extremes(points, rule)
+    return f"{least['error_pct'][rule]:+.2f}% to {largest['error_pct'][rule]:+.2f}%"
+
+
+def spread(values):
+    """The 5th and the 95th percentile, with the ends of the sample as its 0th and 100th."""
+    if len(values) < 2:
+        raise ValueError(f"{len(values)} values have no spread")
+    cuts = statistics.quantiles(values, n=20, method="inclusive")
+    return cuts[0], cuts[-1]
+
+
+def median_text(points, rule):
+    if not points:
+        return "no points"
+    return f"{statistics.median(point['error_pct'][rule] for point in points):+.2f}%"
 
 
 def transition_rows(points):
@@ -212,8 +268,8 @@ def early_text(points):
 
 
 def simultaneous(point):
-    """All switching inputs cross 50% at the same instant, to a tenth of a picosecond."""
-    return all(abs(skew) < 0.1e-12 for skew in point["skew"].values())
+    """Every switching input crosses 50% within the rules' tie band of the reference."""
+    return all(abs(skew) <= TIE_BAND for skew in point["skew"].values())
 
 
 def mixed(point):
@@ -222,75 +278,155 @@ def mixed(point):
 
 
 def answer(points, cells):
-    """The study's answer in a few sentences, with the figures behind it."""
+    """The study's answer in a few paragraphs, with the figures behind it."""
     same_way = [point for point in points if not mixed(point)]
     together = [point for point in same_way if simultaneous(point)]
     if not together:
         raise ValueError("no point has its inputs switching at the same instant")
+    overlapping = [point for point in same_way if point["overlap"]]
+    if not overlapping:
+        raise ValueError("no point has overlapping inputs")
+    liberty_any = extremes(same_way, "liberty", "ps")[0]
 
-    def median(chosen, rule):
-        return statistics.median(point["error_pct"][rule] for point in chosen)
+    def at(point, rule):
+        return (f"{point['error_ps'][rule]:+.1f} ps ({point['error_pct'][rule]:+.1f}%, "
+                f"{place_text(point)})")
 
-    liberty_low, liberty_high = extremes(together, "liberty")
-    sta_low, sta_high = extremes(together, "sta")
-    aware_low, aware_high = extremes(same_way, "aware")
-    text = (
+    def percent(point, rule):
+        return f"{point['error_pct'][rule]:+.1f}% ({place_text(point)})"
+
+    liberty_low, liberty_high = extremes(together, "liberty", "ps")
+    liberty_pct = extremes(together, "liberty")
+    sta_low, sta_high = extremes(together, "sta", "ps")
+    setup = (
         f"When the switching inputs of a transition cross 50% at the same instant and no "
         f"arrival order makes the output change twice ({len(together)} points of "
-        f"{', '.join(cells)}), per-arc "
-        f"Liberty delays as OpenSTA adds them range from "
-        f"{liberty_low['error_pct']['liberty']:+.1f}% ({liberty_low['error_ps']['liberty']:+.1f} "
-        f"ps, {place_text(liberty_low)}) to {liberty_high['error_pct']['liberty']:+.1f}% "
-        f"({liberty_high['error_ps']['liberty']:+.1f} ps, {place_text(liberty_high)}) of the "
-        f"ngspice delay, with a median of {median(together, 'liberty'):+.1f}%. The STA "
-        f"rule on vector-transition tables ranges there from {sta_low['error_pct']['sta']:+.1f}% "
-        f"to {sta_high['error_pct']['sta']:+.1f}% (median {median(together, 'sta'):+.1f}%). "
+        f"{', '.join(cells)}), per-arc Liberty delays as OpenSTA adds them for setup lie "
+        f"from {at(liberty_low, 'liberty')} to {at(liberty_high, 'liberty')} off the ngspice "
+        f"arrival. By percent of the ngspice delay they range from "
+        f"{percent(liberty_pct[0], 'liberty')} to {percent(liberty_pct[1], 'liberty')}, with "
+        f"a median of {median_text(together, 'liberty')}. Over every skew of these "
+        f"transitions the largest setup optimism is {at(liberty_any, 'liberty')}. This Liberty "
+        f"STA column is what a sign-off flow sees. The STA rule on vector-transition tables "
+        f"ranges there from {sta_low['error_ps']['sta']:+.1f} ps to "
+        f"{sta_high['error_ps']['sta']:+.1f} ps "
+        f"(median {median_text(together, 'sta')}). At zero skew naive and the "
+        f"transition-aware rule equal ngspice by construction, because D(v0 -> v1) is "
+        f"measured in a transient identical to that point, and STA does too wherever "
+        f"D(v0 -> v1) is the largest delay it considers.")
+
+    hold_low, hold_high = extremes(together, EARLY, "ps")
+    hold_pct = extremes(together, EARLY)
+    hold_any = extremes(same_way, EARLY, "ps")[1]
+    hold = (
+        f"For hold, the earliest per-arc Liberty arrival (the least over switching inputs of "
+        f"arrival plus the smallest arc) lies at the same points from "
+        f"{at(hold_low, EARLY)} to {at(hold_high, EARLY)} off ngspice, with a median of "
+        f"{median_text(together, EARLY)}. A positive error is optimistic for hold, so a hold "
+        f"check can pass up to {hold_high['error_ps'][EARLY]:.1f} ps of violation there. By "
+        f"percent it ranges from {percent(hold_pct[0], EARLY)} to "
+        f"{percent(hold_pct[1], EARLY)}. Over every skew of these transitions the most "
+        f"optimistic for hold is {at(hold_any, EARLY)}. Hazard transitions are not read for "
+        f"hold, because the sweep measures their last output crossing and not the first.")
+
+    aware_low, aware_high = extremes(same_way, "aware", "ps")
+    near_low, near_high = extremes(overlapping, "aware", "ps")
+    aware_pct = extremes(overlapping, "aware")
+    low_tenth, high_tenth = spread([point["error_ps"]["aware"] for point in overlapping])
+    aware = (
         f"Over every skew of these transitions ({len(same_way)} points) the transition-aware "
-        f"rule ranges from {aware_low['error_pct']['aware']:+.1f}% to "
-        f"{aware_high['error_pct']['aware']:+.1f}% (median {median(same_way, 'aware'):+.2f}%).")
+        f"rule lies from {at(aware_low, 'aware')} to {at(aware_high, 'aware')} off ngspice "
+        f"(median {median_text(same_way, 'aware')}). At {len(same_way) - len(overlapping)} of "
+        f"these points the inputs no longer overlap or are all tied. Where some input crosses "
+        f"50% before the output settles from the one before it, leaving out the zero-skew "
+        f"points ({len(overlapping)} points), it lies from {at(near_low, 'aware')} to "
+        f"{at(near_high, 'aware')}, or "
+        f"by percent from {percent(aware_pct[0], 'aware')} to "
+        f"{percent(aware_pct[1], 'aware')}, with a median of "
+        f"{median_text(overlapping, 'aware')}. Nine in ten of them lie between "
+        f"{low_tenth:+.1f} ps and {high_tenth:+.1f} ps. Read for hold the upper ends are the "
+        f"optimistic ones.")
+
+    found = [setup, "", hold, "", aware]
     hazards = [point for point in points if mixed(point)]
     if hazards:
         low, high = extremes(hazards, "aware", "ps")
-        text += (f" Where some arrival order makes the output change twice ({len(hazards)} "
-                 f"points), every rule follows a logic order that the circuit need not take, "
-                 f"and the transition-aware rule errs from {low['error_ps']['aware']:+.1f} ps to "
-                 f"{high['error_ps']['aware']:+.1f} ps.")
-    return [text]
+        found += ["", f"Where some arrival order makes the output change twice "
+                      f"({len(hazards)} points), every rule follows a logic order that the "
+                      f"circuit need not take, and the transition-aware rule errs from "
+                      f"{low['error_ps']['aware']:+.1f} ps to {high['error_ps']['aware']:+.1f} ps."]
+    return found
 
 
-def mis_summary(studies, corner, command, path):
-    if not studies:
-        raise ValueError("no MIS studies to summarise")
-    cells = [study.get("cell") for study in studies]
-    for study in studies:
-        check_study(study)
-        if study["corner"] != corner:
-            raise ValueError(f"{study['cell']}: the study is at {study['corner']}, not {corner}")
-        if cells.count(study["cell"]) > 1:
-            raise ValueError(f"{study['cell']} appears in more than one study")
+def library_text(studies):
+    libraries = sorted({str(Path(study["liberty"]).parent) for study in studies
+                        if "liberty" in study})
+    if not libraries:
+        return ""
+    return (f" It reads the Liberty of {', '.join(f'`{name}/`' for name in libraries)} as last "
+            f"changed at commit {last_change(libraries)}.")
+
+
+def figure_lines(figures):
+    if not figures:
+        return []
+    lines = ["Figures, generated by the same run:", ""]
+    for caption, name in figures:
+        lines += [f"![{caption}]({name})", "", f"*{caption}.*", ""]
+    return lines
+
+
+def mis_summary(studies, corner, command, path, figures=()):
+    """figures lists (caption, file name) of plots that lie beside the summary."""
+    check_studies(studies, corner, "summarise")
 
     # one table per cell, a row per rule and output edge
     sections = []
     for study in studies:
         points = study_points(study)
-        rows = []
+        rows, hold_rows = [], []
         for rule, label in RULES.items():
             for edge in EDGES:
                 chosen = [point for point in points if point["edge"] == edge]
                 if not chosen:
                     continue
-                optimistic, pessimistic = extremes(chosen, rule)
-                median = statistics.median(point["error_pct"][rule] for point in chosen)
-                rows.append(f"| {label} | {edge} | {median:+.2f}% | "
-                            f"{error_text(optimistic, rule)} | {error_text(pessimistic, rule)} |")
+                optimistic, pessimistic = extremes(chosen, rule, "ps")
+                overlapping = [point for point in chosen if point["overlap"]]
+                rows.append(f"| {label} | {edge} | {median_text(chosen, rule)} | "
+                            f"{median_text(overlapping, rule)} | "
+                            f"{error_text(optimistic, rule)} | {error_text(pessimistic, rule)} | "
+                            f"{percent_range(chosen, rule)} |")
+        for rule, label in HOLD.items():
+            for edge in EDGES:
+                chosen = [point for point in points
+                          if point["edge"] == edge and not mixed(point)]
+                if not chosen:
+                    continue
+                pessimistic, optimistic = extremes(chosen, rule, "ps")
+                hold_rows.append(f"| {label} | {edge} | {median_text(chosen, rule)} | "
+                                 f"{error_text(optimistic, rule)} | "
+                                 f"{error_text(pessimistic, rule)} | "
+                                 f"{percent_range(chosen, rule)} |")
         sta = extremes(points, "sta", "ps")[1]
         liberty = extremes(points, "liberty", "ps")[0]
+        early = extremes([point for point in points if not mixed(point)], EARLY, "ps")[1]
         sections += [
             f"## {study['cell']}",
             "",
-            "| Rule | Output | Median error | Most optimistic | Most pessimistic |",
-            "| --- | --- | --- | --- | --- |",
+            "| Rule | Output | Median error | Median where inputs overlap | Most optimistic "
+            "| Most pessimistic | Range in percent |",
+            "| --- | --- | --- | --- | --- | --- | --- |",
             *rows,
+            "",
+            "Read for hold, a late prediction is the optimistic one. The Liberty row takes the",
+            "earliest input plus its smallest arc, and the transition-aware row is the same",
+            "prediction as above. Hazard transitions are left out, because their first output",
+            "crossing is not measured:",
+            "",
+            "| Rule | Output | Median error | Most optimistic for hold | Most pessimistic for hold "
+            "| Range in percent |",
+            "| --- | --- | --- | --- | --- | --- |",
+            *hold_rows,
             "",
             "Per transition, the least and the greatest error of each rule over all its slews,",
             "loads and skews, in percent. A hazard is a transition that some arrival order takes",
@@ -302,7 +438,8 @@ def mis_summary(studies, corner, command, path):
             "",
             f"The largest STA pessimism is {sta['error_ps']['sta']:+.2f} ps "
             f"({place_text(sta)}). The largest Liberty STA optimism is "
-            f"{liberty['error_ps']['liberty']:+.2f} ps ({place_text(liberty)}).",
+            f"{liberty['error_ps']['liberty']:+.2f} ps ({place_text(liberty)}) for setup and "
+            f"{early['error_ps'][EARLY]:+.2f} ps ({place_text(early)}) for hold.",
             "",
             *early_text(points),
         ]
@@ -347,8 +484,15 @@ def mis_summary(studies, corner, command, path):
         "Every point is an ngspice transient of its own, and each skew point starts from the",
         "DC operating point of its start vector. An error is the prediction minus the ngspice",
         "output arrival, in ps and in percent of the ngspice delay from the deciding input.",
-        "A negative error is optimistic. The extremes in each table are picked by percent.",
+        "A negative error is optimistic for setup and a positive one for hold. The extremes",
+        "in each table are picked by ps, and the last column gives the least and the greatest",
+        "error in percent. Inputs overlap where some input crosses 50% before the output",
+        "settles from the input before it, that is before that input's arrival plus the delay",
+        "of the first transition from the state it leaves that changes the output, and the",
+        "part of that output slew up to its far slew threshold. The transition-aware rule",
+        f"takes inputs within {TIE_BAND * 1e12:.1f} ps of each other as one step.",
         "",
+        *figure_lines(figures),
         *sections,
         *(["## Held outputs", "",
            "A transition whose output ends where it started is no delay. Its largest "
@@ -359,7 +503,7 @@ def mis_summary(studies, corner, command, path):
         f"simulated {simulated} decks and took the others from the cache, in "
         f"{seconds:.0f} s of wall time on {workers} workers.",
         "",
-        f"Made by `{command}` at commit {commit()}.",
+        f"Made by `{command}` at commit {commit()}.{library_text(studies)}",
         "",
     ])
     Path(path).parent.mkdir(parents=True, exist_ok=True)

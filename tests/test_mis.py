@@ -111,16 +111,27 @@ SLIDES = {("00", "11"): 55.3 * PS, ("01", "11"): 46.5 * PS, ("10", "11"): 42.7 *
           ("11", "00"): 30.5 * PS, ("11", "01"): 50.5 * PS, ("11", "10"): 53.0 * PS}
 ARCS = {("A", "fall"): 50.0 * PS, ("B", "fall"): 44.0 * PS,
         ("A", "rise"): 51.0 * PS, ("B", "rise"): 54.0 * PS}
+EARLY = {("A", "fall"): 40.0 * PS, ("B", "fall"): 30.0 * PS,
+         ("A", "rise"): 45.0 * PS, ("B", "rise"): 20.0 * PS}
+ENTRIES = {key: {"delay": value, "slew_out": 20.0 * PS} for key, value in SLIDES.items()}
+# 20% and 80% slew thresholds about a 50% delay threshold
+SHARE = 0.5
+
+
+def evaluate(transition, record):
+    return mis.evaluate(NAND2, transition, record, ENTRIES, ARCS, EARLY, SHARE)
 
 
 def test_errors_of_a_falling_point_by_hand():
     # deciding input B (k* = 2), so the delay from it is 80 - 35 = 45 ps
     record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 80 * PS,
               "offset": {"A": 0.0, "B": 25 * PS}}
-    row = mis.evaluate(NAND2, Transition("00", "11", ("A", "B")), record, SLIDES, ARCS)
+    row = evaluate(Transition("00", "11", ("A", "B")), record)
     assert row["deciding"] == "B"
     assert row["skew"]["B"] == pytest.approx(25 * PS)
-    expected = {"sta": 10.3, "naive": 10.3, "aware": -2.3, "liberty": -1.0}
+    # earliest arc: B at 35 + 30 = 65 ps against A at 10 + 40 = 50 ps
+    expected = {"sta": 10.3, "naive": 10.3, "aware": -2.3, "liberty": -1.0,
+                "liberty_early": -30.0}
     for rule, error in expected.items():
         assert row["error_ps"][rule] == pytest.approx(error, abs=1e-6)
         assert row["error_pct"][rule] == pytest.approx(100 * error / 45.0, abs=1e-6)
@@ -130,19 +141,83 @@ def test_errors_of_a_rising_point_by_hand():
     # deciding input A (k* = 1): the delay is measured from A at 10 ps
     record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 58 * PS,
               "offset": {"A": 0.0, "B": 25 * PS}}
-    row = mis.evaluate(NAND2, Transition("11", "00", ("A", "B")), record, SLIDES, ARCS)
+    row = evaluate(Transition("11", "00", ("A", "B")), record)
     assert row["deciding"] == "A"
     assert row["error_ps"]["aware"] == pytest.approx(2.5, abs=1e-6)
     assert row["error_pct"]["aware"] == pytest.approx(100 * 2.5 / 48.0, abs=1e-6)
     assert row["error_ps"]["sta"] == pytest.approx(30.0, abs=1e-6)
     assert row["error_ps"]["liberty"] == pytest.approx(35.0 + 54.0 - 58.0, abs=1e-6)
+    assert row["error_ps"]["liberty_early"] == pytest.approx(10.0 + 45.0 - 58.0, abs=1e-6)
+
+
+# NAND2 falling with A at 10 ps: the output settles from A at 10 + 55.3 + 0.5 * 20 = 75.3 ps,
+# since B must switch too and D(00 -> 11) is the step to k*; rising, A alone decides, so
+# 10 + 50.5 + 10 = 70.5 ps
+@pytest.mark.parametrize("name, second, expected", [
+    ("00->11", 75.2, True), ("00->11", 75.4, False),
+    ("11->00", 70.4, True), ("11->00", 70.6, False)])
+def test_overlap_ends_when_the_output_settles_from_the_first_input(name, second, expected):
+    v0, v1 = name.split("->")
+    arrival = {"A": 10 * PS, "B": second * PS}
+    assert mis.overlaps(NAND2, Transition(v0, v1, ("A", "B")), arrival, ENTRIES,
+                        SHARE) is expected
+    # the same with the inputs the other way round
+    arrival = {"A": second * PS, "B": 10 * PS}
+    first_b = {("00", "11"): 55.3, ("11", "00"): 53.0}[(v0, v1)]
+    settled = 10 + first_b + 10
+    assert mis.overlaps(NAND2, Transition(v0, v1, ("A", "B")), arrival, ENTRIES,
+                        SHARE) is (second < settled)
+
+
+def test_tied_inputs_are_one_step_and_no_pair():
+    arrival = {"A": 10 * PS, "B": 10.05 * PS}
+    assert not mis.overlaps(NAND2, Transition("00", "11", ("A", "B")), arrival, ENTRIES, SHARE)
+
+
+NAND3 = Cell(name="nand3", ports=["Y", "A", "B", "C", "VDD", "VSS"], inputs=["A", "B", "C"],
+             output="Y", function="!(A&B&C)", area=1.0)
+NAND3_ENTRIES = {("000", "111"): {"delay": 100 * PS, "slew_out": 20 * PS},
+                 ("100", "111"): {"delay": 80 * PS, "slew_out": 20 * PS},
+                 ("110", "111"): {"delay": 60 * PS, "slew_out": 20 * PS}}
+
+
+# NAND3 falling with A first: the output settles from A at 0 + 100 + 10 = 110 ps and from B
+# at B + 80 + 10 ps, so the last pair can overlap where the first does not
+@pytest.mark.parametrize("b, c, expected", [
+    (300, 302, True), (300, 389, True), (300, 391, False), (5, 400, True), (111, 400, False)])
+def test_overlap_of_any_neighbouring_pair(b, c, expected):
+    arrival = {"A": 0.0, "B": b * PS, "C": c * PS}
+    assert mis.overlaps(NAND3, Transition("000", "111", ("A", "B", "C")), arrival,
+                        NAND3_ENTRIES, SHARE) is expected
+
+
+def test_settle_share_of_the_kit_thresholds(corner):
+    # the kit measures slews from 20% to 80% and delays at 50%, so half a slew either way
+    header = corner.header
+    assert header.threshold("slew_lower_threshold_pct_rise") == pytest.approx(0.2)
+    assert header.threshold("slew_upper_threshold_pct_fall") == pytest.approx(0.8)
+    for edge in ("rise", "fall"):
+        assert mis.settle_share(header, edge) == pytest.approx(0.5)
+
+
+def test_settle_share_of_uneven_thresholds():
+    class Header:
+        values = {"slew_lower_threshold_pct_rise": 0.1, "slew_upper_threshold_pct_rise": 0.9,
+                  "slew_lower_threshold_pct_fall": 0.3, "slew_upper_threshold_pct_fall": 0.7,
+                  "output_threshold_pct_rise": 0.5, "output_threshold_pct_fall": 0.4}
+
+        def threshold(self, name):
+            return self.values[name]
+
+    assert mis.settle_share(Header(), "rise") == pytest.approx(0.4 / 0.8)
+    assert mis.settle_share(Header(), "fall") == pytest.approx(0.1 / 0.4)
 
 
 def test_output_before_its_deciding_input_takes_the_first_input():
     # B decides, but the output crossed at 30 ps: the percentage is of 30 - 10 ps
     record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 30 * PS,
               "offset": {"A": 0.0, "B": 25 * PS}}
-    row = mis.evaluate(NAND2, Transition("00", "11", ("A", "B")), record, SLIDES, ARCS)
+    row = evaluate(Transition("00", "11", ("A", "B")), record)
     assert row["settled_early"] and row["deciding"] == "B"
     assert row["error_pct"]["aware"] == pytest.approx(100 * (77.7 - 30.0) / 20.0)
 
@@ -151,7 +226,7 @@ def test_output_before_its_first_input_fails():
     record = {"arrival": {"A": 10 * PS, "B": 35 * PS}, "spice": 9 * PS,
               "offset": {"A": 0.0, "B": 25 * PS}}
     with pytest.raises(mis.StudyError, match="first input A"):
-        mis.evaluate(NAND2, Transition("00", "11", ("A", "B")), record, SLIDES, ARCS)
+        evaluate(Transition("00", "11", ("A", "B")), record)
 
 
 @pytest.mark.parametrize("first, second", [(42.7, 46.5), (46.5, 42.7)])
@@ -221,6 +296,16 @@ def test_left_out_unconditional_arc_takes_the_worst_condition():
         {("A", "fall"): 100.0 * PS, ("S", "fall"): 120.0 * PS})
     arcs[("S", "fall", "!A0&A1")] = {"delay": flat(130.0)}
     assert mis.arcs_at(arcs, 15 * PS, 1.5e-15)[("S", "fall")] == pytest.approx(130.0 * PS)
+
+
+@pytest.mark.parametrize("first, second", [(90.0, 120.0), (120.0, 90.0)])
+def test_early_arcs_take_the_smallest_group(first, second):
+    arcs = {("S", "fall", None): {"delay": flat(120.0)},
+            ("S", "fall", "!A0&A1"): {"delay": flat(first)},
+            ("S", "fall", "A0&!A1"): {"delay": flat(second)}}
+    assert mis.arcs_at(arcs, 15 * PS, 1.5e-15, early=True)[("S", "fall")] == \
+        pytest.approx(90.0 * PS)
+    assert mis.arcs_at(arcs, 15 * PS, 1.5e-15)[("S", "fall")] == pytest.approx(120.0 * PS)
 
 
 # sg13g2_mux2_1, states as A0 A1 S: X is 1 at 011, 100, 110 and 111

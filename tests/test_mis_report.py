@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ogive import plots
-from ogive.report import (extremes, mis_summary, mixed, simultaneous, study_points,
+from ogive.report import (extremes, mis_summary, mixed, simultaneous, spread, study_points,
                           transition_rows)
 
 CASES = Path(__file__).parent / "cases"
@@ -35,6 +35,29 @@ def test_extremes_in_both_orders(order):
     assert (least["name"], largest["name"]) == ("high", "low")
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_extreme_by_ps_differs_from_extreme_by_percent(order):
+    # -107 ps of a 267 ps delay against -144 ps of a 480 ps one; the large positive point
+    # catches a pick by magnitude
+    points = [point("short", -40.1, -107.0), point("long", -30.0, -144.0),
+              point("slow", 300.0, 200.0)]
+    if order:
+        points.reverse()
+    assert extremes(points, "sta", "ps")[0]["name"] == "long"
+    assert extremes(points, "sta")[0]["name"] == "short"
+    assert extremes(points, "sta", "ps")[1]["name"] == "slow"
+
+
+@pytest.mark.parametrize("values", [list(range(101)), list(range(100, -1, -1))])
+def test_spread_takes_the_5th_and_95th_percentile(values):
+    assert spread(values) == pytest.approx((5.0, 95.0))
+
+
+def test_spread_of_one_value_fails():
+    with pytest.raises(ValueError, match="no spread"):
+        spread([1.0])
+
+
 def test_summary_of_small_case(tmp_path):
     path = tmp_path / "mis.md"
     mis_summary([small_study()], CORNER, COMMAND, path)
@@ -47,19 +70,34 @@ def test_summary_of_small_case(tmp_path):
     # Liberty -20, -18, -12, -5 x4, -4, -3, -2 x5, -1
     two_10 = "001->111 fall, slew 100.0 ps, load 10.00 fF"
     two_20 = "001->111 fall, slew 100.0 ps, load 20.00 fF"
-    three = "000->111 fall, slew 150.0 ps, load 10.00 fF, B at +0.0 ps and C at +0.0 ps from A"
-    assert (f"| STA | fall | +15.00% | +9.00% or +7.20 ps ({two_20}, B at -50.0 ps from A) | "
-            f"+30.00% or +15.00 ps ({two_10}, B at +50.0 ps from A) |") in text
-    assert (f"| naive | fall | +7.50% | +4.00% or +2.40 ps ({two_10}, B at +0.0 ps from A) | "
-            f"+14.00% or +14.00 ps ({three}) |") in text
-    assert (f"| transition-aware | fall | +1.00% | -2.00% or -2.00 ps ({two_20}, B at +0.0 ps from A) | "
-            f"+2.00% or +1.00 ps ({two_10}, B at -50.0 ps from A) |") in text
-    assert (f"| Liberty STA | fall | -4.00% | -20.00% or -12.00 ps ({two_10}, B at +0.0 ps from A) | "
-            f"-1.00% or -0.50 ps ({two_10}, B at +50.0 ps from A) |") in text
+    three = "000->111 fall, slew 150.0 ps, load 10.00 fF"
+    together = f"{three}, B at +0.0 ps and C at +0.0 ps from A"
+    # extremes by ps, with the range in percent in the last column; six points overlap, with
+    # STA at 10, 10, 15, 20, 20 and 20%
+    assert (f"| STA | fall | +15.00% | +17.50% | +5.00 ps or +10.00% ({three}, B at -40.0 ps "
+            f"and C at -40.0 ps from A) | +28.00 ps or +28.00% ({together}) | "
+            f"+9.00% to +30.00% |") in text
+    # naive is 2.4 ps off at zero skew here, so no note of construction
+    assert (f"| naive | fall | +7.50% | +8.75% | +2.40 ps or +4.00% ({two_10}, B at +0.0 ps "
+            f"from A) | +14.00 ps or +14.00% ({together}) | +4.00% to +14.00% |") in text
+    assert (f"| transition-aware | fall | +1.00% | +1.00% | -2.00 ps or -2.00% ({two_20}, B at "
+            f"+0.0 ps from A) | +1.20 ps or +1.50% ({two_20}, B at -50.0 ps from A) | "
+            f"-2.00% to +2.00% |") in text
+    assert (f"| Liberty STA | fall | -4.00% | -3.50% | -18.00 ps or -18.00% ({together}) | "
+            f"-0.50 ps or -1.00% ({two_10}, B at +50.0 ps from A) | -20.00% to -1.00% |") in text
 
-    # by ps the extremes move to the three-input sweep
-    assert f"The largest STA pessimism is +28.00 ps ({three})." in text
-    assert f"The largest Liberty STA optimism is -18.00 ps ({three})." in text
+    # hold: by ps +12 ps at 20 fF, by percent +15% at 10 fF
+    assert (f"| Liberty STA, earliest arc | fall | +2.00% | +12.00 ps or +12.00% ({two_20}, B at "
+            f"+0.0 ps from A) | -1.00 ps or -2.00% ({two_10}, B at +50.0 ps from A) | "
+            f"-2.00% to +15.00% |") in text
+    assert (f"| transition-aware | fall | +1.00% | +1.20 ps or +1.50% ({two_20}, B at -50.0 ps "
+            f"from A) | -2.00 ps or -2.00% ({two_20}, B at +0.0 ps from A) | "
+            f"-2.00% to +2.00% |") in text
+
+    # by ps the setup extremes move to the three-input sweep
+    assert f"The largest STA pessimism is +28.00 ps ({together})." in text
+    assert (f"The largest Liberty STA optimism is -18.00 ps ({together}) for setup and "
+            f"+12.00 ps ({two_20}, B at +0.0 ps from A) for hold.") in text
 
     # the small case has no rising output, so it gets no rise rows
     assert "| STA | rise |" not in text
@@ -70,18 +108,65 @@ def test_summary_of_small_case(tmp_path):
     # three-input one at B and C +0.0, all with inputs rising
     assert "at the same instant and no arrival order makes the output change twice (3 points" \
         in text
-    assert "range from -20.0% (-12.0 ps, 001->111 fall, slew 100.0 ps, load 10.00 fF" in text
-    assert "to -12.0% (-12.0 ps, 001->111 fall, slew 100.0 ps, load 20.00 fF" in text
-    assert "with a median of -18.0%" in text
-    assert "ranges there from +10.0% to +28.0% (median +20.0%)" in text
-    assert "(15 points) the transition-aware rule ranges from -2.0% to +2.0% (median +1.00%)" \
-        in text
+    assert f"for setup lie from -18.0 ps (-18.0%, {together}) to -12.0 ps (-20.0%, " in text
+    assert (f"range from -20.0% ({two_10}, B at +0.0 ps from A) to -12.0% ({two_20}, B at "
+            f"+0.0 ps from A), with a median of -18.00%") in text
+    assert "ranges there from +6.0 ps to +28.0 ps (median +20.00%)" in text
+    assert ("At zero skew naive and the transition-aware rule equal ngspice by construction"
+            in text)
+    assert (f"Over every skew of these transitions the largest setup optimism is -18.0 ps "
+            f"(-18.0%, {together})") in text
+    assert "Hazard transitions are not read for hold" in text
+    assert (f"lies at the same points from +9.0 ps (+15.0%, {two_10}, B at +0.0 ps from A) to "
+            f"+12.0 ps (+12.0%, {two_20}, B at +0.0 ps from A) off ngspice, with a median of "
+            f"+12.00%") in text
+    assert (f"(15 points) the transition-aware rule lies from -2.0 ps (-2.0%, {two_20}, B at "
+            f"+0.0 ps from A) to +1.2 ps (+1.5%, {two_20}, B at -50.0 ps from A) off ngspice "
+            f"(median +1.00%). At 9 of these points the inputs no longer overlap or are all "
+            f"tied.") in text
+    assert (f"leaving out the zero-skew points (6 points), it lies from +0.0 ps (+0.0%, {two_20}, "
+            f"B at +50.0 ps from A) to +1.0 ps (+2.0%, {two_10}, B at -50.0 ps from A)") in text
+    # overlapping ps errors 0, 0.5, 0.5, 0.7, 0.7 and 1: the 5th percentile lies a quarter of
+    # the way from 0 to 0.5 and the 95th three quarters of the way from 0.7 to 1
+    assert ("with a median of +1.00%. Nine in ten of them lie between +0.1 ps and +0.9 ps. "
+            "Read for hold") in text
     assert "change twice (" not in text.split("(3 points", 1)[1]
+    assert "Figures" not in text
     assert f"Made by `{COMMAND}` at commit " in text
+
+
+def test_zero_skew_rows_say_they_hold_by_construction(tmp_path):
+    study = small_study()
+    row = study["sweeps"][0]["rows"][1]
+    row["error_ps"]["naive"], row["error_pct"]["naive"] = 0.0, 0.0
+    path = tmp_path / "mis.md"
+    mis_summary([study], CORNER, COMMAND, path)
+    assert ("| naive | fall | +7.50% | +8.75% | +0.00 ps or +0.00% (001->111 fall, slew "
+            "100.0 ps, load 10.00 fF, B at +0.0 ps from A), equal to ngspice by construction at "
+            "zero skew |") in path.read_text()
+
+
+def test_figures_are_linked_beside_the_summary(tmp_path):
+    path = tmp_path / "mis.md"
+    mis_summary([small_study()], CORNER, COMMAND, path,
+                figures=[("Errors of the four rules, output fall", "mis_errors_fall.png")])
+    assert "![Errors of the four rules, output fall](mis_errors_fall.png)" in path.read_text()
 
 
 def no_liberty(study):
     del study["sweeps"][2]["rows"][4]["error_pct"]["liberty"]
+
+
+def no_early(study):
+    del study["sweeps"][1]["rows"][0]["error_ps"]["liberty_early"]
+
+
+def no_overlap(study):
+    del study["sweeps"][0]["rows"][2]["overlap"]
+
+
+def garbled_overlap(study):
+    study["sweeps"][0]["rows"][2]["overlap"] = "yes"
 
 
 def nan_error(study):
@@ -95,6 +180,9 @@ def no_sweeps(study):
 @pytest.mark.parametrize("spoil, message", [
     (no_liberty, "row 4 has no 'liberty' in error_pct"),
     (nan_error, "error_ps of sta is nan"),
+    (no_early, "row 0 has no 'liberty_early' in error_ps"),
+    (no_overlap, "row 2 has no 'overlap' field"),
+    (garbled_overlap, "overlap is 'yes'"),
     (no_sweeps, "no sweeps"),
 ])
 def test_summary_refuses_bad_study(tmp_path, spoil, message):

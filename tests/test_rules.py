@@ -137,6 +137,26 @@ def test_liberty_sta_takes_latest_arc(arrivals, expected):
     assert rules.liberty(NAND2, arcs, falling, arrivals) == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("arrivals, expected", [
+    ({"A": 10.0, "B": 35.0}, 10.0 + 70.0),
+    ({"A": 35.0, "B": 10.0}, 10.0 + 80.0),
+])
+def test_liberty_sta_early_takes_earliest_arc(arrivals, expected):
+    arcs = {("A", "fall"): 70.0, ("B", "fall"): 80.0}
+    falling = transition(NAND2, "00->11")
+    assert rules.liberty(NAND2, arcs, falling, arrivals, early=True) == pytest.approx(expected)
+
+
+def test_predict_adds_the_early_arrival_only_with_early_arcs():
+    falling = transition(NAND2, "00->11")
+    late = {("A", "fall"): 70.0, ("B", "fall"): 80.0}
+    early = {("A", "fall"): 60.0, ("B", "fall"): 20.0}
+    assert "liberty_early" not in rules.predict(NAND2, SLIDES, late, falling, SLIDE_ARRIVALS)
+    found = rules.predict(NAND2, SLIDES, late, falling, SLIDE_ARRIVALS, early)
+    assert found["liberty_early"] == pytest.approx(35.0 + 20.0)
+    assert found["liberty"] == pytest.approx(35.0 + 80.0)
+
+
 def test_liberty_sta_missing_arc_fails():
     with pytest.raises(rules.RuleError, match="no Liberty arc B"):
         rules.liberty(NAND2, {("A", "fall"): 70.0}, transition(NAND2, "00->11"),
@@ -182,3 +202,48 @@ def test_early_term_counts_the_inputs_before_k():
     arrivals = {"A1": 0.0, "A2": 0.0, "B1": 0.0}
     got = rules.aware(A21OI, entries, step, arrivals, order=["B1", "A1", "A2"])
     assert got == pytest.approx(113.0, abs=TOLERANCE)
+
+
+# arrivals in seconds from here on, since the tie band is
+NS, PS = 1e-9, 1e-12
+SECONDS = {key: value * PS for key, value in SLIDES.items()}
+
+
+@pytest.mark.parametrize("apart, groups", [
+    (0.099, [["A", "B"]]), (0.101, [["A"], ["B"]])])
+def test_tie_band_edge(apart, groups):
+    falling = transition(NAND2, "00->11")
+    arrivals = {"A": NS, "B": NS + apart * PS}
+    assert rules.arrival_groups(falling, arrivals) == groups
+
+
+@pytest.mark.parametrize("order", [["A", "B"], ["B", "A"]])
+def test_tied_inputs_take_the_whole_step(order):
+    # inside the band D(00 -> 11) stands whatever the order; just outside, B decides
+    falling = transition(NAND2, "00->11")
+    tied = {"A": NS, "B": NS + 0.05 * PS} if order[0] == "A" else {"A": NS + 0.05 * PS, "B": NS}
+    got = rules.aware(NAND2, SECONDS, falling, tied, order=order)
+    assert got == pytest.approx(max(tied.values()) + 55.3 * PS, rel=1e-12)
+    apart = {"A": NS, "B": NS + 0.2 * PS}
+    got = rules.aware(NAND2, SECONDS, falling, apart)
+    assert got == pytest.approx(max(NS + 55.3 * PS, NS + 0.2 * PS + 46.5 * PS), rel=1e-12)
+
+
+def test_three_inputs_group_the_tied_pair():
+    # B and C tied 20 ps after A, and the output falls only once all three have risen, so
+    # k* is the tied step 100 -> 111
+    falling = transition(NAND3, "000->111")
+    delays = {("000", "111"): 60.0 * PS, ("100", "111"): 40.0 * PS, ("011", "111"): 35.0 * PS}
+    arrivals = {"A": NS, "B": NS + 20 * PS, "C": NS + 20 * PS}
+    got = rules.aware(NAND3, delays, falling, arrivals, order=["A", "C", "B"])
+    assert got == pytest.approx(max(NS + 60.0 * PS, NS + 20 * PS + 40.0 * PS), rel=1e-12)
+    assert rules.deciding_group(NAND3, falling, arrivals) == (["B", "C"], NS + 20 * PS)
+
+
+def test_group_order_must_follow_the_arrivals():
+    falling = transition(NAND2, "00->11")
+    arrivals = {"A": NS, "B": NS + 20 * PS}
+    with pytest.raises(rules.RuleError, match="not by arrival"):
+        rules.arrival_groups(falling, arrivals, ["B", "A"])
+    with pytest.raises(rules.RuleError, match="not the switching set"):
+        rules.arrival_groups(falling, arrivals, ["A"])

@@ -1,4 +1,4 @@
-"""Equal arrivals give D(v0 -> v1) in every tie order, on measured tables of a21oi and o21ai."""
+"""Tied arrivals are one step in every tie order, on measured tables of a21oi and o21ai."""
 
 import itertools
 
@@ -31,14 +31,6 @@ THREE = {"sg13g2_a21oi_1": ["000->111", "111->000", "010->101", "101->010", "100
          "sg13g2_o21ai_1": ["000->111", "111->000", "010->101", "101->010", "100->011",
                             "011->100"]}
 
-# A listed miss. Where inputs switch in both directions, an input after k* can also take away
-# the path that the inputs before it opened (a21oi 010->101: A1 rising alone pulls Y down in
-# 157 ps with A2 high, but A2 falls with it and only B1 pulls down, in 197 ps). The rule
-# assumes later inputs only help, so its answer then depends on the tie order.
-MIXED = pytest.mark.xfail(strict=False, reason="mixed-direction transition: the transition-"
-                          "aware rule depends on the tie order (a listed miss)")
-
-
 def test_three_input_lists_are_every_such_transition(kit, corner):
     for name, listed in THREE.items():
         cell = load_cell(kit, corner.name, name)
@@ -49,10 +41,8 @@ def test_three_input_lists_are_every_such_transition(kit, corner):
 def cases():
     for name in CELLS:
         for step in THREE[name]:
-            v0, v1 = step.split("->")
-            mixed = len({(old, new) for old, new in zip(v0, v1)}) > 1
             for order in itertools.permutations(("A1", "A2", "B1")):
-                yield pytest.param(name, step, list(order), marks=[MIXED] if mixed else [])
+                yield name, step, list(order)
 
 
 @pytest.mark.parametrize("name, step, order", list(cases()))
@@ -84,3 +74,92 @@ def test_unequal_arrivals_in_both_orders(tables, name, early, late):
     decided = cells.deciding(cell, states)
     # the result lies between the deciding input's arrival and the last arrival plus D
     assert arrivals[order[decided - 1]] < got <= 200e-12 + max(table.values())
+
+
+def two_steps(cell, table, v0, v1, first, second, times):
+    """The rule written out for two steps: first switches at times[0], second at times[1]."""
+    middle = "".join(new if pin in first else old
+                     for pin, old, new in zip(cell.inputs, v0, v1))
+    final = cells.output(cell, v1)
+    late = times[0] + table[(v0, v1 if cells.output(cell, middle) != final else middle)]
+    if cells.output(cell, middle) == final:
+        return min(late, times[1] + table[(v0, v1)])
+    return max(late, times[1] + table[(middle, v1)])
+
+
+def apart_cases():
+    for name in CELLS:
+        for step in THREE[name]:
+            for apart in ("A1", "A2", "B1"):
+                for shift in (-200e-12, 200e-12):
+                    yield name, step, apart, shift
+
+
+@pytest.mark.parametrize("name, step, apart, shift", list(apart_cases()))
+def test_two_tied_and_one_apart(tables, name, step, apart, shift):
+    cell, table = tables[name]
+    v0, v1 = step.split("->")
+    transition = cells.Transition(v0, v1, tuple(cell.inputs))
+    tied = [pin for pin in ("A1", "A2", "B1") if pin != apart]
+    arrivals = {pin: 1e-9 for pin in tied}
+    arrivals[apart] = 1e-9 + shift
+    if shift < 0:
+        expected = two_steps(cell, table, v0, v1, [apart], tied, (1e-9 + shift, 1e-9))
+        orders = [[apart, *tied], [apart, *reversed(tied)]]
+    else:
+        expected = two_steps(cell, table, v0, v1, tied, [apart], (1e-9, 1e-9 + shift))
+        orders = [[*tied, apart], [*reversed(tied), apart]]
+    for order in orders:
+        looked = Recording(table)
+        got = rules.aware(cell, looked, transition, arrivals, order=order)
+        assert got == pytest.approx(expected, rel=1e-12), (
+            f"{name} {step}, {apart} at {shift * 1e12:+.0f} ps, order {order}: "
+            f"{(got - 1e-9) * 1e12:.2f} ps against {(expected - 1e-9) * 1e12:.2f} ps")
+
+        # no state with one of the tied pair switched and not the other
+        split = [state for key in looked.keys_read for state in key
+                 if sum(state[cell.inputs.index(pin)] != v0[cell.inputs.index(pin)]
+                        for pin in tied) == 1]
+        assert not split, f"{name} {step} read states {split} that split the tie"
+
+
+class Recording(dict):
+    """A transition table that keeps the keys the rule reads."""
+
+    def __init__(self, table):
+        super().__init__(table)
+        self.keys_read = []
+
+    def __getitem__(self, key):
+        self.keys_read.append(key)
+        return super().__getitem__(key)
+
+
+# A listed miss. Just outside the tie band the rule takes the inputs one after another again,
+# while the circuit cannot tell 0.2 ps from a tie. Where inputs switch both ways, an input
+# after k* can take away the path that the inputs before it opened, so the answer jumps (a21oi
+# 010->101: 197.1 ps tied, 157.0 ps with A1 0.2 ps ahead of A2). Such cases fail here.
+NEAR = pytest.mark.xfail(strict=False, reason="just outside the tie band the transition-aware "
+                         "rule jumps on mixed-direction transitions (a listed miss)")
+
+
+def near_cases():
+    for name in CELLS:
+        for step in THREE[name]:
+            v0, v1 = step.split("->")
+            mixed = len({(old, new) for old, new in zip(v0, v1)}) > 1
+            for order in itertools.permutations(("A1", "A2", "B1")):
+                yield pytest.param(name, step, list(order), marks=[NEAR] if mixed else [])
+
+
+@pytest.mark.parametrize("name, step, order", list(near_cases()))
+def test_arrivals_just_outside_the_band_stay_near_the_tie(tables, name, step, order):
+    cell, table = tables[name]
+    v0, v1 = step.split("->")
+    transition = cells.Transition(v0, v1, tuple(cell.inputs))
+    arrivals = {pin: 1e-9 + 0.2e-12 * position for position, pin in enumerate(order)}
+    got = rules.aware(cell, table, transition, arrivals)
+    tied = 1e-9 + table[(v0, v1)]
+    assert abs(got - tied) <= 1e-12, (
+        f"{name} {step} with {order} 0.2 ps apart: {(got - 1e-9) * 1e12:.2f} ps against "
+        f"{table[(v0, v1)] * 1e12:.2f} ps tied")

@@ -29,7 +29,7 @@ package is served under its own name.
 signoff. `make release` does the same characterisation at all six corners, one after another,
 and copies the files into the committed `lib/`. `make release-CORNER` does one corner. `make ci-rebuild` measures only the committed index, as CI does. `make study`
 runs the multiple-input switching study of the five study cells against the committed library
-and copies its summary to `doc/results/`, and `make ci-study` runs the sample of it that CI
+and writes its summary, two error histograms and one sweep plot per cell to `doc/results/`, and `make ci-study` runs the sample of it that CI
 runs. `.ci/run` is the whole CI job. `-j` (or `JOBS=N` for make) sets the number of ngspice workers,
 one per core by default.
 
@@ -75,4 +75,4 @@ name and name their run (`make paths` and `make mapping` at commit 4587fb9).
 | Index after refinement, per cell and corner | doc/results/nldm_CORNER.md | `make release` |
 | Library edge at the other corners against the typ shape | doc/results/waveform_corners.md | `make waveform-corners` |
 | Gate-driven input against the library edge | doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
-| Rule errors under multiple-input switching, five cells | doc/results/mis_typ_1p20V_25C.md, which opens with the answer | `make study` |
+| Rule errors under multiple-input switching, five cells, for setup and hold | doc/results/mis_typ_1p20V_25C.md, which opens with the answer, and its figures | `make study` |

@@ -1,24 +1,78 @@
 # Multiple-input switching at typ_1p20V_25C
 
-When the switching inputs of a transition cross 50% at the same instant and no arrival order makes the output change twice (522 points of sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_mux2_1), per-arc Liberty delays as OpenSTA adds them range from -40.1% (-107.0 ps, 000->111 fall, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A) to +469.9% (+110.3 ps, 111->000 rise, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A) of the ngspice delay, with a median of +15.3%. The STA rule on vector-transition tables ranges there from +0.0% to +469.9% (median +35.4%). Over every skew of these transitions (14202 points) the transition-aware rule ranges from -44.7% to +63.4% (median +0.00%). Where some arrival order makes the output change twice (8748 points), every rule follows a logic order that the circuit need not take, and the transition-aware rule errs from -358.7 ps to +3793.8 ps.
+When the switching inputs of a transition cross 50% at the same instant and no arrival order makes the output change twice (522 points of sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_mux2_1), per-arc Liberty delays as OpenSTA adds them for setup lie from -144.0 ps (-12.8%, 000->111 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A) to +538.3 ps (+198.6%, 101->000 rise, slew 18.6 ps, load 108.00 fF, B1 at +0.0 ps from A1) off the ngspice arrival. By percent of the ngspice delay they range from -40.1% (000->111 fall, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A) to +469.9% (111->000 rise, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A), with a median of +15.30%. Over every skew of these transitions the largest setup optimism is -144.0 ps (-12.8%, 000->111 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A). This Liberty STA column is what a sign-off flow sees. The STA rule on vector-transition tables ranges there from +0.0 ps to +633.4 ps (median +35.39%). At zero skew naive and the transition-aware rule equal ngspice by construction, because D(v0 -> v1) is measured in a transient identical to that point, and STA does too wherever D(v0 -> v1) is the largest delay it considers.
+
+For hold, the earliest per-arc Liberty arrival (the least over switching inputs of arrival plus the smallest arc) lies at the same points from -251.1 ps (-23.7%, 111->100 rise, slew 640.8 ps, load 108.00 fF, B1 at +0.0 ps from A2) to +295.5 ps (+79.6%, 111->000 rise, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A) off ngspice, with a median of -1.01%. A positive error is optimistic for hold, so a hold check can pass up to 295.5 ps of violation there. By percent it ranges from -57.6% (000->101 fall, slew 640.8 ps, load 1.00 fF, B1 at +0.0 ps from A1) to +298.1% (111->000 rise, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A). Over every skew of these transitions the most optimistic for hold is +295.5 ps (+79.6%, 111->000 rise, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A). Hazard transitions are not read for hold, because the sweep measures their last output crossing and not the first.
+
+Over every skew of these transitions (14202 points) the transition-aware rule lies from -165.8 ps (-25.5%, 001->010 rise, slew 18.6 ps, load 108.00 fF, B1 at -10.6 ps from A2) to +210.1 ps (+23.5%, 011->000 rise, slew 640.8 ps, load 108.00 fF, B1 at +523.2 ps from A2) off ngspice (median +0.00%). At 5875 of these points the inputs no longer overlap or are all tied. Where some input crosses 50% before the output settles from the one before it, leaving out the zero-skew points (8327 points), it lies from -165.8 ps (-25.5%, 001->010 rise, slew 18.6 ps, load 108.00 fF, B1 at -10.6 ps from A2) to +210.1 ps (+23.5%, 011->000 rise, slew 640.8 ps, load 108.00 fF, B1 at +523.2 ps from A2), or by percent from -44.7% (101->110 rise, slew 640.8 ps, load 1.00 fF, S at +174.7 ps from A1) to +63.4% (00->11 fall, slew 640.8 ps, load 1.00 fF, B at +69.9 ps from A), with a median of +0.05%. Nine in ten of them lie between -27.7 ps and +52.0 ps. Read for hold the upper ends are the optimistic ones.
+
+Where some arrival order makes the output change twice (8748 points), every rule follows a logic order that the circuit need not take, and the transition-aware rule errs from -362.4 ps to +3793.8 ps.
 
 Every point is an ngspice transient of its own, and each skew point starts from the
 DC operating point of its start vector. An error is the prediction minus the ngspice
 output arrival, in ps and in percent of the ngspice delay from the deciding input.
-A negative error is optimistic. The extremes in each table are picked by percent.
+A negative error is optimistic for setup and a positive one for hold. The extremes
+in each table are picked by ps, and the last column gives the least and the greatest
+error in percent. Inputs overlap where some input crosses 50% before the output
+settles from the input before it, that is before that input's arrival plus the delay
+of the first transition from the state it leaves that changes the output, and the
+part of that output slew up to its far slew threshold. The transition-aware rule
+takes inputs within 0.1 ps of each other as one step.
+
+Figures, generated by the same run:
+
+![Errors of the four rules, output rise, all five cells](mis_typ_1p20V_25C_errors_rise.png)
+
+*Errors of the four rules, output rise, all five cells.*
+
+![Errors of the four rules, output fall, all five cells](mis_typ_1p20V_25C_errors_fall.png)
+
+*Errors of the four rules, output fall, all five cells.*
+
+![sg13g2_nand3_1 000->111 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-144.05 ps); its panels are cuts at fixed skews of B from A, and the x axis is the skew of C](mis_typ_1p20V_25C_sg13g2_nand3_1.png)
+
+*sg13g2_nand3_1 000->111 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-144.05 ps); its panels are cuts at fixed skews of B from A, and the x axis is the skew of C.*
+
+![sg13g2_nor2_2 11->00 at 640.8 ps and 39.00 fF, the sweep with the largest Liberty STA optimism for setup (-105.13 ps)](mis_typ_1p20V_25C_sg13g2_nor2_2.png)
+
+*sg13g2_nor2_2 11->00 at 640.8 ps and 39.00 fF, the sweep with the largest Liberty STA optimism for setup (-105.13 ps).*
+
+![sg13g2_a21oi_1 111->100 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-102.90 ps)](mis_typ_1p20V_25C_sg13g2_a21oi_1.png)
+
+*sg13g2_a21oi_1 111->100 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-102.90 ps).*
+
+![sg13g2_o21ai_1 111->001 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-102.68 ps)](mis_typ_1p20V_25C_sg13g2_o21ai_1.png)
+
+*sg13g2_o21ai_1 111->001 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-102.68 ps).*
+
+![sg13g2_mux2_1 111->010 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-90.68 ps)](mis_typ_1p20V_25C_sg13g2_mux2_1.png)
+
+*sg13g2_mux2_1 111->010 at 640.8 ps and 108.00 fF, the sweep with the largest Liberty STA optimism for setup (-90.68 ps).*
 
 ## sg13g2_nand3_1
 
-| Rule | Output | Median error | Most optimistic | Most pessimistic |
-| --- | --- | --- | --- | --- |
-| STA | rise | +193.91% | +38.44% or +8.89 ps (111->001 rise, slew 18.6 ps, load 1.00 fF, B at -3.8 ps from A) | +4170.17% or +1891.11 ps (111->000 rise, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +1802.7 ps from A) |
-| STA | fall | +14.89% | +0.00% or +0.00 ps (000->111 fall, slew 18.6 ps, load 39.00 fF, B at +0.0 ps and C at +0.0 ps from A) | +91.21% or +127.14 ps (000->111 fall, slew 640.8 ps, load 1.00 fF, B at -1841.3 ps and C at -1841.3 ps from A) |
-| naive | rise | +142.69% | +0.00% or +0.00 ps (111->000 rise, slew 18.6 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A) | +3926.93% or +1780.80 ps (111->000 rise, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +1802.7 ps from A) |
-| naive | fall | +10.18% | +0.00% or +0.00 ps (000->111 fall, slew 18.6 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A) | +91.21% or +127.14 ps (000->111 fall, slew 640.8 ps, load 1.00 fF, B at -1841.3 ps and C at -1841.3 ps from A) |
-| transition-aware | rise | +0.00% | -9.31% or -3.50 ps (111->100 rise, slew 18.6 ps, load 1.00 fF, C at -35.2 ps from B) | +48.98% or +43.98 ps (111->000 rise, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at -112.7 ps from A) |
-| transition-aware | fall | -0.01% | -27.88% or -59.47 ps (000->111 fall, slew 640.8 ps, load 1.00 fF, B at +115.1 ps and C at +0.0 ps from A) | +18.40% or +9.57 ps (010->111 fall, slew 18.6 ps, load 1.00 fF, C at +34.7 ps from A) |
-| Liberty STA | rise | +193.91% | +38.44% or +8.89 ps (111->001 rise, slew 18.6 ps, load 1.00 fF, B at -3.8 ps from A) | +4170.17% or +1891.10 ps (111->000 rise, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +1802.7 ps from A) |
-| Liberty STA | fall | -0.10% | -40.14% or -106.99 ps (000->111 fall, slew 640.8 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A) | +18.40% or +9.57 ps (010->111 fall, slew 18.6 ps, load 1.00 fF, C at +34.7 ps from A) |
+| Rule | Output | Median error | Median where inputs overlap | Most optimistic | Most pessimistic | Range in percent |
+| --- | --- | --- | --- | --- | --- | --- |
+| STA | rise | +193.91% | +119.44% | +8.89 ps or +38.44% (111->001 rise, slew 18.6 ps, load 1.00 fF, B at -3.8 ps from A) | +5240.79 ps or +779.52% (111->000 rise, slew 640.8 ps, load 108.00 fF, B at -2617.9 ps and C at +2617.9 ps from A) | +38.44% to +4170.17% |
+| STA | fall | +14.89% | +11.24% | +0.00 ps or +0.00% (000->111 fall, slew 18.6 ps, load 39.00 fF, B at +0.0 ps and C at +0.0 ps from A), equal to ngspice by construction at zero skew | +204.99 ps or +22.20% (010->111 fall, slew 640.8 ps, load 108.00 fF, C at +1108.2 ps from A) | +0.00% to +91.21% |
+| naive | rise | +142.69% | +55.19% | +0.00 ps or +0.00% (111->000 rise, slew 18.6 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A), equal to ngspice by construction at zero skew | +4934.77 ps or +734.00% (111->000 rise, slew 640.8 ps, load 108.00 fF, B at -2617.9 ps and C at +2617.9 ps from A) | +0.00% to +3926.93% |
+| naive | fall | +10.18% | +8.28% | +0.00 ps or +0.00% (000->111 fall, slew 18.6 ps, load 1.00 fF, B at +0.0 ps and C at +0.0 ps from A), equal to ngspice by construction at zero skew | +203.69 ps or +22.03% (000->111 fall, slew 640.8 ps, load 108.00 fF, B at -1731.6 ps and C at +1731.6 ps from A) | +0.00% to +91.21% |
+| transition-aware | rise | +0.00% | +8.47% | -5.33 ps or -5.84% (111->000 rise, slew 174.0 ps, load 1.00 fF, B at -35.2 ps and C at -141.0 ps from A) | +119.29 ps or +23.42% (111->000 rise, slew 640.8 ps, load 108.00 fF, B at -163.6 ps and C at +163.6 ps from A) | -9.31% to +48.98% |
+| transition-aware | fall | -0.01% | -0.19% | -82.43 ps or -8.09% (000->111 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +192.4 ps from A) | +15.99 ps or +17.23% (010->111 fall, slew 174.0 ps, load 1.00 fF, C at +149.6 ps from A) | -27.88% to +18.40% |
+| Liberty STA | rise | +193.91% | +119.44% | +8.89 ps or +38.44% (111->001 rise, slew 18.6 ps, load 1.00 fF, B at -3.8 ps from A) | +5240.79 ps or +779.52% (111->000 rise, slew 640.8 ps, load 108.00 fF, B at -2617.9 ps and C at +2617.9 ps from A) | +38.44% to +4170.17% |
+| Liberty STA | fall | -0.10% | -0.30% | -144.05 ps or -12.77% (000->111 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A) | +15.99 ps or +17.23% (010->111 fall, slew 174.0 ps, load 1.00 fF, C at +149.6 ps from A) | -40.14% to +18.40% |
+
+Read for hold, a late prediction is the optimistic one. The Liberty row takes the
+earliest input plus its smallest arc, and the transition-aware row is the same
+prediction as above. Hazard transitions are left out, because their first output
+crossing is not measured:
+
+| Rule | Output | Median error | Most optimistic for hold | Most pessimistic for hold | Range in percent |
+| --- | --- | --- | --- | --- | --- |
+| Liberty STA, earliest arc | rise | +0.92% | +295.53 ps or +79.60% (111->000 rise, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A) | -5.33 ps or -5.84% (111->000 rise, slew 174.0 ps, load 1.00 fF, B at -35.2 ps and C at -141.0 ps from A) | -9.31% to +298.13% |
+| Liberty STA, earliest arc | fall | -150.30% | -5.38 ps or -10.50% (010->111 fall, slew 18.6 ps, load 1.00 fF, C at -12.5 ps from A) | -6193.08 ps or -640.55% (000->111 fall, slew 640.8 ps, load 108.00 fF, B at +3078.4 ps and C at -3078.4 ps from A) | -2471.79% to -1.72% |
+| transition-aware | rise | +0.00% | +119.29 ps or +23.42% (111->000 rise, slew 640.8 ps, load 108.00 fF, B at -163.6 ps and C at +163.6 ps from A) | -5.33 ps or -5.84% (111->000 rise, slew 174.0 ps, load 1.00 fF, B at -35.2 ps and C at -141.0 ps from A) | -9.31% to +48.98% |
+| transition-aware | fall | -0.01% | +15.99 ps or +17.23% (010->111 fall, slew 174.0 ps, load 1.00 fF, C at +149.6 ps from A) | -82.43 ps or -8.09% (000->111 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +192.4 ps from A) | -27.88% to +18.40% |
 
 Per transition, the least and the greatest error of each rule over all its slews,
 loads and skews, in percent. A hazard is a transition that some arrival order takes
@@ -35,20 +89,32 @@ through the final output and back, where percentages of a short delay run large:
 | 111->010 | rise | +44.9 to +1972.0 | +0.0 to +1877.6 | -4.5 to +46.5 | +44.9 to +1972.0 |
 | 111->100 | rise | +42.5 to +1558.2 | +0.0 to +1496.9 | -9.3 to +39.7 | +42.5 to +1558.2 |
 
-The largest STA pessimism is +5240.79 ps (111->000 rise, slew 640.8 ps, load 108.00 fF, B at -2617.9 ps and C at +2617.9 ps from A). The largest Liberty STA optimism is -144.05 ps (000->111 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A).
+The largest STA pessimism is +5240.79 ps (111->000 rise, slew 640.8 ps, load 108.00 fF, B at -2617.9 ps and C at +2617.9 ps from A). The largest Liberty STA optimism is -144.05 ps (000->111 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A) for setup and +295.53 ps (111->000 rise, slew 640.8 ps, load 108.00 fF, B at +0.0 ps and C at +0.0 ps from A) for hold.
 
 ## sg13g2_nor2_2
 
-| Rule | Output | Median error | Most optimistic | Most pessimistic |
-| --- | --- | --- | --- | --- |
-| STA | rise | +11.25% | +0.00% or +0.00 ps (11->00 rise, slew 18.6 ps, load 1.00 fF, B at +0.0 ps from A) | +72.91% or +61.60 ps (11->00 rise, slew 640.8 ps, load 1.00 fF, B at +1743.2 ps from A) |
-| STA | fall | +130.66% | +31.53% or +5.40 ps (00->11 fall, slew 18.6 ps, load 1.00 fF, B at +3.2 ps from A) | +2629.03% or +1777.63 ps (00->11 fall, slew 640.8 ps, load 1.00 fF, B at -1747.9 ps from A) |
-| naive | rise | +11.25% | +0.00% or +0.00 ps (11->00 rise, slew 18.6 ps, load 1.00 fF, B at +0.0 ps from A) | +72.91% or +61.60 ps (11->00 rise, slew 640.8 ps, load 1.00 fF, B at +1743.2 ps from A) |
-| naive | fall | +86.55% | +0.00% or +0.00 ps (00->11 fall, slew 18.6 ps, load 1.00 fF, B at +0.0 ps from A) | +2525.60% or +1707.69 ps (00->11 fall, slew 640.8 ps, load 1.00 fF, B at -1747.9 ps from A) |
-| transition-aware | rise | -0.02% | -29.36% or -35.11 ps (11->00 rise, slew 640.8 ps, load 1.00 fF, B at +69.7 ps from A) | +11.93% or +7.47 ps (11->00 rise, slew 174.0 ps, load 1.00 fF, B at -194.4 ps from A) |
-| transition-aware | fall | +0.00% | -5.58% or -1.33 ps (00->11 fall, slew 18.6 ps, load 1.00 fF, B at +20.1 ps from A) | +63.37% or +37.73 ps (00->11 fall, slew 640.8 ps, load 1.00 fF, B at +69.9 ps from A) |
-| Liberty STA | rise | -0.16% | -38.59% or -53.09 ps (11->00 rise, slew 640.8 ps, load 1.00 fF, B at +17.4 ps from A) | +11.93% or +7.47 ps (11->00 rise, slew 174.0 ps, load 1.00 fF, B at -194.4 ps from A) |
-| Liberty STA | fall | +130.66% | +31.53% or +5.40 ps (00->11 fall, slew 18.6 ps, load 1.00 fF, B at +3.2 ps from A) | +2629.03% or +1777.63 ps (00->11 fall, slew 640.8 ps, load 1.00 fF, B at -1747.9 ps from A) |
+| Rule | Output | Median error | Median where inputs overlap | Most optimistic | Most pessimistic | Range in percent |
+| --- | --- | --- | --- | --- | --- | --- |
+| STA | rise | +11.25% | +7.28% | +0.00 ps or +0.00% (11->00 rise, slew 18.6 ps, load 1.00 fF, B at +0.0 ps from A), equal to ngspice by construction at zero skew | +133.21 ps or +23.00% (11->00 rise, slew 640.8 ps, load 108.00 fF, B at -1244.9 ps from A) | +0.00% to +72.91% |
+| STA | fall | +130.66% | +80.63% | +5.40 ps or +31.53% (00->11 fall, slew 18.6 ps, load 1.00 fF, B at +3.2 ps from A) | +2278.00 ps or +519.48% (00->11 fall, slew 640.8 ps, load 108.00 fF, B at -2270.7 ps from A) | +31.53% to +2629.03% |
+| naive | rise | +11.25% | +7.28% | +0.00 ps or +0.00% (11->00 rise, slew 18.6 ps, load 1.00 fF, B at +0.0 ps from A), equal to ngspice by construction at zero skew | +133.21 ps or +23.00% (11->00 rise, slew 640.8 ps, load 108.00 fF, B at -1244.9 ps from A) | +0.00% to +72.91% |
+| naive | fall | +86.55% | +28.40% | +0.00 ps or +0.00% (00->11 fall, slew 18.6 ps, load 1.00 fF, B at +0.0 ps from A), equal to ngspice by construction at zero skew | +2130.74 ps or +485.90% (00->11 fall, slew 640.8 ps, load 108.00 fF, B at -2270.7 ps from A) | +0.00% to +2525.60% |
+| transition-aware | rise | -0.02% | -0.90% | -53.42 ps or -8.04% (11->00 rise, slew 640.8 ps, load 108.00 fF, B at -101.6 ps from A) | +7.47 ps or +11.93% (11->00 rise, slew 174.0 ps, load 1.00 fF, B at -194.4 ps from A) | -29.36% to +11.93% |
+| transition-aware | fall | +0.00% | +6.57% | -1.97 ps or -0.72% (00->11 fall, slew 640.8 ps, load 39.00 fF, B at +501.6 ps from A) | +58.12 ps or +14.99% (00->11 fall, slew 640.8 ps, load 108.00 fF, B at +204.4 ps from A) | -5.58% to +63.37% |
+| Liberty STA | rise | -0.16% | -1.28% | -105.13 ps or -24.07% (11->00 rise, slew 640.8 ps, load 39.00 fF, B at -21.3 ps from A) | +7.47 ps or +11.93% (11->00 rise, slew 174.0 ps, load 1.00 fF, B at -194.4 ps from A) | -38.59% to +11.93% |
+| Liberty STA | fall | +130.66% | +80.63% | +5.40 ps or +31.53% (00->11 fall, slew 18.6 ps, load 1.00 fF, B at +3.2 ps from A) | +2278.00 ps or +519.48% (00->11 fall, slew 640.8 ps, load 108.00 fF, B at -2270.7 ps from A) | +31.53% to +2629.03% |
+
+Read for hold, a late prediction is the optimistic one. The Liberty row takes the
+earliest input plus its smallest arc, and the transition-aware row is the same
+prediction as above. Hazard transitions are left out, because their first output
+crossing is not measured:
+
+| Rule | Output | Median error | Most optimistic for hold | Most pessimistic for hold | Range in percent |
+| --- | --- | --- | --- | --- | --- |
+| Liberty STA, earliest arc | rise | -97.93% | -5.47 ps or -16.13% (11->00 rise, slew 18.6 ps, load 1.00 fF, B at +9.3 ps from A) | -2584.90 ps or -413.10% (11->00 rise, slew 640.8 ps, load 108.00 fF, B at +2540.6 ps from A) | -2051.85% to -2.85% |
+| Liberty STA, earliest arc | fall | +0.00% | +139.97 ps or +46.88% (00->11 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps from A) | -1.97 ps or -0.72% (00->11 fall, slew 640.8 ps, load 39.00 fF, B at +501.6 ps from A) | -5.58% to +147.13% |
+| transition-aware | rise | -0.02% | +7.47 ps or +11.93% (11->00 rise, slew 174.0 ps, load 1.00 fF, B at -194.4 ps from A) | -53.42 ps or -8.04% (11->00 rise, slew 640.8 ps, load 108.00 fF, B at -101.6 ps from A) | -29.36% to +11.93% |
+| transition-aware | fall | +0.00% | +58.12 ps or +14.99% (00->11 fall, slew 640.8 ps, load 108.00 fF, B at +204.4 ps from A) | -1.97 ps or -0.72% (00->11 fall, slew 640.8 ps, load 39.00 fF, B at +501.6 ps from A) | -5.58% to +63.37% |
 
 Per transition, the least and the greatest error of each rule over all its slews,
 loads and skews, in percent. A hazard is a transition that some arrival order takes
@@ -59,20 +125,32 @@ through the final output and back, where percentages of a short delay run large:
 | 00->11 | fall | +31.5 to +2629.0 | +0.0 to +2525.6 | -5.6 to +63.4 | +31.5 to +2629.0 |
 | 11->00 | rise | +0.0 to +72.9 | +0.0 to +72.9 | -29.4 to +11.9 | -38.6 to +11.9 |
 
-The largest STA pessimism is +2278.00 ps (00->11 fall, slew 640.8 ps, load 108.00 fF, B at -2270.7 ps from A). The largest Liberty STA optimism is -105.13 ps (11->00 rise, slew 640.8 ps, load 39.00 fF, B at -21.3 ps from A).
+The largest STA pessimism is +2278.00 ps (00->11 fall, slew 640.8 ps, load 108.00 fF, B at -2270.7 ps from A). The largest Liberty STA optimism is -105.13 ps (11->00 rise, slew 640.8 ps, load 39.00 fF, B at -21.3 ps from A) for setup and +139.97 ps (00->11 fall, slew 640.8 ps, load 108.00 fF, B at +0.0 ps from A) for hold.
 
 ## sg13g2_a21oi_1
 
-| Rule | Output | Median error | Most optimistic | Most pessimistic |
-| --- | --- | --- | --- | --- |
-| STA | rise | +45.90% | +0.00% or +0.00 ps (111->100 rise, slew 18.6 ps, load 39.00 fF, B1 at +0.0 ps from A2) | +2661.60% or +3742.78 ps (101->010 rise, slew 640.8 ps, load 1.00 fF, A2 at +1834.3 ps and B1 at -1834.3 ps from A1) |
-| STA | fall | +159.84% | +0.00% or +0.00 ps (000->110 fall, slew 18.6 ps, load 1.00 fF, A2 at +0.0 ps from A1) | +4415.78% or +3808.14 ps (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at +1834.7 ps and B1 at -1834.7 ps from A1) |
-| naive | rise | +14.80% | -31.00% or -14.74 ps (001->100 rise, slew 18.6 ps, load 1.00 fF, B1 at +122.5 ps from A1) | +2622.18% or +3687.35 ps (101->010 rise, slew 640.8 ps, load 1.00 fF, A2 at +1834.3 ps and B1 at -1834.3 ps from A1) |
-| naive | fall | +61.69% | -22.63% or -19.88 ps (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at -1032.0 ps and B1 at +1834.7 ps from A1) | +4233.73% or +3651.14 ps (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at +1834.7 ps and B1 at -1834.7 ps from A1) |
-| transition-aware | rise | +0.00% | -26.70% or -39.29 ps (111->010 rise, slew 640.8 ps, load 1.00 fF, B1 at +72.5 ps from A1) | +2155.28% or +645.57 ps (011->100 rise, slew 18.6 ps, load 108.00 fF, A2 at +264.9 ps and B1 at -1059.8 ps from A1) |
-| transition-aware | fall | +0.00% | -28.39% or -69.76 ps (100->011 fall, slew 18.6 ps, load 108.00 fF, A2 at -48.4 ps and B1 at -48.4 ps from A1) | +1213.08% or +1776.51 ps (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at +1834.7 ps and B1 at +1834.7 ps from A1) |
-| Liberty STA | rise | +30.23% | -31.65% or -65.13 ps (111->100 rise, slew 640.8 ps, load 1.00 fF, B1 at +18.3 ps from A2) | +2619.02% or +3682.90 ps (101->010 rise, slew 640.8 ps, load 1.00 fF, A2 at +1834.3 ps and B1 at -1834.3 ps from A1) |
-| Liberty STA | fall | +139.59% | -32.13% or -69.31 ps (000->110 fall, slew 640.8 ps, load 1.00 fF, A2 at -18.3 ps from A1) | +4334.77% or +3738.28 ps (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at +1834.7 ps and B1 at -1834.7 ps from A1) |
+| Rule | Output | Median error | Median where inputs overlap | Most optimistic | Most pessimistic | Range in percent |
+| --- | --- | --- | --- | --- | --- | --- |
+| STA | rise | +45.77% | +39.19% | +0.00 ps or +0.00% (111->100 rise, slew 18.6 ps, load 39.00 fF, B1 at +0.0 ps from A2), equal to ngspice by construction at zero skew | +6208.26 ps or +638.84% (101->010 rise, slew 640.8 ps, load 108.00 fF, A2 at +3059.7 ps and B1 at -3059.7 ps from A1) | +0.00% to +2661.60% |
+| STA | fall | +157.92% | +101.05% | +0.00 ps or +0.00% (000->110 fall, slew 18.6 ps, load 1.00 fF, A2 at +0.0 ps from A1), equal to ngspice by construction at zero skew | +5906.56 ps or +968.25% (000->111 fall, slew 640.8 ps, load 108.00 fF, A2 at +2811.3 ps and B1 at -2811.3 ps from A1) | +0.00% to +4415.78% |
+| naive | rise | +14.78% | +10.93% | -45.31 ps or -21.22% (011->100 rise, slew 640.8 ps, load 1.00 fF, A2 at +1834.3 ps and B1 at +1834.3 ps from A1) | +6187.78 ps or +636.74% (101->010 rise, slew 640.8 ps, load 108.00 fF, A2 at +3059.7 ps and B1 at -3059.7 ps from A1) | -31.00% to +2622.18% |
+| naive | fall | +60.04% | +26.26% | -19.88 ps or -22.63% (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at -1032.0 ps and B1 at +1834.7 ps from A1) | +5619.23 ps or +919.37% (100->011 fall, slew 640.8 ps, load 108.00 fF, A2 at +2811.3 ps and B1 at -2811.3 ps from A1) | -22.63% to +4233.73% |
+| transition-aware | rise | +0.00% | +0.00% | -357.16 ps or -27.11% (011->100 rise, slew 640.8 ps, load 108.00 fF, A2 at +0.0 ps and B1 at -764.9 ps from A1) | +3793.80 ps or +395.13% (011->100 rise, slew 640.8 ps, load 108.00 fF, A2 at +764.9 ps and B1 at -3059.7 ps from A1) | -39.43% to +2155.28% |
+| transition-aware | fall | +0.00% | +0.35% | -362.40 ps or -31.89% (100->011 fall, slew 640.8 ps, load 108.00 fF, A2 at -702.8 ps and B1 at +0.0 ps from A1) | +3350.66 ps or +432.99% (100->011 fall, slew 640.8 ps, load 108.00 fF, A2 at -2811.3 ps and B1 at +702.8 ps from A1) | -32.42% to +1212.20% |
+| Liberty STA | rise | +30.19% | +26.89% | -102.90 ps or -9.85% (111->100 rise, slew 640.8 ps, load 108.00 fF, B1 at -30.6 ps from A2) | +6076.93 ps or +625.33% (101->010 rise, slew 640.8 ps, load 108.00 fF, A2 at +3059.7 ps and B1 at -3059.7 ps from A1) | -31.65% to +2619.02% |
+| Liberty STA | fall | +136.38% | +86.72% | -101.25 ps or -11.51% (000->110 fall, slew 640.8 ps, load 108.00 fF, A2 at +28.1 ps from A1) | +5786.43 ps or +948.56% (000->111 fall, slew 640.8 ps, load 108.00 fF, A2 at +2811.3 ps and B1 at -2811.3 ps from A1) | -32.13% to +4334.77% |
+
+Read for hold, a late prediction is the optimistic one. The Liberty row takes the
+earliest input plus its smallest arc, and the transition-aware row is the same
+prediction as above. Hazard transitions are left out, because their first output
+crossing is not measured:
+
+| Rule | Output | Median error | Most optimistic for hold | Most pessimistic for hold | Range in percent |
+| --- | --- | --- | --- | --- | --- |
+| Liberty STA, earliest arc | rise | -47.01% | +240.99 ps or +35.53% (110->000 rise, slew 640.8 ps, load 108.00 fF, A2 at +0.0 ps from A1) | -5999.67 ps or -741.05% (111->000 rise, slew 640.8 ps, load 108.00 fF, A2 at -3059.7 ps and B1 at +3059.7 ps from A1) | -3768.12% to +64.36% |
+| Liberty STA, earliest arc | fall | -0.62% | +187.84 ps or +35.26% (100->111 fall, slew 640.8 ps, load 108.00 fF, B1 at +110.5 ps from A2) | -2843.66 ps or -352.72% (000->110 fall, slew 640.8 ps, load 108.00 fF, A2 at -2811.3 ps from A1) | -3611.16% to +80.28% |
+| transition-aware | rise | +0.00% | +154.26 ps or +17.06% (111->000 rise, slew 640.8 ps, load 108.00 fF, A2 at -191.2 ps and B1 at -191.2 ps from A1) | -165.80 ps or -25.51% (001->010 rise, slew 18.6 ps, load 108.00 fF, B1 at -10.6 ps from A2) | -26.70% to +42.66% |
+| transition-aware | fall | +0.00% | +113.57 ps or +18.82% (100->111 fall, slew 640.8 ps, load 108.00 fF, B1 at +248.6 ps from A2) | -62.52 ps or -7.41% (000->110 fall, slew 640.8 ps, load 108.00 fF, A2 at +112.5 ps from A1) | -22.51% to +39.74% |
 
 Per transition, the least and the greatest error of each rule over all its slews,
 loads and skews, in percent. A hazard is a transition that some arrival order takes
@@ -84,15 +162,15 @@ through the final output and back, where percentages of a short delay run large:
 | 000->101 | fall | +0.0 to +2254.1 | -0.5 to +2097.1 | -6.4 to +2.0 | -0.4 to +2163.8 |
 | 000->110 | fall | +0.0 to +53.6 | +0.0 to +53.6 | -22.5 to +5.2 | -32.1 to +5.2 |
 | 000->111 | fall | +23.3 to +4379.4 | +0.0 to +4203.1 | -21.3 to +39.7 | +21.4 to +4299.1 |
-| 001->010 | rise | +3.9 to +2039.1 | -5.9 to +1924.1 | -25.5 to +6.2 | +1.2 to +1976.6 |
-| 001->100 | rise | +2.1 to +1975.0 | -31.0 to +1904.1 | -25.3 to +44.9 | -0.0 to +1926.0 |
+| 001->010 | rise | +3.9 to +2039.1 | -5.9 to +1924.1 | -25.5 to +5.6 | +1.2 to +1976.6 |
+| 001->100 | rise | +2.1 to +1975.0 | -31.0 to +1904.1 | -25.3 to +42.7 | -0.0 to +1926.0 |
 | 010->001 | fall | +0.2 to +2288.3 | -1.0 to +2127.3 | -0.0 to +1.1 | +0.2 to +2207.3 |
-| 010->101 | fall, hazard | +0.0 to +4415.8 | -22.6 to +4233.7 | -27.4 to +1213.1 | +0.0 to +4334.8 |
+| 010->101 | fall, hazard | +0.0 to +4415.8 | -22.6 to +4233.7 | -28.6 to +111.5 | +0.0 to +4334.8 |
 | 010->111 | fall | +35.1 to +2273.2 | +0.0 to +2067.8 | -5.4 to +38.6 | +28.6 to +2182.2 |
 | 011->000 | rise | +28.0 to +1800.1 | +0.0 to +1696.9 | -6.9 to +22.9 | +11.7 to +1744.6 |
-| 011->100 | rise, hazard | +0.2 to +2168.6 | -21.2 to +2107.5 | -23.4 to +2155.3 | -27.5 to +2155.3 |
+| 011->100 | rise, hazard | +0.2 to +2168.6 | -21.2 to +2107.5 | -39.4 to +2155.3 | -27.5 to +2155.3 |
 | 100->001 | fall | +0.2 to +2218.8 | -6.2 to +2059.8 | -0.0 to +8.5 | +0.2 to +2129.8 |
-| 100->011 | fall, hazard | +0.1 to +4312.1 | -7.0 to +4148.8 | -28.4 to +1212.2 | -0.0 to +4233.0 |
+| 100->011 | fall, hazard | +0.1 to +4312.1 | -7.0 to +4148.8 | -32.4 to +1212.2 | -0.0 to +4233.0 |
 | 100->111 | fall | +28.4 to +2233.5 | +0.0 to +2049.5 | -2.8 to +37.6 | +26.5 to +2154.4 |
 | 101->000 | rise | +27.1 to +1313.5 | +0.0 to +1268.8 | -13.2 to +22.4 | +10.2 to +1280.1 |
 | 101->010 | rise, hazard | +1.0 to +2661.6 | -8.3 to +2622.2 | -26.7 to +1420.7 | -19.0 to +2619.0 |
@@ -101,22 +179,34 @@ through the final output and back, where percentages of a short delay run large:
 | 111->010 | rise | +0.4 to +99.2 | +0.0 to +62.0 | -26.7 to +17.5 | -23.5 to +30.4 |
 | 111->100 | rise | +0.0 to +52.7 | +0.0 to +52.7 | -24.1 to +14.3 | -31.7 to +14.3 |
 
-The largest STA pessimism is +6208.26 ps (101->010 rise, slew 640.8 ps, load 108.00 fF, A2 at +3059.7 ps and B1 at -3059.7 ps from A1). The largest Liberty STA optimism is -102.90 ps (111->100 rise, slew 640.8 ps, load 108.00 fF, B1 at -30.6 ps from A2).
+The largest STA pessimism is +6208.26 ps (101->010 rise, slew 640.8 ps, load 108.00 fF, A2 at +3059.7 ps and B1 at -3059.7 ps from A1). The largest Liberty STA optimism is -102.90 ps (111->100 rise, slew 640.8 ps, load 108.00 fF, B1 at -30.6 ps from A2) for setup and +240.99 ps (110->000 rise, slew 640.8 ps, load 108.00 fF, A2 at +0.0 ps from A1) for hold.
 
-At 135 points (010->101, 011->100, 100->011, 101->010) the output settled before its deciding input crossed 50%, because an earlier input switching the other way pulled it there first. Their percentages are of the delay from the first input.
+At 80 points (011->100, 100->011, 101->010) the output settled before its deciding input crossed 50%, because an earlier input switching the other way pulled it there first. Their percentages are of the delay from the first input.
 
 ## sg13g2_o21ai_1
 
-| Rule | Output | Median error | Most optimistic | Most pessimistic |
-| --- | --- | --- | --- | --- |
-| STA | rise | +170.71% | +0.00% or +0.00 ps (111->001 rise, slew 18.6 ps, load 1.00 fF, A2 at +0.0 ps from A1) | +3835.87% or +3914.03 ps (011->100 rise, slew 640.8 ps, load 1.00 fF, A2 at +1876.0 ps and B1 at -1876.0 ps from A1) |
-| STA | fall | +46.09% | +0.00% or +0.00 ps (000->101 fall, slew 18.6 ps, load 1.00 fF, B1 at +0.0 ps from A1) | +27715.48% or +550.43 ps (100->011 fall, slew 640.8 ps, load 39.00 fF, A2 at +0.0 ps and B1 at -574.7 ps from A1) |
-| naive | rise | +56.51% | -24.79% or -26.15 ps (011->100 rise, slew 640.8 ps, load 1.00 fF, A2 at -1876.0 ps and B1 at +1876.0 ps from A1) | +3654.92% or +3729.39 ps (011->100 rise, slew 640.8 ps, load 1.00 fF, A2 at +1876.0 ps and B1 at -1876.0 ps from A1) |
-| naive | fall | +18.34% | -33.27% or -13.73 ps (110->101 fall, slew 18.6 ps, load 1.00 fF, B1 at +108.9 ps from A2) | +26593.37% or +528.14 ps (100->011 fall, slew 640.8 ps, load 39.00 fF, A2 at +0.0 ps and B1 at -574.7 ps from A1) |
-| transition-aware | rise | +0.00% | -25.38% or -92.20 ps (101->010 rise, slew 18.6 ps, load 108.00 fF, A2 at +78.8 ps and B1 at +0.0 ps from A1) | +1051.58% or +1916.89 ps (011->100 rise, slew 640.8 ps, load 1.00 fF, A2 at -1876.0 ps and B1 at +117.3 ps from A1) |
-| transition-aware | fall | +0.00% | -41.49% or -68.28 ps (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at +0.0 ps and B1 at -113.6 ps from A1) | +21345.89% or +423.93 ps (100->011 fall, slew 640.8 ps, load 39.00 fF, A2 at +0.0 ps and B1 at -574.7 ps from A1) |
-| Liberty STA | rise | +153.08% | -30.79% or -81.28 ps (111->001 rise, slew 640.8 ps, load 1.00 fF, A2 at +0.0 ps from A1) | +3755.82% or +3832.34 ps (011->100 rise, slew 640.8 ps, load 1.00 fF, A2 at +1876.0 ps and B1 at -1876.0 ps from A1) |
-| Liberty STA | fall | +31.42% | -32.51% or -64.45 ps (000->101 fall, slew 640.8 ps, load 1.00 fF, B1 at +18.2 ps from A1) | +22015.76% or +437.23 ps (100->011 fall, slew 640.8 ps, load 39.00 fF, A2 at +0.0 ps and B1 at -574.7 ps from A1) |
+| Rule | Output | Median error | Median where inputs overlap | Most optimistic | Most pessimistic | Range in percent |
+| --- | --- | --- | --- | --- | --- | --- |
+| STA | rise | +168.52% | +114.98% | +0.00 ps or +0.00% (111->001 rise, slew 18.6 ps, load 1.00 fF, A2 at +0.0 ps from A1), equal to ngspice by construction at zero skew | +6999.72 ps or +946.05% (111->000 rise, slew 640.8 ps, load 108.00 fF, A2 at +3269.9 ps and B1 at -3269.9 ps from A1) | +0.00% to +3835.87% |
+| STA | fall | +45.79% | +37.30% | +0.00 ps or +0.00% (000->101 fall, slew 18.6 ps, load 1.00 fF, B1 at +0.0 ps from A1), equal to ngspice by construction at zero skew | +5675.60 ps or +725.47% (010->101 fall, slew 640.8 ps, load 108.00 fF, A2 at +2793.9 ps and B1 at -2793.9 ps from A1) | +0.00% to +3843.01% |
+| naive | rise | +54.95% | +24.70% | -26.15 ps or -24.79% (011->100 rise, slew 640.8 ps, load 1.00 fF, A2 at -1876.0 ps and B1 at +1876.0 ps from A1) | +6534.89 ps or +880.82% (101->010 rise, slew 640.8 ps, load 108.00 fF, A2 at +3269.9 ps and B1 at -3269.9 ps from A1) | -24.79% to +3654.92% |
+| naive | fall | +18.34% | +13.13% | -46.37 ps or -22.48% (010->101 fall, slew 640.8 ps, load 1.00 fF, A2 at -1816.9 ps and B1 at +0.0 ps from A1) | +5668.02 ps or +724.50% (010->101 fall, slew 640.8 ps, load 108.00 fF, A2 at +2793.9 ps and B1 at -2793.9 ps from A1) | -33.27% to +3840.52% |
+| transition-aware | rise | +0.00% | +0.17% | -289.01 ps or -21.42% (101->010 rise, slew 640.8 ps, load 108.00 fF, A2 at +817.5 ps and B1 at +817.5 ps from A1) | +3717.34 ps or +334.32% (011->100 rise, slew 640.8 ps, load 108.00 fF, A2 at -3269.9 ps and B1 at +817.5 ps from A1) | -31.34% to +1051.58% |
+| transition-aware | fall | +0.00% | -0.01% | -358.73 ps or -31.44% (010->101 fall, slew 640.8 ps, load 108.00 fF, A2 at +0.0 ps and B1 at -698.5 ps from A1) | +3446.41 ps or +433.72% (100->011 fall, slew 640.8 ps, load 108.00 fF, A2 at +698.5 ps and B1 at -2793.9 ps from A1) | -41.49% to +1936.05% |
+| Liberty STA | rise | +151.13% | +103.14% | -102.68 ps or -8.69% (111->001 rise, slew 640.8 ps, load 108.00 fF, A2 at -32.7 ps from A1) | +6911.82 ps or +934.17% (111->000 rise, slew 640.8 ps, load 108.00 fF, A2 at +3269.9 ps and B1 at -3269.9 ps from A1) | -30.79% to +3755.82% |
+| Liberty STA | fall | +31.29% | +26.04% | -99.35 ps or -11.47% (000->101 fall, slew 640.8 ps, load 108.00 fF, B1 at -27.9 ps from A1) | +5554.12 ps or +709.94% (010->101 fall, slew 640.8 ps, load 108.00 fF, A2 at +2793.9 ps and B1 at -2793.9 ps from A1) | -32.51% to +3790.31% |
+
+Read for hold, a late prediction is the optimistic one. The Liberty row takes the
+earliest input plus its smallest arc, and the transition-aware row is the same
+prediction as above. Hazard transitions are left out, because their first output
+crossing is not measured:
+
+| Rule | Output | Median error | Most optimistic for hold | Most pessimistic for hold | Range in percent |
+| --- | --- | --- | --- | --- | --- |
+| Liberty STA, earliest arc | rise | -0.44% | +283.13 ps or +38.05% (101->000 rise, slew 640.8 ps, load 108.00 fF, B1 at +287.3 ps from A1) | -3321.31 ps or -298.70% (111->001 rise, slew 640.8 ps, load 108.00 fF, A2 at +3269.9 ps from A1) | -2900.22% to +70.16% |
+| Liberty STA, earliest arc | fall | -51.44% | +192.83 ps or +34.69% (001->111 fall, slew 640.8 ps, load 108.00 fF, A2 at +0.0 ps from A1) | -5526.27 ps or -804.34% (000->111 fall, slew 640.8 ps, load 108.00 fF, A2 at -2793.9 ps and B1 at +2793.9 ps from A1) | -4109.63% to +68.51% |
+| transition-aware | rise | +0.00% | +210.11 ps or +23.49% (011->000 rise, slew 640.8 ps, load 108.00 fF, B1 at +523.2 ps from A2) | -69.35 ps or -6.09% (111->001 rise, slew 640.8 ps, load 108.00 fF, A2 at -130.8 ps from A1) | -19.80% to +42.89% |
+| transition-aware | fall | +0.00% | +107.87 ps or +13.95% (000->111 fall, slew 640.8 ps, load 108.00 fF, A2 at +174.6 ps and B1 at +0.0 ps from A1) | -110.45 ps or -23.51% (110->011 fall, slew 18.6 ps, load 108.00 fF, B1 at -7.8 ps from A1) | -28.74% to +48.64% |
 
 Per transition, the least and the greatest error of each rule over all its slews,
 loads and skews, in percent. A hazard is a transition that some arrival order takes
@@ -133,34 +223,46 @@ through the final output and back, where percentages of a short delay run large:
 | 011->000 | rise | +28.6 to +1996.7 | +0.0 to +1797.2 | -11.2 to +30.2 | +22.4 to +1916.6 |
 | 011->100 | rise, hazard | +0.0 to +3835.9 | -24.8 to +3654.9 | -23.9 to +1051.6 | +0.0 to +3755.8 |
 | 011->110 | rise | +0.3 to +1997.3 | -0.7 to +1838.5 | -0.0 to +0.9 | +0.3 to +1917.6 |
-| 100->011 | fall, hazard | +1.4 to +27715.5 | -7.2 to +26593.4 | -22.9 to +21345.9 | -17.3 to +22015.8 |
+| 100->011 | fall, hazard | +1.4 to +1814.0 | -7.2 to +1760.3 | -30.9 to +1426.4 | -17.3 to +1753.8 |
 | 100->111 | fall | +23.9 to +1368.8 | +0.0 to +1326.5 | -15.6 to +21.1 | +7.8 to +1330.9 |
 | 101->000 | rise | +22.9 to +1921.1 | +0.0 to +1745.8 | -9.3 to +33.4 | +21.8 to +1844.4 |
-| 101->010 | rise, hazard | +0.2 to +3692.9 | -6.2 to +3535.1 | -25.4 to +982.7 | +0.2 to +3615.8 |
+| 101->010 | rise, hazard | +0.2 to +3692.9 | -6.2 to +3535.1 | -31.3 to +37.3 | +0.2 to +3615.8 |
 | 101->110 | rise | +0.3 to +1920.5 | -7.0 to +1766.1 | -0.0 to +12.3 | +0.3 to +1843.4 |
-| 110->011 | fall | +5.0 to +2203.9 | -3.0 to +2075.9 | -23.5 to +3.1 | +1.6 to +2131.4 |
-| 110->101 | fall | +2.6 to +2136.8 | -33.3 to +2062.4 | -23.2 to +50.0 | +0.0 to +2079.1 |
+| 110->011 | fall | +5.0 to +2203.9 | -3.0 to +2075.9 | -23.5 to +2.7 | +1.6 to +2131.4 |
+| 110->101 | fall | +2.6 to +2136.8 | -33.3 to +2062.4 | -23.2 to +48.6 | +0.0 to +2079.1 |
 | 111->000 | rise | +27.5 to +3811.1 | +0.0 to +3637.0 | -19.4 to +42.9 | +23.2 to +3731.6 |
 | 111->001 | rise | +0.0 to +50.0 | +0.0 to +50.0 | -19.8 to +7.3 | -30.8 to +7.3 |
 | 111->010 | rise | +0.2 to +1984.1 | -0.6 to +1826.8 | -1.0 to +0.2 | +0.2 to +1904.9 |
 | 111->100 | rise | +0.0 to +1983.5 | -1.0 to +1828.1 | -9.2 to +3.5 | +0.0 to +1903.9 |
 
-The largest STA pessimism is +6999.72 ps (111->000 rise, slew 640.8 ps, load 108.00 fF, A2 at +3269.9 ps and B1 at -3269.9 ps from A1). The largest Liberty STA optimism is -102.68 ps (111->001 rise, slew 640.8 ps, load 108.00 fF, A2 at -32.7 ps from A1).
+The largest STA pessimism is +6999.72 ps (111->000 rise, slew 640.8 ps, load 108.00 fF, A2 at +3269.9 ps and B1 at -3269.9 ps from A1). The largest Liberty STA optimism is -102.68 ps (111->001 rise, slew 640.8 ps, load 108.00 fF, A2 at -32.7 ps from A1) for setup and +283.13 ps (101->000 rise, slew 640.8 ps, load 108.00 fF, B1 at +287.3 ps from A1) for hold.
 
-At 136 points (010->101, 011->100, 100->011, 101->010) the output settled before its deciding input crossed 50%, because an earlier input switching the other way pulled it there first. Their percentages are of the delay from the first input.
+At 83 points (010->101, 011->100, 100->011) the output settled before its deciding input crossed 50%, because an earlier input switching the other way pulled it there first. Their percentages are of the delay from the first input.
 
 ## sg13g2_mux2_1
 
-| Rule | Output | Median error | Most optimistic | Most pessimistic |
-| --- | --- | --- | --- | --- |
-| STA | rise | +51.95% | +0.00% or +0.00 ps (000->011 rise, slew 640.8 ps, load 1.00 fF, S at +0.0 ps from A1) | +8694.64% or +411.67 ps (001->110 rise, slew 18.6 ps, load 108.00 fF, A1 at -379.1 ps and S at -42.1 ps from A0) |
-| STA | fall | +43.67% | +0.00% or +0.00 ps (110->101 fall, slew 174.0 ps, load 1.00 fF, S at +0.0 ps from A1) | +14546.33% or +383.89 ps (111->000 fall, slew 18.6 ps, load 108.00 fF, A1 at -357.4 ps and S at -39.7 ps from A0) |
-| naive | rise | +26.75% | -16.95% or -13.13 ps (010->100 rise, slew 18.6 ps, load 1.00 fF, A1 at -163.0 ps from A0) | +8587.16% or +406.58 ps (001->110 rise, slew 18.6 ps, load 108.00 fF, A1 at -379.1 ps and S at -42.1 ps from A0) |
-| naive | fall | +24.96% | -17.71% or -18.50 ps (011->101 fall, slew 18.6 ps, load 1.00 fF, A1 at +203.2 ps from A0) | +13243.35% or +349.51 ps (111->000 fall, slew 18.6 ps, load 108.00 fF, A1 at -357.4 ps and S at -39.7 ps from A0) |
-| transition-aware | rise | +0.07% | -44.72% or -159.20 ps (101->110 rise, slew 640.8 ps, load 1.00 fF, S at +174.7 ps from A1) | +7931.67% or +375.54 ps (001->110 rise, slew 18.6 ps, load 108.00 fF, A1 at -379.1 ps and S at -42.1 ps from A0) |
-| transition-aware | fall | +0.03% | -38.18% or -144.12 ps (100->001 fall, slew 640.8 ps, load 1.00 fF, S at +178.7 ps from A0) | +13731.96% or +362.40 ps (111->000 fall, slew 18.6 ps, load 108.00 fF, A1 at -357.4 ps and S at -39.7 ps from A0) |
-| Liberty STA | rise | +25.69% | -26.13% or -76.00 ps (000->011 rise, slew 640.8 ps, load 1.00 fF, S at -19.4 ps from A1) | +7963.95% or +377.07 ps (001->110 rise, slew 18.6 ps, load 108.00 fF, A1 at -379.1 ps and S at -42.1 ps from A0) |
-| Liberty STA | fall | +21.23% | -24.56% or -83.20 ps (110->101 fall, slew 640.8 ps, load 1.00 fF, S at +0.0 ps from A1) | +13731.95% or +362.40 ps (111->000 fall, slew 18.6 ps, load 108.00 fF, A1 at -357.4 ps and S at -39.7 ps from A0) |
+| Rule | Output | Median error | Median where inputs overlap | Most optimistic | Most pessimistic | Range in percent |
+| --- | --- | --- | --- | --- | --- | --- |
+| STA | rise | +51.95% | +43.90% | +0.00 ps or +0.00% (000->011 rise, slew 640.8 ps, load 1.00 fF, S at +0.0 ps from A1), equal to ngspice by construction at zero skew | +4901.95 ps or +919.32% (001->110 rise, slew 640.8 ps, load 108.00 fF, A1 at -2405.9 ps and S at +2405.9 ps from A0) | +0.00% to +8694.64% |
+| STA | fall | +43.67% | +35.57% | +0.00 ps or +0.00% (110->101 fall, slew 174.0 ps, load 1.00 fF, S at +0.0 ps from A1), equal to ngspice by construction at zero skew | +4894.95 ps or +933.60% (111->000 fall, slew 640.8 ps, load 108.00 fF, A1 at -2400.6 ps and S at +2400.6 ps from A0) | +0.00% to +14546.33% |
+| naive | rise | +26.75% | +17.99% | -33.31 ps or -15.55% (000->111 rise, slew 640.8 ps, load 1.00 fF, A1 at +0.0 ps and S at -121.3 ps from A0) | +4864.09 ps or +912.22% (001->110 rise, slew 640.8 ps, load 108.00 fF, A1 at -2405.9 ps and S at +2405.9 ps from A0) | -16.95% to +8587.16% |
+| naive | fall | +24.96% | +17.53% | -34.90 ps or -14.21% (111->000 fall, slew 640.8 ps, load 1.00 fF, A1 at +0.0 ps and S at -124.1 ps from A0) | +4794.64 ps or +914.47% (111->000 fall, slew 640.8 ps, load 108.00 fF, A1 at -2400.6 ps and S at +2400.6 ps from A0) | -17.71% to +13243.35% |
+| transition-aware | rise | +0.07% | +0.54% | -177.59 ps or -24.98% (001->110 rise, slew 640.8 ps, load 108.00 fF, A1 at -150.4 ps and S at +0.0 ps from A0) | +2403.13 ps or +450.69% (001->110 rise, slew 640.8 ps, load 108.00 fF, A1 at -2405.9 ps and S at -150.4 ps from A0) | -44.72% to +7931.67% |
+| transition-aware | fall | +0.03% | +0.83% | -178.74 ps or -25.43% (110->001 fall, slew 640.8 ps, load 108.00 fF, A1 at +150.0 ps and S at +150.0 ps from A0) | +2408.72 ps or +459.41% (111->000 fall, slew 640.8 ps, load 108.00 fF, A1 at -2400.6 ps and S at -150.0 ps from A0) | -38.18% to +13731.96% |
+| Liberty STA | rise | +25.69% | +20.39% | -87.51 ps or -14.04% (000->011 rise, slew 640.8 ps, load 108.00 fF, S at +0.0 ps from A1) | +4814.44 ps or +902.90% (001->110 rise, slew 640.8 ps, load 108.00 fF, A1 at -2405.9 ps and S at +2405.9 ps from A0) | -26.13% to +7963.95% |
+| Liberty STA | fall | +21.23% | +15.85% | -90.68 ps or -14.94% (111->010 fall, slew 640.8 ps, load 108.00 fF, S at +24.0 ps from A0) | +4793.27 ps or +914.21% (111->000 fall, slew 640.8 ps, load 108.00 fF, A1 at -2400.6 ps and S at +2400.6 ps from A0) | -24.56% to +13731.95% |
+
+Read for hold, a late prediction is the optimistic one. The Liberty row takes the
+earliest input plus its smallest arc, and the transition-aware row is the same
+prediction as above. Hazard transitions are left out, because their first output
+crossing is not measured:
+
+| Rule | Output | Median error | Most optimistic for hold | Most pessimistic for hold | Range in percent |
+| --- | --- | --- | --- | --- | --- |
+| Liberty STA, earliest arc | rise | -8.86% | +70.31 ps or +26.13% (010->111 rise, slew 640.8 ps, load 39.00 fF, S at +0.0 ps from A0) | -2408.71 ps or -451.66% (000->011 rise, slew 640.8 ps, load 108.00 fF, S at +2405.9 ps from A1) | -990.12% to +46.33% |
+| Liberty STA, earliest arc | fall | -8.24% | +77.16 ps or +26.42% (011->000 fall, slew 640.8 ps, load 39.00 fF, S at +21.7 ps from A1) | -2413.33 ps or -460.30% (110->101 fall, slew 640.8 ps, load 108.00 fF, S at -2400.6 ps from A1) | -859.05% to +48.63% |
+| transition-aware | rise | +0.00% | +41.26 ps or +13.84% (010->111 rise, slew 640.8 ps, load 39.00 fF, S at +84.8 ps from A0) | -159.20 ps or -44.72% (101->110 rise, slew 640.8 ps, load 1.00 fF, S at +174.7 ps from A1) | -44.72% to +23.24% |
+| transition-aware | fall | +0.01% | +54.96 ps or +11.51% (011->000 fall, slew 640.8 ps, load 108.00 fF, S at +96.0 ps from A1) | -144.12 ps or -38.18% (100->001 fall, slew 640.8 ps, load 1.00 fF, S at +178.7 ps from A0) | -38.18% to +22.64% |
 
 Per transition, the least and the greatest error of each rule over all its slews,
 loads and skews, in percent. A hazard is a transition that some arrival order takes
@@ -177,10 +279,10 @@ through the final output and back, where percentages of a short delay run large:
 | 010->100 | rise | +9.0 to +1030.9 | -16.9 to +972.8 | -0.0 to +20.3 | -0.0 to +987.3 |
 | 010->111 | rise | +12.8 to +1039.5 | -0.3 to +956.4 | -3.8 to +23.2 | +8.3 to +1001.6 |
 | 011->000 | fall | +11.7 to +896.0 | -2.3 to +818.1 | -5.8 to +22.6 | +6.6 to +860.4 |
-| 011->101 | fall | +8.0 to +892.6 | -17.7 to +841.0 | -0.0 to +21.5 | -0.0 to +854.6 |
+| 011->101 | fall | +8.0 to +892.6 | -17.7 to +841.0 | -0.0 to +20.6 | -0.0 to +854.6 |
 | 100->001 | fall | +1.6 to +896.1 | +0.0 to +850.8 | -38.2 to +9.0 | +0.1 to +860.4 |
 | 100->010 | fall | +7.3 to +892.6 | -17.7 to +841.0 | -0.0 to +20.6 | -0.0 to +854.7 |
-| 101->011 | rise | +6.9 to +1028.4 | -16.9 to +972.9 | -0.0 to +20.5 | -0.0 to +987.4 |
+| 101->011 | rise | +6.9 to +1028.4 | -16.9 to +972.9 | -0.0 to +20.1 | -0.0 to +987.4 |
 | 101->110 | rise | +1.5 to +1039.5 | +0.0 to +993.3 | -44.7 to +7.2 | +0.6 to +1001.6 |
 | 110->000 | fall | +6.1 to +825.8 | -3.2 to +781.6 | -8.9 to +7.9 | -0.7 to +790.4 |
 | 110->001 | fall, hazard | +1.6 to +947.2 | +0.0 to +929.5 | -37.4 to +51.2 | -14.7 to +909.7 |
@@ -189,7 +291,7 @@ through the final output and back, where percentages of a short delay run large:
 | 111->001 | fall | +6.2 to +825.6 | -3.2 to +781.4 | -8.8 to +7.9 | -0.7 to +790.2 |
 | 111->010 | fall | +0.0 to +42.5 | +0.0 to +42.5 | -15.8 to +3.2 | -24.6 to +27.6 |
 
-The largest STA pessimism is +4901.95 ps (001->110 rise, slew 640.8 ps, load 108.00 fF, A1 at -2405.9 ps and S at +2405.9 ps from A0). The largest Liberty STA optimism is -90.68 ps (111->010 fall, slew 640.8 ps, load 108.00 fF, S at +24.0 ps from A0).
+The largest STA pessimism is +4901.95 ps (001->110 rise, slew 640.8 ps, load 108.00 fF, A1 at -2405.9 ps and S at +2405.9 ps from A0). The largest Liberty STA optimism is -90.68 ps (111->010 fall, slew 640.8 ps, load 108.00 fF, S at +24.0 ps from A0) for setup and +77.16 ps (011->000 fall, slew 640.8 ps, load 39.00 fF, S at +21.7 ps from A1) for hold.
 
 At 59 points (000->111, 001->110, 111->000) the output settled before its deciding input crossed 50%, because an earlier input switching the other way pulled it there first. Their percentages are of the delay from the first input.
 
@@ -203,6 +305,6 @@ A transition whose output ends where it started is no delay. Its largest excursi
 - sg13g2_o21ai_1: 26 transitions hold the output. With one switching input, the largest excursion at 18.6 ps and 1.00 fF is, by input, A1 40.5 mV (000->100), A2 110.9 mV (110->100), B1 116.3 mV (001->000).
 - sg13g2_mux2_1: 24 transitions hold the output. With one switching input, the largest excursion at 18.6 ps and 1.00 fF is, by input, A0 12.4 mV (111->011), A1 12.5 mV (110->100), S 5.6 mV (111->110).
 
-The 630 sweeps hold 22950 points in 24020 transients. This run simulated 576 decks and took the others from the cache, in 3160 s of wall time on 8 workers.
+The 630 sweeps hold 22950 points in 24020 transients. This run simulated 0 decks and took the others from the cache, in 133 s of wall time on 3 workers.
 
-Made by `make study` at commit 4587fb9.
+Made by `make study` at commit 5cd20d6. It reads the Liberty of `lib/typ_1p20V_25C/` as last changed at commit 4587fb9.

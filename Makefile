@@ -13,7 +13,8 @@ STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2
 # the package is taken from this folder, so a patched copy of the project runs its own code
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
-.PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths mapping \
+.PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths \
+	chains truepaths ci-truepaths mapping \
 	signoff pending drive clean
 
 # main job: characterise the built cells at the default corner, then sign off
@@ -76,8 +77,22 @@ ci-study: venv
 
 # chains timed by OpenSTA against ngspice, and a design mapped by Yosys onto the library,
 # at every corner
-paths: venv
+paths: chains truepaths
+
+chains: venv
 	for corner in $(CORNERS); do $(OGIVE) -q paths --corner $$corner || exit 1; done
+
+# gcd's longest true paths against ngspice of the whole netlist, gated at typ_1p20V_25C and
+# reported at the other corners
+truepaths: venv
+	mkdir -p doc/results
+	for corner in $(CORNERS); do \
+		$(OGIVE) -q truepaths --corner $$corner $$( [ $$corner = typ_1p20V_25C ] && echo --gate ) \
+			--made-by "make truepaths" || exit 1; \
+		cp build/report/truepaths_$$corner.md doc/results/ || exit 1; done
+
+ci-truepaths: venv
+	$(OGIVE) -q truepaths --corner typ_1p20V_25C --gate --made-by "make ci-truepaths"
 
 mapping: venv
 	for corner in $(CORNERS); do \

@@ -299,6 +299,67 @@ times every corner. At 18.6 ps and 174 ps input slew all 16 paths of a corner li
 of ngspice at each of the six corners, the largest being +2.26% at fast_1p65V_m40C
 (doc/results/paths_CORNER.md), so the typ library waveform serves the paths there too.
 
+The chains drive little beside their next stage. ``ogive truepaths`` times a design that
+nobody here wrote, the flow's gcd (``tests/fixtures/gcd/``, origin and licence in its
+``ORIGIN.md``). ``synth/gcd.tcl`` maps it with Yosys onto our combined library and, by
+``dfflibmap``, onto the kit's sg13g2_dfrbpq_1, written at run time into ``build/`` from the
+kit's Liberty as a header and that one cell (342 gates and 35 flip-flops at
+typ_1p20V_25C). A logic simulation of the mapped netlist (``ogive/gatelevel.py``) draws 2,000
+states of the other sources for each flip-flop output (seed 1), ranks them by the latest
+capture with a per-cell delay from our Liberty, and keeps the five longest distinct
+flip-flop to flip-flop paths. Each path and launch edge is then one transient of the whole
+combinational netlist at transistor level (``ogive/design_deck.py``): every gate is present
+with its real fanout, flip-flop outputs and primary inputs are DC sources at the drawn state,
+the launch makes the library edge at the slew that OpenSTA gives its Q pin, and every D pin
+is loaded by a kit flip-flop with its clock low. The path that switched is read back from
+the last crossing of every toggling net (at each gate the latest switching input before the
+output decides), and OpenSTA times that same path with ``report_checks -through`` each of
+its pins. Delays run from Q to D and must agree within 10% at typ_1p20V_25C, which CI gates
+(``make ci-truepaths``). ``make truepaths`` reports every corner (doc/results/truepaths_CORNER.md).
+
+The whole netlist is some 4,000 devices. ngspice picks its own step under a print step of
+5 ps; on one gcd transient every one of 72 delays lay within 0.38 ps of a 1 ps step, in 142 s
+against 493 s. OpenSTA's worst gcd path (3340 ps at typ_1p20V_25C) is false: at its third
+stage, a21oi_1 _424_, the path enters A2 while B1 carries the path's first gate output, and
+none of 2,000 drawn states toggles every net on it. The report names that stage and the gap
+to the latest true path.
+
+Read after the kit's whole Liberty, ours makes OpenSTA print Warning 1111 28 times at
+typ_1p20V_25C, because the ``when`` groups of a21oi_1 B1, o21ai_1 B1 and mux2_1 A0 and A1
+differ from the kit's, so OpenSTA cannot pair the timing groups of two cells of one name.
+Each library alone reads clean, and a flow that adds our cells to the kit's should take ours
+alone for these seven.
+
+Pin capacitance keeps its definition (the charge up to the input's 50% crossing at 329.4 ps
+and 64.8 fF). We measured the same charge at three other points and timed the four chains and
+gcd's ten true-path runs at typ_1p20V_25C with each (scratch runs of ``ogive.capacitance``;
+ngspice unchanged):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point of the measurement
+     - Worst chain error (16 paths)
+     - Worst gcd true-path error (10 runs)
+   * - 329.4 ps, 64.8 fF (the library's)
+     - -1.77%
+     - +5.88%
+   * - 96.6 ps, 2.86 fF (gcd's median net slew and load)
+     - -2.86%
+     - -6.29%
+   * - 96.6 ps, 1 fF
+     - -2.82%
+     - -6.38%
+   * - 32.2 ps, 2.86 fF (the chains' median)
+     - -4.94%
+     - -9.23%
+
+At faster slews and lighter loads the input edge kicks the load gate's output the same way
+through its gate-to-drain capacitance before the input reaches 50%, so the charge falls (inv_8
+A at 18.6 ps draws 16.28 fF into 1 fF against 18.35 fF into 300 fF), and every other point
+times both the chains and gcd faster. The library's point has the smallest worst error on
+both.
+
 ``ogive mapping`` synthesises ``tests/cases/adder4.v`` with Yosys, maps it with
 ``abc -liberty`` onto the combined library alone, refuses any cell that is not ours, proves
 the mapped netlist equal to the design with ``equiv_simple``, ``equiv_induct`` and

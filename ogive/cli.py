@@ -285,6 +285,27 @@ def cmd_paths(arguments):
         raise paths.PathError(f"{len(failures)} failed: " + "; ".join(failures))
 
 
+def cmd_truepaths(arguments):
+    from . import report, truepaths
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    runner = _runner(arguments, kit)
+    result = truepaths.run_corner(kit, corner, runner, arguments.build, arguments.liberty,
+                                  arguments.paths, log=print)
+    summary = Path(arguments.build) / "report" / f"truepaths_{corner.name}.md"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    (summary.with_suffix(".json")).write_text(json.dumps(result, indent=1))
+    summary.write_text(truepaths.report_text(result, arguments.made_by or _command_line(),
+                                             report.commit(), arguments.gate))
+    print(f"wrote {summary}")
+    missed = truepaths.failures(result)
+    if arguments.gate and missed:
+        raise truepaths.TruePathError(
+            f"{len(missed)} gcd true paths miss {truepaths.LIMIT_PERCENT:.0f}%: " + "; ".join(
+                f"{row['launch']} to {row['capture']} {row['edge']} {row['error']:+.2f}%"
+                for row in missed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogive")
     parser.add_argument("--kit", default="ihp-sg13g2")
@@ -347,6 +368,15 @@ def main(argv=None):
     command.add_argument("--top", default="adder4")
     command.add_argument("--made-by", help="command named in the summary")
     command.set_defaults(run=cmd_mapping)
+
+    command = commands.add_parser("truepaths", help="gcd's longest true paths, OpenSTA "
+                                  "against ngspice of the whole netlist")
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.add_argument("--liberty", help="our combined Liberty (lib/combined/CORNER.lib)")
+    command.add_argument("--paths", type=int, default=5, help="longest true paths to simulate")
+    command.add_argument("--gate", action="store_true", help="fail where a path misses 10%%")
+    command.add_argument("--made-by", help="command named in the summary")
+    command.set_defaults(run=cmd_truepaths)
 
     command = commands.add_parser("paths", help="path delays of cell chains, OpenSTA "
                                   "against ngspice")

@@ -290,6 +290,53 @@ def candidates(logic, design, delays, count=CANDIDATES, draws=DRAWS, seed=SEED):
             for estimate in chosen]
 
 
+def gate_value(gate, values):
+    index = 0
+    for net in gate.inputs:
+        index = 2 * index + values[net]
+    return int(gate.table[index])
+
+
+# Local variables of a sub-path, each with a value before and after the launch; more would
+# take too many cases to enumerate.
+LOCAL_LIMIT = 8
+
+
+def proved_false(logic, start, nets):
+    """Whether no values of the side inputs let the edge run from start through nets.
+
+    The edge runs through a gate where its output toggles and, at the values after the
+    launch, setting the path input back to its old value would undo that. Each side input of
+    the gates takes any value before the launch and any after it, so a side input that
+    itself toggles is covered too. True only where no such case carries the edge through
+    every gate, which proves the sub-path false whatever the rest of the design does.
+    """
+    import itertools
+
+    gates = [logic.driver[net] for net in nets]
+    inside = {start, *nets}
+    sides = sorted({net for gate in gates for net in gate.inputs if net not in inside})
+    if len(sides) > LOCAL_LIMIT:
+        raise TruePathError(f"{len(sides)} side inputs between {start} and {nets[-1]}, more "
+                            f"than {LOCAL_LIMIT} to enumerate")
+    for first in (0, 1):
+        for values in itertools.product((0, 1), repeat=2 * len(sides)):
+            before = {start: first, **dict(zip(sides, values[:len(sides)]))}
+            after = {start: 1 - first, **dict(zip(sides, values[len(sides):]))}
+            carried = True
+            for gate, net, path_input in zip(gates, nets, [start, *nets[:-1]]):
+                old = gate_value(gate, before)
+                new = gate_value(gate, after)
+                undone = gate_value(gate, {**after, path_input: before[path_input]})
+                before[net], after[net] = old, new
+                if old == new or undone == new:
+                    carried = False
+                    break
+            if carried:
+                return False
+    return True
+
+
 def path_nets(design, path):
     """The nets along an OpenSTA path, from the launch's Q to the last gate's output."""
     by_name = {instance.name: instance for instance in design.instances}
@@ -345,11 +392,25 @@ def sta_delay(path, launch, capture):
     return end.time - start.time, start.slew
 
 
-def given_paths(design, items):
+def edged_pins(design, path, toggled):
+    """OpenSTA pins of a path, each as edge:pin with the edge its net makes."""
     from .gatelevel import path_pins
 
-    return [(label, edge, launch, capture, path_pins(design, path))
-            for label, edge, launch, capture, path in items]
+    by_name = {instance.name: instance for instance in design.instances}
+    found = []
+    for pin in path_pins(design, path):
+        instance, name = pin.rsplit("/", 1)
+        net = design.net(by_name[instance.replace("\\", "")].pins[name])
+        if net not in toggled:
+            raise TruePathError(f"{pin} lies on the path but its net {net} does not toggle")
+        found.append(f"{toggled[net]}:{pin}")
+    return found
+
+
+def given_paths(design, items):
+    """items hold (label, launch edge, launch flop, capture flop, path, toggling nets)."""
+    return [(label, edge, launch, capture, edged_pins(design, path, toggled))
+            for label, edge, launch, capture, path, toggled in items]
 
 
 def run_corner(kit, corner, runner, build, combined=None, count=CANDIDATES, log=print):
@@ -357,7 +418,7 @@ def run_corner(kit, corner, runner, build, combined=None, count=CANDIDATES, log=
     from . import waveform as wave
     from .cells import load_cell
     from .design_deck import arrivals, jobs_for
-    from .gatelevel import Logic, path_pins, read_back, toggles
+    from .gatelevel import Logic, read_back, toggles
 
     folder = Path(build) / "truepaths" / corner.name
     combined = Path(combined or ROOT / "lib" / "combined" / f"{corner.name}.lib")
@@ -368,46 +429,54 @@ def run_corner(kit, corner, runner, build, combined=None, count=CANDIDATES, log=
     logic = Logic(design, cells)
     chosen = candidates(logic, design, ranking_delays(kit, corner, combined, cells), count)
 
-    # OpenSTA along each estimated path, for its delay and the slew at Q
-    items = []
+    # the toggling nets of each path and launch edge
+    plans = []
     for number, (estimate, launch, capture) in enumerate(chosen):
         for edge in EDGES:
-            items.append((f"p{number}{edge[0]}", edge, launch, capture, estimate.path))
-    worst, timed = run_sta(libraries, netlist, folder / "sta_estimated",
-                           given_paths(design, items))
+            state = dict(estimate.state, **{estimate.launch: 0 if edge == "rise" else 1})
+            toggled = toggles(logic, state, estimate.launch)
+            plans.append((f"p{number}{edge[0]}", edge, launch, capture, estimate, state,
+                          toggled))
 
-    # ngspice of every toggling net, the launch at OpenSTA's slew
+    # OpenSTA along each estimated path, for its delay and the slew at Q
+    worst, timed = run_sta(libraries, netlist, folder / "sta_estimated", given_paths(
+        design, [(label, edge, launch, capture, estimate.path, toggled)
+                 for label, edge, launch, capture, estimate, _, toggled in plans]))
+
+    # ngspice of the toggling cone of each capture, the launch at OpenSTA's slew
     shape = wave.load()
-    jobs, plans = [], []
-    for (label, edge, launch, capture, _), (estimate, _, _) in zip(
-            items, [entry for entry in chosen for _ in EDGES]):
-        state = dict(estimate.state, **{estimate.launch: 0 if edge == "rise" else 1})
-        nets = toggling_cone(logic, toggles(logic, state, estimate.launch), estimate.capture)
+    jobs = []
+    for label, edge, launch, capture, estimate, state, toggled in plans:
+        nets = toggling_cone(logic, toggled, estimate.capture)
         nets.pop(estimate.launch, None)
         _, slew = sta_delay(timed[label], launch, capture)
         jobs += jobs_for(kit, corner, design, state, estimate.launch, edge, [slew], shape,
                          nets)
-        plans.append((label, edge, launch, capture, estimate, state))
     results = runner.run(jobs, label=f"gcd {corner.name}")
 
     # the path that switched, read back from the crossings
     switched = []
-    for job, values, (label, edge, launch, capture, estimate, state) in zip(jobs, results,
-                                                                             plans):
+    for job, values, plan in zip(jobs, results, plans):
+        label, edge, launch, capture, estimate, state, toggled = plan
         measured = arrivals(job, values)
         crossings = {net: delay for net, (delay, _) in measured.items()}
         crossings[estimate.launch] = 0.0
         path = read_back(logic, state, estimate.launch, crossings, estimate.capture)
-        switched.append((label, edge, launch, capture, path, measured[estimate.capture][0],
-                         estimate))
+        switched.append((label, edge, launch, capture, path, toggled,
+                         measured[estimate.capture][0], estimate))
+    for edge in EDGES:
+        distinct = {(item[2], item[3], tuple(item[4])) for item in switched if item[1] == edge}
+        if len(distinct) < count:
+            raise TruePathError(f"{corner.name}: {len(distinct)} distinct paths switched with "
+                                f"the launch {edge}, not {count}")
     _, actual = run_sta(libraries, netlist, folder / "sta_switched",
-                        given_paths(design, [item[:4] + (item[4],) for item in switched]))
+                        given_paths(design, [item[:6] for item in switched]))
 
     rows = []
-    for label, edge, launch, capture, path, spice, estimate in switched:
+    for label, edge, launch, capture, path, toggled, spice, estimate in switched:
         sta, slew = sta_delay(actual[label], launch, capture)
         rows.append({"label": label, "edge": edge, "launch": launch, "capture": capture,
-                     "pins": path_pins(design, path),
+                     "pins": edged_pins(design, path, toggled),
                      "launch_net": estimate.launch, "capture_net": estimate.capture,
                      "stages": len(path), "cells": [step[0] for step in path],
                      "estimated": path == estimate.path, "slew": slew, "sta": sta,
@@ -417,7 +486,12 @@ def run_corner(kit, corner, runner, build, combined=None, count=CANDIDATES, log=
             f"{sta * 1e12:.1f} ps, ngspice {spice * 1e12:.1f} ps ({rows[-1]['error']:+.2f}%)")
 
     top = worst[0]
-    false = reconvergent_stages(design, top)
+    nets = path_nets(design, top)
+    false = []
+    for instance, cell, pin, side, net in reconvergent_stages(design, top):
+        stage_net = next(gate.output for gate in logic.gates if gate.name == instance)
+        sub = nets[nets.index(net) + 1:nets.index(stage_net) + 1]
+        false.append((instance, cell, pin, side, net, proved_false(logic, net, sub)))
     sensitised = toggling_draws(logic, path_nets(design, top))
     warnings = warnings_with_kit(kit, corner, combined, netlist, folder)
     return {"corner": corner.name, "netlist": str(netlist), "flop": str(flop),
@@ -464,16 +538,18 @@ def report_text(result, command, commit, gated):
         f"at the state drawn for it, the launch making one edge at the slew that OpenSTA gives "
         f"its Q pin, and every D pin loaded by a kit flip-flop. The path is the one that "
         f"switched, read back from the simulated crossings, and OpenSTA times that same path "
-        f"with `report_checks -through` each of its pins. Delays run from the launch's Q to "
-        f"the capture's D.",
+        f"with `report_checks` through each of its pins at the edge that the pin's net makes. "
+        f"Delays run from the launch's Q to the capture's D. As ranked says whether the path "
+        f"that switched is the one the logic simulation ranked.",
         "",
-        "| Launch | Capture | Edge at Q | Stages | Q slew (ps) | OpenSTA (ps) | ngspice (ps) "
-        "| Error |",
-        "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |",
+        "| Launch | Capture | Edge at Q | Stages | As ranked | Q slew (ps) | OpenSTA (ps) "
+        "| ngspice (ps) | Error |",
+        "| --- | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |",
     ]
     for row in rows:
         lines.append(f"| {row['launch']} ({row['launch_net']}) | {row['capture']} "
                      f"({row['capture_net']}) | {row['edge']} | {row['stages']} | "
+                     f"{'yes' if row['estimated'] else 'no'} | "
                      f"{row['slew'] * 1e12:.1f} | {row['sta'] * 1e12:.1f} | "
                      f"{row['spice'] * 1e12:.1f} | {row['error']:+.2f}% |")
     verdict = ("every path lies within" if not failures(result) else
@@ -491,9 +567,15 @@ def report_text(result, command, commit, gated):
         f"{top['stages']} gates and arrives at {top['arrival'] * 1e12:.1f} ps after the clock "
         f"edge. {top['sensitised']} of {top['draws']} drawn states toggle every net on it.",
     ]
-    for instance, cell, pin, side, net in top["reconvergent"]:
+    for instance, cell, pin, side, net, proved in top["reconvergent"]:
         lines.append(f"At {instance} ({cell}) the path enters {pin} while {side} is {net}, a "
-                     f"net earlier on the same path, so that stage is false.")
+                     f"net earlier on the same path. "
+                     + ("No values of the side inputs between them, before or after the launch, "
+                        "let every net from there to this stage toggle, so the stage is false "
+                        "and the path with it." if proved else
+                        "Some values of the side inputs between them let every net from there "
+                        "to this stage toggle, so this stage alone does not make the path "
+                        "false."))
     lines += [
         f"OpenSTA times the latest of the true paths above ({longest['launch']} to "
         f"{longest['capture']}) at {longest['arrival'] * 1e12:.1f} ps after the clock edge, "

@@ -25,7 +25,8 @@ report_checks -path_delay max -to [all_registers -data_pins] -group_path_count $
   -digits 3
 
 # Each given path is one line: a label, the launch edge at Q, the launch flip-flop, its
-# capture flip-flop, then every pin in between.
+# capture flip-flop, then every pin in between as edge:pin. The edge at every pin keeps
+# OpenSTA on the transitions that ngspice simulated, also through a non-unate mux2_1 S.
 set paths [open $env(OGIVE_PATHS)]
 while {[gets $paths line] >= 0} {
   if {[string trim $line] eq ""} {
@@ -36,8 +37,11 @@ while {[gets $paths line] >= 0} {
   set launch [lindex $line 2]
   set capture [lindex $line 3]
   set through {}
-  foreach pin [lrange $line 4 end] {
-    lappend through -through [get_pins $pin]
+  foreach token [lrange $line 4 end] {
+    set parts [split $token :]
+    set pin_edge [lindex $parts 0]
+    set pin [join [lrange $parts 1 end] :]
+    lappend through -${pin_edge}_through [get_pins $pin]
   }
   puts "ogive path $label"
   report_checks -path_delay max -from [get_pins $launch/CLK] -${edge}_through [get_pins $launch/Q] \

@@ -112,12 +112,30 @@ def test_report_names_the_worst_and_the_false_stage():
     result = {"corner": "typ_1p20V_25C", "netlist": "gcd.v", "gates": 3, "flops": 2,
               "rows": [row, other], "warnings_1111": 0,
               "worst": {"start": "_1_", "end": "_6_", "arrival": 1.5e-9, "stages": 4,
-                        "pins": [], "reconvergent": [("_3_", "sg13g2_nor2_2", "A", "B", "q")],
+                        "pins": [],
+                        "reconvergent": [("_3_", "sg13g2_nor2_2", "A", "B", "q", True)],
                         "draws": 2000, "sensitised": 0}}
     assert truepaths.failures(result) == [other]
     text = truepaths.report_text(result, "ogive truepaths", "abc1234", gated=True)
     assert "The worst error is -10.50% (_1_ to _6_, fall at Q), and 1 paths miss 10%" in text
     assert "At _3_ (sg13g2_nor2_2) the path enters A while B is q" in text
+    assert "so the stage is false and the path with it" in text
     assert ("OpenSTA times the latest of the true paths above (_1_ to _6_) at 1300.0 ps after "
             "the clock edge, 200.0 ps before its worst path") in text
     assert "0 of 2000 drawn states toggle every net on it" in text
+
+
+def test_reconvergent_sub_path_proved_false_or_not(kit, corner):
+    # nand3 _2_ takes q on A, and nor2 _3_ takes its output n1 on A and q itself on B: when q
+    # rises n1 falls with B high (no toggle of n2), when q falls n1 rises with B low, so n2
+    # never toggles with both
+    text = THREE.read_text().replace(".B(d),", ".B(q),")
+    design = read_mapped(text)
+    cells = {name: load_cell(kit, corner.name, name)
+             for name in sorted({gate.cell for gate in design.gates})}
+    logic = Logic(design, cells)
+    assert truepaths.proved_false(logic, "q", ["n1", "n2"]) is True
+
+    # the plain three-gate path is true for b = c = 1, d = 0
+    design, logic = three_gate(kit, corner)
+    assert truepaths.proved_false(logic, "q", ["n1", "n2", "y"]) is False

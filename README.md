@@ -8,8 +8,8 @@ arrival-propagation rules against ngspice.
 Built so far are the seven cells (sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_a21oi_1,
 sg13g2_o21ai_1, sg13g2_mux2_1, sg13g2_inv_8 and sg13g2_buf_1) at the six corners for which the
 kit ships Liberty, written as NLDM Liberty in `lib/CORNER/` and per corner together in
-`lib/combined/`, with timed paths against ngspice and a Yosys mapping onto the library at every
-corner, and the multiple-input switching study of the five study cells at typ_1p20V_25C. A pin
+`lib/combined/`, with timed chains against ngspice, the flow's gcd timed on its longest true paths at
+transistor level, and a Yosys mapping onto the library at every corner, and the multiple-input switching study of the five study cells at typ_1p20V_25C. A pin
 with several sensitising side states has one `when` group per state and an unconditional
 group whose every table is, point by point, the largest value over the states. Everything not
 built yet, and every arc left out, has a row in `signoff/pending`. doc/design.rst explains the
@@ -39,7 +39,8 @@ one per core by default.
 | `ogive waveform-corners` | measures the same edge at other corners against the committed shape (`make waveform-corners`) |
 | `ogive characterize` | NLDM tables and Liberty for the given cells and corner |
 | `ogive mis` | vector-transition tables, skew sweeps and the errors of the four propagation rules |
-| `ogive paths` | times chains in OpenSTA against ngspice of the same netlists (`make paths`) |
+| `ogive paths` | times chains in OpenSTA against ngspice of the same netlists (`make chains`) |
+| `ogive truepaths` | maps the flow's gcd with Yosys and times its longest true paths in OpenSTA against ngspice of the whole netlist (`make truepaths`) |
 | `ogive mapping` | maps a design with Yosys onto the combined library, proves it equal and times it (`make mapping`) |
 | `ogive drive` | compares a gate-driven input with the library edge and a ramp |
 | `ogive pending` | prints `signoff/pending` and refuses rows that may not stand open, such as an accuracy check |
@@ -75,4 +76,5 @@ name and name their run (`make paths` and `make mapping` at commit 4587fb9).
 | Index after refinement, per cell and corner | doc/results/nldm_CORNER.md | `make release` |
 | Library edge at the other corners against the typ shape | doc/results/waveform_corners.md | `make waveform-corners` |
 | Gate-driven input against the library edge | doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
+| gcd's longest true paths against ngspice, OpenSTA's false worst path | doc/results/truepaths_CORNER.md | `make truepaths` |
 | Rule errors under multiple-input switching, five cells, for setup and hold | doc/results/mis_typ_1p20V_25C.md, which opens with the answer, and its figures | `make study` |

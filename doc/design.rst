@@ -313,16 +313,26 @@ with its real fanout, flip-flop outputs and primary inputs are DC sources at the
 the launch makes the library edge at the slew that OpenSTA gives its Q pin, and every D pin
 is loaded by a kit flip-flop with its clock low. The path that switched is read back from
 the last crossing of every toggling net (at each gate the latest switching input before the
-output decides), and OpenSTA times that same path with ``report_checks -through`` each of
-its pins. Delays run from Q to D and must agree within 10% at typ_1p20V_25C, which CI gates
-(``make ci-truepaths``). ``make truepaths`` reports every corner (doc/results/truepaths_CORNER.md).
+output decides), and OpenSTA times that same path with ``report_checks`` through each of its
+pins at the edge that the pin's net makes, so that it follows the transitions that ngspice
+simulated, also through a non-unate mux2_1 S. Delays run from Q to D and must agree within
+10% at typ_1p20V_25C, which CI gates (``make ci-truepaths``), and the run fails unless five
+distinct paths switched for each launch edge. ``make truepaths`` reports every corner
+(doc/results/truepaths_CORNER.md). The paths are the longest that the draws found, ranked by
+one delay per cell, and not proved the longest of the design.
 
 The whole netlist is some 4,000 devices. ngspice picks its own step under a print step of
 5 ps; on one gcd transient every one of 72 delays lay within 0.38 ps of a 1 ps step, in 142 s
-against 493 s. OpenSTA's worst gcd path (3340 ps at typ_1p20V_25C) is false: at its third
-stage, a21oi_1 _424_, the path enters A2 while B1 carries the path's first gate output, and
-none of 2,000 drawn states toggles every net on it. The report names that stage and the gap
-to the latest true path.
+against 493 s.
+
+OpenSTA's worst gcd path (3340 ps at typ_1p20V_25C) is false. At its third stage, a21oi_1
+_424_, the path enters A2 while B1 carries the path's first gate output _127_. For A2 to
+matter A1 must be high, and then the output is low before and after the edge, because B1
+and A2 move the opposite ways. ``ogive truepaths`` proves such a stage false by enumerating
+every value of the side inputs between the reconvergent net and the stage, before and after
+the launch, and finding none in which the edge toggles each gate output and would be undone
+by setting the path input back. The report names the stage and the gap to the latest true
+path.
 
 Read after the kit's whole Liberty, ours makes OpenSTA print Warning 1111 28 times at
 typ_1p20V_25C, because the ``when`` groups of a21oi_1 B1, o21ai_1 B1 and mux2_1 A0 and A1
@@ -332,8 +342,10 @@ alone for these seven.
 
 Pin capacitance keeps its definition (the charge up to the input's 50% crossing at 329.4 ps
 and 64.8 fF). We measured the same charge at three other points and timed the four chains and
-gcd's ten true-path runs at typ_1p20V_25C with each (scratch runs of ``ogive.capacitance``;
-ngspice unchanged):
+gcd's ten true-path runs at typ_1p20V_25C with each (scratch runs of ``ogive.capacitance``).
+The gcd figures reuse the ngspice runs of the library's point, whose launch slew is
+OpenSTA's slew at Q with the library's capacitance, so they move the launch slew a little as
+well as the loads:
 
 .. list-table::
    :header-rows: 1

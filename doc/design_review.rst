@@ -15,8 +15,8 @@ E1 and V5 come from the second review of the landed library (document Design rev
 architecture, Found at the second review of the landed library), F1 from the second deck that
 came with the fix for E1, and N1 onwards from a review of that fix, made from the requirements
 and the design text alone. G1 to G9 come from a review of the fixes to the study's report
-(tied arrivals as one step, the early side and overlapping inputs), made from the
-requirements and the design text alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+(tied arrivals as one step, the early side and overlapping inputs), and Q1 to Q9 from a
+review of gcd's true paths, both made from the requirements and the design text alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -577,9 +577,12 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - Nothing counts OpenSTA's ``Warning 1111`` when our library is read with the kit's, the
        symptom that E1 came from.
      - minor
-     - None yet. Reading both libraries together belongs to the gcd timed paths, which stand
-       open in ``signoff/pending`` as ``ogive:build:gcd-paths``.
-     - ``ogive:build:gcd-paths``
+     - ``ogive truepaths`` reads our combined library after the kit's whole one on gcd and
+       reports the count: 28 at typ_1p20V_25C. The unconditional arcs are now written, but the
+       ``when`` groups of a21oi_1 B1, o21ai_1 B1 and mux2_1 A0 and A1 differ from the kit's,
+       so OpenSTA still cannot pair the timing groups of two cells of one name. The gated run
+       reads our library with the kit's flip-flop alone and fails on any warning.
+     - doc/results/truepaths_CORNER.md
    * - N11
      - A second deck whose point no longer has a 20% slew difference would pass without
        testing anything.
@@ -668,3 +671,70 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        opening gives the largest setup and hold optimism over every skew beside the zero-skew
        figures.
      - ``test_summary_of_small_case``; doc/results/mis_typ_1p20V_25C.md
+   * - Q1
+     - The states are drawn at random (2,000 per launch), so the longest true paths may be
+       missed and the gap to OpenSTA's worst overstated, and no draw toggling every net of
+       that path proves nothing.
+     - serious
+     - The false stage is now proved: every value of the side inputs between the reconvergent
+       net and the stage, before and after the launch, is enumerated, and none carries the
+       edge through (_424_ at every corner). The paths timed are the longest that the draws
+       found, and the report says so. A search that proves the longest true path belongs to
+       the false-path-aware vector search, open in ``signoff/pending``.
+     - ``test_reconvergent_sub_path_proved_false_or_not``; ``ogive:build:false-path-search``
+   * - Q2
+     - ``report_checks -through`` without edges lets OpenSTA take the other transition at a
+       pin, also through a non-unate mux2_1 S.
+     - serious
+     - Every pin is given with the edge its net makes in the logic simulation
+       (``-rise_through`` or ``-fall_through``). At typ_1p20V_25C all ten delays came out
+       unchanged to 0.1 ps.
+     - ``sta/gcd.tcl``; doc/results/truepaths_typ_1p20V_25C.md
+   * - Q3
+     - Reading back the latest switching input can name the wrong input where inputs move to
+       controlling values, and a glitch can mislead it.
+     - minor
+     - An input counts only if its net toggles in the logic and its last crossing in its final
+       direction lies before the output's, so a later input that crosses after the output is
+       passed over. The report marks every path that switched other than as ranked; none did.
+     - ``tests/test_gatelevel.py`` (later and earlier branch, both inputs falling)
+   * - Q4
+     - The gate could pass on too few or coinciding paths, and the ranking uses one delay per
+       cell from our own Liberty.
+     - serious
+     - The run fails unless five distinct paths switch for each launch edge. The ranking's
+       bias stays, since it only orders the candidates and the simulation decides.
+     - ``ogive truepaths``
+   * - Q5
+     - The capacitance comparison changes OpenSTA's slew at Q with each definition while
+       ngspice keeps the launch slew of the library's.
+     - minor
+     - Stated beside the figures. The chains, which have no such launch, order the points the
+       same way, and the library's point keeps the smallest worst error on both.
+     - doc/design.rst (Timed paths and Yosys)
+   * - Q6
+     - The two bounding cases of the trial (every off-path load switching, every one held)
+       are not built.
+     - serious
+     - None yet. They stand open as ``ogive:build:gcd-bounding-loads``.
+     - ``ogive:build:gcd-bounding-loads``
+   * - Q7
+     - A gated run that linked the kit's versions of our cells would take the kit's tables
+       unseen.
+     - minor
+     - The gated run reads our combined library and one kit flip-flop only, and any OpenSTA
+       warning fails it.
+     - ``test_warning_in_the_log_fails``
+   * - Q8
+     - The launch ramp, the output loads and the capture pins must match OpenSTA's view.
+     - minor
+     - The kit's flip-flop header carries the same slew thresholds as ours, gcd's SDC sets no
+       load or wire load, and each D pin is loaded by a kit flip-flop with reset high and
+       clock low.
+     - ``tests/test_design_deck.py``
+   * - Q9
+     - A late second transition could fall outside the window.
+     - minor
+     - Every measured net must sit within 1% of its final rail at the end of the window, or
+       the deck runs again with a window four times longer.
+     - ``tests/test_design_deck.py``

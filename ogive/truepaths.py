@@ -571,10 +571,10 @@ def report_text(result, command, commit, gated):
         lines.append(f"At {instance} ({cell}) the path enters {pin} while {side} is {net}, a "
                      f"net earlier on the same path. "
                      + ("No values of the side inputs between them, before or after the launch, "
-                        "let every net from there to this stage toggle, so the stage is false "
+                        "carry the edge from there through this stage, so the stage is false "
                         "and the path with it." if proved else
-                        "Some values of the side inputs between them let every net from there "
-                        "to this stage toggle, so this stage alone does not make the path "
+                        "Some values of the side inputs between them carry the edge from there "
+                        "through this stage, so this stage alone does not make the path "
                         "false."))
     lines += [
         f"OpenSTA times the latest of the true paths above ({longest['launch']} to "

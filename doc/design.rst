@@ -319,7 +319,9 @@ simulated, also through a non-unate mux2_1 S. Delays run from Q to D and must ag
 10% at typ_1p20V_25C, which CI gates (``make ci-truepaths``), and the run fails unless five
 distinct paths switched for each launch edge. ``make truepaths`` reports every corner
 (doc/results/truepaths_CORNER.md). The paths are the longest that the draws found, ranked by
-one delay per cell, and not proved the longest of the design.
+one delay per cell, and not proved the longest of the design. At each of the six corners all
+ten runs switched the ranked path, and they lie from -3.08% to +6.76% of ngspice, the worst
++5.88% at typ_1p20V_25C and +6.76% at typ_1p50V_25C (``make truepaths`` at commit 4ea0572).
 
 The whole netlist is some 4,000 devices. ngspice picks its own step under a print step of
 5 ps; on one gcd transient every one of 72 delays lay within 0.38 ps of a 1 ps step, in 142 s

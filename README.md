@@ -60,16 +60,17 @@ it holds a row.
 
 Signoff figures come from `signoff run signoff/sg13g2.toml` on the committed library at commit
 4587fb9, after `make ci-rebuild`. Paths and mappings are in doc/results/ under each corner's
-name and name their run (`make paths` and `make mapping` at commit 4587fb9).
+name and name their run (chains and mapping by `make paths` and `make mapping` at commit
+4587fb9, gcd's true paths by `make truepaths` at commit 4ea0572).
 
-| Corner | Kit median error (plain netlists, bound 25%) | Signoff arcs items (5% or 2 ps) | Worst timed path of 16 (bound 10%) | Yosys mapping of a 4-bit adder |
-| --- | ---: | ---: | ---: | --- |
-| typ_1p20V_25C | 2.74% | 224 of 224 | -1.77% | 47 cells, proved equal |
-| slow_1p08V_125C | 2.84% | 224 of 224 | -2.24% | 47 cells, proved equal |
-| fast_1p32V_m40C | 3.03% | 224 of 224 | -1.70% | 47 cells, proved equal |
-| typ_1p50V_25C | 3.07% | 224 of 224 | +1.64% | 47 cells, proved equal |
-| slow_1p35V_125C | 2.64% | 224 of 224 | -1.11% | 47 cells, proved equal |
-| fast_1p65V_m40C | 3.26% | 224 of 224 | +2.26% | 47 cells, proved equal |
+| Corner | Kit median error (plain netlists, bound 25%) | Signoff arcs items (5% or 2 ps) | Worst timed path of 16 (bound 10%) | Worst gcd true path of 10 (bound 10% at typ_1p20V_25C) | Yosys mapping of a 4-bit adder |
+| --- | ---: | ---: | ---: | ---: | --- |
+| typ_1p20V_25C | 2.74% | 224 of 224 | -1.77% | +5.88% | 47 cells, proved equal |
+| slow_1p08V_125C | 2.84% | 224 of 224 | -2.24% | +5.50% | 47 cells, proved equal |
+| fast_1p32V_m40C | 3.03% | 224 of 224 | -1.70% | +6.37% | 47 cells, proved equal |
+| typ_1p50V_25C | 3.07% | 224 of 224 | +1.64% | +6.76% | 47 cells, proved equal |
+| slow_1p35V_125C | 2.64% | 224 of 224 | -1.11% | +6.37% | 47 cells, proved equal |
+| fast_1p65V_m40C | 3.26% | 224 of 224 | +2.26% | +6.47% | 47 cells, proved equal |
 
 | Figure | Where | Run |
 | --- | --- | --- |

@@ -344,7 +344,10 @@ alone for these seven.
 
 Pin capacitance keeps its definition (the charge up to the input's 50% crossing at 329.4 ps
 and 64.8 fF). We measured the same charge at three other points and timed the four chains and
-gcd's ten true-path runs at typ_1p20V_25C with each (scratch runs of ``ogive.capacitance``).
+gcd's ten true-path runs at typ_1p20V_25C with each (scratch runs made before commit 4046817, not repeatable from make: ``ogive paths
+--liberty`` on library copies that ``ogive.capacitance.relibrary`` rewrote with charges from
+``capacitance_at``, and ``truepaths.library_errors`` on a scratch ``ogive truepaths`` run whose
+ten figures equal those of ``make truepaths`` at 4ea0572).
 The gcd figures reuse the ngspice runs of the library's point, whose launch slew is
 OpenSTA's slew at Q with the library's capacitance, so they move the launch slew a little as
 well as the loads:

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .paths import Instance
+
 # the kit flip-flop that synth/gcd.tcl maps every register onto
 FLOP = "sg13g2_dfrbpq_1"
 FLOP_PINS = {"data": "D", "output": "Q", "clock": "CLK", "reset": "RESET_B"}
@@ -13,13 +15,6 @@ CONSTANTS = {"1'b0": 0, "1'b1": 1}
 
 class NetlistError(Exception):
     pass
-
-
-@dataclass
-class Instance:
-    name: str
-    cell: str
-    pins: dict
 
 
 @dataclass

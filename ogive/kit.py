@@ -289,6 +289,11 @@ class Kit:
 
     def liberty_cell(self, corner, cell):
         """The kit's cell group, for its pins and function only."""
+        return parse_liberty("library (kit) {\n" + self.liberty_cell_text(corner, cell)
+                             + "\n}\n").get_groups("cell")[0]
+
+    def liberty_cell_text(self, corner, cell):
+        """The kit's cell group as it stands in the kit's Liberty."""
         text = self.liberty(corner).read_text()
         match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.M)
         if not match:
@@ -300,8 +305,7 @@ class Kit:
                 raise KitError(f"{cell} group is not closed in {self.liberty(corner)}")
             depth += 1 if following.group() == "{" else -1
             position = following.end()
-        return parse_liberty("library (kit) {\n" + text[match.start():position] + "\n}\n") \
-            .get_groups("cell")[0]
+        return text[match.start():position]
 
     # cache key part
     def fingerprint(self):

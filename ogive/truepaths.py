@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .checks.mapping import run as run_tool, sta_problems, yosys_problems
 from .gatelevel import FLOP, read_mapped
+from .kit import KitError
 
 ROOT = Path(__file__).parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "gcd"
@@ -31,20 +32,16 @@ def flop_liberty(kit, corner, folder):
     """The kit's Liberty header with its one flip-flop, written at run time outside the tree."""
     text = kit.liberty(corner.name).read_text()
     first = CELL_START.search(text)
-    match = re.search(rf"^\s*cell\s*\(\s*\"?{FLOP}\"?\s*\)\s*\{{", text, re.M)
-    if first is None or match is None:
-        raise TruePathError(f"{FLOP} is not in {kit.liberty(corner.name)}")
-    depth, position = 1, match.end()
-    while depth:
-        following = re.compile(r"[{}]").search(text, position)
-        if following is None:
-            raise TruePathError(f"{FLOP} group is not closed in {kit.liberty(corner.name)}")
-        depth += 1 if following.group() == "{" else -1
-        position = following.end()
+    if first is None:
+        raise TruePathError(f"no cell group in {kit.liberty(corner.name)}")
+    try:
+        cell = kit.liberty_cell_text(corner.name, FLOP)
+    except KitError as error:
+        raise TruePathError(str(error)) from error
     path = Path(folder) / f"kit_{FLOP}_{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"/* {FLOP} of {kit.liberty(corner.name)}, copied at run time */\n"
-                    + text[:first.start()] + text[match.start():position] + "\n}\n")
+                    + text[:first.start()] + cell + "\n}\n")
     return path
 
 

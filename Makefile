@@ -83,11 +83,12 @@ chains: venv
 	for corner in $(CORNERS); do $(OGIVE) -q paths --corner $$corner || exit 1; done
 
 # gcd's longest true paths against ngspice of the whole netlist, gated at typ_1p20V_25C and
-# reported at the other corners
+# reported at the other corners, each path also alone with its loads switching and held
 truepaths: venv
 	mkdir -p doc/results
 	for corner in $(CORNERS); do \
-		$(OGIVE) -q truepaths --corner $$corner $$( [ $$corner = typ_1p20V_25C ] && echo --gate ) \
+		$(OGIVE) -q truepaths --corner $$corner --bounds \
+			$$( [ $$corner = typ_1p20V_25C ] && echo --gate ) \
 			--made-by "make truepaths" || exit 1; \
 		cp build/report/truepaths_$$corner.md doc/results/ || exit 1; done
 

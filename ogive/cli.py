@@ -291,7 +291,7 @@ def cmd_truepaths(arguments):
     corner = kit.corner(arguments.corner)
     runner = _runner(arguments, kit)
     result = truepaths.run_corner(kit, corner, runner, arguments.build, arguments.liberty,
-                                  arguments.paths, log=print)
+                                  arguments.paths, log=print, bounds=arguments.bounds)
     summary = Path(arguments.build) / "report" / f"truepaths_{corner.name}.md"
     summary.parent.mkdir(parents=True, exist_ok=True)
     (summary.with_suffix(".json")).write_text(json.dumps(result, indent=1))
@@ -375,6 +375,8 @@ def main(argv=None):
     command.add_argument("--liberty", help="our combined Liberty (lib/combined/CORNER.lib)")
     command.add_argument("--paths", type=int, default=5, help="longest true paths to simulate")
     command.add_argument("--gate", action="store_true", help="fail where a path misses 10%%")
+    command.add_argument("--bounds", action="store_true", help="also each path alone with "
+                         "every off-path load switching and with every one held")
     command.add_argument("--made-by", help="command named in the summary")
     command.set_defaults(run=cmd_truepaths)
 

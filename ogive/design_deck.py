@@ -213,13 +213,21 @@ def checked(design, built, state, launch, edge, nets):
 
 
 def deck_for(kit, corner, design, state, launch, edge, slew, shape, nets, window=1.0,
-             options=OPTIONS):
+             options=OPTIONS, extra=None):
     """One transient of the whole design: launch makes one edge, every other source holds.
 
     state holds the level of every source, launch included; nets maps each measured net to
-    its final edge. Returns the deck and its expected measurements.
+    its final edge; extra adds a capacitor in farads to a gate output. Returns the deck and
+    its expected measurements.
     """
     built = circuit(kit, corner, design)
+    capacitors = []
+    for net, farads in sorted((extra or {}).items()):
+        if built.drivers.get(net) is None or not farads > 0:
+            raise DesignError(f"{built.name}: extra load {farads!r} on {net}, which is no "
+                              "gate output or no capacitance")
+        built.loads[net] += farads
+        capacitors.append((built.nodes[net], _number(farads)))
     nets = checked(design, built, state, launch, edge, nets)
     header = corner.header
     vdd = corner.vdd
@@ -304,6 +312,7 @@ def deck_for(kit, corner, design, state, launch, edge, slew, shape, nets, window
                   pwl=" ".join(f"{time} {_number(level)}"
                                for time, (_, level) in zip(times, pairs)),
                   held=held, gates=_lines(built, gates), captures=_lines(built, captures),
+                  capacitors=capacitors,
                   nodes=nodes, step=_number(step), stop=_instant(stop),
                   start=_instant(start), end=_instant(start + settle),
                   input_mid=_number(vdd * header.threshold("input_threshold_pct_rise")))
@@ -315,14 +324,14 @@ def _lines(built, instances):
                                           ports=built.ports))
 
 
-def jobs_for(kit, corner, design, state, launch, edge, slews, shape, nets):
+def jobs_for(kit, corner, design, state, launch, edge, slews, shape, nets, extra=None):
     """A job per input slew of the launch edge."""
     jobs = []
     for slew in slews:
         arguments = (kit, corner, design, state, launch, edge, slew, shape, nets)
-        deck, expected = deck_for(*arguments)
-        longer, _ = deck_for(*arguments, window=4.0)
-        fallback, _ = deck_for(*arguments, window=4.0,
+        deck, expected = deck_for(*arguments, extra=extra)
+        longer, _ = deck_for(*arguments, window=4.0, extra=extra)
+        fallback, _ = deck_for(*arguments, window=4.0, extra=extra,
                                options=f"{OPTIONS} method={FALLBACK_METHOD}")
         jobs.append(Job(name=f"{design.name} {launch} {edge} slew {slew_text(slew)} ps "
                              f"{corner.name}",

@@ -410,8 +410,13 @@ def given_paths(design, items):
             for label, edge, launch, capture, path, toggled in items]
 
 
-def run_corner(kit, corner, runner, build, combined=None, count=CANDIDATES, log=print):
-    """Synthesis, OpenSTA and ngspice of gcd's longest true paths at one corner."""
+def run_corner(kit, corner, runner, build, combined=None, count=CANDIDATES, log=print,
+               bounds=False):
+    """Synthesis, OpenSTA and ngspice of gcd's longest true paths at one corner.
+
+    With bounds, each true path and OpenSTA's worst path are also simulated alone with every
+    off-path load gate switching and with every one held.
+    """
     from . import waveform as wave
     from .cells import load_cell
     from .design_deck import arrivals, jobs_for
@@ -491,7 +496,31 @@ def run_corner(kit, corner, runner, build, combined=None, count=CANDIDATES, log=
         false.append((instance, cell, pin, side, net, proved_false(logic, net, sub)))
     sensitised = toggling_draws(logic, path_nets(design, top))
     warnings = warnings_with_kit(kit, corner, combined, netlist, folder)
+
+    bounded = None
+    if bounds:
+        from .bounding import measure, sta_stages
+
+        items = []
+        for (label, edge, launch, capture, path, _, _, estimate), plan in zip(switched, plans):
+            state = plan[5]
+            after = logic.evaluate({**state, estimate.launch: 1 - state[estimate.launch]})
+            gates = {gate.name: gate for gate in logic.gates}
+            sides = {name: {pin: after[net] for pin, net in zip(gates[name].input_pins,
+                                                                  gates[name].inputs)}
+                     for name, _, _ in path}
+            items.append((label, edge, launch, capture, path, sides))
+        for edge in EDGES:
+            items.append((f"worst{edge[0]}", edge, top.start, top.end,
+                          sta_stages(design, top), None))
+        bounded = measure(kit, corner, runner, design, cells, libraries, netlist, folder,
+                          items, shape, log=log)
+        spice = {row["label"]: row["spice"] for row in rows}
+        for row in bounded:
+            row["true"] = spice.get(row["label"])
+
     return {"corner": corner.name, "netlist": str(netlist), "flop": str(flop),
+            "bounds": bounded,
             "gates": len(design.gates),
             "flops": len(design.flops), "rows": rows,
             "worst": {"start": top.start, "end": top.end, "arrival": top.arrival,
@@ -582,8 +611,54 @@ def report_text(result, command, commit, gated):
         f"Read after the kit's whole library, ours makes OpenSTA print Warning 1111 "
         f"{result['warnings_1111']} times: where a pin's `when` groups differ from the "
         f"kit's, OpenSTA cannot match the timing groups of the two cells of one name.",
-        "",
-        f"Made by `{command}` at commit {commit}.",
-        "",
     ]
+    if result.get("bounds"):
+        lines += bounds_text(result["bounds"])
+    lines += ["", f"Made by `{command}` at commit {commit}.", ""]
     return "\n".join(lines)
+
+
+def bounds_text(rows):
+    chosen = sorted({name for row in rows if row["true"] is not None for name in row["chosen"]})
+    lines = [
+        "",
+        "## Off-path loads switching and held",
+        "",
+        "Each path is also simulated alone. Its gates keep the side levels of the true state "
+        "that switched it (OpenSTA's worst path, which no state switches, takes for each gate "
+        "the side levels that carry the edge), and every other gate or flip-flop that reads "
+        "one of its nets is present as a load. A load gate's other inputs are set so that the "
+        "path net moves its output (loads switching) or so that its output holds (loads "
+        "held, except inverters and buffers, which have no other input and switch in both), "
+        "and it drives a capacitor of its own readers' pin capacitance from the "
+        "Liberty that OpenSTA reads. The two cases are findings for the pin capacitance we "
+        "write, not a gate. OpenSTA times each path through the same pins at the same edges, "
+        "and Loads counts the gates and flip-flops that read the path's nets.",
+        "",
+        "| Path | Launch | Capture | Edge at Q | Stages | Loads | OpenSTA (ps) | True states (ps) "
+        "| Loads switching (ps) | Error | Loads held (ps) | Error |",
+        "| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |",
+    ]
+    for row in rows:
+        true = "false path" if row["true"] is None else f"{row['true'] * 1e12:.1f}"
+        lines.append(f"| {row['label']} | {row['launch']} | {row['capture']} | {row['edge']} | "
+                     f"{row['stages']} | {row['loads']} | {row['sta'] * 1e12:.1f} | {true} | "
+                     f"{row['switching'] * 1e12:.1f} | {row['switching_error']:+.2f}% | "
+                     f"{row['held'] * 1e12:.1f} | {row['held_error']:+.2f}% |")
+    switching = [row["switching_error"] for row in rows]
+    held = [row["held_error"] for row in rows]
+    true = [row for row in rows if row["true"] is not None]
+    between = sum(1 for row in true
+                  if min(row["held"], row["switching"]) <= row["true"]
+                  <= max(row["held"], row["switching"]))
+    lines += [
+        "",
+        f"With every load switching OpenSTA lies {min(switching):+.2f}% to "
+        f"{max(switching):+.2f}% from ngspice, and with every load held {min(held):+.2f}% to "
+        f"{max(held):+.2f}%. The true-state delay lies between the two cases on {between} of "
+        f"{len(true)} true-path runs."
+        + (f" On the true paths, {', '.join(chosen)} took side levels chosen to carry the "
+           "edge, since their levels in the true state changed with it." if chosen else
+           " Every gate of the true paths kept its side levels from the true state."),
+    ]
+    return lines

@@ -23,6 +23,13 @@ v{{ node }} {{ node }} 0 {{ level }}
 {% for line in captures %}
 {{ line }}
 {% endfor %}
+{% if capacitors %}
+
+* readers of the load gates
+{% for node, farads in capacitors %}
+c{{ node }} {{ node }} 0 {{ farads }}
+{% endfor %}
+{% endif %}
 
 .control
 set num_threads=1

@@ -306,6 +306,77 @@ def cmd_truepaths(arguments):
                 for row in missed))
 
 
+def cmd_samples(arguments):
+    from . import report
+    from .cells import load_cell
+    from .variation import model, samples, training
+    kit = Kit(arguments.kit)
+    spec = model.load_spec()
+    table = spec[arguments.set]
+    corner = kit.corner(table.get("corner", arguments.corner))
+    cell = load_cell(kit, corner.name, table.get("cell", arguments.cell))
+    model.check_kit(kit, spec, corner)
+    chosen = samples.select(cell, [table["transition"]]) if "transition" in table else None
+    runner = _runner(arguments, kit)
+    start, cpu = time.time(), training.children_cpu()
+    found = samples.measure(runner, kit, corner, cell, samples.points(spec, arguments.set),
+                            spec, arguments.set, chosen=chosen)
+    cost = {"wall": time.time() - start, "cpu": training.children_cpu() - cpu,
+            "decks": runner.simulated + runner.hits, "cores": runner.workers}
+    folder = Path(arguments.build) / "report"
+    folder.mkdir(parents=True, exist_ok=True)
+    summary = folder / f"samples_{arguments.set}_{cell.name}_{corner.name}.json"
+    summary.write_text(json.dumps([
+        {"slew": point.slew, "load": point.load, "edge": name, "nominal": entry.nominal_delay,
+         "mean": entry.delay_mean, "sigma": entry.delay_sigma, "slew_mean": entry.slew_mean,
+         "slew_sigma": entry.slew_sigma, "count": len(entry.delays)}
+        for point, edges in found.items() for name, entry in edges.items()], indent=1))
+    print(f"wrote {summary}")
+    if arguments.set == "dense":
+        text = training.dense_text(corner, cell, found, cost,
+                                   arguments.made_by or _command_line(), report.commit())
+        path = summary.with_suffix(".md")
+        path.write_text(text)
+        print(f"wrote {path}")
+    print(f"{cost['decks']} decks, {cost['cpu']:.0f} s CPU, {cost['wall']:.0f} s wall on "
+          f"{cost['cores']} cores")
+
+
+def cmd_agreement(arguments):
+    from . import report
+    from .cells import load_cell
+    from .variation import model, training
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    spec = model.load_spec()
+    cell = load_cell(kit, corner.name, "sg13g2_nand3_1")
+    runner = _runner(arguments, kit)
+    agreements, rows, cost = training.agreement_run(
+        runner, kit, corner, cell, spec, arguments.dies, arguments.decks, arguments.points,
+        arguments.edges)
+    text = training.agreement_text(corner, cell, agreements, rows, cost, arguments.dies,
+                                   arguments.decks, arguments.made_by or _command_line(),
+                                   report.commit())
+    path = Path(arguments.build) / "report" / f"agreement_{cell.name}_{corner.name}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text)
+    print(f"wrote {path}")
+    missed = training.failures(agreements)
+    if missed:
+        raise training.TrainingError("; ".join(missed))
+
+
+def cmd_variation_report(arguments):
+    from .variation import model, report
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    spec = model.load_spec()
+    model.check_kit(kit, spec, corner)
+    for cell in arguments.cells:
+        print(f"wrote {report.write(kit, cell, spec, corner)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogive")
     parser.add_argument("--kit", default="ihp-sg13g2")
@@ -368,6 +439,30 @@ def main(argv=None):
     command.add_argument("--top", default="adder4")
     command.add_argument("--made-by", help="command named in the summary")
     command.set_defaults(run=cmd_mapping)
+
+    command = commands.add_parser("samples", help="characteriser dies of a sample set of "
+                                  "spec/variation.toml")
+    command.add_argument("--set", default="dense", choices=["dense", "training"])
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.add_argument("--cell", default="sg13g2_nand3_1")
+    command.add_argument("--made-by", help="command named in the summary")
+    command.set_defaults(run=cmd_samples)
+
+    command = commands.add_parser("agreement", help="characteriser dies of nand3_1 A against "
+                                  "the fresh Monte Carlo at the agreement points")
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.add_argument("--dies", type=int, default=600, help="dies a point")
+    command.add_argument("--decks", type=int, default=8, help="200-copy reference decks a "
+                         "point and edge")
+    command.add_argument("--points", type=int, nargs="+", help="agreement points by position")
+    command.add_argument("--edges", nargs="+", default=["rise", "fall"])
+    command.add_argument("--made-by", help="command named in the summary")
+    command.set_defaults(run=cmd_agreement)
+
+    command = commands.add_parser("variation-report", help="every device's L and Vt sigma")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.set_defaults(run=cmd_variation_report)
 
     command = commands.add_parser("truepaths", help="gcd's longest true paths, OpenSTA "
                                   "against ngspice of the whole netlist")

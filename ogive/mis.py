@@ -61,6 +61,42 @@ def sweep_offsets(switching, reach):
     raise StudyError(f"no sweep for {len(switching)} switching inputs")
 
 
+def input_sources(corner, cell, transition, slew, offsets, shape):
+    """PWL text of each switching pin and the end of the latest input edge.
+
+    offsets places each pin's 50% crossing, and the earliest edge starts a fifth of a full
+    edge plus 10 ps into the transient.
+    """
+    header = corner.header
+    vdd = corner.vdd
+    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
+    middle = header.threshold("input_threshold_pct_rise")
+    start_state = cells.state_dict(cell, transition.v0)
+    end_state = cells.state_dict(cell, transition.v1)
+    full = wave.duration(shape, slew, lower_rise, upper_rise)
+    lead = min(offsets.values())
+    first_start = 0.2 * full + 10e-12
+    sources = []
+    latest_end = 0.0
+    for pin in transition.switching:
+        input_rising = end_state[pin] == 1
+        lower, upper = (lower_rise, upper_rise) if input_rising else (lower_fall, upper_fall)
+        to_middle = wave.crossing(shape, middle, slew, lower, upper)
+        begin = first_start + offsets[pin] - lead
+        start_level = vdd * start_state[pin]
+        pairs = [(0.0, start_level)]
+        pairs += wave.edge(shape, begin, slew, vdd, input_rising, lower, upper)
+        times = [_time(time) for time, _ in pairs]
+        if any(float(b) <= float(a) for a, b in zip(times, times[1:])):
+            raise ValueError(f"input edge times do not rise at slew {slew}")
+        latest_end = max(latest_end, pairs[-1][0])
+        sources.append({"pin": pin, "direction": "rise" if input_rising else "fall",
+                        "pwl": " ".join(f"{time} {_format(level)}"
+                                        for time, (_, level) in zip(times, pairs)),
+                        "middle": begin + to_middle})
+    return sources, latest_end
+
+
 def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS, held=False):
     """One deck of transients, each from the DC state of v0.
 
@@ -82,32 +118,11 @@ def deck_for(corner, cell, transition, runs, shape, window=1.0, options=OPTIONS,
     rising = edge == "rise"
     level = vdd * cells.output(cell, transition.v0)
     start_state = cells.state_dict(cell, transition.v0)
-    end_state = cells.state_dict(cell, transition.v1)
 
     rendered, expected = [], {}
     for number, (slew, load, offsets) in enumerate(runs):
-        full = wave.duration(shape, slew, lower_rise, upper_rise)
         settle = window * SETTLE_TAUS * DRIVE_OHMS * (load + SELF_FARADS)
-        lead = min(offsets.values())
-        first_start = 0.2 * full + 10e-12
-        sources = []
-        latest_end = 0.0
-        for pin in transition.switching:
-            input_rising = end_state[pin] == 1
-            lower, upper = (lower_rise, upper_rise) if input_rising else (lower_fall, upper_fall)
-            to_middle = wave.crossing(shape, middle, slew, lower, upper)
-            begin = first_start + offsets[pin] - lead
-            start_level = vdd * start_state[pin]
-            pairs = [(0.0, start_level)]
-            pairs += wave.edge(shape, begin, slew, vdd, input_rising, lower, upper)
-            times = [_time(time) for time, _ in pairs]
-            if any(float(b) <= float(a) for a, b in zip(times, times[1:])):
-                raise ValueError(f"input edge times do not rise at slew {slew}")
-            latest_end = max(latest_end, pairs[-1][0])
-            sources.append({"pin": pin, "direction": "rise" if input_rising else "fall",
-                            "pwl": " ".join(f"{time} {_format(level)}"
-                                            for time, (_, level) in zip(times, pairs)),
-                            "middle": begin + to_middle})
+        sources, latest_end = input_sources(corner, cell, transition, slew, offsets, shape)
         end = latest_end + settle
         step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
         tag = f"r{number}"

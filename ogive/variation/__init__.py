@@ -1,0 +1,1 @@
+"""Device mismatch and Monte Carlo samples of the characteriser."""

@@ -14,7 +14,7 @@ STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
 .PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths \
-	chains truepaths ci-truepaths mapping \
+	chains truepaths ci-truepaths variation-report dense agreement ci-agreement mapping \
 	signoff pending drive clean
 
 # main job: characterise the built cells at the default corner, then sign off
@@ -94,6 +94,21 @@ truepaths: venv
 
 ci-truepaths: venv
 	$(OGIVE) -q truepaths --corner typ_1p20V_25C --gate --made-by "make ci-truepaths"
+
+# nand3_1's characteriser dies against the fresh Monte Carlo, and the dense sample set
+variation-report: venv
+	$(OGIVE) variation-report sg13g2_nand3_1
+
+dense: venv
+	$(OGIVE) -q samples --set dense --made-by "make dense"
+	cp build/report/samples_dense_sg13g2_nand3_1_typ_1p20V_25C.md doc/results/
+
+agreement: venv
+	$(OGIVE) -q agreement --dies 600 --decks 8 --made-by "make agreement"
+	cp build/report/agreement_sg13g2_nand3_1_typ_1p20V_25C.md doc/results/
+
+ci-agreement: venv
+	$(OGIVE) -q agreement --scope tests/cases/ci_scope.toml --made-by "make ci-agreement"
 
 mapping: venv
 	for corner in $(CORNERS); do \

@@ -351,12 +351,21 @@ def cmd_agreement(arguments):
     spec = model.load_spec()
     cell = load_cell(kit, corner.name, "sg13g2_nand3_1")
     runner = _runner(arguments, kit)
-    agreements, rows, cost = training.agreement_run(
-        runner, kit, corner, cell, spec, arguments.dies, arguments.decks, arguments.points,
-        arguments.edges)
-    text = training.agreement_text(corner, cell, agreements, rows, cost, arguments.dies,
-                                   arguments.decks, arguments.made_by or _command_line(),
-                                   report.commit())
+    dies, decks, points, edges = (arguments.dies, arguments.decks, arguments.points,
+                                  arguments.edges)
+    if arguments.scope:
+        import tomllib
+        try:
+            scope = tomllib.loads(Path(arguments.scope).read_text())["agreement"]
+            dies, decks, points, edges = (int(scope["dies"]), int(scope["decks"]),
+                                          list(scope["points"]), list(scope["edges"]))
+        except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+            raise training.TrainingError(f"{arguments.scope}: no readable [agreement] with "
+                                         f"dies, decks, points and edges: {error}") from error
+    agreements, rows, cost = training.agreement_run(runner, kit, corner, cell, spec, dies,
+                                                    decks, points, edges)
+    text = training.agreement_text(corner, cell, agreements, rows, cost, dies, decks,
+                                   arguments.made_by or _command_line(), report.commit())
     path = Path(arguments.build) / "report" / f"agreement_{cell.name}_{corner.name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -456,6 +465,8 @@ def main(argv=None):
                          "point and edge")
     command.add_argument("--points", type=int, nargs="+", help="agreement points by position")
     command.add_argument("--edges", nargs="+", default=["rise", "fall"])
+    command.add_argument("--scope", help="a TOML file whose [agreement] sets dies, decks, "
+                         "points and edges")
     command.add_argument("--made-by", help="command named in the summary")
     command.set_defaults(run=cmd_agreement)
 

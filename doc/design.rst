@@ -377,6 +377,50 @@ A at 18.6 ps draws 16.28 fF into 1 fF against 18.35 fF into 300 fF), and every o
 times both the chains and gcd faster. The library's point has the smallest worst error on
 both.
 
+The trial that opened this work bounded the true states by two cases, every off-path load
+switching and every one held. ``ogive truepaths --bounds`` (in ``make truepaths``, not in CI)
+simulates each true path and OpenSTA's worst path alone in those two cases
+(``ogive/bounding.py``). The path's gates keep the side levels of the true state, every other
+gate or flip-flop that reads a path net is present as a load, and each load gate drives a
+capacitor of its own readers' pin capacitance from the Liberty that OpenSTA reads. A load
+gate's other inputs take the levels that let the path net move its output, or that hold it,
+and of several such levels the one that most single flips of another pin leave in the same
+case (a held nand3_1 gets both other inputs low). Inverters and buffers switch in both cases.
+With the capacitance definition we keep, the true-state delay lies between the two cases on
+all ten runs at every corner, and OpenSTA lies from ngspice by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Every load switching
+     - Every load held
+   * - typ_1p20V_25C
+     - -8.85% to +3.30%
+     - +2.52% to +9.94%
+   * - slow_1p08V_125C
+     - -9.15% to +3.13%
+     - +1.63% to +9.48%
+   * - fast_1p32V_m40C
+     - -7.74% to +3.84%
+     - +4.90% to +11.41%
+   * - typ_1p50V_25C
+     - -6.95% to +4.09%
+     - +6.07% to +11.30%
+   * - slow_1p35V_125C
+     - -7.76% to +3.88%
+     - +4.04% to +10.02%
+   * - fast_1p65V_m40C
+     - -6.53% to +3.91%
+     - +6.37% to +11.37%
+
+The ranges take in OpenSTA's false worst path as well (-8.85% and +2.52% of the first row are
+its rising launch). The true-state delay of each run lies 0.51 to 0.91 of the way from the
+held case to the switching case, so gcd's real fanout switches more often than it holds, and
+OpenSTA's error on the true paths lies between the two ranges.
+The held case passes 10% at four corners, which is a finding about the bound and not a gate
+(``make truepaths`` at commit c0ae0f4, doc/results/truepaths_CORNER.md).
+
 ``ogive mapping`` synthesises ``tests/cases/adder4.v`` with Yosys, maps it with
 ``abc -liberty`` onto the combined library alone, refuses any cell that is not ours, proves
 the mapped netlist equal to the design with ``equiv_simple``, ``equiv_induct`` and

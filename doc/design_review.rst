@@ -716,8 +716,12 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The two bounding cases of the trial (every off-path load switching, every one held)
        are not built.
      - serious
-     - None yet. They stand open as ``ogive:build:gcd-bounding-loads``.
-     - ``ogive:build:gcd-bounding-loads``
+     - ``ogive truepaths --bounds`` simulates each true path and OpenSTA's worst path alone
+       with every off-path load gate switching and with every one held, and reports both
+       beside the true states at every corner as findings. The true state lies between them on
+       all ten runs at every corner.
+     - ``tests/test_bounding.py`` (a hand-written deck of the held chain within 1%);
+       ``make truepaths``
    * - Q7
      - A gated run that linked the kit's versions of our cells would take the kit's tables
        unseen.

@@ -25,4 +25,25 @@ OpenSTA times the latest of the true paths above (_672_ to _671_) at 1565.4 ps a
 
 Read after the kit's whole library, ours makes OpenSTA print Warning 1111 28 times: where a pin's `when` groups differ from the kit's, OpenSTA cannot match the timing groups of the two cells of one name.
 
-Made by `make truepaths` at commit 4ea0572.
+## Off-path loads switching and held
+
+Each path is also simulated alone. Its gates keep the side levels of the true state that switched it (OpenSTA's worst path, which no state switches, takes for each gate the side levels that carry the edge), and every other gate or flip-flop that reads one of its nets is present as a load. A load gate's other inputs are set so that the path net moves its output (loads switching) or so that its output holds (loads held, except inverters and buffers, which have no other input and switch in both), and it drives a capacitor of its own readers' pin capacitance from the Liberty that OpenSTA reads. The two cases are findings for the pin capacitance we write, not a gate. OpenSTA times each path through the same pins at the same edges, and Loads counts the gates and flip-flops that read the path's nets.
+
+| Path | Launch | Capture | Edge at Q | Stages | Loads | OpenSTA (ps) | True states (ps) | Loads switching (ps) | Error | Loads held (ps) | Error |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| p0r | _668_ | _679_ | rise | 18 | 15 | 1070.4 | 1013.1 | 1041.9 | +2.74% | 977.6 | +9.50% |
+| p0f | _668_ | _679_ | fall | 18 | 15 | 1110.8 | 1100.9 | 1111.3 | -0.05% | 1034.3 | +7.39% |
+| p1r | _683_ | _679_ | rise | 19 | 17 | 1138.4 | 1136.3 | 1144.9 | -0.57% | 1070.5 | +6.35% |
+| p1f | _683_ | _679_ | fall | 19 | 17 | 1051.9 | 996.8 | 1018.4 | +3.29% | 961.8 | +9.37% |
+| p2r | _669_ | _679_ | rise | 16 | 14 | 950.9 | 896.0 | 917.9 | +3.59% | 862.5 | +10.26% |
+| p2f | _669_ | _679_ | fall | 16 | 14 | 1004.6 | 992.5 | 1001.7 | +0.28% | 924.4 | +8.67% |
+| p3r | _684_ | _677_ | rise | 17 | 15 | 965.7 | 947.9 | 954.3 | +1.19% | 898.5 | +7.48% |
+| p3f | _684_ | _677_ | fall | 17 | 15 | 920.6 | 865.5 | 886.6 | +3.84% | 838.8 | +9.75% |
+| p4r | _672_ | _671_ | rise | 16 | 48 | 1396.6 | 1394.0 | 1461.5 | -4.44% | 1267.4 | +10.19% |
+| p4f | _672_ | _671_ | fall | 16 | 48 | 1414.3 | 1438.7 | 1492.6 | -5.24% | 1269.5 | +11.41% |
+| worstr | _684_ | _683_ | rise | 19 | 54 | 2078.1 | false path | 2252.3 | -7.74% | 1981.0 | +4.90% |
+| worstf | _684_ | _683_ | fall | 19 | 54 | 1973.5 | false path | 2121.5 | -6.98% | 1829.1 | +7.90% |
+
+With every load switching OpenSTA lies -7.74% to +3.84% from ngspice, and with every load held +4.90% to +11.41%. The true-state delay lies between the two cases on 10 of 10 true-path runs. Every gate of the true paths kept its side levels from the true state.
+
+Made by `make truepaths` at commit c0ae0f4.

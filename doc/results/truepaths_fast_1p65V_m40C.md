@@ -25,4 +25,25 @@ OpenSTA times the latest of the true paths above (_672_ to _671_) at 1096.4 ps a
 
 Read after the kit's whole library, ours makes OpenSTA print Warning 1111 28 times: where a pin's `when` groups differ from the kit's, OpenSTA cannot match the timing groups of the two cells of one name.
 
-Made by `make truepaths` at commit 4ea0572.
+## Off-path loads switching and held
+
+Each path is also simulated alone. Its gates keep the side levels of the true state that switched it (OpenSTA's worst path, which no state switches, takes for each gate the side levels that carry the edge), and every other gate or flip-flop that reads one of its nets is present as a load. A load gate's other inputs are set so that the path net moves its output (loads switching) or so that its output holds (loads held, except inverters and buffers, which have no other input and switch in both), and it drives a capacitor of its own readers' pin capacitance from the Liberty that OpenSTA reads. The two cases are findings for the pin capacitance we write, not a gate. OpenSTA times each path through the same pins at the same edges, and Loads counts the gates and flip-flops that read the path's nets.
+
+| Path | Launch | Capture | Edge at Q | Stages | Loads | OpenSTA (ps) | True states (ps) | Loads switching (ps) | Error | Loads held (ps) | Error |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| p0r | _668_ | _679_ | rise | 18 | 15 | 747.3 | 705.7 | 726.1 | +2.92% | 681.9 | +9.59% |
+| p0f | _668_ | _679_ | fall | 18 | 15 | 776.2 | 769.2 | 777.2 | -0.14% | 722.9 | +7.37% |
+| p1r | _683_ | _679_ | rise | 19 | 17 | 793.8 | 791.9 | 798.6 | -0.61% | 746.2 | +6.37% |
+| p1f | _683_ | _679_ | fall | 19 | 17 | 738.1 | 698.9 | 714.4 | +3.33% | 675.4 | +9.29% |
+| p2r | _669_ | _679_ | rise | 16 | 14 | 663.9 | 625.4 | 641.1 | +3.55% | 602.5 | +10.19% |
+| p2f | _669_ | _679_ | fall | 16 | 14 | 701.8 | 693.5 | 700.7 | +0.16% | 645.8 | +8.68% |
+| p3r | _672_ | _671_ | rise | 16 | 48 | 976.2 | 974.3 | 1021.8 | -4.45% | 882.8 | +10.58% |
+| p3f | _672_ | _671_ | fall | 16 | 48 | 984.8 | 999.4 | 1034.7 | -4.83% | 884.2 | +11.37% |
+| p4r | _684_ | _677_ | rise | 17 | 15 | 672.3 | 660.0 | 665.0 | +1.09% | 625.8 | +7.43% |
+| p4f | _684_ | _677_ | fall | 17 | 15 | 644.1 | 605.0 | 619.9 | +3.91% | 587.3 | +9.68% |
+| worstr | _684_ | _683_ | rise | 19 | 54 | 1486.3 | false path | 1578.2 | -5.83% | 1382.1 | +7.54% |
+| worstf | _684_ | _683_ | fall | 19 | 54 | 1387.2 | false path | 1484.1 | -6.53% | 1280.5 | +8.33% |
+
+With every load switching OpenSTA lies -6.53% to +3.91% from ngspice, and with every load held +6.37% to +11.37%. The true-state delay lies between the two cases on 10 of 10 true-path runs. Every gate of the true paths kept its side levels from the true state.
+
+Made by `make truepaths` at commit c0ae0f4.

@@ -25,4 +25,25 @@ OpenSTA times the latest of the true paths above (_672_ to _671_) at 2332.7 ps a
 
 Read after the kit's whole library, ours makes OpenSTA print Warning 1111 28 times: where a pin's `when` groups differ from the kit's, OpenSTA cannot match the timing groups of the two cells of one name.
 
-Made by `make truepaths` at commit 4ea0572.
+## Off-path loads switching and held
+
+Each path is also simulated alone. Its gates keep the side levels of the true state that switched it (OpenSTA's worst path, which no state switches, takes for each gate the side levels that carry the edge), and every other gate or flip-flop that reads one of its nets is present as a load. A load gate's other inputs are set so that the path net moves its output (loads switching) or so that its output holds (loads held, except inverters and buffers, which have no other input and switch in both), and it drives a capacitor of its own readers' pin capacitance from the Liberty that OpenSTA reads. The two cases are findings for the pin capacitance we write, not a gate. OpenSTA times each path through the same pins at the same edges, and Loads counts the gates and flip-flops that read the path's nets.
+
+| Path | Launch | Capture | Edge at Q | Stages | Loads | OpenSTA (ps) | True states (ps) | Loads switching (ps) | Error | Loads held (ps) | Error |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| p0r | _668_ | _679_ | rise | 18 | 15 | 1596.7 | 1519.2 | 1563.3 | +2.13% | 1468.5 | +8.73% |
+| p0f | _668_ | _679_ | fall | 18 | 15 | 1678.2 | 1672.1 | 1685.0 | -0.41% | 1569.5 | +6.92% |
+| p1r | _683_ | _679_ | rise | 19 | 17 | 1723.4 | 1730.0 | 1740.5 | -0.99% | 1628.2 | +5.84% |
+| p1f | _683_ | _679_ | fall | 19 | 17 | 1566.0 | 1489.3 | 1522.0 | +2.89% | 1439.3 | +8.80% |
+| p2r | _669_ | _679_ | rise | 16 | 14 | 1422.2 | 1344.4 | 1377.7 | +3.23% | 1297.2 | +9.64% |
+| p2f | _669_ | _679_ | fall | 16 | 14 | 1514.5 | 1505.1 | 1516.4 | -0.12% | 1401.5 | +8.06% |
+| p3r | _684_ | _677_ | rise | 17 | 15 | 1462.5 | 1444.4 | 1452.3 | +0.71% | 1368.2 | +6.90% |
+| p3f | _684_ | _677_ | fall | 17 | 15 | 1373.5 | 1297.2 | 1329.7 | +3.30% | 1258.6 | +9.13% |
+| p4r | _672_ | _671_ | rise | 16 | 48 | 2072.8 | 2071.8 | 2172.2 | -4.57% | 1907.4 | +8.67% |
+| p4f | _672_ | _671_ | fall | 16 | 48 | 2117.1 | 2184.4 | 2267.6 | -6.64% | 1925.6 | +9.94% |
+| worstr | _684_ | _683_ | rise | 19 | 54 | 3056.6 | false path | 3353.3 | -8.85% | 2981.4 | +2.52% |
+| worstf | _684_ | _683_ | fall | 19 | 54 | 2931.9 | false path | 3211.6 | -8.71% | 2766.9 | +5.97% |
+
+With every load switching OpenSTA lies -8.85% to +3.30% from ngspice, and with every load held +2.52% to +9.94%. The true-state delay lies between the two cases on 10 of 10 true-path runs. Every gate of the true paths kept its side levels from the true state.
+
+Made by `make truepaths` at commit c0ae0f4.

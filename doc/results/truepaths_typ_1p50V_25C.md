@@ -25,4 +25,25 @@ OpenSTA times the latest of the true paths above (_672_ to _671_) at 1579.3 ps a
 
 Read after the kit's whole library, ours makes OpenSTA print Warning 1111 28 times: where a pin's `when` groups differ from the kit's, OpenSTA cannot match the timing groups of the two cells of one name.
 
-Made by `make truepaths` at commit 4ea0572.
+## Off-path loads switching and held
+
+Each path is also simulated alone. Its gates keep the side levels of the true state that switched it (OpenSTA's worst path, which no state switches, takes for each gate the side levels that carry the edge), and every other gate or flip-flop that reads one of its nets is present as a load. A load gate's other inputs are set so that the path net moves its output (loads switching) or so that its output holds (loads held, except inverters and buffers, which have no other input and switch in both), and it drives a capacitor of its own readers' pin capacitance from the Liberty that OpenSTA reads. The two cases are findings for the pin capacitance we write, not a gate. OpenSTA times each path through the same pins at the same edges, and Loads counts the gates and flip-flops that read the path's nets.
+
+| Path | Launch | Capture | Edge at Q | Stages | Loads | OpenSTA (ps) | True states (ps) | Loads switching (ps) | Error | Loads held (ps) | Error |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| p0r | _668_ | _679_ | rise | 18 | 15 | 1070.5 | 1008.4 | 1038.5 | +3.08% | 976.3 | +9.64% |
+| p0f | _668_ | _679_ | fall | 18 | 15 | 1124.0 | 1116.1 | 1125.5 | -0.13% | 1048.0 | +7.25% |
+| p1r | _683_ | _679_ | rise | 19 | 17 | 1150.0 | 1149.5 | 1157.2 | -0.63% | 1082.1 | +6.27% |
+| p1f | _683_ | _679_ | fall | 19 | 17 | 1053.8 | 994.0 | 1016.7 | +3.64% | 962.5 | +9.48% |
+| p2r | _669_ | _679_ | rise | 16 | 14 | 951.9 | 893.9 | 916.9 | +3.82% | 863.4 | +10.25% |
+| p2f | _669_ | _679_ | fall | 16 | 14 | 1014.9 | 1004.0 | 1012.3 | +0.25% | 934.5 | +8.60% |
+| p3r | _672_ | _671_ | rise | 16 | 48 | 1386.9 | 1376.3 | 1442.0 | -3.82% | 1263.8 | +9.75% |
+| p3f | _672_ | _671_ | fall | 16 | 48 | 1426.7 | 1450.9 | 1503.3 | -5.10% | 1281.9 | +11.30% |
+| p4r | _684_ | _677_ | rise | 17 | 15 | 975.6 | 959.8 | 965.6 | +1.04% | 909.4 | +7.27% |
+| p4f | _684_ | _677_ | fall | 17 | 15 | 922.2 | 863.8 | 886.0 | +4.09% | 839.7 | +9.82% |
+| worstr | _684_ | _683_ | rise | 19 | 54 | 2093.4 | false path | 2229.5 | -6.11% | 1973.7 | +6.07% |
+| worstf | _684_ | _683_ | fall | 19 | 54 | 1991.9 | false path | 2140.6 | -6.95% | 1842.3 | +8.12% |
+
+With every load switching OpenSTA lies -6.95% to +4.09% from ngspice, and with every load held +6.07% to +11.30%. The true-state delay lies between the two cases on 10 of 10 true-path runs. Every gate of the true paths kept its side levels from the true state.
+
+Made by `make truepaths` at commit c0ae0f4.

@@ -427,6 +427,100 @@ the mapped netlist equal to the design with ``equiv_simple``, ``equiv_induct`` a
 ``equiv_status -assert``, and has OpenSTA read the combined library alone and time the mapped
 netlist with no warning. ``make mapping`` does so at every corner (doc/results/mapping_CORNER.md).
 
+Variation (Release 2)
+---------------------
+
+Device mismatch comes from the kit's own mismatch section of cornerMOSlv (``mos_tt_mismatch``,
+``mos_ss_mismatch`` and ``mos_ff_mismatch``, chosen by the corner's process word), whose
+instance lines draw ``l = agauss(l, dl_mm)`` and ``delvto = agauss(0, delvto_mm / sqrt(m l w
+1e12))`` for every device. We override its sigmas per cell with local ``.param`` lines in a
+wrapper subcircuit (``ogive_sg13g2_nand3_1`` around the unchanged ``sg13g2_nand3_1``). L takes
+5% of the cell's drawn length, and ``delvto_mm`` is set so that the cell's most common device
+of each polarity has a Vt sigma of exactly 13 mV (On the Improvement of Statistical Timing
+Analysis, slide 18), the others following the kit's area law. W and mobility mismatch are off.
+Where device sizes tie for most common (sg13g2_buf_1), the one of least area sets the
+override. ``ogive.variation.model.check_kit`` fails unless the kit's ``agauss`` lines read as
+assumed. All of nand3_1's devices share one size, so each has 6.5 nm and 13 mV
+(doc/results/variation_sg13g2_nand3_1.md, ``make variation-report``).
+
+A characteriser sample is one die: a deck of one wrapped cell with its own ``.option seed``
+(``ogive/decks/sample.sp``), whose ``.control`` loop runs each chosen edge as a transient of
+its own from its DC start state. The mismatch is drawn when the deck is parsed, so every edge
+of a deck sees the same die, and a die does not depend on which edges its deck holds (the
+A to Y rise of seed 0 is bit-identical in decks of 1, 2 and 14 edges). Seeds are first +
+1000 x point + sample within ranges that never meet (training from 1, reference from 100001,
+dense from 300001, chains from 600001). Each point also has a die at zero sigma, whose delay
+matches the NLDM arc deck within 0.02%. A die that fails a measurement stops the run with its
+seed and point, and a point with a sample short fails. Measured with ``python -m
+ogive.variation.cost`` on the 32 training points, a die deck costs 0.33 s of CPU for the
+models, 0.99 s with one edge and 9.05 s with all 14 edges of nand3_1 (0.62 s a transient), so
+the release grid of nand3_1 (32 points, 100 dies and a nominal each, all 14 edges) projects to
+29,252 s of CPU, about an hour on 8 cores.
+
+The fresh Monte Carlo (``ogive/checks/montecarlo.py``, ``ogive/decks/reference.sp``) writes its
+own wrapper from ``spec/variation.toml`` and the kit netlist, and puts 200 copies with their
+own loads behind shared ideal sources in one deck, so a fault in the characteriser's writer
+cannot move it. A unit test holds every device's L and Vt sigma from the two writers equal on
+nand3_1, o21ai_1, mux2_1 and buf_1. A 200-copy deck costs 157 s to 186 s of CPU, not the 45 s
+we had planned with. A one-copy deck costs 0.65 s to 1.18 s at the same points, so 200 copies
+in one deck cost about as much as 200 decks of one.
+
+``ogive agreement`` compares the two at the training grid's corners and its middle point
+(633.4 ps and 44.81 fF, slews[4] and loads[2] of the even grid). The mean must lie within 5%
+or 2 ps, whichever is larger, and the sigma within 12% with no floor, each at the worst point.
+With no fit to average over, the counts are sized so that the chance that a correct model
+misses any of the twelve comparisons stays below 5%, from the standard error of a mean and of
+a sigma (sigma x sqrt((kurtosis - 1) / 4n)) on both sides, summed over the comparisons. At 600
+dies against 1,600 copies the run prints 0.69%, and every comparison passes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output edge
+     - Slew, load
+     - Mean, dies against copies (ps)
+     - Sigma, dies against copies (ps)
+     - Sigma error
+   * - rise
+     - 18.6 ps, 1 fF
+     - 27.50, 27.53
+     - 1.595, 1.644
+     - -2.99%
+   * - rise
+     - 633.4 ps, 44.81 fF
+     - 427.61, 426.55
+     - 26.177, 24.482
+     - +6.92%
+   * - rise
+     - 2507.4 ps, 300 fF
+     - 2138.24, 2138.67
+     - 107.518, 111.023
+     - -3.16%
+   * - fall
+     - 18.6 ps, 1 fF
+     - 45.73, 45.83
+     - 1.085, 1.041
+     - +4.29%
+   * - fall
+     - 633.4 ps, 44.81 fF
+     - 581.49, 582.04
+     - 16.400, 15.694
+     - +4.50%
+   * - fall
+     - 2507.4 ps, 300 fF
+     - 3003.32, 3002.15
+     - 72.730, 72.543
+     - +0.26%
+
+The means agree within 1.2 ps everywhere (``make agreement``,
+doc/results/agreement_sg13g2_nand3_1_typ_1p20V_25C.md). CI runs the middle point's rise alone,
+the first 400 dies against the first 800 copies of the same seeds (+7.00% in sigma, a
+false-miss chance of 0.89%), because a cold run of all twelve comparisons takes about
+11,000 s of CPU. With the L sigma doubled in the characteriser's writer, die 18118 of that point
+starts with its output 0.40 V above ground in state 111 and its slew cannot be measured, so
+the run stops there and names it. The other 399 patched dies give 50.5 ps against the
+reference's 24.2 ps, so the sigma check alone would miss by 109%.
+
 Parts not built yet
 -------------------
 

@@ -16,7 +16,9 @@ architecture, Found at the second review of the landed library), F1 from the sec
 came with the fix for E1, and N1 onwards from a review of that fix, made from the requirements
 and the design text alone. G1 to G9 come from a review of the fixes to the study's report
 (tied arrivals as one step, the early side and overlapping inputs), and Q1 to Q9 from a
-review of gcd's true paths, both made from the requirements and the design text alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+review of gcd's true paths, both made from the requirements and the design text alone. M1 to
+M12 come from a review of the variation model, the sample decks and the fresh Monte Carlo of
+nand3_1, made from the requirements and the plan alone, and from the runs that built them. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -742,3 +744,84 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - Every measured net must sit within 1% of its final rail at the end of the window, or
        the deck runs again with a window four times longer.
      - ``tests/test_design_deck.py``
+   * - M1
+     - A 200-copy reference deck costs 157 s to 186 s of CPU, not the 45 s planned, and a die
+       deck 0.99 s with one edge, not 0.5 s, so the CI rows of the plan do not fit.
+     - serious
+     - CI compares one point and edge (nand3_1 A to Y rise at 633.4 ps and 44.81 fF, 400 dies
+       against 800 copies, the first of the full run's seeds), which adds about 5 minutes on 4
+       cores. ``make agreement`` compares all twelve.
+     - ``make ci-agreement``; ``make agreement``
+   * - M2
+     - If the cache key left out the wrapper, the fault run would reuse the clean dies.
+     - none
+     - The wrapper stands inline in every deck, so a changed sigma changes the deck text and
+       its key. The patched run re-simulated all 400 dies.
+     - the ``[[fault]]`` of ``tests/faults/l_sigma_doubled.patch``
+   * - M3
+     - An excess-kurtosis convention would give a negative variance and a false-miss chance of
+       NaN, which compares as a pass.
+     - serious
+     - ``agreement.statistics`` takes m4 / m2 squared, so a normal sample gives 3.
+     - ``test_kurtosis_of_normal_samples_is_three``
+   * - M4
+     - With heavy tails (kurtosis 5 on both sides) 400 dies against 800 copies give a
+       false-miss chance near 5%, and the CI run would fail on a correct build.
+     - minor
+     - The measured kurtoses at the CI point are 2.91 and 3.81, and the run prints 0.89%. The
+       seeds are fixed, so the figure holds until a deck changes, and then the run prints it
+       again and fails if it reaches 5%.
+     - ``make ci-agreement``
+   * - M5
+     - The agreement dies hold two edges and the training dies fourteen, so a die that
+       changed with its deck would pass agreement and spoil the training set.
+     - serious
+     - The A to Y rise of one seed is bit-identical in decks of 1, 2 and 14 edges.
+     - ``test_seeds_differ_and_repeat``
+   * - M6
+     - The CI budget is thin, and the fault's copy could lack the run cache.
+     - minor
+     - Signoff copies the project with its build folder (the fault of ``when_inverted`` reads
+       78 decks from the cache), so only the patched dies run again. ``.ci/run`` prints each
+       step's time.
+     - ``.ci/run``
+   * - M7
+     - L may not dominate at the CI point, so doubling it might move sigma by less than 12%.
+     - serious
+     - Measured with the patch: die 18118 starts with its output 0.40 V above ground and its
+       slew cannot be measured, so the run stops there with its seed, and the other 399 dies
+       give a sigma of 50.5 ps against 24.2 ps (+109%). The ``[[fault]]`` names that die.
+     - the ``[[fault]]`` of ``tests/faults/l_sigma_doubled.patch``
+   * - M8
+     - Seed ranges could meet, so two sets would share dies.
+     - minor
+     - The ranges start at 1, 100001, 300001 and 600001 with a stride of 1,000 a point, and
+       both seed functions refuse a sample past the stride and a seed that reaches the next
+       range.
+     - ``test_seeds``; ``test_no_two_decks_share_a_seed``
+   * - M9
+     - The reference reads the first output crossing and the characteriser the last, which
+       differ where the output crosses twice.
+     - minor
+     - None. A single-input arc of nand3_1 crosses once, and the means agree within 1.2 ps at
+       all six compared points.
+     - ``make agreement``
+   * - M10
+     - Two writers could pick different devices where sizes tie for most common.
+     - minor
+     - Both take the device of least area (``[devices] tie_break``). Every device of the
+       seven cells has m = 1.
+     - ``test_both_writers_give_every_device_the_same_sigmas`` (buf_1 has a tie)
+   * - M11
+     - The first-order test of the delay sigma has little margin (5.36 ps against 4.91 ps
+       at 100 dies, with a sampling error of 7% to 11%).
+     - minor
+     - None. Its seeds are fixed, and the 25% bound catches a factor of 2 (the L fault gives
+       10.17 ps).
+     - ``test_delay_sigma_against_first_order``
+   * - M12
+     - nand3_1 has 14 sampled edges (6 single-input and 8 zero-skew), not the 15 that the plan
+       counts.
+     - minor
+     - The cost figures use 14.
+     - ``test_edges_of_nand3``

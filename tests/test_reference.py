@@ -249,3 +249,12 @@ def test_failed_run_names_seed_point_and_copy(kit, corner):
 def test_copy_missing_from_a_result_is_an_error(kit, corner):
     with pytest.raises(mc.ReferenceError, match=r"seed 100001: copy 2 has no delay"):
         mc.run(ShortRunner(), [three_copy_job(kit, corner)])
+
+
+def test_kurtosis_of_normal_samples_is_three():
+    import numpy as np
+
+    draws = np.random.default_rng(7).standard_normal(100000)
+    found = ag.statistics(draws.tolist())
+    assert found.kurtosis == pytest.approx(3.0, abs=0.05)
+    assert found.sigma == pytest.approx(1.0, abs=0.01)

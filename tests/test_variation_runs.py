@@ -70,6 +70,10 @@ def test_seeds_differ_and_repeat(kit, corner, spec, nand3, tmp_path):
     # the die does not depend on which edges its deck holds
     both = samples.select(nand3, [RISE, "011->111"])
     assert one_delay(kit, corner, spec, nand3, both, point, 0, tmp_path / "d") == first
+    names = [edge.name for edge in samples.edges(nand3)]
+    every = samples.select(nand3, [RISE] + [name for name in names if name != RISE])
+    assert len(every) == 14
+    assert one_delay(kit, corner, spec, nand3, every, point, 0, tmp_path / "e") == first
 
 
 def test_nominal_die_is_the_arc_deck(kit, corner, spec, nand3, tmp_path):

@@ -99,8 +99,9 @@ def agreement_run(runner, kit, corner, cell, spec, dies, decks, chosen_points=No
 
 def failures(agreements, limit=agreement.FALSE_MISS_LIMIT):
     """What fails the run: a missed bound, or sample counts too small for the limit."""
-    found = [f"{item.name} misses at its worst point"
-             for item in agreements.values() if not item.passed]
+    found = [f"{item.name} misses its {quantity} bound at its worst point"
+             for item in agreements.values() for quantity in ("mean", "sigma")
+             if not item.worst(quantity).passed]
     chance = agreement.false_miss_chance(list(agreements.values()))
     if chance >= limit:
         found.append(f"false-miss chance {100 * chance:.2f}% is not below {100 * limit:g}%, "

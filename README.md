@@ -42,8 +42,26 @@ one per core by default.
 | `ogive paths` | times chains in OpenSTA against ngspice of the same netlists (`make chains`) |
 | `ogive truepaths` | maps the flow's gcd with Yosys and times its longest true paths in OpenSTA against ngspice of the whole netlist (`make truepaths`) |
 | `ogive mapping` | maps a design with Yosys onto the combined library, proves it equal and times it (`make mapping`) |
+| `ogive variation-report` | every device's L and Vt sigma in the variation model (`make variation-report`) |
+| `ogive samples` | seeded characteriser dies of a sample set of `spec/variation.toml` (`make dense`) |
+| `ogive agreement` | nand3_1 dies against the fresh Monte Carlo at the agreement points (`make agreement`, `make ci-agreement`) |
 | `ogive drive` | compares a gate-driven input with the library edge and a ramp |
 | `ogive pending` | prints `signoff/pending` and refuses rows that may not stand open, such as an accuracy check |
+
+## Variation
+
+Release 2 draws device mismatch with the kit's own statistical mismatch section of
+cornerMOSlv (`mos_tt_mismatch`, and `mos_ss_mismatch` and `mos_ff_mismatch` at the other
+corners), whose `agauss` lines vary L and the threshold shift `delvto` of every device. We set
+its sigmas per cell in a wrapper subcircuit around the unchanged kit cell: L at 5% of the
+drawn length and Vt at 13 mV for the cell's most common device (On the Improvement of
+Statistical Timing Analysis, slide 18), the other devices following the kit's area law. The
+global section `mos_tt_stat` is not used, because it draws the model's process parameters for
+the whole die and not L and Vt of each device. `spec/variation.toml` holds the model, the
+seed ranges and the sample grids, and doc/results/variation_sg13g2_nand3_1.md lists each
+device's sigmas. Built so far are the seeded sample decks and an independent fresh Monte Carlo
+of nand3_1 at typ_1p20V_25C, compared at three training points; the fits and LVF are not
+built yet.
 
 ## Signoff
 
@@ -79,3 +97,6 @@ name and name their run (chains and mapping by `make paths` and `make mapping` a
 | Gate-driven input against the library edge | doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
 | gcd's longest true paths against ngspice, OpenSTA's false worst path, each path with its off-path loads switching and held | doc/results/truepaths_CORNER.md | `make truepaths` |
 | Rule errors under multiple-input switching, five cells, for setup and hold | doc/results/mis_typ_1p20V_25C.md, which opens with the answer, and its figures | `make study` |
+| Every device's L and Vt sigma of nand3_1 | doc/results/variation_sg13g2_nand3_1.md | `make variation-report` |
+| nand3_1 dies against the fresh Monte Carlo at three training points | doc/results/agreement_sg13g2_nand3_1_typ_1p20V_25C.md | `make agreement` |
+| Sigma over mean of nand3_1 A to Y rise at 16 slews by 8 loads | doc/results/samples_dense_sg13g2_nand3_1_typ_1p20V_25C.md | `make dense` |

@@ -465,6 +465,13 @@ nand3_1, o21ai_1, mux2_1 and buf_1. A 200-copy deck costs 157 s to 186 s of CPU,
 we had planned with. A one-copy deck costs 0.65 s to 1.18 s at the same points, so 200 copies
 in one deck cost about as much as 200 decks of one.
 
+The dense set, on which the fit form will be chosen, is nand3_1 A to Y rise at 16 slews by 8
+loads with 100 dies each (``make dense``, doc/results/samples_dense_sg13g2_nand3_1_typ_1p20V_25C.md).
+Its sigma over mean runs from 5.3% to 8.3% over the loads at 18.6 ps, and at 2507.4 ps from
+26.0% at 1 fF down to 4.5% at 300 fF, so sigma grows with the input ramp where the load is
+light. The run simulated 12,928 one-edge decks in 10,788 s of CPU and 1,576 s of wall time on
+8 cores (``ogive samples --set dense`` at commit 5e3d033).
+
 ``ogive agreement`` compares the two at the training grid's corners and its middle point
 (633.4 ps and 44.81 fF, slews[4] and loads[2] of the even grid). The mean must lie within 5%
 or 2 ps, whichever is larger, and the sigma within 12% with no floor, each at the worst point.

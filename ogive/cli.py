@@ -322,7 +322,7 @@ def cmd_samples(arguments):
     found = samples.measure(runner, kit, corner, cell, samples.points(spec, arguments.set),
                             spec, arguments.set, chosen=chosen)
     cost = {"wall": time.time() - start, "cpu": training.children_cpu() - cpu,
-            "decks": runner.simulated + runner.hits, "cores": runner.workers}
+            "simulated": runner.simulated, "cached": runner.hits, "cores": runner.workers}
     folder = Path(arguments.build) / "report"
     folder.mkdir(parents=True, exist_ok=True)
     summary = folder / f"samples_{arguments.set}_{cell.name}_{corner.name}.json"
@@ -338,8 +338,7 @@ def cmd_samples(arguments):
         path = summary.with_suffix(".md")
         path.write_text(text)
         print(f"wrote {path}")
-    print(f"{cost['decks']} decks, {cost['cpu']:.0f} s CPU, {cost['wall']:.0f} s wall on "
-          f"{cost['cores']} cores")
+    print(training.cost_text(cost))
 
 
 def cmd_agreement(arguments):

@@ -74,7 +74,7 @@ def agreement_run(runner, kit, corner, cell, spec, dies, decks, chosen_points=No
                             dies, shape, log)
     reference = montecarlo.run(runner, reference_jobs)
     cost = {"wall": time.time() - start, "cpu": children_cpu() - cpu,
-            "decks": len(die_jobs) + len(reference_jobs), "cores": runner.workers,
+            "simulated": runner.simulated, "cached": runner.hits, "cores": runner.workers,
             "estimate": estimate}
 
     agreements, rows = {}, []
@@ -95,6 +95,12 @@ def agreement_run(runner, kit, corner, cell, spec, dies, decks, chosen_points=No
                                    copies["seeds"][0], copies["seeds"][-1])})
         agreements[edge] = agreement.compare(f"{cell.name} A to Y {edge}", compared)
     return agreements, rows, cost
+
+
+def cost_text(cost):
+    return (f"The run simulated {cost['simulated']} decks and read {cost['cached']} from the "
+            f"cache, in {cost['cpu']:.0f} s of CPU and {cost['wall']:.0f} s of wall time on "
+            f"{cost['cores']} cores.")
 
 
 def failures(agreements, limit=agreement.FALSE_MISS_LIMIT):
@@ -147,9 +153,8 @@ def agreement_text(corner, cell, agreements, rows, cost, dies, decks, command, c
               + ("Every comparison passes." if not missed else
                  "The run fails: " + "; ".join(missed) + "."),
               "",
-              f"The run took {cost['decks']} decks, {cost['cpu']:.0f} s of CPU and "
-              f"{cost['wall']:.0f} s of wall time on {cost['cores']} cores (cached decks cost "
-              f"nothing; the estimate before it was {cost['estimate']:.0f} s of CPU).",
+              cost_text(cost) + f" The estimate before it was {cost['estimate']:.0f} s of "
+              "CPU for every deck.",
               "",
               f"Made by `{command}` at commit {commit}.", ""]
     return "\n".join(lines)
@@ -164,7 +169,8 @@ def dense_text(corner, cell, found, cost, command, commit):
     lines = [
         f"# Dense sample set, {cell.name} {name} at {corner.name}",
         "",
-        f"Sigma over mean of the delay, {len(next(iter(table.values())).delays)} dies a point (training seeds of the dense range). Rows are input slews and columns "
+        f"Sigma over mean of the delay, {len(next(iter(table.values())).delays)} dies a point "
+        "(seeds of the dense range). Rows are input slews and columns "
         "output loads.",
         "",
         "| Slew (ps) | " + " | ".join(f"{load * 1e15:.3g} fF" for load in loads) + " |",
@@ -184,9 +190,7 @@ def dense_text(corner, cell, found, cost, command, commit):
                      f"{max(entry.delay_sigma for entry in entries) * 1e12:.2f} ps.")
     if not all(math.isfinite(entry.delay_sigma) for entry in table.values()):
         raise TrainingError("a dense point has no finite sigma")
-    lines += ["",
-              f"The run took {cost['decks']} decks, {cost['cpu']:.0f} s of CPU and "
-              f"{cost['wall']:.0f} s of wall time on {cost['cores']} cores.",
+    lines += ["", cost_text(cost),
               "",
               f"Made by `{command}` at commit {commit}.", ""]
     return "\n".join(lines)

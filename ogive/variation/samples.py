@@ -14,6 +14,11 @@ from ..mis import input_sources
 from ..spice import START, Job, render
 from . import model
 
+# CPU seconds of a one-edge die deck and of each further edge, measured with
+# `python -m ogive.variation.cost` on the 32 training points of nand3_1
+DIE_SECONDS = 0.99
+TRANSIENT_SECONDS = 0.62
+
 NS = 1e-9
 PF = 1e-12
 
@@ -325,7 +330,9 @@ def measure(runner, kit, corner, cell, grid, spec, kind, samples=None, chosen=No
     samples = spec[kind]["samples"] if samples is None else samples
     shape = wave.load() if shape is None else shape
     jobs = sample_jobs(kit, corner, cell, grid, spec, kind, samples, chosen, shape)
-    log(f"{cell.name} {kind}: {len(jobs)} decks of {len(jobs[0].tags['edges'])} edges at "
-        f"{len(grid)} points")
+    edges = len(jobs[0].tags["edges"])
+    estimate = len(jobs) * (DIE_SECONDS + (edges - 1) * TRANSIENT_SECONDS)
+    log(f"{cell.name} {kind}: {len(jobs)} decks of {edges} edges at {len(grid)} points, "
+        f"about {estimate:.0f} s of CPU at the measured rates")
     results = runner.run(jobs, label=f"{cell.name} {kind} samples")
     return collect(jobs, results, corner, samples, shape, log)

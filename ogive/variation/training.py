@@ -11,10 +11,7 @@ from . import model, samples
 # A output edge of nand3_1 with B and C high, by the transition of its inputs ABC
 ARCS = {"rise": "111->011", "fall": "011->111"}
 
-# CPU seconds measured with `python -m ogive.variation.cost` (a one-edge die deck, and a
-# transient more) and with 200-copy reference decks of nand3_1 A at three index points
-DIE_SECONDS = 0.99
-TRANSIENT_SECONDS = 0.62
+# CPU seconds of one reference copy, from 200-copy decks of nand3_1 A at three index points
 COPY_SECONDS = 0.85
 
 
@@ -62,7 +59,8 @@ def agreement_run(runner, kit, corner, cell, spec, dies, decks, chosen_points=No
             reference_jobs += montecarlo.jobs(kit, corner, cell, arc,
                                               reference_number(spec, point, edge), point.slew,
                                               point.load, decks, reference_spec, shape)
-    estimate = (len(die_jobs) * (DIE_SECONDS + (len(edges) - 1) * TRANSIENT_SECONDS)
+    die_seconds = samples.DIE_SECONDS + (len(edges) - 1) * samples.TRANSIENT_SECONDS
+    estimate = (len(die_jobs) * die_seconds
                 + len(reference_jobs) * montecarlo.COPIES * COPY_SECONDS)
     log(f"{cell.name} agreement at {len(grid)} points, edges {', '.join(chosen_edges)}: "
         f"{len(die_jobs)} die decks ({dies} dies a point and a nominal) and "

@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+from ogive import waveform as wave
+
 from ogive.cells import load_cell
 from ogive.checks import agreement as ag
 from ogive.checks import montecarlo as mc
@@ -258,3 +260,45 @@ def test_kurtosis_of_normal_samples_is_three():
     found = ag.statistics(draws.tolist())
     assert found.kurtosis == pytest.approx(3.0, abs=0.05)
     assert found.sigma == pytest.approx(1.0, abs=0.01)
+
+
+# zero-skew transitions
+
+def test_transition_names_and_refusals(kit, corner):
+    cell = load_cell(kit, corner.name, "sg13g2_nand3_1")
+    item = mc.zero_skew(cell, "000->111")
+    assert (item.output_edge, item.switching) == ("fall", ["A", "B", "C"])
+    assert mc.zero_skew(cell, "111->010").output_edge == "rise"
+    for name, message in (("011->100", "does not change"), ("111->011", "fewer than two"),
+                          ("11->000", "not a transition"), ("112->000", "other than 0 or 1")):
+        with pytest.raises(mc.ReferenceError, match=message):
+            mc.zero_skew(cell, name)
+
+
+def test_transition_inputs_share_one_source_a_direction(kit, corner):
+    cell = load_cell(kit, corner.name, "sg13g2_nand3_1")
+    text, _ = mc.transition_deck(kit, corner, cell, mc.zero_skew(cell, "111->010"), *POINT,
+                                 100001, mc.read_spec(), wave.load(), copies=2)
+    assert "\nxc0 out0 in_fall b in_fall vdd 0 ogive_sg13g2_nand3_1\n" in text
+    assert "\nvb b 0 1.2\n" in text and "in_rise" not in text
+
+
+def test_transition_at_zero_sigma_against_the_characteriser(kit, corner, tmp_path):
+    from ogive.spice import run_job
+    from ogive.variation import model, samples
+
+    cell = load_cell(kit, corner.name, "sg13g2_nand3_1")
+    zero = dict(mc.read_spec(), l_relative_sigma=0.0, vt_sigma=0.0)
+    item = mc.zero_skew(cell, "000->111")
+    jobs = mc.jobs(kit, corner, cell, item, 0, *POINT, 1, spec=zero, copies=3)
+    runner = Runner(kit, build=tmp_path / "reference", workers=1, progress=False)
+    found = mc.run(runner, jobs)[(item, *POINT)]["delay"]
+    assert max(found) - min(found) < 1e-16
+
+    # the characteriser's nominal die of the same transition, written apart
+    spec = model.load_spec()
+    job = samples.job_for(kit, corner, cell, samples.select(cell, ["000->111"]),
+                          samples.Point(0, *POINT), wave.load(), spec, "training")
+    values, _ = run_job(job, tmp_path / "die", kit.environment(), str(kit.spiceinit))
+    theirs = values["e0_a"] - values["e0_ta"]
+    assert found[0] == pytest.approx(theirs, rel=0.005)

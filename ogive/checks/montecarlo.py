@@ -296,11 +296,136 @@ def deck(kit, corner, cell, arc, slew, load, seed_value, spec, shape, copies=COP
     return text, expected
 
 
+@dataclass(frozen=True)
+class ZeroSkew:
+    """A multiple-input transition whose switching inputs cross 50% together."""
+
+    cell: str
+    start: tuple
+    end: tuple
+    output_edge: str
+
+    @property
+    def name(self):
+        return "".join(str(level) for _, level in self.start) + "->" + \
+            "".join(str(level) for _, level in self.end)
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.name} {self.output_edge}"
+
+    @property
+    def switching(self):
+        return [pin for (pin, old), (_, new) in zip(self.start, self.end) if old != new]
+
+
+def zero_skew(cell: Cell, name):
+    """A transition of the cell by its name, for example 000->111 of ABC."""
+    try:
+        before, after = name.split("->")
+        start = [(pin, int(bit)) for pin, bit in zip(cell.inputs, before, strict=True)]
+        end = [(pin, int(bit)) for pin, bit in zip(cell.inputs, after, strict=True)]
+    except ValueError as error:
+        raise ReferenceError(f"{cell.name}: {name!r} is not a transition of "
+                             f"{''.join(cell.inputs)}") from error
+    if any(level not in (0, 1) for _, level in start + end):
+        raise ReferenceError(f"{cell.name}: {name!r} has a level other than 0 or 1")
+    old, new = cell.value(dict(start)), cell.value(dict(end))
+    if old == new:
+        raise ReferenceError(f"{cell.name} {name}: the output does not change")
+    found = ZeroSkew(cell.name, tuple(start), tuple(end), "rise" if new else "fall")
+    if len(found.switching) < 2:
+        raise ReferenceError(f"{cell.name} {name}: fewer than two inputs switch; take the "
+                             "single-input arc")
+    return found
+
+
+def transition_deck(kit, corner, cell, item, slew, load, seed_value, spec, shape,
+                    copies=COPIES, window=1.0, options=OPTIONS):
+    """Deck text and the expected measurements of one reference deck of a transition.
+
+    Every rising input reads one shared source and every falling input another, so all
+    switching inputs cross 50% at the same instant.
+    """
+    header, vdd = corner.header, corner.vdd
+    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
+    output_rising = item.output_edge == "rise"
+    if header.threshold("input_threshold_pct_rise") != header.threshold("input_threshold_pct_fall"):
+        raise ReferenceError("input thresholds differ between rise and fall")
+
+    full = wave.duration(shape, slew, lower_rise, upper_rise)
+    settle = full + window * SETTLE_TAUS * DRIVE_OHMS * (load + SELF_FARADS)
+    start = 0.2 * full + 10e-12
+    end = start + settle
+    stop = start + 1.02 * settle
+    step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+
+    # shared sources
+    end_levels = dict(item.end)
+    sources, connected = [], {}
+    for rising, node in ((True, "in_rise"), (False, "in_fall")):
+        pins = [pin for pin in item.switching if end_levels[pin] == rising]
+        if not pins:
+            continue
+        lower, upper = (lower_rise, upper_rise) if rising else (lower_fall, upper_fall)
+        pairs = [(0.0, 0.0 if rising else vdd)]
+        pairs += wave.edge(shape, start, slew, vdd, rising, lower, upper)
+        times = [_time(time) for time, _ in pairs]
+        if any(float(b) <= float(a) for a, b in zip(times, times[1:])):
+            raise ReferenceError(f"input edge times do not rise at slew {slew}")
+        sources.append({"node": node, "rising": rising, "pwl": " ".join(
+            f"{time} {_format(level)}" for time, (_, level) in zip(times, pairs))})
+        connected.update(dict.fromkeys(pins, node))
+    trigger = sources[0]
+
+    out_lower, out_upper = (lower_rise, upper_rise) if output_rising else (lower_fall, upper_fall)
+    nodes = []
+    for port in kit.subcircuit_ports(cell.name):
+        if port == "VSS":
+            nodes.append("0")
+        elif port == "VDD":
+            nodes.append("vdd")
+        elif port == cell.output:
+            nodes.append("out@")
+        else:
+            nodes.append(connected.get(port, port.lower()))
+    statics = [(pin, _format(vdd * level)) for pin, level in item.start
+               if pin not in connected]
+
+    text = render(
+        "reference_transition.sp", copies=copies, cell=cell.name, transition=item.name,
+        output_dir="rise" if output_rising else "fall", corner=corner.name,
+        slew_ps=f"{slew * 1e12:.4g}", load_ff=f"{load * 1e15:.4g}", load=_format(load),
+        seed=seed_value, section=section(spec, corner), temp=_format(corner.temp),
+        options=options, wrapper=wrapper(kit, cell.name, spec), vdd=_format(vdd),
+        statics=statics, sources=sources, nodes=" ".join(nodes),
+        wrapped=wrapped_name(cell.name), trigger=trigger["node"],
+        trigger_dir="rise" if trigger["rising"] else "fall",
+        step=_format(step), stop=_time(stop), start=_time(start), end=_time(end),
+        input_mid=_format(vdd * header.threshold("input_threshold_pct_rise")),
+        output_mid=_format(vdd * header.threshold(
+            "output_threshold_pct_rise" if output_rising else "output_threshold_pct_fall")),
+        slew_from=_format(vdd * (out_lower if output_rising else out_upper)),
+        slew_to=_format(vdd * (out_upper if output_rising else out_lower)))
+
+    expected = {}
+    for copy in range(copies):
+        expected[f"c{copy}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd, START)
+        expected[f"c{copy}_d"] = None
+        expected[f"c{copy}_s"] = None
+        expected[f"c{copy}_v"] = (vdd if output_rising else 0.0, SETTLED_SHARE * vdd)
+    return text, expected
+
+
 def _earliest(corner, cell, arc, slew, shape):
     """Least possible delay: the output may cross before the input does, not before its start."""
     header = corner.header
     lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
-    input_rising = (arc.output_edge == "rise") == (_sense(cell, arc) == "positive_unate")
+    if isinstance(arc, ZeroSkew):
+        # the delay runs from the rising source where there is one
+        input_rising = any(dict(arc.end)[pin] == 1 for pin in arc.switching)
+    else:
+        input_rising = (arc.output_edge == "rise") == (_sense(cell, arc) == "positive_unate")
     if input_rising:
         share = header.threshold("input_threshold_pct_rise")
         return -wave.crossing(shape, share, slew, lower_rise, upper_rise)
@@ -319,10 +444,11 @@ def jobs(kit, corner, cell, arc, point_number, slew, load, decks, spec=None, sha
     for deck_number in range(decks):
         seed_value = seed(spec, point_number, deck_number)
         arguments = (kit, corner, cell, arc, slew, load, seed_value, spec, shape, copies)
-        text, expected = deck(*arguments)
-        longer, _ = deck(*arguments, window=4.0)
-        fallback, _ = deck(*arguments, window=4.0,
-                           options=f"{OPTIONS} method={FALLBACK_METHOD}")
+        writer = transition_deck if isinstance(arc, ZeroSkew) else deck
+        text, expected = writer(*arguments)
+        longer, _ = writer(*arguments, window=4.0)
+        fallback, _ = writer(*arguments, window=4.0,
+                             options=f"{OPTIONS} method={FALLBACK_METHOD}")
         name = (f"reference {arc.label} {corner.name} point {point_number} (slew "
                 f"{slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF) seed {seed_value}")
         found.append(Job(name=name, deck=text, expected=expected, longer=longer,

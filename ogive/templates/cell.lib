@@ -57,6 +57,9 @@ library ({{ library }}) {
 {% endif %}
 {% for table in arc.tables %}
         {{ table.name }} ({{ cell.template }}) {
+{% if table.sigma_type %}
+          sigma_type : {{ table.sigma_type }};
+{% endif %}
           index_1 ("{{ cell.slews }}");
           index_2 ("{{ cell.loads }}");
           values ( \

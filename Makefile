@@ -14,7 +14,7 @@ STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
 .PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths \
-	chains truepaths ci-truepaths variation-report dense training agreement ci-agreement mapping \
+	chains truepaths ci-truepaths variation-report dense training fit-form agreement ci-agreement mapping \
 	signoff pending drive clean
 
 # main job: characterise the built cells at the default corner, then sign off
@@ -106,6 +106,11 @@ dense: venv
 # the release training grid of nand3_1: 100 dies and a nominal at each of 8 x 4 points
 training: venv
 	$(OGIVE) -q samples --set training --made-by "make training"
+
+# the fit form of mean and sigma, chosen by cross-validation on the dense set; fails while no
+# form keeps its lack of fit within a third of the sigma bound
+fit-form: venv
+	$(BIN)/python -m ogive.variation.fit --dense
 
 agreement: venv
 	$(OGIVE) -q agreement --dies 600 --decks 8 --made-by "make agreement"

@@ -528,6 +528,28 @@ starts with its output 0.40 V above ground in state 111 and its slew cannot be m
 the run stops there and names it. The other 399 patched dies give 50.5 ps against the
 reference's 24.2 ps, so the sigma check alone would miss by 109%.
 
+The fits (``ogive/variation/fit.py``) model each edge's per-point mean and sigma over slew
+and load with scikit-learn, a single-input arc's mean as its nominal plus a fitted shift and a
+zero-skew transition's mean directly, and sigma on its own. ``make fit-form`` picks each form
+by its worst error at the dense points held back from a training-shaped subset of 8 slews by
+4 loads, and measures the lack of fit there, the part of the error that neither the held-back
+points' sampling nor the fit's own noise explains (doc/results/fit_form_typ_1p20V_25C.md). The
+shifts and the direct means fit well (lack of fit 0.0% to 3.4%), but no sigma form tried keeps
+within a third of the 12% sigma bound: the best delay-sigma form (sigma squared cubic in slew
+and load, weighted) leaves 7.4%, and the best slew-sigma form 19.9%. Sigma over mean dips
+along a valley where the slew rises with the load (4.8% at 48 ps and 11.5 fF, 4.8% at 371 ps
+and 58.8 fF, 4.7% at 1276 ps and 133 fF), which smooth forms in slew and load do not follow.
+The 4% target stands, so no LVF is written yet, and ``signoff/pending`` carries the figures.
+
+The Liberty writer already takes sigma tables per run and writes ``ocv_sigma_cell_rise``,
+``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with
+``sigma_type : early_and_late`` at the nominal table's index, the unconditional group taking
+the largest sigma over its states. Without sigmas every committed file is written again byte
+for byte. OpenSTA reads such a file with no warning and, with ``sta_pocv_mode normal`` set
+before the library is read, times max arrivals at the nominal plus three sigma. It ignores a
+misspelled ``sigma_type`` value silently, so ``tests/test_liberty_lvf.py`` checks the sigmas
+that OpenSTA reports and not only its silence. Yosys maps with such a library as without it.
+
 Parts not built yet
 -------------------
 

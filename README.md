@@ -60,8 +60,9 @@ global section `mos_tt_stat` is not used, because it draws the model's process p
 the whole die and not L and Vt of each device. `spec/variation.toml` holds the model, the
 seed ranges and the sample grids, and doc/results/variation_sg13g2_nand3_1.md lists each
 device's sigmas. Built so far are the seeded sample decks and an independent fresh Monte Carlo
-of nand3_1 at typ_1p20V_25C, compared at three training points; the fits and LVF are not
-built yet.
+of nand3_1 at typ_1p20V_25C, which agree at three training points, the fit code, and a Liberty
+writer for LVF groups. No library carries LVF yet, because no sigma fit form meets its
+lack-of-fit target on the dense set (`make fit-form`, and the `ogive:build:lvf` row).
 
 ## Signoff
 
@@ -100,3 +101,4 @@ name and name their run (chains and mapping by `make paths` and `make mapping` a
 | Every device's L and Vt sigma of nand3_1 | doc/results/variation_sg13g2_nand3_1.md | `make variation-report` |
 | nand3_1 dies against the fresh Monte Carlo at three training points | doc/results/agreement_sg13g2_nand3_1_typ_1p20V_25C.md | `make agreement` |
 | Sigma over mean of nand3_1 A to Y rise at 16 slews by 8 loads | doc/results/samples_dense_sg13g2_nand3_1_typ_1p20V_25C.md | `make dense` |
+| Fit forms of mean and sigma, chosen by cross-validation on the dense set | doc/results/fit_form_typ_1p20V_25C.md | `make fit-form` |

@@ -18,7 +18,8 @@ and the design text alone. G1 to G9 come from a review of the fixes to the study
 (tied arrivals as one step, the early side and overlapping inputs), and Q1 to Q9 from a
 review of gcd's true paths, both made from the requirements and the design text alone. M1 to
 M12 come from a review of the variation model, the sample decks and the fresh Monte Carlo of
-nand3_1, made from the requirements and the plan alone, and from the runs that built them. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+nand3_1, made from the requirements and the plan alone, and from the runs that built them,
+and M13 and M14 from the first fits and the LVF writer. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -825,3 +826,19 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - minor
      - The cost figures use 14.
      - ``test_edges_of_nand3``
+   * - M13
+     - No sigma fit form keeps its lack of fit on the dense set within a third of the 12%
+       bound: the best delay-sigma form leaves 7.4% and the best slew-sigma form 19.9%, along a
+       valley of sigma over mean where the slew rises with the load.
+     - serious
+     - None yet. No LVF is written, and the ``ogive:build:lvf`` row carries the figures. A form
+       that follows the valley, or training points along it, is the next step; the 4% target
+       stays.
+     - ``make fit-form``
+   * - M14
+     - OpenSTA drops every sigma of a group whose ``sigma_type`` value is misspelled, with no
+       warning, so a library could read clean and carry no variation.
+     - serious
+     - The LVF test reads back the sigmas that OpenSTA reports in POCV mode at a point off the
+       index and compares them with the written tables interpolated there.
+     - ``tests/test_liberty_lvf.py``

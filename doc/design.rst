@@ -521,12 +521,13 @@ dies against 1,600 copies the run prints 0.69%, and every comparison passes:
 
 The means agree within 1.2 ps everywhere (``make agreement``,
 doc/results/agreement_sg13g2_nand3_1_typ_1p20V_25C.md). CI runs the middle point's rise alone,
-the first 400 dies against the first 800 copies of the same seeds (+7.00% in sigma, a
-false-miss chance of 0.89%), because a cold run of all twelve comparisons takes about
+the first 300 dies against the first 800 copies of the same seeds (+9.19% in sigma, a
+false-miss chance of 1.81%), because a cold run of all twelve comparisons takes about
 11,000 s of CPU. With the L sigma doubled in the characteriser's writer, die 18118 of that point
 starts with its output 0.40 V above ground in state 111 and its slew cannot be measured, so
-the run stops there and names it. The other 399 patched dies give 50.5 ps against the
-reference's 24.2 ps, so the sigma check alone would miss by 109%.
+the run stops there and names it. The other 299 patched dies give 51.5 ps against the
+reference's 24.2 ps, so the sigma check alone would miss by 113%. Signoff runs each fault's
+command on one core, so the patched dies of this fault cost about 5 minutes of CI.
 
 The fits (``ogive/variation/fit.py``) model each edge's per-point mean and sigma over slew
 and load with scikit-learn, a single-input arc's mean as its nominal plus a fitted shift and a

@@ -749,15 +749,16 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - A 200-copy reference deck costs 157 s to 186 s of CPU, not the 45 s planned, and a die
        deck 0.99 s with one edge, not 0.5 s, so the CI rows of the plan do not fit.
      - serious
-     - CI compares one point and edge (nand3_1 A to Y rise at 633.4 ps and 44.81 fF, 400 dies
+     - CI compares one point and edge (nand3_1 A to Y rise at 633.4 ps and 44.81 fF, 300 dies
        against 800 copies, the first of the full run's seeds), which adds about 5 minutes on 4
-       cores. ``make agreement`` compares all twelve.
+       cores, and the fault's patched dies about 5 more on signoff's one core. ``make
+       agreement`` compares all twelve.
      - ``make ci-agreement``; ``make agreement``
    * - M2
      - If the cache key left out the wrapper, the fault run would reuse the clean dies.
      - none
      - The wrapper stands inline in every deck, so a changed sigma changes the deck text and
-       its key. The patched run re-simulated all 400 dies.
+       its key. The patched run re-simulated every die.
      - the ``[[fault]]`` of ``tests/faults/l_sigma_doubled.patch``
    * - M3
      - An excess-kurtosis convention would give a negative variance and a false-miss chance of
@@ -769,7 +770,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - With heavy tails (kurtosis 5 on both sides) 400 dies against 800 copies give a
        false-miss chance near 5%, and the CI run would fail on a correct build.
      - minor
-     - The measured kurtoses at the CI point are 2.91 and 3.81, and the run prints 0.89%. The
+     - CI takes 300 dies, whose measured kurtosis is 3.01 against the copies' 3.81, and the run
+       prints 1.81% (200 dies would print 4.53%, too near the limit). The
        seeds are fixed, so the figure holds until a deck changes, and then the run prints it
        again and fails if it reaches 5%.
      - ``make ci-agreement``
@@ -790,8 +792,9 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - L may not dominate at the CI point, so doubling it might move sigma by less than 12%.
      - serious
      - Measured with the patch: die 18118 starts with its output 0.40 V above ground and its
-       slew cannot be measured, so the run stops there with its seed, and the other 399 dies
-       give a sigma of 50.5 ps against 24.2 ps (+109%). The ``[[fault]]`` names that die.
+       slew cannot be measured, so the run stops there with its seed, and the other 299 dies
+       of the CI count give a sigma of 51.5 ps against 24.2 ps (+113%). The ``[[fault]]`` names
+       that die.
      - the ``[[fault]]`` of ``tests/faults/l_sigma_doubled.patch``
    * - M8
      - Seed ranges could meet, so two sets would share dies.

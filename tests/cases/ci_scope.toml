@@ -25,9 +25,9 @@ slew = 0.174
 load = 0.039
 
 # nand3_1 A to Y rise at the training grid's middle agreement point (633.4 ps, 44.81 fF),
-# the first 400 dies and 4 reference decks of `make agreement`'s 600 and 8 there
+# the first 300 dies and 4 reference decks of `make agreement`'s 600 and 8 there
 [agreement]
-dies = 400
+dies = 300
 decks = 4
 points = [1]
 edges = ["rise"]

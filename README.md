@@ -11,14 +11,16 @@ kit ships Liberty, written as NLDM Liberty in `lib/CORNER/` and per corner toget
 `lib/combined/`, with timed chains against ngspice, the flow's gcd timed on its longest true paths at
 transistor level, and a Yosys mapping onto the library at every corner, and the multiple-input switching study of the five study cells at typ_1p20V_25C. A pin
 with several sensitising side states has one `when` group per state and an unconditional
-group whose every table is, point by point, the largest value over the states. Everything not
+group whose every table is, point by point, the largest value over the states. Release 2 has
+begun with the variation model, seeded sample decks of nand3_1 and a fresh Monte Carlo that
+agrees with them (see Variation below). Everything not
 built yet, and every arc left out, has a row in `signoff/pending`. doc/design.rst explains the
 method.
 
 ## Set-up and the two commands
 
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`,
-GNU make and Python 3.11 or newer. The Python packages (numpy, scipy, jinja2, liberty-parser,
+GNU make and Python 3.11 or newer. The Python packages (numpy, scipy, scikit-learn, jinja2, liberty-parser,
 tqdm, matplotlib and pytest) come from PyPI into `.venv`, which the Makefile creates on first use. Every
 package is served under its own name.
 

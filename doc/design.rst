@@ -452,7 +452,7 @@ A to Y rise of seed 0 is bit-identical in decks of 1, 2 and 14 edges). Seeds are
 dense from 300001, chains from 600001). Each point also has a die at zero sigma, whose delay
 matches the NLDM arc deck within 0.02%. A die that fails a measurement stops the run with its
 seed and point, and a point with a sample short fails. Measured with ``python -m
-ogive.variation.cost`` on the 32 training points, a die deck costs 0.33 s of CPU for the
+ogive.variation.cost`` on the 32 training points (at commit 4e02adb's code, 68 decks), a die deck costs 0.33 s of CPU for the
 models, 0.99 s with one edge and 9.05 s with all 14 edges of nand3_1 (0.62 s a transient), so
 the release grid of nand3_1 (32 points, 100 dies and a nominal each, all 14 edges) projects to
 29,252 s of CPU, about an hour on 8 cores.
@@ -461,9 +461,12 @@ The fresh Monte Carlo (``ogive/checks/montecarlo.py``, ``ogive/decks/reference.s
 own wrapper from ``spec/variation.toml`` and the kit netlist, and puts 200 copies with their
 own loads behind shared ideal sources in one deck, so a fault in the characteriser's writer
 cannot move it. A unit test holds every device's L and Vt sigma from the two writers equal on
-nand3_1, o21ai_1, mux2_1 and buf_1. A 200-copy deck costs 157 s to 186 s of CPU, not the 45 s
-we had planned with. A one-copy deck costs 0.65 s to 1.18 s at the same points, so 200 copies
-in one deck cost about as much as 200 decks of one.
+nand3_1, o21ai_1, mux2_1 and buf_1. A 200-copy deck of nand3_1 A costs 157 s to 186 s of CPU,
+not the 45 s we had planned with, and a one-copy deck 0.65 s to 1.18 s at the same three
+index points, so 200 copies in one deck cost about as much as 200 decks of one. These figures
+come from a scratch script outside the project (six 200-copy decks and a few small ones, each
+alone on one core, with the reference code of commit 4e02adb), and the 11,063 s that ``make
+agreement`` estimates before its run rests on them.
 
 The dense set, on which the fit form will be chosen, is nand3_1 A to Y rise at 16 slews by 8
 loads with 100 dies each (``make dense``, doc/results/samples_dense_sg13g2_nand3_1_typ_1p20V_25C.md).
@@ -526,7 +529,8 @@ false-miss chance of 1.81%), because a cold run of all twelve comparisons takes 
 11,000 s of CPU. With the L sigma doubled in the characteriser's writer, die 18118 of that point
 starts with its output 0.40 V above ground in state 111 and its slew cannot be measured, so
 the run stops there and names it. The other 299 patched dies give 51.5 ps against the
-reference's 24.2 ps, so the sigma check alone would miss by 113%. Signoff runs each fault's
+reference's 24.2 ps (read from the run cache by a one-off script after the patched
+``ogive agreement`` of the CI scope at commit 5b71c94's code), so the sigma check alone would miss by 113%. Signoff runs each fault's
 command on one core, so the patched dies of this fault cost about 5 minutes of CI.
 
 The fits (``ogive/variation/fit.py``) model each edge's per-point mean and sigma over slew

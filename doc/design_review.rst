@@ -18,7 +18,7 @@ and the design text alone. G1 to G9 come from a review of the fixes to the study
 (tied arrivals as one step, the early side and overlapping inputs), and Q1 to Q9 from a
 review of gcd's true paths, both made from the requirements and the design text alone. M1 to
 M12 come from a review of the variation model, the sample decks and the fresh Monte Carlo of
-nand3_1, made from the requirements and the plan alone, and from the runs that built them,
+nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
@@ -747,7 +747,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - ``tests/test_design_deck.py``
    * - M1
      - A 200-copy reference deck costs 157 s to 186 s of CPU, not the 45 s planned, and a die
-       deck 0.99 s with one edge, not 0.5 s, so the CI rows of the plan do not fit.
+       deck 0.99 s with one edge, not 0.5 s, so the Monte Carlo rows of the architecture's CI
+       budget do not fit.
      - serious
      - CI compares one point and edge (nand3_1 A to Y rise at 633.4 ps and 44.81 fF, 300 dies
        against 800 copies, the first of the full run's seeds), which adds about 5 minutes on 4
@@ -824,8 +825,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        10.17 ps).
      - ``test_delay_sigma_against_first_order``
    * - M12
-     - nand3_1 has 14 sampled edges (6 single-input and 8 zero-skew), not the 15 that the plan
-       counts.
+     - nand3_1 has 14 sampled edges (6 single-input and 8 zero-skew), not the 15 that the
+       architecture counts.
      - minor
      - The cost figures use 14.
      - ``test_edges_of_nand3``

@@ -233,32 +233,34 @@ def _time(value):
     return f"{value:.12g}"
 
 
-def deck(kit, corner, cell, arc, slew, load, seed_value, spec, shape, copies=COPIES,
-         window=1.0, options=OPTIONS):
-    """Deck text and the expected measurements of one reference deck."""
-    header, vdd = corner.header, corner.vdd
-    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
-    output_rising = arc.output_edge == "rise"
-    input_rising = output_rising == (_sense(cell, arc) == "positive_unate")
+def _window(corner, slew, load, shape, window):
+    """Start, end and stop of the transient, and its step, as the arc decks take them."""
+    header = corner.header
+    lower_rise, upper_rise, _, _ = slew_thresholds(header)
     if header.threshold("input_threshold_pct_rise") != header.threshold("input_threshold_pct_fall"):
         raise ReferenceError("input thresholds differ between rise and fall")
-
     full = wave.duration(shape, slew, lower_rise, upper_rise)
     settle = full + window * SETTLE_TAUS * DRIVE_OHMS * (load + SELF_FARADS)
     start = 0.2 * full + 10e-12
-    end = start + settle
-    stop = start + 1.02 * settle
     step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+    return {"start": start, "end": start + settle, "stop": start + 1.02 * settle, "step": step}
 
-    lower, upper = (lower_rise, upper_rise) if input_rising else (lower_fall, upper_fall)
-    start_level = 0.0 if input_rising else vdd
-    pairs = [(0.0, start_level)] + wave.edge(shape, start, slew, vdd, input_rising, lower, upper)
+
+def _pwl(corner, shape, start, slew, rising):
+    """PWL text of one library input edge from its DC level."""
+    vdd = corner.vdd
+    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(corner.header)
+    lower, upper = (lower_rise, upper_rise) if rising else (lower_fall, upper_fall)
+    pairs = [(0.0, 0.0 if rising else vdd)]
+    pairs += wave.edge(shape, start, slew, vdd, rising, lower, upper)
     times = [_time(time) for time, _ in pairs]
     if any(float(b) <= float(a) for a, b in zip(times, times[1:])):
         raise ReferenceError(f"input edge times do not rise at slew {slew}")
-    pwl = " ".join(f"{time} {_format(level)}" for time, (_, level) in zip(times, pairs))
+    return " ".join(f"{time} {_format(level)}" for time, (_, level) in zip(times, pairs))
 
-    out_lower, out_upper = (lower_rise, upper_rise) if output_rising else (lower_fall, upper_fall)
+
+def _nodes(kit, cell, connected=None):
+    """Ports of a copy, the output as out@ for the copy's number."""
     nodes = []
     for port in kit.subcircuit_ports(cell.name):
         if port == "VSS":
@@ -268,7 +270,39 @@ def deck(kit, corner, cell, arc, slew, load, seed_value, spec, shape, copies=COP
         elif port == cell.output:
             nodes.append("out@")
         else:
-            nodes.append(port.lower())
+            nodes.append((connected or {}).get(port, port.lower()))
+    return " ".join(nodes)
+
+
+def _levels(corner, output_rising):
+    """Input and output 50% levels and the output slew's two levels, as deck text."""
+    header, vdd = corner.header, corner.vdd
+    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
+    lower, upper = (lower_rise, upper_rise) if output_rising else (lower_fall, upper_fall)
+    return {"input_mid": _format(vdd * header.threshold("input_threshold_pct_rise")),
+            "output_mid": _format(vdd * header.threshold(
+                "output_threshold_pct_rise" if output_rising else "output_threshold_pct_fall")),
+            "slew_from": _format(vdd * (lower if output_rising else upper)),
+            "slew_to": _format(vdd * (upper if output_rising else lower))}
+
+
+def _expected(copies, output_rising, vdd):
+    expected = {}
+    for copy in range(copies):
+        expected[f"c{copy}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd, START)
+        expected[f"c{copy}_d"] = None
+        expected[f"c{copy}_s"] = None
+        expected[f"c{copy}_v"] = (vdd if output_rising else 0.0, SETTLED_SHARE * vdd)
+    return expected
+
+
+def deck(kit, corner, cell, arc, slew, load, seed_value, spec, shape, copies=COPIES,
+         window=1.0, options=OPTIONS):
+    """Deck text and the expected measurements of one reference deck."""
+    vdd = corner.vdd
+    output_rising = arc.output_edge == "rise"
+    input_rising = output_rising == (_sense(cell, arc) == "positive_unate")
+    timing = _window(corner, slew, load, shape, window)
     statics = [(name, _format(vdd * level)) for name, level in arc.side]
 
     text = render(
@@ -279,21 +313,12 @@ def deck(kit, corner, cell, arc, slew, load, seed_value, spec, shape, copies=COP
         load_ff=f"{load * 1e15:.4g}", load=_format(load),
         seed=seed_value, section=section(spec, corner), temp=_format(corner.temp),
         options=options, wrapper=wrapper(kit, cell.name, spec), vdd=_format(vdd),
-        statics=statics, pwl=pwl, nodes=" ".join(nodes), wrapped=wrapped_name(cell.name),
-        step=_format(step), stop=_time(stop), start=_time(start), end=_time(end),
-        input_mid=_format(vdd * header.threshold("input_threshold_pct_rise")),
-        output_mid=_format(vdd * header.threshold(
-            "output_threshold_pct_rise" if output_rising else "output_threshold_pct_fall")),
-        slew_from=_format(vdd * (out_lower if output_rising else out_upper)),
-        slew_to=_format(vdd * (out_upper if output_rising else out_lower)))
-
-    expected = {}
-    for copy in range(copies):
-        expected[f"c{copy}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd, START)
-        expected[f"c{copy}_d"] = None
-        expected[f"c{copy}_s"] = None
-        expected[f"c{copy}_v"] = (vdd if output_rising else 0.0, SETTLED_SHARE * vdd)
-    return text, expected
+        statics=statics, pwl=_pwl(corner, shape, timing["start"], slew, input_rising),
+        nodes=_nodes(kit, cell), wrapped=wrapped_name(cell.name),
+        step=_format(timing["step"]), stop=_time(timing["stop"]),
+        start=_time(timing["start"]), end=_time(timing["end"]),
+        **_levels(corner, output_rising))
+    return text, _expected(copies, output_rising, vdd)
 
 
 @dataclass(frozen=True)
@@ -347,18 +372,9 @@ def transition_deck(kit, corner, cell, item, slew, load, seed_value, spec, shape
     Every rising input reads one shared source and every falling input another, so all
     switching inputs cross 50% at the same instant.
     """
-    header, vdd = corner.header, corner.vdd
-    lower_rise, upper_rise, lower_fall, upper_fall = slew_thresholds(header)
+    vdd = corner.vdd
     output_rising = item.output_edge == "rise"
-    if header.threshold("input_threshold_pct_rise") != header.threshold("input_threshold_pct_fall"):
-        raise ReferenceError("input thresholds differ between rise and fall")
-
-    full = wave.duration(shape, slew, lower_rise, upper_rise)
-    settle = full + window * SETTLE_TAUS * DRIVE_OHMS * (load + SELF_FARADS)
-    start = 0.2 * full + 10e-12
-    end = start + settle
-    stop = start + 1.02 * settle
-    step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+    timing = _window(corner, slew, load, shape, window)
 
     # shared sources
     end_levels = dict(item.end)
@@ -367,28 +383,10 @@ def transition_deck(kit, corner, cell, item, slew, load, seed_value, spec, shape
         pins = [pin for pin in item.switching if end_levels[pin] == rising]
         if not pins:
             continue
-        lower, upper = (lower_rise, upper_rise) if rising else (lower_fall, upper_fall)
-        pairs = [(0.0, 0.0 if rising else vdd)]
-        pairs += wave.edge(shape, start, slew, vdd, rising, lower, upper)
-        times = [_time(time) for time, _ in pairs]
-        if any(float(b) <= float(a) for a, b in zip(times, times[1:])):
-            raise ReferenceError(f"input edge times do not rise at slew {slew}")
-        sources.append({"node": node, "rising": rising, "pwl": " ".join(
-            f"{time} {_format(level)}" for time, (_, level) in zip(times, pairs))})
+        sources.append({"node": node, "rising": rising,
+                        "pwl": _pwl(corner, shape, timing["start"], slew, rising)})
         connected.update(dict.fromkeys(pins, node))
     trigger = sources[0]
-
-    out_lower, out_upper = (lower_rise, upper_rise) if output_rising else (lower_fall, upper_fall)
-    nodes = []
-    for port in kit.subcircuit_ports(cell.name):
-        if port == "VSS":
-            nodes.append("0")
-        elif port == "VDD":
-            nodes.append("vdd")
-        elif port == cell.output:
-            nodes.append("out@")
-        else:
-            nodes.append(connected.get(port, port.lower()))
     statics = [(pin, _format(vdd * level)) for pin, level in item.start
                if pin not in connected]
 
@@ -398,23 +396,13 @@ def transition_deck(kit, corner, cell, item, slew, load, seed_value, spec, shape
         slew_ps=f"{slew * 1e12:.4g}", load_ff=f"{load * 1e15:.4g}", load=_format(load),
         seed=seed_value, section=section(spec, corner), temp=_format(corner.temp),
         options=options, wrapper=wrapper(kit, cell.name, spec), vdd=_format(vdd),
-        statics=statics, sources=sources, nodes=" ".join(nodes),
+        statics=statics, sources=sources, nodes=_nodes(kit, cell, connected),
         wrapped=wrapped_name(cell.name), trigger=trigger["node"],
         trigger_dir="rise" if trigger["rising"] else "fall",
-        step=_format(step), stop=_time(stop), start=_time(start), end=_time(end),
-        input_mid=_format(vdd * header.threshold("input_threshold_pct_rise")),
-        output_mid=_format(vdd * header.threshold(
-            "output_threshold_pct_rise" if output_rising else "output_threshold_pct_fall")),
-        slew_from=_format(vdd * (out_lower if output_rising else out_upper)),
-        slew_to=_format(vdd * (out_upper if output_rising else out_lower)))
-
-    expected = {}
-    for copy in range(copies):
-        expected[f"c{copy}_i"] = (0.0 if output_rising else vdd, SETTLED_SHARE * vdd, START)
-        expected[f"c{copy}_d"] = None
-        expected[f"c{copy}_s"] = None
-        expected[f"c{copy}_v"] = (vdd if output_rising else 0.0, SETTLED_SHARE * vdd)
-    return text, expected
+        step=_format(timing["step"]), stop=_time(timing["stop"]),
+        start=_time(timing["start"]), end=_time(timing["end"]),
+        **_levels(corner, output_rising))
+    return text, _expected(copies, output_rising, vdd)
 
 
 def _earliest(corner, cell, arc, slew, shape):

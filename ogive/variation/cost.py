@@ -11,18 +11,8 @@ from pathlib import Path
 from .. import waveform as wave
 from ..cells import load_cell
 from ..kit import Kit
-from ..spice import SpiceError, run_job
+from ..spice import SpiceError, _start_worker, _worker, run_job
 from . import model, samples
-
-_worker = {}
-
-
-def _start(run_root, environment, spiceinit, counter):
-    with counter.get_lock():
-        counter.value += 1
-        number = counter.value
-    _worker.update(folder=Path(run_root) / f"w{number}", environment=environment,
-                   spiceinit=spiceinit)
 
 
 def _timed(numbered):
@@ -47,7 +37,7 @@ def cpu_seconds(kit, jobs, folder):
     context = multiprocessing.get_context("fork")
     workers = len(os.sched_getaffinity(0))
     found = [None] * len(jobs)
-    with context.Pool(min(workers, len(jobs)), _start,
+    with context.Pool(min(workers, len(jobs)), _start_worker,
                       (Path(folder), kit.environment(), str(kit.spiceinit), counter)) as pool:
         for number, cpu, wall, error in pool.imap_unordered(_timed, list(enumerate(jobs))):
             if error:

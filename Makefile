@@ -14,11 +14,16 @@ STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
 .PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths \
-	chains truepaths ci-truepaths variation-report dense training fit-form agreement ci-agreement mapping \
+	chains ci-chains truepaths ci-truepaths variation-report dense training fit-form agreement ci-agreement mapping \
 	signoff pending drive clean
 
-# main job: characterise the built cells at the default corner, then sign off
-all: characterize signoff
+# main job: the rebuild sample (every cell at typ_1p20V_25C, nand3_1 at slow_1p08V_125C) on
+# the committed index and the agreement sample side by side, the open items, then signoff,
+# whose faults read their unpatched decks from the cache. A failed rebuild or agreement still
+# goes on to signoff, whose rebuilt check and clean fault run fail on it and give the verdict.
+all: venv
+	-$(MAKE) --no-print-directory -j2 -Oline ci-rebuild ci-agreement
+	$(MAKE) --no-print-directory pending signoff
 
 $(BIN)/ogive: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -59,7 +64,8 @@ relib: venv
 		--made-by "make relib CELL=$(CELL)"
 	cp build/lib/$(CORNER)/$(CELL).lib lib/$(CORNER)/
 
-# the CI sample, measured on the committed index only
+# the sample that the main job and CI rebuild and signoff's [[rebuilt]] pairs, measured on the
+# committed index only
 ci-rebuild: venv
 	$(OGIVE) -q characterize --scope tests/cases/ci_scope.toml --index-from lib \
 		--made-by "make ci-rebuild"
@@ -81,6 +87,11 @@ paths: chains truepaths
 
 chains: venv
 	for corner in $(CORNERS); do $(OGIVE) -q paths --corner $$corner || exit 1; done
+
+# the CI sample of the chains: the default corner, and fast_1p65V_m40C, whose worst path error
+# is the largest of the six
+ci-chains: venv
+	for corner in typ_1p20V_25C fast_1p65V_m40C; do $(OGIVE) -q paths --corner $$corner || exit 1; done
 
 # gcd's longest true paths against ngspice of the whole netlist, gated at typ_1p20V_25C and
 # reported at the other corners, each path also alone with its loads switching and held

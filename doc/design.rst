@@ -124,10 +124,12 @@ axis, and one more round checks the last index. One index serves every arc of a 
 unconditional tables of a pin with several side states are refined with the conditional ones.
 The result of each release is in doc/results/nldm_CORNER.md.
 
-CI does not refine. It reads the index of each committed Liberty file and measures only those
-points (``ogive characterize --index-from``), which is what the committed tables hold. Its
-sample is nand3_1, nor2_2, mux2_1 and inv_8 at typ_1p20V_25C and nand3_1 at slow_1p08V_125C
-(``tests/cases/ci_scope.toml``).
+The main job and CI do not refine. They read the index of each committed Liberty file and
+measure only those points (``ogive characterize --index-from``), which is what the committed
+tables hold. Their sample is every cell at typ_1p20V_25C and nand3_1 at slow_1p08V_125C
+(``tests/cases/ci_scope.toml``), and signoff's ``[[rebuilt]]`` pairs exactly those eight files
+with their committed copies. ``tests/test_main_job.py`` reads the files that ``make -n`` and
+``make -n ci-rebuild`` would characterise and holds them equal to the ``[[rebuilt]]`` list.
 Refinement runs in ``make release``, and signoff checks the tables between grid points.
 
 Liberty
@@ -179,7 +181,16 @@ Runs and cache
 
 A deck holds up to ten points, in one ngspice session, with ``set num_threads=1``. The points
 of a deck are strided through the index, so decks take about the same time. The pool starts
-one worker per core (``-j`` changes it), each in its own run folder under ``build/run``. The
+one worker per core (``-j`` changes it), each in its own run folder under ``build/run``, and
+hands out one deck at a time. After a deck fails no new deck starts, the running ones finish,
+and the run fails with the first failure and the count of decks left unstarted.
+
+A rebuild on the committed index knows all its decks before it starts. It runs every deck of
+every cell and corner in one pool, longest first by their time steps (the stop time over the
+step, summed over the points), and the cell passes that write the Liberty then read every
+result from the cache. Cell by cell, the last decks of each cell ran with most workers idle.
+A cell pass that still has to simulate a deck fails, because the rebuild's plan and the cell
+passes would then differ. The
 cache key is the SHA-256 of the deck, a kit fingerprint (the ``.spiceinit``, every model file,
 every OSDI binary that ``.spiceinit`` loads, the cell SPICE), the ``ngspice -v`` banner, a
 version string of the measurement code and the settle checks. A run that exits with an error,
@@ -297,7 +308,9 @@ ngspice, and ``ogive paths`` fails otherwise. One path is also summed stage by s
 tables with ``ogive.grid.bilinear`` and must agree with OpenSTA within 1%. ``make paths``
 times every corner. At 18.6 ps and 174 ps input slew all 16 paths of a corner lie within 2.3%
 of ngspice at each of the six corners, the largest being +2.26% at fast_1p65V_m40C
-(doc/results/paths_CORNER.md), so the typ library waveform serves the paths there too.
+(doc/results/paths_CORNER.md), so the typ library waveform serves the paths there too. CI
+times the chains at typ_1p20V_25C and at fast_1p65V_m40C (``make ci-chains``), and
+``make paths`` the other four corners too.
 
 The chains drive little beside their next stage. ``ogive truepaths`` times a design that
 nobody here wrote, the flow's gcd (``tests/fixtures/gcd/``, origin and licence in its
@@ -531,7 +544,10 @@ starts with its output 0.40 V above ground in state 111 and its slew cannot be m
 the run stops there and names it. The other 299 patched dies give 51.5 ps against the
 reference's 24.2 ps (read from the run cache by a one-off script after the patched
 ``ogive agreement`` of the CI scope at commit 5b71c94's code), so the sigma check alone would miss by 113%. Signoff runs each fault's
-command on one core, so the patched dies of this fault cost about 5 minutes of CI.
+command on one core (it sets ``OMP_NUM_THREADS=1``, which ``nproc`` and so the Makefile's
+worker count follow). The main job and CI run ``make ci-agreement`` before signoff, so the
+fault's unpatched run reads every deck from the cache, and the patched dies stop at the first
+failed die.
 
 The fits (``ogive/variation/fit.py``) model each edge's per-point mean and sigma over slew
 and load with scikit-learn, a single-input arc's mean as its nominal plus a fitted shift and a

@@ -19,7 +19,9 @@ and the design text alone. G1 to G9 come from a review of the fixes to the study
 review of gcd's true paths, both made from the requirements and the design text alone. M1 to
 M12 come from a review of the variation model, the sample decks and the fresh Monte Carlo of
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
-and M13 and M14 from the first fits and the LVF writer. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
+a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the plan
+alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -846,3 +848,88 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The LVF test reads back the sigmas that OpenSTA reports in POCV mode at a point off the
        index and compares them with the written tables interpolated there.
      - ``tests/test_liberty_lvf.py``
+   * - J1
+     - ``make`` on a fresh clone ended in ``SIGNOFF FAIL``, because ``[[rebuilt]]`` paired the
+       CI sample, which held nand3_1 at slow_1p08V_125C, and the main job built only
+       typ_1p20V_25C.
+     - serious
+     - The main job and CI build one sample on the committed index
+       (``tests/cases/ci_scope.toml``, every cell at typ_1p20V_25C and nand3_1 at
+       slow_1p08V_125C), and ``[[rebuilt]]`` pairs exactly those eight files.
+     - ``tests/test_main_job.py``, which reads what ``make -n`` and ``make -n ci-rebuild`` would
+       characterise; signoff's ``rebuilt`` check in ``make`` and in ``.ci/run``
+   * - J2
+     - The main job took 72 minutes on 8 cores. It refined every cell from scratch (2,665 s),
+       and the faults took 1,551 s, because signoff runs each fault's command with
+       ``OMP_NUM_THREADS=1``, which ``nproc`` and so the Makefile's worker count follow, and
+       none of their decks was in the cache.
+     - serious
+     - The main job rebuilds on the committed index in one pool, longest deck first, and runs
+       ``make ci-agreement`` beside it, so the ``when`` fault's rebuild of mux2_1 and the L
+       fault's unpatched run read their decks from the cache. No deck starts after a failed
+       one, so the L fault's patched dies stop at the first failed die. Refinement stays in
+       ``make release``.
+     - the main job's measured time in the README; ``test_no_deck_starts_after_a_failed_one``
+   * - J3
+     - The faults' cache hits were assumed. If the rebuild's plan and the cell passes built
+       different decks, for mux2_1 above all, whose rebuild the ``when`` fault runs, the faults
+       would again run on one core with an empty cache.
+     - serious
+     - The planned decks are held equal to those of the cell pass, by cache key, for all seven
+       cells, and a cell pass that still simulates a deck after the rebuild fails. In the
+       measured main job the fault's ``make relib`` read 78 of 78 mux2_1 decks from the cache.
+     - ``test_planned_jobs_are_the_decks_that_characterize_runs``,
+       ``test_a_deck_that_the_rebuild_did_not_plan_fails``
+   * - J4
+     - The main job's 18 minutes and CI's 51 minutes were estimates, with two minutes to spare
+       in the first.
+     - serious
+     - Both were measured on fresh clones, and the README gives the main job's time and core
+       count from that run.
+     - the measured runs named in the README
+   * - J5
+     - CI times the chains at two corners, so a change that moves a path only at the other
+       four is not seen by CI.
+     - serious
+     - None in CI, whose budget keeps typ_1p20V_25C and fast_1p65V_m40C, the corner of the
+       largest path error. ``make paths`` times all six, and the README's path figures name
+       that run.
+     - ``make ci-chains`` in ``.ci/run``; ``make paths``
+   * - J6
+     - a21oi_1, o21ai_1 and buf_1 had never been rebuilt against their committed files, and
+       might not reproduce within 1% or 0.5 ps.
+     - serious
+     - None needed. All eight files passed ``rebuilt`` in the measured main job, the three new
+       ones included.
+     - signoff's ``rebuilt`` check in ``make`` and in ``.ci/run``
+   * - J7
+     - A failed rebuild or agreement stopped ``make`` before signoff, so the user saw no
+       verdict.
+     - minor
+     - The main job goes on to signoff after either fails. Signoff's ``rebuilt`` check then
+       finds the missing file, or the L fault's unpatched run fails, so the verdict is FAIL
+       and names the cause.
+     - the Makefile's ``all`` target
+   * - J8
+     - Signoff can print ``SIGNOFF PASS`` while our own rows stand in ``signoff/pending``, and
+       two of them (the fast_1p65V_m40C waveform and the arc step on buffered outputs) bear on
+       the library.
+     - serious
+     - Signoff counts only rows under its configuration's name and fails a row of its own under
+       which nothing fails, so our rows stay under ``ogive:build:``. The main job prints them
+       before signoff, and the README says that ``SIGNOFF PASS`` can stand beside them and that
+       no release is cut while one stands.
+     - ``make pending`` in ``make`` and ``.ci/run``
+   * - J9
+     - The rebuild and the agreement write the run cache at the same time.
+     - minor
+     - None needed. Their decks differ, each cache entry is a folder of its own whose result is
+       written by a rename, and each process runs in run folders of its own.
+     - ``ogive/spice.py``, ``Cache.put``
+   * - J10
+     - Output held back per target left the terminal silent for about 12 minutes, and a fixed
+       ``-j2`` in the sub-make drops a jobserver given by ``make -jN``.
+     - minor
+     - The sub-make syncs output by line. The ngspice workers are set by ``JOBS``, not by
+       make's ``-j``, so the jobserver is not needed.
+     - the Makefile's ``all`` target

@@ -73,6 +73,17 @@ def slew_thresholds(header):
                  for edge in ("rise", "fall") for bound in ("lower", "upper"))
 
 
+def _window(shape, slew, load, lower, upper, window=1.0):
+    """Settle time, edge start, stop time and step of one point, in seconds."""
+    full = wave.duration(shape, slew, lower, upper)
+    settle = full + window * SETTLE_TAUS * DRIVE_OHMS * (load + SELF_FARADS)
+    start = 0.2 * full + 10e-12
+    # past the last measured instant, because find at the stop time is out of interval
+    stop = start + 1.02 * settle
+    step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+    return settle, start, stop, step
+
+
 def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS, half=False):
     header = corner.header
     vdd = corner.vdd
@@ -81,12 +92,7 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS,
 
     rendered_points, expected = [], {}
     for number, (slew, load) in enumerate(points):
-        full = wave.duration(shape, slew, lower_rise, upper_rise)
-        settle = full + window * SETTLE_TAUS * DRIVE_OHMS * (load + SELF_FARADS)
-        start = 0.2 * full + 10e-12
-        # past the last measured instant, because find at the stop time is out of interval
-        stop = start + 1.02 * settle
-        step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+        settle, start, stop, step = _window(shape, slew, load, lower_rise, upper_rise, window)
         edges = []
         # one transient per edge, each from the DC state of its start level
         for input_rising in (True, False):
@@ -145,6 +151,21 @@ def deck_for(kit, corner, cell, run, points, shape, window=1.0, options=OPTIONS,
                   output=cell.output, points=rendered_points, input_mid=input_mid), expected
 
 
+def steps(corner, points, shape):
+    """Time steps of a deck of these points, two transients each, for ordering decks."""
+    lower, upper, _, _ = slew_thresholds(corner.header)
+    total = 0.0
+    for slew, load in points:
+        _, _, stop, step = _window(shape, slew, load, lower, upper)
+        total += 2 * stop / step
+    return total
+
+
+def longest_first(jobs):
+    """Jobs in falling order of their time steps, so that no long deck starts last."""
+    return sorted(jobs, key=lambda job: job.tags["steps"], reverse=True)
+
+
 def jobs_for(kit, corner, cell, runs, points, shape):
     jobs = []
     # strided chunks mix slow and fast points, so decks take about the same time
@@ -159,7 +180,8 @@ def jobs_for(kit, corner, cell, runs, points, shape):
             jobs.append(Job(name=f"{cell.name} {run.pin} {run.label} {corner.name} "
                                  f"chunk {first + 1} of {count}",
                             deck=deck, expected=expected, longer=longer, fallback=fallback,
-                            tags={"run": run, "points": chunk}))
+                            tags={"run": run, "points": chunk,
+                                  "steps": steps(corner, chunk, shape)}))
     return jobs
 
 
@@ -196,13 +218,7 @@ def measure(runner, kit, corner, cell, runs, points, shape):
     return table
 
 
-def half_swing_capacitance(runner, kit, corner, cell, runs, point, shape):
-    """{arc run: (rise, fall)}: charge up to the input's 50% crossing over that part of the swing.
-
-    A driver's delay to its own 50% crossing sees only this charge. The gate-to-drain charge
-    of the load gate mostly follows when the load gate's output moves, after its input
-    has passed 50%, so the charge over the whole edge overstates the load.
-    """
+def capacitance_jobs(kit, corner, cell, runs, point, shape):
     jobs = []
     for run in runs:
         deck, expected = deck_for(kit, corner, cell, run, [point], shape, half=True)
@@ -211,7 +227,19 @@ def half_swing_capacitance(runner, kit, corner, cell, runs, point, shape):
                                options=f"{OPTIONS} method={FALLBACK_METHOD}", half=True)
         jobs.append(Job(name=f"{cell.name} {run.pin} {run.label} {corner.name} capacitance",
                         deck=deck, expected=expected, longer=longer, fallback=fallback,
-                        tags={"run": run, "points": [point]}))
+                        tags={"run": run, "points": [point],
+                              "steps": steps(corner, [point], shape)}))
+    return jobs
+
+
+def half_swing_capacitance(runner, kit, corner, cell, runs, point, shape):
+    """{arc run: (rise, fall)}: charge up to the input's 50% crossing over that part of the swing.
+
+    A driver's delay to its own 50% crossing sees only this charge. The gate-to-drain charge
+    of the load gate mostly follows when the load gate's output moves, after its input
+    has passed 50%, so the charge over the whole edge overstates the load.
+    """
+    jobs = capacitance_jobs(kit, corner, cell, runs, point, shape)
     results = runner.run(jobs, label=f"{cell.name} capacitance")
     header, vdd = corner.header, corner.vdd
     rise_swing = header.threshold("input_threshold_pct_rise") * vdd
@@ -238,6 +266,24 @@ def pin_capacitance(measured):
         old = found.get(run.pin)
         found[run.pin] = (rise, fall) if old is None else (max(old[0], rise), max(old[1], fall))
     return found
+
+
+def capacitance_point(corner, slews, loads):
+    """The middle of the kit's index, or of ours where the kit's middle is not a point of it."""
+    middle = (corner.slews[len(corner.slews) // 2], corner.loads[len(corner.loads) // 2])
+    if middle[0] in slews and middle[1] in loads:
+        return middle
+    return (slews[len(slews) // 2], loads[len(loads) // 2])
+
+
+def planned_jobs(kit, corner, cell, shape, index):
+    """Every deck that characterize() runs for the cell on a given index."""
+    slews, loads = sorted(index[0]), sorted(index[1])
+    runs = arc_runs(cell)
+    points = [(slew, load) for slew in slews for load in loads]
+    return (jobs_for(kit, corner, cell, runs, points, shape)
+            + capacitance_jobs(kit, corner, cell, runs, capacitance_point(corner, slews, loads),
+                               shape))
 
 
 def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=print):
@@ -313,9 +359,7 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
         known = ask([(s, l) for s in slews for l in loads])
         refinement = None
 
-    middle = (corner.slews[len(corner.slews) // 2], corner.loads[len(corner.loads) // 2])
-    if middle not in known:
-        middle = (slews[len(slews) // 2], loads[len(loads) // 2])
+    middle = capacitance_point(corner, slews, loads)
     capacitance = pin_capacitance(half_swing_capacitance(runner, kit, corner, cell, runs, middle,
                                                          shape))
     full_swing = pin_capacitance(known[middle]["capacitance"])

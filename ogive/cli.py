@@ -104,32 +104,94 @@ def index_from_liberty(path):
             [float(v) for v in first.group(2).split(",")]]
 
 
-def cmd_characterize(arguments):
-    # a scope names, per corner, the cells that CI rebuilds
-    builds = [(arguments.corner, arguments.cells)]
+def read_scope(path):
+    """[(corner, cells)] of the [[rebuild]] tables of a scope file."""
+    import tomllib
+    try:
+        scope = tomllib.loads(Path(path).read_text())
+        builds = [(entry["corner"], entry["cells"]) for entry in scope["rebuild"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: no readable [[rebuild]] tables ({error})")
+    if not builds or not all(isinstance(corner, str) and isinstance(cells, list) and cells and
+                             all(isinstance(cell, str) for cell in cells)
+                             for corner, cells in builds):
+        raise KitError(f"{path}: no [[rebuild]] tables with a corner and a list of cells")
+    return builds
+
+
+def _builds(arguments):
+    # a scope names, per corner, the cells that the main job and CI rebuild
     if arguments.scope:
-        import tomllib
-        try:
-            scope = tomllib.loads(Path(arguments.scope).read_text())
-            builds = [(entry["corner"], entry["cells"]) for entry in scope["rebuild"]]
-        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-            raise KitError(f"{arguments.scope}: no readable [[rebuild]] tables ({error})")
-        if not builds:
-            raise KitError(f"{arguments.scope}: no [[rebuild]] tables")
+        return read_scope(arguments.scope)
+    return [(arguments.corner, arguments.cells)]
+
+
+def built_libraries(arguments):
+    """The Liberty files that ogive characterize writes with these arguments."""
+    return [_library_path(arguments, corner, cell) for corner, cells in _builds(arguments)
+            for cell in cells]
+
+
+def _library_path(arguments, corner, cell):
+    return Path(arguments.build) / "lib" / corner / f"{cell}.lib"
+
+
+def cmd_characterize(arguments):
+    builds = _builds(arguments)
     kit = Kit(arguments.kit)
     shape = wave.load(arguments.waveform)
+    if arguments.index_from:
+        _prefetch(arguments, kit, shape, builds)
     for corner_name, cells in builds:
         corner = kit.corner(corner_name)
-        _characterize(arguments, kit, _runner(arguments, kit), shape, corner, cells)
+        runner = _runner(arguments, kit)
+        _characterize(arguments, kit, runner, shape, corner, cells)
+        if arguments.index_from and runner.simulated:
+            raise KitError(f"{corner.name}: {runner.simulated} decks ran that the rebuild had "
+                           "not planned, so its plan and the cell passes differ")
+
+
+def _committed_index(arguments, corner, name):
+    """Index in seconds and farads, and the pins left out, of a committed cell."""
+    from .checks.library import left_out_arcs
+    library = Path(arguments.index_from) / corner.name / f"{name}.lib"
+    if not library.is_file():
+        raise KitError(f"{library} is missing; --index-from needs a committed library")
+    slews, loads = index_from_liberty(library)
+    index = ([value * corner.header.time_unit for value in slews],
+             [value * corner.header.cap_unit for value in loads])
+    return index, [pin for _, pin in left_out_arcs(library)]
+
+
+def _prefetch(arguments, kit, shape, builds):
+    """Every deck of a rebuild on the committed index, longest first in one pool.
+
+    Cell by cell, each cell's last decks run with most workers idle. The per-cell passes
+    that follow read these results from the cache.
+    """
+    from . import characterize
+    from .cells import load_cell
+    jobs = []
+    for corner_name, cells in builds:
+        corner = kit.corner(corner_name)
+        for name in cells:
+            index, _ = _committed_index(arguments, corner, name)
+            jobs += characterize.planned_jobs(kit, corner, load_cell(kit, corner.name, name),
+                                              shape, index)
+    runner = _runner(arguments, kit)
+    started, cpu_started = time.time(), _children_cpu()
+    runner.run(characterize.longest_first(jobs), label="rebuild")
+    print(f"rebuild of {sum(len(cells) for _, cells in builds)} cells: {runner.simulated} decks "
+          f"simulated, {runner.hits} from the cache, {time.time() - started:.0f} s of wall time "
+          f"and {_children_cpu() - cpu_started:.0f} s of CPU time on {runner.workers} workers")
 
 
 def _characterize(arguments, kit, runner, shape, corner, cells):
     from . import characterize, liberty
     from .cells import load_cell
-    from .checks.library import left_out_arcs, unconditional_problems
+    from .checks.library import unconditional_problems
 
     started, cpu_started = time.time(), _children_cpu()
-    out_lib = Path(arguments.build) / "lib" / corner.name
     out_model = Path(arguments.build) / "char" / corner.name
     out_model.mkdir(parents=True, exist_ok=True)
     models = []
@@ -137,13 +199,7 @@ def _characterize(arguments, kit, runner, shape, corner, cells):
         cell = load_cell(kit, corner.name, name)
         index, left_out = None, []
         if arguments.index_from:
-            library = Path(arguments.index_from) / corner.name / f"{name}.lib"
-            if not library.is_file():
-                raise KitError(f"{library} is missing; --index-from needs a committed library")
-            slews, loads = index_from_liberty(library)
-            index = ([value * corner.header.time_unit for value in slews],
-                     [value * corner.header.cap_unit for value in loads])
-            left_out = [pin for _, pin in left_out_arcs(library)]
+            index, left_out = _committed_index(arguments, corner, name)
         model = characterize.characterize(runner, kit, corner, cell, shape, index=index,
                                           left_out=left_out)
         if model["left_out"]:
@@ -159,7 +215,8 @@ def _characterize(arguments, kit, runner, shape, corner, cells):
         generated = (f"Generated by `{arguments.made_by or _command_line()}` from ngspice runs "
                      f"of the kit's {name}; do not edit.")
         path = liberty.write([model], corner.header, corner.name, kit.name,
-                             f"ogive_{name}_{corner.name}", generated, out_lib / f"{name}.lib")
+                             f"ogive_{name}_{corner.name}", generated,
+                             _library_path(arguments, corner.name, name))
         problems, _ = unconditional_problems(path)
         if problems:
             raise KitError(f"{path}: {problems[0]}")
@@ -385,7 +442,7 @@ def cmd_variation_report(arguments):
         print(f"wrote {report.write(kit, cell, spec, corner)}")
 
 
-def main(argv=None):
+def parser():
     parser = argparse.ArgumentParser(prog="ogive")
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--build", default="build")
@@ -498,8 +555,11 @@ def main(argv=None):
                               "stage by stage from the tables")
     command.add_argument("--waveform", default=str(wave.WAVEFORM))
     command.set_defaults(run=cmd_paths)
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
     except Exception as error:

@@ -5,6 +5,7 @@ import json
 import math
 import multiprocessing
 import os
+import queue
 import re
 import shutil
 import subprocess
@@ -256,23 +257,48 @@ class Runner:
             context = multiprocessing.get_context("fork")
             # a folder per process, so two runs on one build folder keep apart
             run_root = self.build / "run" / str(os.getpid())
-            with context.Pool(min(self.workers, len(pending)), _start_worker,
+            workers = min(self.workers, len(pending))
+            # Decks are handed out one at a time, so that after a failed deck no new one starts
+            # and the run fails soon; decks already running finish, so no ngspice is orphaned.
+            finished = queue.SimpleQueue()
+            upcoming = iter(pending)
+            running = 0
+            with context.Pool(workers, _start_worker,
                               (run_root, self.kit.environment(), str(self.kit.spiceinit),
-                               counter)) as pool:
-                finished = pool.imap_unordered(_work, [(number, jobs[number])
-                                                        for number in pending])
-                for number, values, used, error in tqdm(
-                        finished, total=len(pending), desc=label, unit="deck",
-                        disable=not self.progress, mininterval=2.0):
+                               counter)) as pool, \
+                    tqdm(total=len(pending), desc=label, unit="deck",
+                         disable=not self.progress, mininterval=2.0) as bar:
+
+                def start():
+                    number = next(upcoming, None)
+                    if number is None:
+                        return 0
+                    pool.apply_async(_work, ((number, jobs[number]),), callback=finished.put,
+                                     error_callback=finished.put)
+                    return 1
+
+                for _ in range(workers):
+                    running += start()
+                while running:
+                    outcome = finished.get()
+                    running -= 1
+                    if isinstance(outcome, BaseException):
+                        raise outcome
+                    number, values, used, error = outcome
+                    bar.update()
                     if error:
                         failures.append(error)
-                        continue
-                    self.cache.put(jobs[number], values, used)
-                    self.used[used] = self.used.get(used, 0) + 1
-                    results[number] = values
-            self.simulated += len(pending) - len(failures)
+                    else:
+                        self.cache.put(jobs[number], values, used)
+                        self.used[used] = self.used.get(used, 0) + 1
+                        results[number] = values
+                    if not failures:
+                        running += start()
+            done = len(pending) - sum(1 for _ in upcoming)
+            self.simulated += done - len(failures)
             if failures:
-                raise SpiceError(f"{len(failures)} of {len(pending)} decks failed; first: "
+                raise SpiceError(f"{len(failures)} of {len(pending)} decks failed, and "
+                                 f"{len(pending) - done} were not started after the first; first: "
                                  f"{failures[0]} (decks and logs in {run_root})")
             shutil.rmtree(run_root, ignore_errors=True)
         return results

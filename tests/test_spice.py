@@ -235,3 +235,42 @@ def test_nonzero_exit_fails_with_a_good_log(tmp_path, monkeypatch):
     spiceinit.write_text("* empty\n")
     with pytest.raises(SpiceError, match="exit status 1"):
         spice._run_deck("* deck\n.end\n", EXPECTED, tmp_path / "run", "inv_8", {}, spiceinit)
+
+
+GOOD_DECK = """* one value
+v1 a 0 1
+r1 a 0 1k
+.control
+set num_threads=1
+op
+let p0f_d = {value}
+print p0f_d
+.endc
+.end
+"""
+
+
+def good(number):
+    return Job(name=f"good {number}", deck=GOOD_DECK.format(value=f"{number + 1}e-12"),
+               expected={"p0f_d": None})
+
+
+def test_runner_returns_each_deck_in_order(kit, tmp_path):
+    runner = Runner(kit, build=tmp_path, workers=2, progress=False)
+    results = runner.run([good(number) for number in range(5)])
+    assert [values["p0f_d"] for values in results] == pytest.approx(
+        [(number + 1) * 1e-12 for number in range(5)])
+    assert runner.simulated == 5
+
+
+def test_no_deck_starts_after_a_failed_one(kit, tmp_path):
+    runner = Runner(kit, build=tmp_path, workers=1, progress=False)
+    garbage = Job(name="garbage deck", deck="* garbage\nthis is not a netlist\n",
+                  expected={"p0f_d": None})
+    jobs = [good(0), garbage, good(2), good(3)]
+    with pytest.raises(SpiceError, match="1 of 4 decks failed, and 2 were not started after "
+                                         "the first; first: garbage deck"):
+        runner.run(jobs)
+    assert runner.simulated == 1
+    assert Cache(tmp_path / "cache", kit.fingerprint()).get(good(0)) is not None
+    assert Cache(tmp_path / "cache", kit.fingerprint()).get(good(2)) is None

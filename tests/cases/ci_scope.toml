@@ -1,7 +1,9 @@
-# Cells that CI rebuilds on the committed index, for signoff's [[rebuilt]]
+# Cells that the main job and CI rebuild on the committed index, the files that signoff's
+# [[rebuilt]] pairs: every cell at the default corner, and one at a corner of other conditions
 [[rebuild]]
 corner = "typ_1p20V_25C"
-cells = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_mux2_1", "sg13g2_inv_8"]
+cells = ["sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_mux2_1",
+         "sg13g2_inv_8", "sg13g2_buf_1"]
 
 [[rebuild]]
 corner = "slow_1p08V_125C"

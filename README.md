@@ -24,12 +24,18 @@ GNU make and Python 3.11 or newer. The Python packages (numpy, scipy, scikit-lea
 tqdm, matplotlib and pytest) come from PyPI into `.venv`, which the Makefile creates on first use. Every
 package is served under its own name.
 
-    make          # main job: characterise the built cells at typ_1p20V_25C, then signoff
+    make          # main job: every cell at typ_1p20V_25C on the committed index, then signoff
     make test     # the unit tests
 
-`make` refines the table index from scratch and writes `build/lib/typ_1p20V_25C/`, then runs
-signoff. `make release` does the same characterisation at all six corners, one after another,
-and copies the files into the committed `lib/`. `make release-CORNER` does one corner. `make ci-rebuild` measures only the committed index, as CI does. `make study`
+`make` characterises every cell at typ_1p20V_25C, and nand3_1 at slow_1p08V_125C, on the index
+of the committed library (`make ci-rebuild`, the sample in `tests/cases/ci_scope.toml`) into
+`build/lib/`, and beside it runs the nand3_1 agreement sample (`make ci-agreement`). It then
+prints the open items of `signoff/pending` and runs signoff, whose `[[rebuilt]]` check compares
+those eight files with the committed ones and whose faults read the unpatched decks from the run
+cache. Its last line is signoff's verdict. MAIN_JOB_TIME
+`make release` refines the table index from scratch at all six corners, one after another,
+and copies the files into the committed `lib/`. `make release-CORNER` does one corner, and
+`make characterize` refines the cells of one corner into `build/lib/` only. `make study`
 runs the multiple-input switching study of the five study cells against the committed library
 and writes its summary, two error histograms and one sweep plot per cell to `doc/results/`, and `make ci-study` runs the sample of it that CI
 runs. `.ci/run` is the whole CI job. `-j` (or `JOBS=N` for make) sets the number of ngspice workers,
@@ -41,7 +47,7 @@ one per core by default.
 | `ogive waveform-corners` | measures the same edge at other corners against the committed shape (`make waveform-corners`) |
 | `ogive characterize` | NLDM tables and Liberty for the given cells and corner |
 | `ogive mis` | vector-transition tables, skew sweeps and the errors of the four propagation rules |
-| `ogive paths` | times chains in OpenSTA against ngspice of the same netlists (`make chains`) |
+| `ogive paths` | times chains in OpenSTA against ngspice of the same netlists (`make chains`, and `make ci-chains` at two corners) |
 | `ogive truepaths` | maps the flow's gcd with Yosys and times its longest true paths in OpenSTA against ngspice of the whole netlist (`make truepaths`) |
 | `ogive mapping` | maps a design with Yosys onto the combined library, proves it equal and times it (`make mapping`) |
 | `ogive variation-report` | every device's L and Vt sigma in the variation model (`make variation-report`) |
@@ -74,8 +80,9 @@ delays and slews on and between grid points with our input edge, and compares wi
 own tables. Only a last line of `SIGNOFF PASS` is signed off. On the library released again at
 commit 4587fb9, `signoff run signoff/sg13g2.toml` ended in `SIGNOFF PASS`. The project's own
 open items (the fast_1p65V_m40C waveform, the arc deck's step on buffered outputs and the parts
-not built yet) still stand in `signoff/pending`, which CI prints, and no release is cut while
-it holds a row.
+not built yet) still stand in `signoff/pending`, which CI and the main job print, and no
+release is cut while it holds a row. Signoff counts only rows under its configuration's name
+(`sg13g2:`), so it can print `SIGNOFF PASS` while our own `ogive:build:` rows stand.
 
 ## Results
 

@@ -20,10 +20,10 @@ OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 # main job: the rebuild sample (every cell at typ_1p20V_25C, nand3_1 at slow_1p08V_125C) on
 # the committed index and the agreement sample side by side, the open items, then signoff,
 # whose faults read their unpatched decks from the cache. A failed rebuild or agreement still
-# goes on to signoff, whose rebuilt check and clean fault run fail on it and give the verdict.
+# goes on to signoff, which prints its verdict, and make then fails with the earlier status.
 all: venv
-	-$(MAKE) --no-print-directory -j2 -Oline ci-rebuild ci-agreement
-	$(MAKE) --no-print-directory pending signoff
+	$(MAKE) --no-print-directory -j2 -Oline ci-rebuild ci-agreement; built=$$?; \
+		$(MAKE) --no-print-directory pending signoff && exit $$built
 
 $(BIN)/ogive: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -906,9 +906,9 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - A failed rebuild or agreement stopped ``make`` before signoff, so the user saw no
        verdict.
      - minor
-     - The main job goes on to signoff after either fails. Signoff's ``rebuilt`` check then
-       finds the missing file, or the L fault's unpatched run fails, so the verdict is FAIL
-       and names the cause.
+     - The main job goes on to signoff after either fails, and make then exits with the
+       earlier failure's status, so a failure that leaves every file in place is not hidden
+       behind a passing verdict.
      - the Makefile's ``all`` target
    * - J8
      - Signoff can print ``SIGNOFF PASS`` while our own rows stand in ``signoff/pending``, and

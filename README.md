@@ -32,7 +32,12 @@ of the committed library (`make ci-rebuild`, the sample in `tests/cases/ci_scope
 `build/lib/`, and beside it runs the nand3_1 agreement sample (`make ci-agreement`). It then
 prints the open items of `signoff/pending` and runs signoff, whose `[[rebuilt]]` check compares
 those eight files with the committed ones and whose faults read the unpatched decks from the run
-cache. Its last line is signoff's verdict. MAIN_JOB_TIME
+cache. Its last line is signoff's verdict. On a fresh clone at commit ba8d0d3, with an empty
+HOME, it took 16 minutes 19 seconds on 8 cores: 46 s for the virtual environment, 781 s for
+the rebuild (494 decks, 4,979 s of CPU) with the agreement sample beside it (305 decks, 921 s
+of CPU), and 152 s for signoff, of which its three faults took 129 s. It ended in
+`SIGNOFF PASS sg13g2: 6 passed; not applicable: lock, spec, goals`.
+
 `make release` refines the table index from scratch at all six corners, one after another,
 and copies the files into the committed `lib/`. `make release-CORNER` does one corner, and
 `make characterize` refines the cells of one corner into `build/lib/` only. `make study`

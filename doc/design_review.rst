@@ -20,7 +20,7 @@ review of gcd's true paths, both made from the requirements and the design text 
 M12 come from a review of the variation model, the sample decks and the fresh Monte Carlo of
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
-a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the plan
+a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the proposed change
 alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.

@@ -183,19 +183,19 @@ A deck holds up to ten points, in one ngspice session, with ``set num_threads=1`
 of a deck are strided through the index, so decks take about the same time. The pool starts
 one worker per core (``-j`` changes it), each in its own run folder under ``build/run``, and
 hands out one deck at a time. After a deck fails no new deck starts, the running ones finish,
-and the run fails with the first failure and the count of decks left unstarted.
-
-A rebuild on the committed index knows all its decks before it starts. It runs every deck of
-every cell and corner in one pool, longest first by their time steps (the stop time over the
-step, summed over the points), and the cell passes that write the Liberty then read every
-result from the cache. Cell by cell, the last decks of each cell ran with most workers idle.
-A cell pass that still has to simulate a deck fails, because the rebuild's plan and the cell
-passes would then differ. The
-cache key is the SHA-256 of the deck, a kit fingerprint (the ``.spiceinit``, every model file,
-every OSDI binary that ``.spiceinit`` loads, the cell SPICE), the ``ngspice -v`` banner, a
+and the run fails with the first failure and the count of decks left unstarted. The cache key
+is the SHA-256 of the deck, a kit fingerprint (the ``.spiceinit``, every model file, every
+OSDI binary that ``.spiceinit`` loads, the cell SPICE), the ``ngspice -v`` banner, a
 version string of the measurement code and the settle checks. A run that exits with an error,
 logs an error line, aborts its transient or misses a measurement raises an error naming the
 deck, and is never cached.
+
+A rebuild on the committed index knows all its decks before it starts. It runs every deck of
+every cell and corner in one pool, longest first by their time steps (the stop time over the
+step, summed over the points), so that no cell's last decks run while other workers wait for
+the next cell. The cell passes that write the Liberty then read every result from the cache.
+A cell pass that still has to simulate a deck fails, because the rebuild's plan and the cell
+passes would then differ. The step estimate has not been compared with the time of each deck.
 
 Propagation rules
 -----------------

@@ -923,8 +923,11 @@ and the part's row in ``signoff/pending`` carries it until it is built.
    * - J9
      - The rebuild and the agreement write the run cache at the same time.
      - minor
-     - None needed. Their decks differ, each cache entry is a folder of its own whose result is
-       written by a rename, and each process runs in run folders of its own.
+     - None needed for the cache. Their decks differ, each cache entry is a folder of its own
+       whose result is written by a rename, and each process runs in run folders of its own.
+       While both run, their two pools start up to two ngspice runs per core. The same 494
+       rebuild decks took 4,979 s of CPU so (make at ba8d0d3, 8 cores) and 3,596 s with 4
+       workers a pool on 4 cores (make at 6afaa9c), and the cause was not looked into.
      - ``ogive/spice.py``, ``Cache.put``
    * - J10
      - Output held back per target left the terminal silent for about 12 minutes, and a fixed

@@ -166,7 +166,7 @@ def _committed_index(arguments, corner, name):
 def _prefetch(arguments, kit, shape, builds):
     """Every deck of a rebuild on the committed index, longest first in one pool.
 
-    Cell by cell, each cell's last decks run with most workers idle. The per-cell passes
+    Cell by cell, workers wait at the end of each cell for the next. The per-cell passes
     that follow read these results from the cache.
     """
     from . import characterize

@@ -14,7 +14,7 @@ STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
 .PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths \
-	chains ci-chains truepaths ci-truepaths variation-report dense training fit-form agreement ci-agreement mapping \
+	chains ci-chains truepaths ci-truepaths variation-report step-study dense training fit-form agreement ci-agreement mapping \
 	signoff pending drive clean
 
 # main job: the rebuild sample (every cell at typ_1p20V_25C, nand3_1 at slow_1p08V_125C) on
@@ -109,6 +109,11 @@ ci-truepaths: venv
 # nand3_1's characteriser dies against the fresh Monte Carlo, and the dense sample set
 variation-report: venv
 	$(OGIVE) variation-report sg13g2_nand3_1
+
+# the die and shift decks at 1, 2, 4 and 8 times the NLDM step, the same dies and shifts, and
+# the coarsest factor that keeps every die within 0.2% and every sigma within 1%
+step-study: venv
+	$(BIN)/python -m ogive.variation.steps -j $(JOBS) --made-by "make step-study"
 
 dense: venv
 	$(OGIVE) -q samples --set dense --made-by "make dense"

@@ -145,12 +145,18 @@ def test_sample_deck(kit, corner, spec):
 
     one = samples.job_for(kit, corner, cell, samples.select(cell, ["111->011"]), point, shape,
                           spec, "training", 7)
+    draws = {f"d{number}_{kind}" for number in range(6) for kind in ("l", "vt")}
     assert one.deck.count("\ntran ") == 1 and set(one.expected) == {
-        "e0_i", "e0_ta", "e0_a", "e0_s", "e0_v"}
+        "e0_i", "e0_ta", "e0_a", "e0_s", "e0_v"} | draws
+    # every device's drawn L and delvto are printed before the first edge
+    assert one.deck.index("let d0_l = @n.xdut.xcell.xp0.nsg13_lv_pmos[l]") < one.deck.index(
+        "\ntran ")
+    assert one.tags["devices"] == ["XP0", "XP1", "XP2", "XN1", "XN2", "XN0"]
     nominal = samples.job_for(kit, corner, cell, samples.edges(cell), point, shape, spec,
                               "training")
     assert ".option seed" not in nominal.deck and "nominal" in nominal.name
     assert re.findall(r"\.param \w+ = (\S+)", nominal.deck) == ["0"] * 8
+    assert "let d0_l" not in nominal.deck and nominal.tags["devices"] == []
 
 
 def synthetic(job, delay=50e-12, slew=30e-12):
@@ -161,6 +167,9 @@ def synthetic(job, delay=50e-12, slew=30e-12):
         values[f"e{number}_a"] = crossings[0] + delay
         values[f"e{number}_s"] = slew
         values[f"e{number}_i"] = values[f"e{number}_v"] = 0.0
+    for number, _ in enumerate(job.tags["devices"]):
+        values[f"d{number}_l"] = 130e-9 + number * 1e-9
+        values[f"d{number}_vt"] = 0.001 * number
     return values
 
 
@@ -185,6 +194,14 @@ def test_collect_gives_mean_and_sigma(small, corner):
     assert entry.seeds == [1, 2, 3]
     assert entry.delay_mean == pytest.approx(56e-12)
     assert entry.delay_sigma == pytest.approx(np.std([61, 52, 55], ddof=1) * 1e-12)
+    assert len(entry.draws) == 3 and entry.draws[0]["XN0"] == {"l": 135e-9, "delvto": 0.005}
+
+
+def test_a_missing_draw_fails(small, corner):
+    results = [synthetic(job) for job in small]
+    del results[1]["d3_vt"]
+    with pytest.raises(samples.SampleError, match=r"seed 1: no drawn 'd3_vt' of XN1"):
+        samples.collect(small, results, corner, 3, log=lambda line: None)
 
 
 def test_one_sample_short_fails(small, corner):

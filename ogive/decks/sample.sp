@@ -20,6 +20,9 @@ cload {{ output | lower }} 0 {{ load }}
 
 .control
 set num_threads=1
+{% for line in draws %}
+{{ line }}
+{% endfor %}
 {% for edge in edges %}
 
 * {{ edge.comment }}, from the DC state of {{ edge.v0 }}

@@ -35,7 +35,8 @@ def load_spec(path=SPEC):
               "devices": ("tie_break",),
               "training": ("slews", "loads", "samples"),
               "dense": ("corner", "cell", "transition", "slews", "loads", "samples"),
-              "agreement": ("points",)}
+              "agreement": ("points",),
+              "decks": ("step",)}
     for table, keys in needed.items():
         for key in keys:
             if key not in spec.get(table, {}):
@@ -43,6 +44,10 @@ def load_spec(path=SPEC):
     if spec["devices"]["tie_break"] not in TIE_BREAKS:
         raise VariationError(f"{path}: tie_break {spec['devices']['tie_break']!r} is not one "
                              f"of {TIE_BREAKS}")
+    step = spec["decks"]["step"]
+    if isinstance(step, bool) or not isinstance(step, (int, float)) or not (
+            math.isfinite(step) and step >= 1):
+        raise VariationError(f"{path}: [decks] step = {step!r} is not a factor of 1 or more")
     for key in ("l_relative_sigma", "vt_sigma", "w_sigma", "mobility_sigma"):
         value = spec["model"][key]
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
@@ -196,6 +201,11 @@ def check_kit(kit, spec, corner):
             if found != {expression.format(p=polarity)}:
                 raise VariationError(f"sg13_lv_{polarity} draws {key} as {sorted(found)}, "
                                      f"not {expression.format(p=polarity)}")
+
+
+def instance_path(device):
+    """ngspice name of the model instance inside the kit's MOS subcircuit of a device."""
+    return f"@n.xdut.xcell.{device.name.lower()}.nsg13_lv_{device.polarity}"
 
 
 def wrapper_name(cell):

@@ -64,6 +64,8 @@ class EdgeSamples:
     seeds: list = field(default_factory=list)
     delays: list = field(default_factory=list)
     slews: list = field(default_factory=list)
+    # each die's drawn {device: {"l": metres, "delvto": volts}}, the same for every edge of it
+    draws: list = field(default_factory=list)
     nominal_delay: float = math.nan
     nominal_slew: float = math.nan
 
@@ -184,13 +186,41 @@ def edge_runs(corner, cell, chosen, slew, load, shape, window=1.0):
     return rendered, expected
 
 
+def step_factor(spec):
+    """The variation decks' step as a multiple of the NLDM decks' step ([decks] step)."""
+    return spec["decks"]["step"]
+
+
+def draw_names(found):
+    """Measurement names of each device's drawn L and delvto, {device: {parameter: name}}."""
+    return {device.name: {"l": f"d{number}_l", "delvto": f"d{number}_vt"}
+            for number, device in enumerate(found)}
+
+
+def draw_lines(found):
+    """.control lines that print each device's drawn L and delvto under its measurement name."""
+    names = draw_names(found)
+    lines = []
+    for device in found:
+        path = model.instance_path(device)
+        for parameter, name in names[device.name].items():
+            lines += [f"let {name} = {path}[{parameter}]", f"print {name}"]
+    return lines
+
+
 def render_deck(kit, corner, cell, runs, slew, load, section, values, seed=None, die="nominal",
-                options=OPTIONS, extra=(), inner=None):
-    """Deck text around rendered edge runs, with the wrapper of the given overrides."""
+                options=OPTIONS, extra=(), inner=None, factor=1.0, draws=()):
+    """Deck text around rendered edge runs, with the wrapper of the given overrides.
+
+    factor multiplies the NLDM decks' step; draws are .control lines run before the first
+    edge, which print the die's drawn parameters.
+    """
     header = corner.header
     if header.threshold("input_threshold_pct_rise") != header.threshold("input_threshold_pct_fall"):
         raise ValueError("input thresholds differ between rise and fall")
-    step = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor >= 1):
+        raise SampleError(f"a step factor of {factor!r} is not a number of 1 or more")
+    step = factor * max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
     nodes = ["0" if port == "VSS" else port.lower() for port in cell.ports]
     return render("sample.sp", cell=cell.name, die=die, slew=_format(slew), load=_format(load),
                   corner=corner.name, section=section, temp=_format(corner.temp),
@@ -198,7 +228,7 @@ def render_deck(kit, corner, cell, runs, slew, load, section, values, seed=None,
                   wrapper=model.wrapper(kit, cell.name, values, inner=inner),
                   extra=list(extra), vdd=_format(corner.vdd), inputs=cell.inputs,
                   nodes=" ".join(nodes), instance=model.wrapper_name(cell.name),
-                  output=cell.output, step=_format(step), edges=runs,
+                  output=cell.output, step=_format(step), edges=runs, draws=list(draws),
                   input_mid=_format(corner.vdd * header.threshold("input_threshold_pct_rise")))
 
 
@@ -209,9 +239,16 @@ def deck_for(kit, corner, cell, chosen, point, shape, spec, seed=None, window=1.
     if seed is None:
         values = model.zero(values)
     runs, expected = edge_runs(corner, cell, chosen, point.slew, point.load, shape, window)
+    draws = []
+    if seed is not None:
+        found = model.devices(kit, cell.name)
+        draws = draw_lines(found)
+        for names in draw_names(found).values():
+            expected.update({name: None for name in names.values()})
     deck = render_deck(kit, corner, cell, runs, point.slew, point.load,
                        model.section(spec, corner), values, seed=seed,
-                       die="nominal" if seed is None else f"seed {seed}", options=options)
+                       die="nominal" if seed is None else f"seed {seed}", options=options,
+                       factor=step_factor(spec), draws=draws)
     return deck, expected
 
 
@@ -226,10 +263,12 @@ def job_for(kit, corner, cell, chosen, point, shape, spec, kind, sample=None):
     fallback, _ = deck_for(*arguments, window=4.0,
                            options=f"{OPTIONS} method={FALLBACK_METHOD}")
     die = "nominal" if number is None else f"seed {number}"
+    devices = [] if number is None else [device.name for device in model.devices(kit, cell.name)]
     return Job(name=f"{cell.name} {corner.name} {kind} {point.text} {die}", deck=deck,
                expected=expected, longer=longer, fallback=fallback,
                tags={"point": point, "seed": number, "sample": sample, "edges": chosen,
-                     "kind": kind, "cell": cell.name, "crossings": planned})
+                     "kind": kind, "cell": cell.name, "crossings": planned,
+                     "devices": devices})
 
 
 def sample_jobs(kit, corner, cell, grid, spec, kind, samples=None, chosen=None, shape=None):
@@ -277,6 +316,22 @@ def read_edges(job, values, corner, shape):
     return found
 
 
+def read_draws(job, values):
+    """{device: {"l": metres, "delvto": volts}} of one die, from its printed draws."""
+    found = {}
+    names = {name: {"l": f"d{number}_l", "delvto": f"d{number}_vt"}
+             for number, name in enumerate(job.tags.get("devices", []))}
+    for device, pair in names.items():
+        try:
+            found[device] = {parameter: values[name] for parameter, name in pair.items()}
+        except (KeyError, TypeError) as error:
+            raise SampleError(f"{job.name}: no drawn {error} of {device}") from error
+        if not all(isinstance(value, float) and math.isfinite(value)
+                   for value in found[device].values()):
+            raise SampleError(f"{job.name}: unusable draw of {device}: {found[device]}")
+    return found
+
+
 def collect(jobs, results, corner, samples, shape=None, log=print):
     """{point: {edge name: EdgeSamples}} from sample jobs and the runner's results.
 
@@ -295,12 +350,12 @@ def collect(jobs, results, corner, samples, shape=None, log=print):
         if job.tags["seed"] is None:
             entry["nominal"].append(measured)
         else:
-            entry["dies"].append((job.tags["seed"], measured))
+            entry["dies"].append((job.tags["seed"], measured, read_draws(job, values)))
 
     found = {}
     for point in sorted(grouped, key=lambda point: point.number):
         entry = grouped[point]
-        seeds = [number for number, _ in entry["dies"]]
+        seeds = [number for number, _, _ in entry["dies"]]
         log(f"{point.text}: {len(seeds)} samples and {len(entry['nominal'])} nominal")
         if len(entry["nominal"]) != 1:
             raise SampleError(f"{point.text} has {len(entry['nominal'])} nominal dies, not 1")
@@ -312,7 +367,7 @@ def collect(jobs, results, corner, samples, shape=None, log=print):
         table = {}
         for name, (delay, slew_out) in nominal.items():
             table[name] = EdgeSamples(nominal_delay=delay, nominal_slew=slew_out)
-        for number, measured in sorted(entry["dies"]):
+        for number, measured, draws in sorted(entry["dies"], key=lambda die: die[0]):
             if set(measured) != set(table):
                 raise SampleError(f"{point.text} seed {number} measures {sorted(measured)}, "
                                   f"not {sorted(table)}")
@@ -320,6 +375,7 @@ def collect(jobs, results, corner, samples, shape=None, log=print):
                 table[name].seeds.append(number)
                 table[name].delays.append(delay)
                 table[name].slews.append(slew_out)
+                table[name].draws.append(draws)
         found[point] = table
     return found
 

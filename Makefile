@@ -9,12 +9,15 @@ CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35
 	fast_1p65V_m40C
 CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 \
 	sg13g2_inv_8 sg13g2_buf_1
+# the cells whose statistics are committed, and the one that `make release-lvf` releases
+LVF_CELLS ?= sg13g2_nand3_1
+CELL ?= sg13g2_nand3_1
 STUDY_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1
 # the package is taken from this folder, so a patched copy of the project runs its own code
 OGIVE := $(BIN)/python -m ogive.cli -j $(JOBS)
 
 .PHONY: all venv test waveform waveform-corners characterize release relib ci-rebuild study ci-study paths \
-	chains ci-chains truepaths ci-truepaths variation-report step-study dense training fit-form agreement ci-agreement mapping \
+	chains ci-chains truepaths ci-truepaths variation-report step-study dense training fit-form release-lvf lvf agreement ci-agreement mapping \
 	signoff pending drive clean
 
 # main job: the rebuild sample (every cell at typ_1p20V_25C, nand3_1 at slow_1p08V_125C) on
@@ -115,18 +118,33 @@ variation-report: venv
 step-study: venv
 	$(BIN)/python -m ogive.variation.steps -j $(JOBS) --made-by "make step-study"
 
+# the dense set of nand3_1 A to Y rise: 100 dies and a nominal at 16 x 8 points, and the shift
+# decks of sigma_lin at each
 dense: venv
-	$(OGIVE) -q samples --set dense --made-by "make dense"
+	$(OGIVE) -q samples --set dense --shifts --made-by "make dense"
 	cp build/report/samples_dense_sg13g2_nand3_1_typ_1p20V_25C.md doc/results/
 
-# the release training grid of nand3_1: 100 dies and a nominal at each of 8 x 4 points
+# the release training grid of nand3_1: 100 dies and a nominal at each of 8 x 4 points, and the
+# shift decks of every edge there
 training: venv
-	$(OGIVE) -q samples --set training --made-by "make training"
+	$(OGIVE) -q samples --set training --shifts --made-by "make training"
 
-# the fit form of mean and sigma, chosen by cross-validation on the dense set; fails while no
-# form keeps its lack of fit within a third of the sigma bound
+# the fit forms of a mean's shift and of k = sigma_MC / sigma_lin, chosen by cross-validation
+# on the dense set from the cache; fails when k's lack of fit passes a third of the sigma bound
 fit-form: venv
-	$(BIN)/python -m ogive.variation.fit --dense
+	$(BIN)/python -m ogive.variation.dense
+
+# statistics of one cell at a corner (training dies, sigma_lin on refined tables, k fitted),
+# committed as lib/CORNER/CELL.stats.json, and the corner's LVF library in build/
+release-lvf: venv
+	$(OGIVE) lvf --corner $(CORNER) --cells $(CELL) --made-by "make release-lvf CELL=$(CELL)"
+	mkdir -p lib/$(CORNER) doc/results
+	cp build/lib/$(CORNER)/$(CELL).stats.json lib/$(CORNER)/
+	cp build/report/lvf_$(CORNER).md doc/results/
+
+# the corner's LVF library in build/ written again from the committed stats, simulating nothing
+lvf: venv
+	$(OGIVE) lvf --corner $(CORNER) --cells $(LVF_CELLS) --stats-from lib
 
 agreement: venv
 	$(OGIVE) -q agreement --dies 600 --decks 8 --made-by "make agreement"

@@ -188,7 +188,12 @@ def jobs_for(kit, corner, cell, runs, points, shape):
 def measure(runner, kit, corner, cell, runs, points, shape):
     """{run: {(slew, load): {quantity: value}}} in seconds and farads."""
     jobs = jobs_for(kit, corner, cell, runs, points, shape)
-    results = runner.run(jobs, label=f"{cell.name} {len(points)} points")
+    return read(jobs, runner.run(jobs, label=f"{cell.name} {len(points)} points"), corner,
+                runs, shape)
+
+
+def read(jobs, results, corner, runs, shape):
+    """{run: {(slew, load): {quantity: value}}} of arc jobs and their results."""
     table = {run: {} for run in runs}
     vdd = corner.vdd
     lower, upper, _, _ = slew_thresholds(corner.header)
@@ -286,35 +291,51 @@ def planned_jobs(kit, corner, cell, shape, index):
                                shape))
 
 
-def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=print):
-    """Model dict of one cell: refined index (or the given one), tables and capacitance.
-
-    left_out names pins whose unconditional arc is not written. Refinement decides it for a
-    pin whose unconditional table misses interpolation after the last round; with a given
-    index it is taken from the caller.
-    """
-    from . import grid, liberty
-
+def nominal_names(cell):
+    """Names of the refined quantities: each run's tables, and each merged pin's unconditional."""
     runs = arc_runs(cell)
     names = [f"{run_number}:{name}" for run_number in range(len(runs)) for name in TIMES]
     merged_pins = [pin for pin in cell.inputs if sum(run.pin == pin for run in runs) > 1]
     merged = [f"{pin}-unconditional:{name}" for pin in merged_pins for name in TIMES]
+    return runs, names, merged_pins, merged
+
+
+def nominal_values(cell, runs, measured, points):
+    """{point: {name: value}} of nominal_names, and each point's capacitances by run."""
+    from . import liberty
+
+    _, _, merged_pins, _ = nominal_names(cell)
+    found = {}
+    for point in points:
+        found[point] = {f"{number}:{name}": measured[run][point][name]
+                        for number, run in enumerate(runs) for name in TIMES}
+        for pin in merged_pins:
+            tables = liberty.unconditional([measured[run][point] for run in runs
+                                            if run.pin == pin])
+            found[point].update({f"{pin}-unconditional:{name}": float(tables[name])
+                                 for name in TIMES})
+        found[point]["capacitance"] = {
+            run: (measured[run][point]["rise_capacitance"],
+                  measured[run][point]["fall_capacitance"]) for run in runs}
+    return found
+
+
+def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=print,
+                 known=None):
+    """Model dict of one cell: refined index (or the given one), tables and capacitance.
+
+    left_out names pins whose unconditional arc is not written. Refinement decides it for a
+    pin whose unconditional table misses interpolation after the last round; with a given
+    index it is taken from the caller. known holds nominal_values measured before at points
+    of a given index, which are not asked again.
+    """
+    from . import grid
+
+    runs, names, merged_pins, merged = nominal_names(cell)
 
     def ask(points):
-        measured = measure(runner, kit, corner, cell, runs, points, shape)
-        found = {}
-        for point in points:
-            found[point] = {f"{number}:{name}": measured[run][point][name]
-                            for number, run in enumerate(runs) for name in TIMES}
-            for pin in merged_pins:
-                tables = liberty.unconditional([measured[run][point] for run in runs
-                                                if run.pin == pin])
-                found[point].update({f"{pin}-unconditional:{name}": float(tables[name])
-                                     for name in TIMES})
-            found[point]["capacitance"] = {
-                run: (measured[run][point]["rise_capacitance"],
-                      measured[run][point]["fall_capacitance"]) for run in runs}
-        return found
+        return nominal_values(cell, runs, measure(runner, kit, corner, cell, runs, points,
+                                                  shape), points)
 
     def pin_of(name):
         return name.split("-unconditional:")[0]
@@ -356,7 +377,10 @@ def characterize(runner, kit, corner, cell, shape, index=None, left_out=(), log=
             f"{'converged' if result.converged else 'NOT converged'}")
     else:
         slews, loads = sorted(index[0]), sorted(index[1])
-        known = ask([(s, l) for s in slews for l in loads])
+        known = dict(known or {})
+        wanted = [(s, l) for s in slews for l in loads if (s, l) not in known]
+        if wanted:
+            known.update(ask(wanted))
         refinement = None
 
     middle = capacitance_point(corner, slews, loads)

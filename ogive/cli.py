@@ -376,8 +376,12 @@ def cmd_samples(arguments):
     chosen = samples.select(cell, [table["transition"]]) if "transition" in table else None
     runner = _runner(arguments, kit)
     start, cpu = time.time(), training.children_cpu()
-    found = samples.measure(runner, kit, corner, cell, samples.points(spec, arguments.set),
-                            spec, arguments.set, chosen=chosen)
+    grid = samples.points(spec, arguments.set)
+    found = samples.measure(runner, kit, corner, cell, grid, spec, arguments.set, chosen=chosen)
+    if arguments.shifts:
+        from .variation import sensitivity
+        sensitivity.measure(runner, kit, corner, cell, chosen or samples.edges(cell), grid, spec,
+                            label=f"shifts of the {arguments.set} set")
     cost = {"wall": time.time() - start, "cpu": training.children_cpu() - cpu,
             "simulated": runner.simulated, "cached": runner.hits, "cores": runner.workers}
     folder = Path(arguments.build) / "report"
@@ -430,6 +434,53 @@ def cmd_agreement(arguments):
     missed = training.failures(agreements)
     if missed:
         raise training.TrainingError("; ".join(missed))
+
+
+def cmd_lvf(arguments):
+    from .cells import load_cell
+    from .variation import lvf, model, samples
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    spec = model.load_spec()
+    model.check_kit(kit, spec, corner)
+    found = []
+    for name in arguments.cells:
+        if arguments.stats_from:
+            found.append(lvf.read_stats(Path(arguments.stats_from) / corner.name
+                                        / f"{name}.stats.json"))
+            continue
+        cell = load_cell(kit, corner.name, name)
+        arguments.index_from = arguments.index_from or "lib"
+        index, _ = _committed_index(arguments, corner, name)
+        decks, transients, cpu = lvf.planned(kit, cell, spec, index)
+        print(f"{name} at {corner.name}, step factor {samples.step_factor(spec):g}: planned "
+              "before refinement adds points")
+        for key in decks:
+            print(f"  {key}: {decks[key]} decks, {transients[key]} transients, about "
+                  f"{cpu[key]:.0f} s of CPU")
+        print(f"  in all about {sum(cpu.values()):.0f} s of CPU")
+        runner = _runner(arguments, kit)
+        started, cpu_started = time.time(), _children_cpu()
+        stats = lvf.release(runner, kit, corner, cell, spec, index)
+        from . import report
+        stats["made_by"] = f"{arguments.made_by or _command_line()} at commit {report.commit()}"
+        stats["cost"] = {"wall": time.time() - started, "cpu": _children_cpu() - cpu_started,
+                         "cores": runner.workers, "simulated": runner.simulated,
+                         "cached": runner.hits}
+        path = lvf.write_stats(Path(arguments.build) / "lib" / corner.name
+                               / f"{name}.stats.json", stats)
+        print(f"wrote {path}")
+        print(f"{name}: {runner.simulated} decks simulated, {runner.hits} from the cache, "
+              f"{stats['cost']['wall']:.0f} s of wall time and {stats['cost']['cpu']:.0f} s of "
+              f"CPU time on {runner.workers} workers")
+        found.append(lvf.read_stats(path))
+    path = Path(arguments.build) / "lib" / "combined" / f"{corner.name}_lvf.lib"
+    lvf.write_library(found, kit, corner, path, lvf.generated_text(found))
+    print(f"wrote {path}")
+    summary = Path(arguments.build) / "report" / f"lvf_{corner.name}.md"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    summary.write_text(lvf.report_text(found, corner.name))
+    print(f"wrote {summary}")
 
 
 def cmd_variation_report(arguments):
@@ -510,8 +561,20 @@ def parser():
     command.add_argument("--set", default="dense", choices=["dense", "training"])
     command.add_argument("--corner", default=DEFAULT_CORNER)
     command.add_argument("--cell", default="sg13g2_nand3_1")
+    command.add_argument("--shifts", action="store_true", help="also the shift decks of "
+                         "sigma_lin at every point of the set")
     command.add_argument("--made-by", help="command named in the summary")
     command.set_defaults(run=cmd_samples)
+
+    command = commands.add_parser("lvf", help="statistics and LVF library of cells at a corner")
+    command.add_argument("--corner", default=DEFAULT_CORNER)
+    command.add_argument("--cells", nargs="+", default=["sg13g2_nand3_1"])
+    command.add_argument("--stats-from", help="folder of committed stats (lib), read in place "
+                         "of a release, so nothing is simulated")
+    command.add_argument("--index-from", default="lib", help="folder of the committed NLDM "
+                         "library whose index the arcs' refinement starts from")
+    command.add_argument("--made-by", help="command named in the stats and the summary")
+    command.set_defaults(run=cmd_lvf)
 
     command = commands.add_parser("agreement", help="characteriser dies of nand3_1 A against "
                                   "the fresh Monte Carlo at the agreement points")

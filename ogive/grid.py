@@ -67,15 +67,23 @@ class Refinement:
 
 
 def refine(measure, slews, loads, quantities, max_rounds=MAX_ROUNDS, max_points=MAX_POINTS,
-           share=THRESHOLD_SHARE, floor=THRESHOLD_FLOOR, known=None):
+           share=THRESHOLD_SHARE, floor=THRESHOLD_FLOOR, known=None, rules=None):
     """Grow the index until every interval midpoint and cell centre interpolates well.
 
     measure(points) returns {point: {table: value}}, where a table name is any key
     that should interpolate (quantities), for every (slew, load) point asked. known holds
-    points measured before, which are not asked again.
+    points measured before, which are not asked again. rules gives a quantity a (share,
+    floor) of its own in place of share and floor.
     """
     slews, loads = sorted(slews), sorted(loads)
     known = dict(known or {})
+    rules = dict(rules or {})
+    unknown = sorted(set(rules) - set(quantities))
+    if unknown:
+        raise GridError(f"rules for quantities that are not refined: {unknown}")
+
+    def allowed(name):
+        return rules.get(name, (share, floor))
 
     def ask(points):
         wanted = [point for point in dict.fromkeys(points) if point not in known]
@@ -105,7 +113,7 @@ def refine(measure, slews, loads, quantities, max_rounds=MAX_ROUNDS, max_points=
             worst, where = 0.0, None
             for name in quantities:
                 predicted = bilinear(slews, loads, tables[name], *point)
-                value = miss(known[point][name], predicted, share, floor)
+                value = miss(known[point][name], predicted, *allowed(name))
                 if value > worst:
                     worst, where = value, name
             return worst, where
@@ -135,7 +143,7 @@ def refine(measure, slews, loads, quantities, max_rounds=MAX_ROUNDS, max_points=
             for name in quantities:
                 predicted = bilinear(slews, loads, tables[name], *point)
                 measured = known[point][name]
-                value = miss(measured, predicted, share, floor)
+                value = miss(measured, predicted, *allowed(name))
                 if name not in result.worst or value > result.worst[name][0]:
                     result.worst[name] = (value, point, measured, predicted)
 

@@ -1,11 +1,8 @@
 """Fits of the variation samples, their choice of form and their stats file, on made-up surfaces."""
 
-import json
-
 import numpy as np
 import pytest
 
-from ogive.cells import load_cell
 from ogive.variation import fit, model, samples
 
 SPEC = model.load_spec()
@@ -42,50 +39,39 @@ def found_of(name, shift=1e-12):
     return found
 
 
-@pytest.fixture(scope="module")
-def cell(kit):
-    return load_cell(kit, "typ_1p20V_25C", "sg13g2_nand3_1")
-
-
-@pytest.fixture(scope="module")
-def stats(cell):
-    return fit.fit_cell(found_of("111->011"), cell=cell, corner="typ_1p20V_25C")
-
-
-def test_a_known_surface_is_recovered_off_the_grid(stats):
-    entry = stats["edges"]["111->011"]
+def test_a_shift_recovers_a_known_offset_off_the_grid():
+    found = found_of("111->011", shift=1.5e-12)
+    figures = fit.figures(found, "111->011", "delay")
+    model = fit.fit_figures(fit.form_named("shift", fit.CHOSEN[("delay", "shift")]), "shift",
+                            figures)
     for slew, load in UNSEEN:
-        value = fit.evaluate(entry["delay"]["sigma"], [slew], [load])[0, 0]
-        assert value == pytest.approx(sigma(slew, load), rel=1e-6)
-        mean = fit.evaluate(entry["delay"]["mean"], [slew], [load], [[nominal(slew, load)]])
-        assert mean[0, 0] == pytest.approx(nominal(slew, load) + 1e-12, rel=1e-6)
+        value = fit.evaluate(model, [slew], [load], [[nominal(slew, load)]])[0, 0]
+        assert value == pytest.approx(nominal(slew, load) + 1.5e-12, rel=1e-6)
 
 
-def test_a_varying_ratio_is_not_taken_as_a_fixed_fraction(stats):
-    values = fit.evaluate(stats["edges"]["111->011"]["delay"]["sigma"], SLEWS, LOADS)
-    ratios = values / nominal(*np.meshgrid(SLEWS, LOADS, indexing="ij"))
-    assert ratios.min() < 0.06 and ratios.max() > 0.2
-    assert np.allclose(values, sigma(*np.meshgrid(SLEWS, LOADS, indexing="ij")), rtol=1e-6)
-
-
-def test_evaluation_at_a_training_point_gives_the_fitted_value(stats, tmp_path):
-    path = fit.write_stats(tmp_path / "sg13g2_nand3_1.stats.json", stats)
-    entry = fit.read_stats(path)["edges"]["111->011"]
-    assert entry["pins"] == ["A"] and entry["side"] == {"B": 1, "C": 1}
-    assert entry["output"] == "rise" and entry["kind"] == "arc"
-    value = fit.evaluate(entry["delay"]["sigma"], SLEWS[3:4], LOADS[2:3])[0, 0]
-    assert value == pytest.approx(sigma(SLEWS[3], LOADS[2]), rel=1e-9)
-
-
-def test_a_direct_mean_recovers_a_smooth_surface():
+def test_a_known_k_law_is_recovered_within_one_percent():
+    # sigma is exactly k x sigma_lin at each point, with k a plane in log slew and log load
     slews, loads = np.meshgrid(SLEWS, LOADS, indexing="ij")
-    surface = 30e-12 * (slews / 1e-10) ** 0.4 * (1 + loads / 1e-14) ** 0.8
-    form = fit.form_named("mean", fit.CHOSEN[("delay", "mean")])
-    fitted = fit.fit(form, slews.ravel(), loads.ravel(), surface.ravel(),
-                     1e-3 * surface.ravel())
-    for slew, load in UNSEEN:
-        expected = 30e-12 * (slew / 1e-10) ** 0.4 * (1 + load / 1e-14) ** 0.8
-        assert fit.evaluate(fitted, [slew], [load])[0, 0] == pytest.approx(expected, rel=0.02)
+    u = fit.scaled(slews.ravel(), "log", SLEWS[0], SLEWS[-1])
+    v = fit.scaled(loads.ravel(), "log", LOADS[0], LOADS[-1])
+    law = 1.0 + 0.04 * u - 0.03 * v
+    errors = 0.07 * law
+    for name, expected in (("k plane, weighted", law), ("k constant, weighted",
+                                                         np.full(law.shape, 0.98))):
+        model = fit.fit(fit.form_named("k", name), slews.ravel(), loads.ravel(), expected,
+                        errors)
+        for slew, load in UNSEEN:
+            want = (1.0 + 0.04 * fit.scaled([slew], "log", SLEWS[0], SLEWS[-1])[0]
+                    - 0.03 * fit.scaled([load], "log", LOADS[0], LOADS[-1])[0]
+                    if "plane" in name else 0.98)
+            assert fit.evaluate(model, [slew], [load])[0, 0] == pytest.approx(want, rel=0.01)
+
+
+def test_unknown_forms_fail():
+    with pytest.raises(fit.FitError, match="no forms of kind 'sigma'"):
+        fit.forms("sigma")
+    with pytest.raises(fit.FitError, match="no k form named"):
+        fit.form_named("k", "k cubic, weighted")
 
 
 def score(name, worst, fold_rms=0.1):
@@ -107,26 +93,3 @@ def test_the_training_shaped_subset_holds_both_ends():
     mask = fit.training_like(slews, loads)
     assert mask.sum() == 32 and mask.any(axis=1).sum() == 8 and mask.any(axis=0).sum() == 4
     assert mask[0, 0] and mask[-1, -1]
-
-
-def test_a_missing_stats_file_fails(tmp_path):
-    with pytest.raises(fit.FitError, match="missing"):
-        fit.read_stats(tmp_path / "sg13g2_nand3_1.stats.json")
-
-
-def test_a_garbled_stats_file_fails(stats, tmp_path):
-    path = tmp_path / "sg13g2_nand3_1.stats.json"
-    path.write_text('{"format": "ogive-stats 1", "edges": {')
-    with pytest.raises(fit.FitError, match="sg13g2_nand3_1.stats.json"):
-        fit.read_stats(path)
-
-    broken = json.loads(json.dumps(stats))
-    broken["edges"]["111->011"]["delay"]["sigma"]["coefficients"].pop()
-    path.write_text(json.dumps(broken))
-    with pytest.raises(fit.FitError, match=r"stats.json edge 111->011 delay sigma"):
-        fit.read_stats(path)
-
-    del broken["edges"]["111->011"]["slew"]
-    path.write_text(json.dumps(broken))
-    with pytest.raises(fit.FitError, match="edge 111->011"):
-        fit.read_stats(path)

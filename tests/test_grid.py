@@ -215,3 +215,21 @@ def test_refine_asks_no_known_point_again():
     third = refine(measure, first.slews + [8.0], first.loads, ["d"], known=first.known)
     assert set(asked[before:]) == set(third.known) - set(first.known)
     assert all(point[0] == 8.0 or 4.0 < point[0] < 8.0 for point in asked[before:])
+
+
+def test_a_sigma_rule_refines_a_step_the_nominal_table_does_not_have():
+    # the nominal is plane, so its 2% rule adds nothing; sigma bends in load past the knee
+    def measure(points):
+        return {(slew, load): {"nominal": 10.0 + slew + 2.0 * load,
+                               "sigma": 1.0 + 0.1 * load + 2.0 * max(0.0, load - KNEE)}
+                for slew, load in points}
+    plain = refine(measure, INDEX, INDEX, ["nominal"])
+    assert plain.slews == INDEX and plain.loads == INDEX
+    result = refine(measure, INDEX, INDEX, ["nominal", "sigma"], rules={"sigma": (0.03, 0.0)})
+    assert result.converged and result.slews == INDEX
+    added = sorted(set(result.loads) - set(INDEX))
+    assert added and all(2.0 < value < 3.0 for value in added)
+    worst, _, measured, predicted = result.worst["sigma"]
+    assert worst <= 1 and abs(predicted - measured) <= 0.03 * measured
+    with pytest.raises(GridError, match="not refined"):
+        refine(measure, INDEX, INDEX, ["nominal"], rules={"sigma": (0.03, 0.0)})

@@ -1,58 +1,32 @@
-"""Fits of the per-point mean and sigma of every edge over slew and load, and their stats file.
+"""Fits over slew and load of a quantity's per-point statistics: a mean's shift and k.
 
 A model is a plain dictionary, so it can be written as JSON and evaluated without
 scikit-learn:
 
-    {"form": "linear cubic, square target, weighted",
-     "space": "linear",      # feature axis: ln x ("log"), x ("linear") or sqrt x ("root")
-     "target": "square",     # what the sum gives: ln y ("log"), y ("linear") or y^2 ("square")
-     "base": "none",         # "nominal" for a shift that is added to the nominal value
+    {"form": "log linear, shift",
+     "space": "log",         # feature axis: ln x ("log"), x ("linear") or sqrt x ("root")
+     "target": "linear",     # what the sum gives: ln y ("log"), y ("linear") or y^2 ("square")
+     "base": "nominal",      # "nominal" for a shift that is added to the nominal value
      "scaling": {"slew": [low, high], "load": [low, high]},
      "powers": [[0, 0], [0, 1], ...],
      "coefficients": [...]}
 
 The features are u^i v^j for every [i, j] in powers, where u is the slew mapped by the space
 and scaled to [-1, 1] over [low, high], the fitted slews' range, and v likewise for the load.
-A spline model has "knots" ({"slew": [...], "load": [...]}, clamped knot vectors in u and v)
-and "degrees" ({"slew": 3, "load": 3}) in place of powers, and its features are the products
-of a B-spline of u and a B-spline of v, slew splines outer. Slews, loads and values are in
-seconds and farads.
-
-The stats file of a cell at a corner (lib/typ_1p20V_25C/sg13g2_nand3_1.stats.json) is the
-JSON of fit_cell's result:
-
-    {"format": "ogive-stats 1", "cell": "sg13g2_nand3_1", "corner": "typ_1p20V_25C",
-     "samples": 100, "slews": [...], "loads": [...],
-     "edges": {"111->011": {"kind": "arc", "pins": ["A"], "side": {"B": 1, "C": 1},
-                            "start": "111", "end": "011", "output": "rise",
-                            "delay": {"mean": model, "sigma": model},
-                            "slew": {"mean": model, "sigma": model}}, ...}}
-
-An edge is named by its input states in the cell's input order. A single-input arc state has
-kind "arc", one pin and a mean model of base "nominal", whose value at a Liberty index point
-is the NLDM table's value plus the fitted shift. A zero-skew transition has kind
-"transition", two or more pins and a mean fitted directly. The side state holds the inputs
-that do not switch, and slews and loads are the fitted grid.
+Slews, loads and values are in seconds and farads. The stats file that holds these models is
+described in lvf.py.
 """
 
-import argparse
-import json
 import math
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy import stats as scipy_stats
-from scipy.interpolate import BSpline
 from sklearn.linear_model import LinearRegression
 from sklearn.model_selection import KFold
 
 from .. import cells
 
-RESULTS = Path(__file__).parent.parent.parent / "doc" / "results"
-COMMAND = "python -m ogive.variation.fit --dense"
-FORMAT = "ogive-stats 1"
 
 QUANTITIES = ("delay", "slew")
 SPACES = ("log", "linear", "root")
@@ -68,16 +42,12 @@ FOLD_SEED = 0
 REDRAWS = 100
 REDRAW_SEED = 0
 
-# the forms picked on the dense set by `python -m ogive.variation.fit --dense`
-SPLINE_MEAN = ("log spline, cubic in slew with 2 inner knots by cubic in load with 0, "
-               "log target")
+# the forms picked on the dense set by `make fit-form` (ogive/variation/dense.py)
 CHOSEN = {
     ("delay", "shift"): "log linear, shift",
-    ("delay", "mean"): SPLINE_MEAN,
-    ("delay", "sigma"): "linear cubic, square target, weighted",
+    ("delay", "k"): "k constant, weighted",
     ("slew", "shift"): "linear quadratic, shift",
-    ("slew", "mean"): SPLINE_MEAN,
-    ("slew", "sigma"): "root cubic, linear target, weighted",
+    ("slew", "k"): "k constant, weighted",
 }
 
 
@@ -95,70 +65,17 @@ class Form:
     target: str
     weighted: bool = False
     base: str = "none"
-    spline: tuple = ()
 
     @property
     def size(self):
-        if not self.spline:
-            return len(self.powers)
-        slew_knots, slew_degree, load_knots, load_degree = self.spline
-        return (slew_knots + slew_degree + 1) * (load_knots + load_degree + 1)
+        return len(self.powers)
 
 
 def total_degree(degree):
     return tuple((i, j) for i in range(degree + 1) for j in range(degree + 1 - i))
 
 
-def tensor(slew_degree, load_degree):
-    return tuple((i, j) for i in range(slew_degree + 1) for j in range(load_degree + 1))
-
-
 DEGREE_NAMES = {0: "constant", 1: "linear", 2: "quadratic", 3: "cubic"}
-
-FEATURES = {
-    **{f"log {DEGREE_NAMES[degree]}": ("log", total_degree(degree)) for degree in (1, 2, 3)},
-    "log tensor 3x2": ("log", tensor(3, 2)),
-    "log tensor 4x2": ("log", tensor(4, 2)),
-    "linear quadratic": ("linear", total_degree(2)),
-    "linear cubic": ("linear", total_degree(3)),
-    "root quadratic": ("root", total_degree(2)),
-    "root cubic": ("root", total_degree(3)),
-}
-
-TARGET_NAMES = {
-    ("log", False): "log target",
-    ("log", True): "log target, weighted",
-    ("linear", False): "linear target",
-    ("linear", True): "linear target, weighted",
-    ("square", True): "square target, weighted",
-}
-
-
-# inner knots and degree of the slew spline, then of the load spline
-SPLINES = ((1, 2, 1, 1), (1, 3, 0, 2), (1, 3, 0, 3), (2, 3, 0, 3), (2, 3, 1, 2))
-
-
-def spline_forms(target="log", weighted=False):
-    return [Form(f"log spline, {DEGREE_NAMES[slew_degree]} in slew with {slew_knots} inner "
-                 f"knots by {DEGREE_NAMES[load_degree]} in load with {load_knots}, "
-                 f"{TARGET_NAMES[(target, weighted)]}", "log", (), target, weighted,
-                 spline=(slew_knots, slew_degree, load_knots, load_degree))
-            for slew_knots, slew_degree, load_knots, load_degree in SPLINES]
-
-
-def sigma_forms():
-    return [Form(f"{feature}, {TARGET_NAMES[(target, weighted)]}", space, powers, target,
-                 weighted)
-            for feature, (space, powers) in FEATURES.items()
-            for target, weighted in TARGET_NAMES] + spline_forms() + spline_forms("log", True)
-
-
-def mean_forms():
-    """Forms of a zero-skew transition's mean, fitted directly."""
-    return [Form(f"{feature}, {TARGET_NAMES[(target, weighted)]}", space, powers, target,
-                 weighted)
-            for feature, (space, powers) in FEATURES.items()
-            for target, weighted in (("log", False), ("linear", True))] + spline_forms()
 
 
 def shift_forms():
@@ -170,8 +87,17 @@ def shift_forms():
     return found
 
 
+def k_forms():
+    """Forms of k = sigma_MC / sigma_lin: constant, plane and quadratic in log slew and log
+    load, weighted by each point's sampling error."""
+    return [Form(f"k {name}, weighted", "log", total_degree(degree), "linear", True)
+            for degree, name in ((0, "constant"), (1, "plane"), (2, "quadratic"))]
+
+
 def forms(kind):
-    return {"shift": shift_forms, "mean": mean_forms, "sigma": sigma_forms}[kind]()
+    if kind not in ("shift", "k"):
+        raise FitError(f"no forms of kind {kind!r}")
+    return {"shift": shift_forms, "k": k_forms}[kind]()
 
 
 def form_named(kind, name):
@@ -195,26 +121,11 @@ def scaled(values, space, low, high):
     return 2 * (mapped(values, space) - low_mapped) / (high_mapped - low_mapped) - 1
 
 
-def clamped(inner, degree):
-    return ([-1.0] * (degree + 1) + list(np.linspace(-1, 1, inner + 2)[1:-1])
-            + [1.0] * (degree + 1))
-
-
-def splines(values, knots, degree):
-    count = len(knots) - degree - 1
-    return np.column_stack([BSpline(np.asarray(knots, float), np.eye(count)[number], degree,
-                                    extrapolate=True)(values) for number in range(count)])
-
-
 def features(model, slews, loads):
     """Feature matrix at paired slews and loads, one row a point."""
     space = model["space"]
     u = scaled(slews, space, *model["scaling"]["slew"])
     v = scaled(loads, space, *model["scaling"]["load"])
-    if "knots" in model:
-        along_slew = splines(u, model["knots"]["slew"], model["degrees"]["slew"])
-        along_load = splines(v, model["knots"]["load"], model["degrees"]["load"])
-        return np.einsum("pi,pj->pij", along_slew, along_load).reshape(len(u), -1)
     return np.column_stack([u ** i * v ** j for i, j in model["powers"]])
 
 
@@ -253,13 +164,7 @@ def fit(form, slews, loads, values, errors=None, nominal=None):
              "base": form.base,
              "scaling": {"slew": [float(slews.min()), float(slews.max())],
                          "load": [float(loads.min()), float(loads.max())]}}
-    if form.spline:
-        slew_knots, slew_degree, load_knots, load_degree = form.spline
-        model["knots"] = {"slew": clamped(slew_knots, slew_degree),
-                          "load": clamped(load_knots, load_degree)}
-        model["degrees"] = {"slew": slew_degree, "load": load_degree}
-    else:
-        model["powers"] = [list(power) for power in form.powers]
+    model["powers"] = [list(power) for power in form.powers]
     if form.target == "log":
         target = np.log(values)
         relative = None if errors is None else np.asarray(errors, float) / values
@@ -519,66 +424,16 @@ def describe(cell, name):
             "start": start, "end": end, "output": output}
 
 
-def fit_cell(found, nominal_tables=None, *, cell, corner=None, chosen=None):
-    """Stats of every edge of found, {point: {edge name: EdgeSamples}}, with the chosen forms.
-
-    nominal_tables, {edge name: {quantity: 2-D array}}, replaces the zero-mismatch dies as
-    the nominal of a single-input arc at the points of found.
-    """
-    chosen = CHOSEN if chosen is None else chosen
-    nominal_tables = nominal_tables or {}
-    names = list(dict.fromkeys(name for edges in found.values() for name in edges))
-    if not names:
-        raise FitError(f"{cell.name}: no samples to fit")
-    result = {"format": FORMAT, "cell": cell.name, "corner": corner, "edges": {}}
-    for name in names:
-        entry = describe(cell, name)
-        for quantity in QUANTITIES:
-            table = nominal_tables.get(name, {}).get(quantity)
-            figures_ = figures(found, name, quantity, table)
-            mean_kind = "shift" if entry["kind"] == "arc" else "mean"
-            entry[quantity] = {
-                "mean": fit_figures(form_named(mean_kind, chosen[(quantity, mean_kind)]),
-                                    mean_kind, figures_),
-                "sigma": fit_figures(form_named("sigma", chosen[(quantity, "sigma")]),
-                                     "sigma", figures_)}
-            try:
-                evaluate(entry[quantity]["sigma"], figures_.slews, figures_.loads)
-            except FitError as error:
-                raise FitError(f"{cell.name} {name} {quantity} sigma: {error}") from error
-        result["edges"][name] = entry
-    result["samples"] = figures_.count
-    result["slews"] = figures_.slews.tolist()
-    result["loads"] = figures_.loads.tolist()
-    return result
-
-
-def write_stats(path, stats):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(stats, indent=1) + "\n")
-    return path
-
-
 def check_model(model, where):
     try:
         coefficients = [float(value) for value in model["coefficients"]]
         scaling = {axis: [float(value) for value in model["scaling"][axis]]
                    for axis in ("slew", "load")}
         space, target, base = model["space"], model["target"], model["base"]
-        if "knots" in model:
-            knots = {axis: [float(value) for value in model["knots"][axis]]
-                     for axis in ("slew", "load")}
-            degrees = {axis: int(model["degrees"][axis]) for axis in ("slew", "load")}
-            size = math.prod(len(knots[axis]) - degrees[axis] - 1 for axis in knots)
-            if any(degree < 0 or len(knots[axis]) < 2 * (degree + 1)
-                   for axis, degree in degrees.items()):
-                raise FitError(f"{where}: knots do not suit the spline degrees")
-        else:
-            powers = [tuple(int(value) for value in power) for power in model["powers"]]
-            size = len(powers)
-            if any(len(power) != 2 or min(power) < 0 for power in powers):
-                raise FitError(f"{where}: powers must be pairs of non-negative integers")
+        powers = [tuple(int(value) for value in power) for power in model["powers"]]
+        size = len(powers)
+        if any(len(power) != 2 or min(power) < 0 for power in powers):
+            raise FitError(f"{where}: powers must be pairs of non-negative integers")
     except (KeyError, TypeError, ValueError) as error:
         raise FitError(f"{where}: unreadable model ({error!r})") from error
     if space not in SPACES or target not in TARGETS or base not in ("none", "nominal"):
@@ -590,208 +445,3 @@ def check_model(model, where):
     for axis, (low, high) in scaling.items():
         if not (0 < low < high and math.isfinite(high)):
             raise FitError(f"{where}: {axis} scaling {low}, {high} is not a positive range")
-
-
-def read_stats(path):
-    """Stats of a cell from its file; a missing or garbled file fails naming file and edge."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path} is missing")
-    try:
-        stats = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise FitError(f"{path} is not JSON: {error}") from error
-    if not isinstance(stats, dict) or stats.get("format") != FORMAT:
-        raise FitError(f"{path} is not a stats file of format {FORMAT!r}")
-    edges = stats.get("edges")
-    if not isinstance(edges, dict) or not edges:
-        raise FitError(f"{path} lists no edges")
-    for name, entry in edges.items():
-        where = f"{path} edge {name}"
-        try:
-            if entry["kind"] not in ("arc", "transition") or entry["output"] not in ("rise",
-                                                                                   "fall"):
-                raise FitError(f"{where}: unknown kind {entry['kind']!r} or output edge "
-                               f"{entry['output']!r}")
-            if not entry["pins"] or not isinstance(entry["side"], dict):
-                raise FitError(f"{where}: no pins or no side state")
-            for quantity in QUANTITIES:
-                for statistic in ("mean", "sigma"):
-                    check_model(entry[quantity][statistic], f"{where} {quantity} {statistic}")
-                base = entry[quantity]["mean"]["base"]
-                if base != ("nominal" if entry["kind"] == "arc" else "none"):
-                    raise FitError(f"{where} {quantity} mean: base {base!r} does not suit "
-                                   f"a {entry['kind']}")
-        except (KeyError, TypeError) as error:
-            raise FitError(f"{where}: missing or unreadable {error}") from error
-    return stats
-
-
-# the dense set
-
-class CacheOnly:
-    """A runner that reads every deck from the cache and never simulates."""
-
-    def __init__(self, runner):
-        self.runner = runner
-
-    def run(self, jobs, label="ngspice"):
-        results = []
-        for job in jobs:
-            entry = self.runner.cache.entry(job)
-            if entry is None:
-                raise FitError(f"{job.name} is not in the cache; run `make dense` first")
-            results.append(entry[0])
-        return results
-
-
-def dense_found(build="build", log=print):
-    from ..cells import load_cell
-    from ..kit import Kit
-    from ..spice import Runner
-    from . import model, samples
-    kit = Kit()
-    spec = model.load_spec()
-    table = spec["dense"]
-    corner = kit.corner(table["corner"])
-    cell = load_cell(kit, corner.name, table["cell"])
-    model.check_kit(kit, spec, corner)
-    runner = CacheOnly(Runner(kit, build=build, workers=1, progress=False))
-    found = samples.measure(runner, kit, corner, cell, samples.points(spec, "dense"), spec,
-                            "dense", chosen=samples.select(cell, [table["transition"]]),
-                            log=lambda text: None)
-    log(f"read {sum(len(edges) for edges in found.values())} dense points from the cache")
-    return corner, cell, table["transition"], found
-
-
-KINDS = (("shift", "mean, as nominal plus a fitted shift"),
-         ("mean", "mean, fitted directly"),
-         ("sigma", "sigma"))
-
-
-def study(found, name):
-    """Scores of every form per quantity and kind, on the dense set of one edge."""
-    results = {}
-    for quantity in QUANTITIES:
-        figures_ = figures(found, name, quantity)
-        for kind, _ in KINDS:
-            results[(quantity, kind)] = choose(kind, figures_)
-    return results, figures_
-
-
-def percent(value):
-    return f"{100 * value:.1f}%"
-
-
-def dense_text(corner, cell, name, results, figures_, commit):
-    mask = training_like(figures_.slews, figures_.loads)
-    slews = ", ".join(f"{value * 1e12:.1f}" for value in figures_.slews[mask.any(axis=1)])
-    loads = ", ".join(f"{value * 1e15:.3g}" for value in figures_.loads[mask.any(axis=0)])
-    limit = SIGMA_BOUND * LACK_OF_FIT_SHARE
-    decks = len(figures_.slews) * len(figures_.loads) * (figures_.count + 1)
-    lines = [
-        f"# Fit forms on the dense set, {cell.name} {name} at {corner.name}",
-        "",
-        "Every edge's per-point mean and sigma are fitted over slew and load with "
-        "scikit-learn. A single-input arc's mean is its nominal plus a fitted shift, a "
-        "zero-skew transition's mean is fitted directly, and sigma is fitted on its own. The "
-        "candidate forms are polynomials and tensor B-splines in log slew and log load, and "
-        "polynomials in slew and load or in their square roots. They are fitted to the log of "
-        "the value, to the value with relative weights (linear target) or to its square. "
-        "Weighted forms take their weights from each point's own sampling error, from its "
-        "count and kurtosis.",
-        "",
-        f"Each form is fitted on a subset of the dense grid shaped like the training grid, "
-        f"{mask.any(axis=1).sum()} slews ({slews} ps) by {mask.any(axis=0).sum()} loads "
-        f"({loads} fF), and its error relative to the measured value is taken at the "
-        f"{int((~mask).sum())} held-back points. Sampling is the RMS relative sampling error "
-        "of the held-back values themselves, and beyond sampling is what remains of the RMS "
-        "error once it is taken out (the square root of the difference of squares). Fit noise "
-        f"is the RMS spread of the fit at the held-back points over {REDRAWS} redraws of the "
-        f"training values within their sampling errors (seed {REDRAW_SEED}), and lack of fit "
-        "is what remains once both are taken out. The k-fold columns give the out-of-fold "
-        f"errors of a {FOLDS}-fold split of all {mask.size} points (seed {FOLD_SEED}). The "
-        "form of least worst held-back error is chosen, and the k-fold RMS decides a tie.",
-        "",
-        f"This file is generated by `{COMMAND}` (ogive/variation/fit.py) from the dense set's "
-        f"{decks} die decks in the run cache, {figures_.count} dies and a nominal die at each "
-        f"of {len(figures_.slews)} slews by {len(figures_.loads)} loads. It simulates nothing, "
-        "and a deck missing from the cache stops it. The training set is not used.",
-    ]
-    for quantity in QUANTITIES:
-        for kind, title in KINDS:
-            chosen, scores = results[(quantity, kind)]
-            lines += ["", f"## {quantity.capitalize()} {title}", "",
-                      "| Form | Worst held back | At (ps, fF) | RMS held back | Sampling | "
-                      "Beyond sampling | Fit noise | Lack of fit | Worst k-fold | RMS k-fold |",
-                      "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
-            for item in sorted(scores, key=lambda item: (item.worst, item.fold_rms)):
-                mark = " (chosen)" if item is chosen else ""
-                lines.append(
-                    f"| {item.form}{mark} | {percent(item.worst)} | "
-                    f"{item.where[0] * 1e12:.1f}, {item.where[1] * 1e15:.3g} | "
-                    f"{percent(item.rms)} | {percent(item.sampling)} | "
-                    f"{percent(item.beyond)} | {percent(item.noise)} | {percent(item.lack)} | "
-                    f"{percent(item.fold_worst)} | "
-                    f"{percent(item.fold_rms)} |")
-    lines += ["", "## Choice", "",
-              "| Quantity | Statistic | Chosen form | Worst held back | Beyond sampling | "
-              "Lack of fit | Used by fit_cell |",
-              "| --- | --- | --- | ---: | ---: | ---: | --- |"]
-    for (quantity, kind), (chosen, _) in results.items():
-        used = CHOSEN[(quantity, kind)]
-        lines.append(f"| {quantity} | {kind} | {chosen.form} | {percent(chosen.worst)} | "
-                     f"{percent(chosen.beyond)} | {percent(chosen.lack)} | "
-                     f"{'same' if used == chosen.form else used} |")
-    lines += [""] + verdict_lines(results, limit)
-    lines += ["", f"Made at commit {commit}.", ""]
-    return "\n".join(lines)
-
-
-def failures(results, limit=SIGMA_BOUND * LACK_OF_FIT_SHARE):
-    found = []
-    for (quantity, kind), (chosen, _) in results.items():
-        if CHOSEN[(quantity, kind)] != chosen.form:
-            found.append(f"fit_cell uses {CHOSEN[(quantity, kind)]!r} for the {quantity} "
-                         f"{kind}, but the dense set picks {chosen.form!r}")
-        if kind == "sigma" and chosen.lack > limit:
-            found.append(f"the {quantity} sigma's lack of fit is {percent(chosen.lack)} "
-                         f"({percent(chosen.beyond)} beyond the held-back points' sampling), "
-                         f"above {percent(limit)}")
-    return found
-
-
-def verdict_lines(results, limit):
-    missed = failures(results, limit)
-    if not missed:
-        return [f"Every chosen form is the one fit_cell uses, and each sigma fit's lack of fit "
-                f"lies within {percent(limit)}, a third of the {percent(SIGMA_BOUND)} sigma "
-                "bound."]
-    return [f"The check fails, since the lack of fit must lie within {percent(limit)}, a third "
-            f"of the {percent(SIGMA_BOUND)} sigma bound. "
-            + " ".join(f"{item[0].upper()}{item[1:]}." for item in missed)]
-
-
-def main(argv=None):
-    from ..report import commit
-    parser = argparse.ArgumentParser(description="fit forms and fits of the variation samples")
-    parser.add_argument("--dense", action="store_true",
-                        help="choose the fit forms on the dense set and write their report")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--folder", default=str(RESULTS))
-    arguments = parser.parse_args(argv)
-    if not arguments.dense:
-        parser.error("nothing to do without --dense")
-    corner, cell, name, found = dense_found(arguments.build)
-    results, figures_ = study(found, name)
-    path = Path(arguments.folder) / f"fit_form_{corner.name}.md"
-    path.write_text(dense_text(corner, cell, name, results, figures_, commit()))
-    print(f"wrote {path}")
-    missed = failures(results)
-    for item in missed:
-        print(item)
-    return 1 if missed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

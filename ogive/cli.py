@@ -453,8 +453,9 @@ def cmd_lvf(arguments):
         arguments.index_from = arguments.index_from or "lib"
         index, _ = _committed_index(arguments, corner, name)
         decks, transients, cpu = lvf.planned(kit, cell, spec, index)
-        print(f"{name} at {corner.name}, step factor {samples.step_factor(spec):g}: planned "
-              "before refinement adds points")
+        factors = samples.step_factor(spec)
+        print(f"{name} at {corner.name}, step factors {factors['arc']:g} (arcs) and "
+              f"{factors['transition']:g} (transitions): planned before refinement adds points")
         for key in decks:
             print(f"  {key}: {decks[key]} decks, {transients[key]} transients, about "
                   f"{cpu[key]:.0f} s of CPU")

@@ -141,7 +141,7 @@ def test_sigma_lin_against_a_deck_written_here(kit, corner, spec, nand3, tmp_pat
              for name, kind, sign in copies if name is not None and sign == 1]
     own = math.sqrt(sum(part * part for part in parts))
 
-    step_one = {**spec, "decks": {**spec["decks"], "step": 1}}
+    step_one = {**spec, "decks": {**spec["decks"], "arcs": 1, "transitions": 1}}
     runner = Runner(kit, build=tmp_path / "product", progress=False)
     point = samples.Point(0, slew, load)
     found = sensitivity.measure(runner, kit, corner, nand3, samples.select(nand3, [RISE]),

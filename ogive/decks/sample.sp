@@ -32,7 +32,7 @@ alter @v{{ source.pin | lower }}[pwl] = [ {{ source.pwl }} ]
 {% for line in edge.before %}
 {{ line }}
 {% endfor %}
-tran {{ step }} {{ edge.stop }}
+tran {{ edge.step }} {{ edge.stop }}
 meas tran {{ edge.tag }}_i find v({{ output | lower }}) at=0
 {% for source in edge.sources if source.direction %}
 meas tran {{ edge.tag }}_t{{ source.pin | lower }} when v({{ source.pin | lower }})={{ input_mid }} {{ source.direction }}=1

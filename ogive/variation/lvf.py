@@ -375,7 +375,12 @@ def planned(kit, cell, spec, index):
              "arc shifts, first round": (index_points + checks) * per_point,
              "transition shifts, first round": (points + transition_checks) * per_point}
     factor = samples.step_factor(spec)
-    cpu = {key: value * samples.TRANSIENT_SECONDS / factor for key, value in transients.items()}
+    # the dies and the training shifts hold both kinds; a rough guide takes the smaller factor
+    kinds = {"dies": min(factor.values()), "shifts at the training points": min(factor.values()),
+             "arc shifts, first round": factor["arc"],
+             "transition shifts, first round": factor["transition"]}
+    cpu = {key: value * samples.TRANSIENT_SECONDS / kinds[key]
+           for key, value in transients.items()}
     return decks, transients, cpu
 
 
@@ -480,8 +485,9 @@ def report_text(stats_list, corner):
         cost = stats.get("cost", {})
         lines += [f"## {stats['cell']}", "",
                   f"Made by `{stats.get('made_by', 'make release-lvf')}`, with "
-                  f"{stats['samples']} dies a training point at a step factor of "
-                  f"{stats['step']:g}. Every figure below comes from that run, through the "
+                  f"{stats['samples']} dies a training point at step factors of "
+                  f"{stats['step']['arc']:g} (arcs) and {stats['step']['transition']:g} "
+                  "(transitions). Every figure below comes from that run, through the "
                   f"committed lib/{corner}/{stats['cell']}.stats.json.", ""]
         arcs = stats["refinement"]["arcs"]
         transitions = stats["refinement"]["transitions"]

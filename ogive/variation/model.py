@@ -36,7 +36,7 @@ def load_spec(path=SPEC):
               "training": ("slews", "loads", "samples"),
               "dense": ("corner", "cell", "transition", "slews", "loads", "samples"),
               "agreement": ("points",),
-              "decks": ("step",)}
+              "decks": ("arcs", "transitions")}
     for table, keys in needed.items():
         for key in keys:
             if key not in spec.get(table, {}):
@@ -44,10 +44,12 @@ def load_spec(path=SPEC):
     if spec["devices"]["tie_break"] not in TIE_BREAKS:
         raise VariationError(f"{path}: tie_break {spec['devices']['tie_break']!r} is not one "
                              f"of {TIE_BREAKS}")
-    step = spec["decks"]["step"]
-    if isinstance(step, bool) or not isinstance(step, (int, float)) or not (
-            math.isfinite(step) and step >= 1):
-        raise VariationError(f"{path}: [decks] step = {step!r} is not a factor of 1 or more")
+    for kind in ("arcs", "transitions"):
+        step = spec["decks"][kind]
+        if isinstance(step, bool) or not isinstance(step, (int, float)) or not (
+                math.isfinite(step) and step >= 1):
+            raise VariationError(f"{path}: [decks] {kind} = {step!r} is not a factor of 1 or "
+                                 "more")
     for key in ("l_relative_sigma", "vt_sigma", "w_sigma", "mobility_sigma"):
         value = spec["model"][key]
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:

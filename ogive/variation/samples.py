@@ -178,7 +178,7 @@ def edge_runs(corner, cell, chosen, slew, load, shape, window=1.0):
             "slew_from": _format(vdd * (lower if rising else upper)),
             "slew_to": _format(vdd * (upper if rising else lower)),
             "middle": [source["middle"] for source in switched],
-            "before": [], "after": []})
+            "kind": kind_of(edge), "before": [], "after": []})
         expected[f"{tag}_i"] = (0.0 if rising else vdd, SETTLED_SHARE * vdd, START)
         expected[f"{tag}_v"] = (vdd if rising else 0.0, SETTLED_SHARE * vdd)
         for kind in ["a", "s"] + [f"t{pin.lower()}" for pin in edge.switching]:
@@ -187,8 +187,16 @@ def edge_runs(corner, cell, chosen, slew, load, shape, window=1.0):
 
 
 def step_factor(spec):
-    """The variation decks' step as a multiple of the NLDM decks' step ([decks] step)."""
-    return spec["decks"]["step"]
+    """{edge kind: the variation decks' step as a multiple of the NLDM decks' step}.
+
+    A single-input arc state is of kind "arc" and a zero-skew transition of kind "transition"
+    ([decks] arcs and transitions).
+    """
+    return {"arc": spec["decks"]["arcs"], "transition": spec["decks"]["transitions"]}
+
+
+def kind_of(edge):
+    return "arc" if len(edge.switching) == 1 else "transition"
 
 
 def draw_names(found):
@@ -209,18 +217,25 @@ def draw_lines(found):
 
 
 def render_deck(kit, corner, cell, runs, slew, load, section, values, seed=None, die="nominal",
-                options=OPTIONS, extra=(), inner=None, factor=1.0, draws=()):
+                options=OPTIONS, extra=(), inner=None, factor=None, draws=()):
     """Deck text around rendered edge runs, with the wrapper of the given overrides.
 
-    factor multiplies the NLDM decks' step; draws are .control lines run before the first
-    edge, which print the die's drawn parameters.
+    factor, {edge kind: factor}, multiplies the NLDM decks' step of each edge's transient (1
+    for every kind when None); draws are .control lines run before the first edge, which
+    print the die's drawn parameters.
     """
     header = corner.header
     if header.threshold("input_threshold_pct_rise") != header.threshold("input_threshold_pct_fall"):
         raise ValueError("input thresholds differ between rise and fall")
-    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor >= 1):
-        raise SampleError(f"a step factor of {factor!r} is not a number of 1 or more")
-    step = factor * max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+    base = max(STEP_SLEW_SHARE * slew, FAST_OHMS * (load + SELF_FARADS)) / STEPS_PER_EDGE
+    factor = {"arc": 1, "transition": 1} if factor is None else factor
+    for run in runs:
+        chosen = factor.get(run["kind"])
+        if isinstance(chosen, bool) or not (isinstance(chosen, (int, float))
+                                            and math.isfinite(chosen) and chosen >= 1):
+            raise SampleError(f"a step factor of {chosen!r} for {run['kind']} edges is not a "
+                              "number of 1 or more")
+        run["step"] = _format(chosen * base)
     nodes = ["0" if port == "VSS" else port.lower() for port in cell.ports]
     return render("sample.sp", cell=cell.name, die=die, slew=_format(slew), load=_format(load),
                   corner=corner.name, section=section, temp=_format(corner.temp),
@@ -228,7 +243,7 @@ def render_deck(kit, corner, cell, runs, slew, load, section, values, seed=None,
                   wrapper=model.wrapper(kit, cell.name, values, inner=inner),
                   extra=list(extra), vdd=_format(corner.vdd), inputs=cell.inputs,
                   nodes=" ".join(nodes), instance=model.wrapper_name(cell.name),
-                  output=cell.output, step=_format(step), edges=runs, draws=list(draws),
+                  output=cell.output, edges=runs, draws=list(draws),
                   input_mid=_format(corner.vdd * header.threshold("input_threshold_pct_rise")))
 
 

@@ -25,8 +25,16 @@ DIE_LIMIT = 0.002
 SIGMA_LIMIT = 0.01
 
 
+# the two kinds of edge, whose transients may each take a factor of their own
+KINDS = {"arc": "single-input arc states", "transition": "zero-skew transitions"}
+
+
 class StepError(Exception):
     pass
+
+
+def edge_kind(edge):
+    return "arc" if len(edge.switching) == 1 else "transition"
 
 
 def study_points(spec):
@@ -46,7 +54,8 @@ def study_points(spec):
 
 
 def with_factor(spec, factor):
-    return {**spec, "decks": {**spec["decks"], "step": factor}}
+    """The spec with one step factor for both kinds of edge."""
+    return {**spec, "decks": {**spec["decks"], "arcs": factor, "transitions": factor}}
 
 
 @dataclass
@@ -71,12 +80,17 @@ def worst(entries):
     return max(entries, key=lambda entry: entry[0], default=(0.0, None))
 
 
-def compare(factor, base, other, base_linear, other_linear, cpu):
-    """Worst per-die delay change, and worst sigma changes of the dies and of sigma_lin."""
+def compare(factor, base, other, base_linear, other_linear, cpu, names=None):
+    """Worst per-die delay change, and worst sigma changes of the dies and of sigma_lin.
+
+    names limits the comparison to those edges; by default every edge counts.
+    """
     dies, sigma = [], {quantity: [] for quantity in sensitivity.QUANTITIES}
     linear = {quantity: [] for quantity in sensitivity.QUANTITIES}
     for point, edges in base.items():
         for name, entry in edges.items():
+            if names is not None and name not in names:
+                continue
             moved = other[point][name]
             if moved.seeds != entry.seeds:
                 raise StepError(f"{point.text} {name}: the factors ran different seeds")
@@ -122,8 +136,12 @@ def run(runner, kit, corner, cell, spec, factors=FACTORS, dies=DIES, log=print):
     base = factors[0]
     if base != 1:
         raise StepError("the study compares against factor 1, so it must run first")
-    compared = [compare(factor, found[base], found[factor], linear[base], linear[factor],
-                        costs[factor]) for factor in factors]
+    compared = {None: [compare(factor, found[base], found[factor], linear[base],
+                               linear[factor], costs[factor]) for factor in factors]}
+    for kind, edges in KINDS.items():
+        names = {edge.name for edge in chosen if edge_kind(edge) == kind}
+        compared[kind] = [compare(factor, found[base], found[factor], linear[base],
+                                  linear[factor], costs[factor], names) for factor in factors]
     return points, chosen, compared
 
 
@@ -131,13 +149,30 @@ def percent(value):
     return f"{100 * value:.3f}%"
 
 
+def table_rows(compared):
+    rows = ["| Factor | Worst die delay change | Where | Dies delay sigma | Dies slew sigma | "
+            "sigma_lin delay | sigma_lin slew | Worst sigma at | Passes |",
+            "| ---: | ---: | --- | ---: | ---: | ---: | ---: | --- | --- |"]
+    for item in compared:
+        figures = [(item.sigma["delay"], "dies delay"), (item.sigma["slew"], "dies slew"),
+                   (item.linear["delay"], "sigma_lin delay"),
+                   (item.linear["slew"], "sigma_lin slew")]
+        (value, where), label = max(figures, key=lambda entry: entry[0][0])
+        rows.append(
+            f"| {item.factor:g} | {percent(item.die[0])} | {item.die[1] or '-'} | "
+            f"{percent(item.sigma['delay'][0])} | {percent(item.sigma['slew'][0])} | "
+            f"{percent(item.linear['delay'][0])} | {percent(item.linear['slew'][0])} | "
+            f"{label + ', ' + where if where else '-'} | {'yes' if item.passed() else 'no'} |")
+    return rows
+
+
 def text(corner, cell, points, chosen, compared, dies, cores, command, commit):
-    base = compared[0]
+    every = compared[None]
     lines = [
         f"# Step study of the die and shift decks, {cell.name} at {corner.name}",
         "",
         f"The same dies (training seeds, samples 0 to {dies - 1} of each point) and the same "
-        f"one-sigma shifts run at step factors {', '.join(str(item.factor) for item in compared)}"
+        f"one-sigma shifts run at step factors {', '.join(str(item.factor) for item in every)}"
         " times the NLDM decks' step, with all "
         f"{len(chosen)} edges of the cell in every deck, at "
         + "; ".join(f"{point.slew * 1e12:.1f} ps and {point.load * 1e15:.2f} fF"
@@ -145,36 +180,22 @@ def text(corner, cell, points, chosen, compared, dies, cores, command, commit):
         + " (the agreement points and the dense plane's two light-load corners). A factor passes "
         f"when no die's delay moves by more than {100 * DIE_LIMIT:.1f}% against factor 1 and no "
         f"sigma (of the dies or sigma_lin, delay or output slew, any edge and point) by more "
-        f"than {100 * SIGMA_LIMIT:.0f}%.",
+        f"than {100 * SIGMA_LIMIT:.0f}%. Each edge is a transient of its own from its DC start "
+        "state, with a step of its own, so each kind of edge takes the coarsest factor that "
+        "passes on every edge of that kind at every point.",
         "",
-        "| Factor | Worst die delay change | Where | Dies delay sigma | Dies slew sigma | "
-        "sigma_lin delay | sigma_lin slew | Worst sigma at | CPU of dies (s) | CPU of shifts "
-        "(s) | Passes |",
-        "| ---: | ---: | --- | ---: | ---: | ---: | ---: | --- | ---: | ---: | --- |",
-    ]
-    for item in compared:
-        figures = [(item.sigma["delay"], "dies delay"), (item.sigma["slew"], "dies slew"),
-                   (item.linear["delay"], "sigma_lin delay"),
-                   (item.linear["slew"], "sigma_lin slew")]
-        (value, where), label = max(figures, key=lambda entry: entry[0][0])
-        lines.append(
-            f"| {item.factor:g} | {percent(item.die[0])} | {item.die[1] or '-'} | "
-            f"{percent(item.sigma['delay'][0])} | {percent(item.sigma['slew'][0])} | "
-            f"{percent(item.linear['delay'][0])} | {percent(item.linear['slew'][0])} | "
-            f"{label + ', ' + where if where else '-'} | {item.cpu_dies:.0f} | "
-            f"{item.cpu_shifts:.0f} | {'yes' if item.passed() else 'no'} |")
-    choice = adopted(compared)
-    chosen_item = next(item for item in compared if item.factor == choice)
-    lines += [
+        "| Factor | CPU of dies (s) | CPU of shift decks (s) |", "| ---: | ---: | ---: |",
+        *[f"| {item.factor:g} | {item.cpu_dies:.0f} | {item.cpu_shifts:.0f} |" for item in every],
         "",
-        f"Adopted: factor {choice:g}. Its dies cost {chosen_item.cpu_dies:.0f} s of CPU against "
-        f"{base.cpu_dies:.0f} s at factor 1 ({base.cpu_dies / chosen_item.cpu_dies:.2f} times "
-        f"less) and its shift decks {chosen_item.cpu_shifts:.0f} s against "
-        f"{base.cpu_shifts:.0f} s ({base.cpu_shifts / chosen_item.cpu_shifts:.2f} times less), "
-        f"on {cores} cores. `[decks] step` in spec/variation.toml holds the factor that the "
-        "die, shift and training decks take; NLDM decks keep their step.",
-        "",
-        f"Made by `{command}` at commit {commit}.", ""]
+        f"CPU is of the whole decks, all {len(chosen)} edges, on {cores} cores."]
+    for kind, title in KINDS.items():
+        names = [edge.name for edge in chosen if edge_kind(edge) == kind]
+        lines += ["", f"## {title.capitalize()} ({', '.join(names)})", "",
+                  *table_rows(compared[kind]), "",
+                  f"Adopted for {title}: factor {adopted(compared[kind]):g}."]
+    lines += ["", "`[decks]` in spec/variation.toml holds the factor of each kind, which the "
+              "die, shift and training decks take; NLDM decks keep their step.",
+              "", f"Made by `{command}` at commit {commit}.", ""]
     return "\n".join(lines)
 
 

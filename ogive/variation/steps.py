@@ -9,6 +9,7 @@ sigma (of the dies and of sigma_lin, delay and output slew) within 1%.
 """
 
 import argparse
+import math
 import sys
 import time
 from dataclasses import dataclass
@@ -125,12 +126,13 @@ def run(runner, kit, corner, cell, spec, factors=FACTORS, dies=DIES, log=print):
     found, linear, costs = {}, {}, {}
     for factor in factors:
         moved = with_factor(spec, factor)
-        start, cpu = time.time(), training.children_cpu()
+        start, cpu, simulated = time.time(), training.children_cpu(), runner.simulated
         found[factor] = samples.measure(runner, kit, corner, cell, points, moved, "training",
                                         dies, chosen, log=lambda line: None)
         middle = training.children_cpu()
         linear[factor] = sensitivity.measure(runner, kit, corner, cell, chosen, points, moved)
-        costs[factor] = (middle - cpu, training.children_cpu() - middle)
+        costs[factor] = ((middle - cpu, training.children_cpu() - middle)
+                         if runner.simulated > simulated else (math.nan, math.nan))
         log(f"factor {factor}: {time.time() - start:.0f} s of wall time, dies "
             f"{costs[factor][0]:.0f} s and shifts {costs[factor][1]:.0f} s of CPU")
     base = factors[0]
@@ -187,7 +189,8 @@ def text(corner, cell, points, chosen, compared, dies, cores, command, commit):
         "| Factor | CPU of dies (s) | CPU of shift decks (s) |", "| ---: | ---: | ---: |",
         *[f"| {item.factor:g} | {item.cpu_dies:.0f} | {item.cpu_shifts:.0f} |" for item in every],
         "",
-        f"CPU is of the whole decks, all {len(chosen)} edges, on {cores} cores."]
+        f"CPU is of the whole decks, all {len(chosen)} edges, on {cores} cores; nan where every "
+        "deck of the factor was read from the run cache, so nothing was measured."]
     for kind, title in KINDS.items():
         names = [edge.name for edge in chosen if edge_kind(edge) == kind]
         lines += ["", f"## {title.capitalize()} ({', '.join(names)})", "",

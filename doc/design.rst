@@ -549,18 +549,52 @@ worker count follow). The main job and CI run ``make ci-agreement`` before signo
 fault's unpatched run reads every deck from the cache, and the patched dies stop at the first
 failed die.
 
-The fits (``ogive/variation/fit.py``) model each edge's per-point mean and sigma over slew
-and load with scikit-learn, a single-input arc's mean as its nominal plus a fitted shift and a
-zero-skew transition's mean directly, and sigma on its own. ``make fit-form`` picks each form
-by its worst error at the dense points held back from a training-shaped subset of 8 slews by
-4 loads, and measures the lack of fit there, the part of the error that neither the held-back
-points' sampling nor the fit's own noise explains (doc/results/fit_form_typ_1p20V_25C.md). The
-shifts and the direct means fit well (lack of fit 0.0% to 3.4%), but no sigma form tried keeps
-within a third of the 12% sigma bound: the best delay-sigma form (sigma squared cubic in slew
-and load, weighted) leaves 7.4%, and the best slew-sigma form 19.9%. Sigma over mean dips
-along a valley where the slew rises with the load (4.8% at 48 ps and 11.5 fF, 4.8% at 371 ps
-and 58.8 fF, 4.7% at 1276 ps and 133 fF), which smooth forms in slew and load do not follow.
-The 4% target stands, so no LVF is written yet, and ``signoff/pending`` carries the figures.
+No direct fit of sigma over slew and load met its lack-of-fit target on the dense set (the
+best delay form left 7.4% and the best slew form 19.9%, against a third of the 12% bound,
+at commit d6eb9be), because sigma over mean dips along a valley where the slew rises with the
+load. Sigma is therefore written as k_fit times sigma_lin (architecture, Variation and
+statistics):
+
+* ``ogive/variation/sensitivity.py`` runs, per point, a nominal deck and a deck per one-sigma
+  shift of each device's Vt (``alter`` of the kit's own ``delvto``) and L (a copy of the cell
+  with that L), all at zero mismatch and each holding every asked edge of the cell. The step
+  sizes come from ``overrides()``, which the die wrapper reads too. The central difference of
+  each pair is that parameter's part, and sigma_lin is the root of the sum of their squares, for
+  delay and output slew. On nand3_1 A to Y rise at 371.3 ps and 58.8 fF it gives 19.208 ps and
+  13.536 ps, as the run across the valley did, and a deck of 25 shifted copies written apart
+  from the product in ``tests/test_sensitivity.py`` agrees within 0.001 ps.
+* Every die deck prints each device's drawn L and delvto (``let d0_l = @n.xdut.xcell.xp0...``),
+  and ``ogive/variation/draws.py`` holds the spread of each over a run's dies to the model's
+  sigma within two-sided chi-square limits at a false-alarm chance of 0.1% for the whole run.
+  The same draws give k's model part: sigma_MC over the spread of each die's first-order value
+  at its own drawn parameters, which takes the draws' own sampling out of k.
+* ``ogive/variation/dense.py`` (``make fit-form``) chooses k's form (constant, plane or
+  quadratic in log slew and log load, weighted by each point's sampling error of k) on the
+  whole dense set, and its lack of fit is the model error that the checks' false-miss sizing
+  takes. A mean is the nominal plus a fitted shift.
+* ``ogive/variation/lvf.py`` (``make release-lvf CELL=...``) runs the training dies and
+  sigma_lin at the training points, fits k per edge and quantity, refines the arcs' NLDM index
+  from the committed one until the nominal tables meet their 2% or 1 ps rule and every arc
+  state's sigma_lin its 3% rule at every midpoint, and gives the zero-skew transitions a grid of
+  their own from the training grid, refined by the same two rules, whose zero-mismatch runs are
+  their nominal tables. It writes everything the LVF needs into
+  ``lib/CORNER/CELL.stats.json``, and the corner's LVF library (``CORNER_lvf.lib``, NLDM and LVF
+  together, sigma = k_fit x sigma_lin at every index point, an unconditional arc the largest
+  over its states) is written from those files alone.
+
+The step of die and shift decks is set by a paired study (``make step-study``,
+doc/results/step_study_typ_1p20V_25C.md): 50 dies and the shift decks at the three agreement
+points and the dense plane's two light-load corners, at 1, 2, 4 and 8 times the NLDM step.
+Each edge is a transient of its own, so each kind of edge takes the coarsest factor that keeps
+every die of every edge of its kind within 0.2% of its delay and every sigma within 1%.
+Single-input arc states pass at 2 (worst die 0.05%, worst sigma 0.69%, both at 2507.4 ps and
+1 fF) and fail at 4 (a slew sigma_lin moved 2.57%); zero-skew transitions fail already at 2,
+where a die of 111->100 moved 0.58% and the slew sigma_lin of 111->000 2.09% at 2507.4 ps and
+1 fF, whose output edge is far faster than the step that the input slew sets. So arc states
+take factor 2 and transitions 1. At factor 1 a 14-edge die deck cost 7.2 s of CPU and a
+14-edge shift deck 7.2 s (0.51 s a transient), and at factor 2 for both kinds 4.2 s and 3.8 s
+(the study's first run at commit 2dd5df0, 204 die decks and 100 shift decks a factor on 8
+cores).
 
 The Liberty writer already takes sigma tables per run and writes ``ocv_sigma_cell_rise``,
 ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with
@@ -574,7 +608,7 @@ that OpenSTA reports and not only its silence. Yosys maps with such a library as
 Parts not built yet
 -------------------
 
-The LVF checks will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
+The LVF checks at unseen points will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each
 output edge, so that swapped or stale sigmas cannot ship.
 

@@ -21,7 +21,7 @@ M12 come from a review of the variation model, the sample decks and the fresh Mo
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
 a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the proposed change
-alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), and W1 and W2 from the step study of the die and shift decks. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -936,3 +936,86 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The sub-make syncs output by line. The ngspice workers are set by ``JOBS``, not by
        make's ``-j``, so the jobserver is not needed.
      - the Makefile's ``all`` target
+   * - V6
+     - No direct sigma fit meets its lack-of-fit target on the dense set (7.4% for delay, 19.9%
+       for slew, against 4%), so no LVF could be written (document Design review of the
+       architecture, V6).
+     - serious
+     - Sigma is k_fit times sigma_lin: sigma_lin is simulated at every written point from
+       one-sigma shifts of each device's L and Vt, and only k is fitted, its form chosen on the
+       whole dense set. The direct sigma and direct mean forms are gone from the fit code.
+     - ``make fit-form`` (doc/results/fit_form_typ_1p20V_25C.md); ``tests/test_fit.py``,
+       ``tests/test_lvf.py``, ``tests/test_sensitivity.py``
+   * - V7
+     - The CI budget was planned on costs that did not hold.
+     - serious
+     - Carried by the ``ogive:build:lvf-checks`` row, whose part trims CI to its budget.
+     - ``.ci/run``'s printed step times
+   * - V8
+     - The L fault is caught by the dies, not by the sigma check.
+     - serious
+     - Carried by the ``ogive:build:lvf-checks`` row: the fault moves to the regression sigma
+       check with that part.
+     - the ``[[fault]]`` entry of ``signoff/sg13g2.toml``
+   * - V9
+     - Half of all dies are shorter than any drawn device of these cells.
+     - minor
+     - None in the model, since the specification sets the 5% sigma; the README says so, and k
+       carries the difference.
+     - README, Variation
+   * - V10
+     - The L fault patch touches the wrapper text only, so shift decks, which take their step
+       sizes from the overrides, would not see it.
+     - serious
+     - The shift decks now take every step size from ``overrides()`` (``sensitivity.shifts``).
+       The patch itself moves into ``overrides()`` with the sigma check that catches it, and
+       the ``ogive:build:lvf-checks`` row carries that.
+     - ``test_shift_decks_hold_every_edge_with_the_overrides_steps``
+   * - V11
+     - The false-miss chance left out k's model error.
+     - serious
+     - ``make fit-form`` measures k's lack of fit on the dense set, the model-error term that
+       the checks' sizing takes; the sizing itself comes with the checks
+       (``ogive:build:lvf-checks``).
+     - doc/results/fit_form_typ_1p20V_25C.md
+   * - V12
+     - A zero-skew transition's mean fitted directly from 32 points missed the dense set by up
+       to 4.9% in delay and 8.3% in slew.
+     - serious
+     - Each transition gets a grid of its own from the training grid, refined by the nominal
+       rule and a 3% sigma_lin rule, whose zero-mismatch shift runs are its nominal table, and
+       only a shift is fitted to the dies, as for arcs.
+     - ``lvf.refine_transitions``; ``test_a_sigma_rule_refines_a_step_the_nominal_table_does_not_have``
+   * - V13
+     - OpenSTA times an arc without ``ocv_sigma`` groups with no variation and no message.
+     - serious
+     - The LVF is a library of its own per corner (``CORNER_lvf.lib``), written from the
+       committed statistics of the cells listed in it, so a cell not listed fails to link; the
+       NLDM files carry no sigma. Which cells it may list is decided by the unseen-point checks
+       (``ogive:build:lvf-checks``).
+     - ``test_stats_round_trip_and_rebuild_byte_for_byte``
+   * - V14
+     - Swapped ``when``-group sigmas leave the unconditional group and the shipped check
+       unchanged.
+     - serious
+     - Carried by the ``ogive:build:lvf-checks`` and ``ogive:build:lvf`` rows: every ``when``
+       group of a listed pin is checked against a reference of its own state.
+     - ``signoff/pending``
+   * - W1
+     - The architecture planned die and shift decks at 4 times the NLDM step from a first run
+       on A to Y rise. With every edge of nand3_1, factor 2 moved a die of the transition
+       111->100 by 0.58% and the slew sigma_lin of 111->000 by 2.09% at 2507.4 ps and 1 fF,
+       where the output edge is far faster than the step that the input slew sets, so no one
+       coarser step passes.
+     - serious
+     - Each edge is a transient of its own, so each kind of edge takes the coarsest factor that
+       passes on every edge of its kind at the study's points: single-input arc states 2,
+       zero-skew transitions 1 (``[decks]`` in spec/variation.toml). The release costs more
+       than planned; a step that follows the output edge is the ``ogive:build:fast-output-step``
+       row.
+     - ``make step-study`` (doc/results/step_study_typ_1p20V_25C.md)
+   * - W2
+     - A step study whose decks all come from the run cache measured no CPU and printed 0 s.
+     - minor
+     - A factor read whole from the cache prints nan and says that nothing was measured.
+     - doc/results/step_study_typ_1p20V_25C.md

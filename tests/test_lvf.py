@@ -193,3 +193,32 @@ def test_a_missing_or_garbled_stats_file_fails(stats, tmp_path):
     path.write_text(json.dumps(broken))
     with pytest.raises(lvf.LvfError, match=r"edge 101->111: missing or unreadable"):
         lvf.read_stats(path)
+
+
+def sta_reads(path, folder, cell="sg13g2_nand3_1", library="ogive_typ_1p20V_25C_lvf"):
+    """OpenSTA's log of reading one Liberty and reporting one cell's timing arcs."""
+    import shutil
+    import subprocess
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"ogive cells [llength [get_lib_cells */*]]\"\n"
+                      f"report_lib_cell {library}/{cell}\nputs \"ogive end\"\nexit\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_opensta_reads_the_lvf_library_with_no_warning(stats, kit, corner, tmp_path):
+    from ogive.checks.mapping import sta_problems
+    path = lvf.write_library([stats], kit, corner, tmp_path / "lvf.lib", "test")
+    status, log = sta_reads(path, tmp_path)
+    assert status == 0, log[-2000:]
+    assert not sta_problems(log), sta_problems(log)
+    assert "ogive cells 1" in log and "ogive end" in log and "Cell sg13g2_nand3_1" in log
+    # a garbled sigma group is seen
+    text = path.read_text().replace("sigma_type : early_and_late", "sigma_type : early_and_lat",
+                                    1)
+    (tmp_path / "bad.lib").write_text(text)
+    with pytest.raises(liberty.SigmaError, match="sigma_type"):
+        liberty.read_sigmas(tmp_path / "bad.lib", "sg13g2_nand3_1")

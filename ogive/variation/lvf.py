@@ -33,7 +33,11 @@ from ..cells import when
 from . import draws, fit, model, samples, sensitivity
 
 FORMAT = "ogive-stats 2"
-SIGMA_RULE = (0.03, 0.0)
+# sigma_lin interpolates within 3% or 0.05 ps. Below about 1.7 ps the floor governs: a central
+# difference of two transients carries about 0.01 ps of numerical noise where the output edge
+# is fast against the step (111->000's slew sigma_lin runs 0.180, 0.177 and 0.194 ps at 1,
+# 1.25 and 1.5 fF and 18.6 ps), which a rule of 3% alone would chase point by point.
+SIGMA_RULE = (0.03, 0.05e-12)
 NOMINAL_RULE = (grid.THRESHOLD_SHARE, grid.THRESHOLD_FLOOR)
 QUANTITIES = sensitivity.QUANTITIES
 # the Liberty tables of an output edge, delay then slew

@@ -21,7 +21,7 @@ M12 come from a review of the variation model, the sample decks and the fresh Mo
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
 a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the proposed change
-alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), and W1 and W2 from the step study of the die and shift decks. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, and W3 from a trial release on a small grid. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -1019,3 +1019,14 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - minor
      - A factor read whole from the cache prints nan and says that nothing was measured.
      - doc/results/step_study_typ_1p20V_25C.md
+   * - W3
+     - A 3% rule alone on sigma_lin chases numerical noise: where the output edge is fast
+       against the step, a central difference carries about 0.01 ps of noise, and 111->000's
+       slew sigma_lin ran 0.180, 0.177 and 0.194 ps at 1, 1.25 and 1.5 fF and 18.6 ps, so a
+       trial refinement from a small grid kept adding points.
+     - serious
+     - The sigma_lin rule is 3% or 0.05 ps, whichever is larger; below about 1.7 ps the floor
+       governs. At 3 sigma the floor adds at most 0.15 ps, a sixth of the nominal rule's 1 ps
+       floor. The unseen-point checks, with their 12% bound and no floor, judge the written
+       sigma itself.
+     - ``lvf.SIGMA_RULE``; ``test_a_sigma_rule_refines_a_step_the_nominal_table_does_not_have``

@@ -142,10 +142,13 @@ def test_stats_round_trip_and_rebuild_byte_for_byte(stats, kit, corner, tmp_path
     def refuse(*_):
         raise AssertionError("a rebuild from the stats simulated")
     monkeypatch.setattr(spice.Runner, "run", refuse)
+    # the release writes its library from the stats file it has just written, as a rebuild does
     path = lvf.write_stats(tmp_path / "sg13g2_nand3_1.stats.json", stats)
-    again = lvf.read_stats(path)
-    first = lvf.write_library([stats], kit, corner, tmp_path / "a.lib",
-                              lvf.generated_text([stats]))
+    released = lvf.read_stats(path)
+    again = lvf.read_stats(lvf.write_stats(tmp_path / "again.stats.json", released))
+    assert (tmp_path / "again.stats.json").read_bytes() == path.read_bytes()
+    first = lvf.write_library([released], kit, corner, tmp_path / "a.lib",
+                              lvf.generated_text([released]))
     second = lvf.write_library([again], kit, corner, tmp_path / "b.lib",
                                lvf.generated_text([again]))
     assert first.read_bytes() == second.read_bytes()

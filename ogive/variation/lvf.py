@@ -9,7 +9,7 @@ The release of a cell (`make release-lvf CELL=...`) runs, in order:
    chose (fit.CHOSEN);
 3. the single-input arcs on their NLDM index, refined from the committed one until the nominal
    tables meet their 2% or 1 ps rule and the sigma_lin tables of every arc state interpolate
-   every midpoint within 3%;
+   every midpoint within 3% or 0.05 ps;
 4. the zero-skew transitions on a grid of their own, refined from the training grid by the
    same two rules, whose zero-mismatch shift runs are the transition's nominal table;
 5. each edge's mean as its nominal plus a shift fitted to the training dies.
@@ -22,6 +22,7 @@ simulating.
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -290,10 +291,29 @@ def write_library(stats_list, kit, corner, path, generated):
 
 # the stats file
 
+# a list of plain numbers or strings, with nothing nested, printed on one line
+FLAT_LIST = re.compile(r"\[\s*((?:[-+\w.\"]+,\s*)*[-+\w.\"]+)\s*\]")
+
+
+def _rounded(value):
+    """Floats to ten significant digits, far below every figure's own error."""
+    if isinstance(value, float):
+        return float(f"{value:.10g}")
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_rounded(item) for item in value]
+    return value
+
+
 def write_stats(path, stats):
+    """The stats as JSON, objects one key a line and each innermost list on one line."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(stats, indent=1) + "\n")
+    text = json.dumps(_rounded(stats), indent=1)
+    text = FLAT_LIST.sub(lambda match: "[" + ", ".join(
+        part.strip() for part in match.group(1).split(",")) + "]", text)
+    path.write_text(text + "\n")
     return path
 
 
@@ -481,7 +501,8 @@ def report_text(stats_list, corner):
              "with the form that the dense set chose (doc/results/fit_form_typ_1p20V_25C.md). "
              "A mean is the nominal plus a shift fitted to the dies. Single-input arcs are "
              "written on their NLDM index, refined until the nominal tables meet their 2% or "
-             "1 ps rule and the sigma_lin tables their 3% rule at every midpoint; zero-skew "
+             "1 ps rule and the sigma_lin tables their 3% or 0.05 ps rule at every midpoint; "
+             "zero-skew "
              "transitions have no Liberty table, and their tables live on a grid of their own "
              "in the stats file. The LVF library carries the nominal NLDM tables and the "
              "sigma tables; the mean shifts stay in the stats file.", ""]

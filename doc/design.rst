@@ -575,8 +575,9 @@ statistics):
 * ``ogive/variation/lvf.py`` (``make release-lvf CELL=...``) runs the training dies and
   sigma_lin at the training points, fits k per edge and quantity, refines the arcs' NLDM index
   from the committed one until the nominal tables meet their 2% or 1 ps rule and every arc
-  state's sigma_lin its rule of 3% or 0.05 ps at every midpoint (the floor because a central
-  difference carries about 0.01 ps of numerical noise on fast output edges), and gives the zero-skew transitions a grid of
+  state's sigma_lin its rule of 3% or 0.03 ps at every midpoint (the floor three times the
+  numerical noise of about 0.01 ps that a central difference carries on fast output edges),
+  and gives the zero-skew transitions a grid of
   their own from the training grid, refined by the same two rules, whose zero-mismatch runs are
   their nominal tables. It writes everything the LVF needs into
   ``lib/CORNER/CELL.stats.json``, and the corner's LVF library (``CORNER_lvf.lib``, NLDM and LVF

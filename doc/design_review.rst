@@ -1025,8 +1025,12 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        slew sigma_lin ran 0.180, 0.177 and 0.194 ps at 1, 1.25 and 1.5 fF and 18.6 ps, so a
        trial refinement from a small grid kept adding points.
      - serious
-     - The sigma_lin rule is 3% or 0.05 ps, whichever is larger; below about 1.7 ps the floor
-       governs. At 3 sigma the floor adds at most 0.15 ps, a sixth of the nominal rule's 1 ps
-       floor. The unseen-point checks, with their 12% bound and no floor, judge the written
-       sigma itself.
+     - The sigma_lin rule is 3% or 0.03 ps, three times the noise, whichever is larger; below
+       1 ps the floor governs. This departs from the architecture's plain 3% rule, and a fresh
+       review judged it serious: where sigma_lin is 0.18 ps the floor allows 17%, and a fixed
+       floor cannot tell curvature from noise. A rule that measures each midpoint's own noise
+       (from a rerun at half the step) would replace it, and the ``ogive:build:sigma-lin-noise``
+       row carries that. The unseen-point checks, with their 12% bound and no floor, judge the
+       written sigma itself. A table that still misses after the last round fails the release
+       by name, and no LVF library is written.
      - ``lvf.SIGMA_RULE``; ``test_a_sigma_rule_refines_a_step_the_nominal_table_does_not_have``

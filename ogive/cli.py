@@ -475,6 +475,12 @@ def cmd_lvf(arguments):
               f"{stats['cost']['wall']:.0f} s of wall time and {stats['cost']['cpu']:.0f} s of "
               f"CPU time on {runner.workers} workers")
         found.append(lvf.read_stats(path))
+    missed = {stats["cell"]: lvf.unconverged(stats) for stats in found}
+    missed = {cell: items for cell, items in missed.items() if items}
+    if missed:
+        raise lvf.LvfError("no LVF library written; " + "; ".join(
+            f"{cell}: {len(items)} tables miss their rule after the last round, first "
+            f"{items[0]}" for cell, items in missed.items()))
     path = Path(arguments.build) / "lib" / "combined" / f"{corner.name}_lvf.lib"
     lvf.write_library(found, kit, corner, path, lvf.generated_text(found))
     print(f"wrote {path}")

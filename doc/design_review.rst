@@ -21,7 +21,7 @@ M12 come from a review of the variation model, the sample decks and the fresh Mo
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
 a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the proposed change
-alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, and W3 from a trial release on a small grid. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, W3 from a trial release on a small grid, and W4 to W7 from a fresh review of the step factors, the sigma_lin rule, the choice of k's form and the LVF library, made from the requirements and the proposed change alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -1034,3 +1034,37 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        written sigma itself. A table that still misses after the last round fails the release
        by name, and no LVF library is written.
      - ``lvf.SIGMA_RULE``; ``test_a_sigma_rule_refines_a_step_the_nominal_table_does_not_have``
+   * - W4
+     - The arc factor of 2 was shown at nand3_1's five study points only. A cell whose output
+       edge comes from a last stage of its own (buf_1, mux2_1) can have a fast output behind a
+       slow input, as nand3_1's transitions do, so the factor does not carry over to it.
+     - serious
+     - The factors in ``[decks]`` serve nand3_1, the only cell released. Each further cell
+       takes its own step study before its release, which the ``ogive:build:lvf`` row
+       carries.
+     - doc/results/step_study_typ_1p20V_25C.md
+   * - W5
+     - The study compares against factor 1, not against a converged step. At 2507.4 ps and
+       1 fF factor 2 moved the slew sigma_lin of 111->000 by 2.09%, so factor 1 itself may sit
+       about 1% to 2% off there.
+     - serious
+     - None yet. A step that follows the output edge is the ``ogive:build:fast-output-step``
+       row, which now names the transitions' figures too.
+     - ``signoff/pending``
+   * - W6
+     - k's form was to be chosen by the least held-back RMS error with a tie band of 0.1
+       points, below the RMS's own standard error of about 0.4 points over 96 held-back
+       points, so a quadratic could win on noise.
+     - serious
+     - The simplest form within one standard error (rms / sqrt(2n)) of the least is chosen.
+       The lack of fit that must stay within 4% already takes out the held-back points'
+       sampling and the fit's own noise.
+     - ``dense.choose_k``; ``make fit-form``
+   * - W7
+     - The LVF library leaves out the fitted mean shifts, so a tool takes the nominal as the
+       mean.
+     - minor
+     - None needed now: the mean is checked against the fresh Monte Carlo by the regression
+       mean check, and the shifts stay in the stats file. Writing ``ocv_mean_shift`` groups
+       would need a shipped check of their own.
+     - doc/results/lvf_typ_1p20V_25C.md

@@ -53,7 +53,11 @@ def main(argv=None):
     parser.add_argument("--edge", default="111->011", help="transition of the one-edge decks")
     parser.add_argument("--build", default="build/variation_cost")
     parser.add_argument("--out", help="JSON file of every deck's figures")
+    parser.add_argument("--shifts", action="store_true", help="the shift decks of sigma_lin at "
+                        "the agreement points in place of the dies")
     arguments = parser.parse_args(argv)
+    if arguments.shifts:
+        return shift_costs(arguments)
 
     kit = Kit()
     corner = kit.corner(arguments.corner)
@@ -106,6 +110,39 @@ def main(argv=None):
     for row in rows:
         print(f"  {row['deck']:5s} point {row['point']:2d} {row['slew'] * 1e12:7.1f} ps "
               f"{row['load'] * 1e15:6.1f} fF  {row['cpu']:6.2f} s CPU")
+
+
+def shift_costs(arguments):
+    """CPU of sigma_lin at each agreement point, the arc states and the transitions apart."""
+    from . import sensitivity
+    kit = Kit()
+    corner = kit.corner(arguments.corner)
+    spec = model.load_spec()
+    cell = load_cell(kit, corner.name, arguments.cell)
+    shape = wave.load()
+    every = samples.edges(cell)
+    kinds = {"arc": [edge for edge in every if len(edge.switching) == 1],
+             "transition": [edge for edge in every if len(edge.switching) > 1]}
+    jobs, labels = [], []
+    for point in samples.agreement(spec):
+        for kind, chosen in kinds.items():
+            found = sensitivity.jobs_for(kit, corner, cell, chosen, [point], spec, shape)
+            jobs += found
+            labels += [(kind, point)] * len(found)
+    figures = cpu_seconds(kit, jobs, arguments.build)
+    factors = samples.step_factor(spec)
+    print(f"{cell.name} at {corner.name}: sigma_lin of every edge at each agreement point, "
+          f"{len(jobs) // (2 * len(samples.agreement(spec)))} decks a point and kind, step "
+          f"factors {factors['arc']:g} (arcs) and {factors['transition']:g} (transitions)")
+    for point in samples.agreement(spec):
+        for kind, chosen in kinds.items():
+            cpu = sum(figure[0] for figure, label in zip(figures, labels)
+                      if label == (kind, point))
+            decks = sum(label == (kind, point) for label in labels)
+            print(f"  {point.slew * 1e12:7.1f} ps {point.load * 1e15:6.2f} fF {kind:10s} "
+                  f"{len(chosen)} edges: {cpu:7.1f} s CPU a point, {cpu / len(chosen):6.1f} s "
+                  f"an edge, {cpu / (decks * len(chosen)):5.2f} s a transient")
+    return 0
 
 
 if __name__ == "__main__":

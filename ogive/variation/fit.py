@@ -47,7 +47,7 @@ CHOSEN = {
     ("delay", "shift"): "log linear, shift",
     ("delay", "k"): "k constant, weighted",
     ("slew", "shift"): "linear quadratic, shift",
-    ("slew", "k"): "k constant, weighted",
+    ("slew", "k"): "k quadratic, weighted",
 }
 
 

@@ -533,8 +533,10 @@ def report_text(stats_list, corner):
                   f"after {arcs['rounds']} rounds, and {text}.", ""]
         lines += ["| Edge | Kind | Output | k delay (form) | k slew | k spread delay | k spread "
                   "slew | chi2/dof delay, slew | Shift at corners (ps) | Sigma delay at corners "
-                  "(ps) | Sigma slew at corners (ps) | Sigma over mean at the centre |",
-                  "| --- | --- | --- | ---: | ---: | --- | --- | --- | --- | --- | --- | ---: |"]
+                  "(ps) | Sigma slew at corners (ps) | Largest shift over sigma | Sigma over mean at the "
+                  "centre |",
+                  "| --- | --- | --- | ---: | ---: | --- | --- | --- | --- | --- | --- | ---: | "
+                  "---: |"]
         for name, entry in stats["edges"].items():
             slews, loads = entry["grid"]["slews"], entry["grid"]["loads"]
             nominal = (entry["nominal"]["delay"] if entry["kind"] == "transition"
@@ -553,6 +555,7 @@ def report_text(stats_list, corner):
             centre = (len(training["mean"]) // 2, len(training["mean"][0]) // 2)
             ratio = (training["sigma"][centre[0]][centre[1]]
                      / training["mean"][centre[0]][centre[1]])
+            largest = float(np.max(np.abs(shift) / written_sigma(entry, "delay", slews, loads)))
             lines.append(
                 f"| {name} | {entry['kind']} ({', '.join(entry['pins'])}) | {entry['output']} | "
                 f"{k_text[0]} ({entry['k']['delay']['form']}) | {k_text[1]} | {spread[0]} | "
@@ -560,7 +563,7 @@ def report_text(stats_list, corner):
                 f"{_chi_square(stats, entry, 'slew'):.2f} | {_corners(shift, slews, loads)} | "
                 f"{_corners(written_sigma(entry, 'delay', slews, loads), slews, loads)} | "
                 f"{_corners(written_sigma(entry, 'slew', slews, loads), slews, loads)} | "
-                f"{100 * ratio:.1f}% |")
+                f"{largest:.2f} | {100 * ratio:.1f}% |")
         slews_t = stats["training"]["slews"]
         loads_t = stats["training"]["loads"]
         middle = (len(slews_t) // 2, len(loads_t) // 2)
@@ -570,7 +573,9 @@ def report_text(stats_list, corner):
                   f"{slews_t[middle[0]] * 1e12:.1f} ps and {loads_t[middle[1]] * 1e15:.2f} fF, "
                   "sigma_MC over the dies' mean delay there. k spread is the range of the "
                   "per-point k over the training points, and chi2/dof the fit's chi-square per "
-                  "degree of freedom against each point's sampling error."]
+                  "degree of freedom against each point's sampling error. The largest shift over sigma is "
+                  "the delay's fitted mean shift over its written sigma, the largest over the "
+                  "table grid; the LVF library does not carry the shift."]
         if cost:
             lines += ["", f"Release cost: {cost['simulated']} decks simulated and "
                       f"{cost['cached']} read from the cache, {cost['cpu']:.0f} s of CPU and "

@@ -24,6 +24,6 @@ Sigma over mean of the delay, 100 dies a point (seeds of the dense range). Rows 
 At the fastest slew (18.6 ps) sigma over mean runs from 5.3% to 8.3% over the loads, with sigma 1.65 ps to 61.37 ps.
 At the slowest slew (2507.4 ps) sigma over mean runs from 4.5% to 26.0% over the loads, with sigma 28.16 ps to 95.75 ps.
 
-The run simulated 0 decks and read 12928 from the cache, in 0 s of CPU and 215 s of wall time on 4 cores.
+The run simulated 16000 decks and read 128 from the cache, in 6872 s of CPU and 1987 s of wall time on 8 cores.
 
-Made by `make dense` at commit f5af0fe.
+Made by `make dense` at commit aecf184 with uncommitted changes.

@@ -219,7 +219,8 @@ def text(corner, cell, name, results, spreads, shift_decks, commit):
             chosen, _ = result[kind]
             used = fit.CHOSEN[(quantity, kind)]
             lines.append(f"| {quantity} | {kind} | {chosen.form} | {percent(chosen.rms)} | "
-                         f"{percent(chosen.lack)} | {'same' if used == chosen.form else used} |")
+                         f"{100 * chosen.lack:.2f}% | "
+                         f"{'same' if used == chosen.form else used} |")
     missed = failures(results)
     lines += ["", "Every chosen form is the one the release uses, and k's lack of fit lies "
               f"within {percent(limit)} for delay and slew." if not missed else

@@ -485,8 +485,12 @@ The dense set, on which the fit form will be chosen, is nand3_1 A to Y rise at 1
 loads with 100 dies each (``make dense``, doc/results/samples_dense_sg13g2_nand3_1_typ_1p20V_25C.md).
 Its sigma over mean runs from 5.3% to 8.3% over the loads at 18.6 ps, and at 2507.4 ps from
 26.0% at 1 fF down to 4.5% at 300 fF, so sigma grows with the input ramp where the load is
-light. The run simulated 12,928 one-edge decks in 10,788 s of CPU and 1,576 s of wall time on
-8 cores (``ogive samples --set dense`` at commit 5e3d033).
+light. With the arcs' step factor of 2 and the shift decks of every point, the run simulated
+16,000 one-edge decks (12,928 dies and 3,200 shift decks) in 6,872 s of CPU and 1,987 s of
+wall time on 8 cores that other runs shared (``make dense`` at commit aecf184, whose
+uncommitted changes touched no deck writer). Over its 12,800 dies every device's drawn L and
+delvto spread within 0.9% of the model's sigma, inside the chi-square limits of 0.976
+to 1.025.
 
 ``ogive agreement`` compares the two at the training grid's corners and its middle point
 (633.4 ps and 44.81 fF, slews[4] and loads[2] of the even grid). The mean must lie within 5%
@@ -570,8 +574,14 @@ statistics):
   at its own drawn parameters, which takes the draws' own sampling out of k.
 * ``ogive/variation/dense.py`` (``make fit-form``) chooses k's form (constant, plane or
   quadratic in log slew and log load, weighted by each point's sampling error of k) on the
-  whole dense set, and its lack of fit is the model error that the checks' false-miss sizing
-  takes. A mean is the nominal plus a fitted shift.
+  whole dense set: among the forms whose lack of fit lies within 4%, the simplest within one
+  standard error of the least held-back RMS error. That lack of fit is the model error that
+  the checks' false-miss sizing takes. On nand3_1 A to Y rise k sits near 1 over the whole
+  plane (at the four corners 1.02, 0.91, 1.10 and 0.89 for delay, each with a sampling error
+  of 0.05 to 0.12), and k's model part, with the draws' sampling taken out, runs 0.98 to 1.08
+  for delay and 0.95 to 1.12 for slew. The delay takes a constant k (lack of fit 4.0%) and the
+  slew a quadratic one (3.9%), since the slew's constant and plane leave 4.5% and 4.2%. A mean
+  is the nominal plus a fitted shift.
 * ``ogive/variation/lvf.py`` (``make release-lvf CELL=...``) runs the training dies and
   sigma_lin at the training points, fits k per edge and quantity, refines the arcs' NLDM index
   from the committed one until the nominal tables meet their 2% or 1 ps rule and every arc

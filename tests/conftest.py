@@ -15,6 +15,18 @@ def corner(kit):
     return kit.corner(CORNER)
 
 
+@pytest.fixture(scope="session")
+def spec():
+    from ogive.variation import model
+    return model.load_spec()
+
+
+@pytest.fixture(scope="session")
+def nand3(kit, corner):
+    from ogive.cells import load_cell
+    return load_cell(kit, corner.name, "sg13g2_nand3_1")
+
+
 def run_plain_deck(deck, folder, kit, names):
     """Run a deck of tests/cases with ngspice and read the named results."""
     import re

@@ -9,11 +9,6 @@ CELL = "sg13g2_nand3_1"
 COUNT = 400
 
 
-@pytest.fixture(scope="module")
-def spec():
-    return model.load_spec()
-
-
 def dies_with(kit, spec, ratios):
     """COUNT dies whose sample sigma is exactly ratio times the model's, per (device, param)."""
     values = model.overrides(kit, CELL, spec)

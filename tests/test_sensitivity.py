@@ -6,23 +6,12 @@ import re
 import numpy as np
 import pytest
 
-from ogive.cells import load_cell
 from ogive.spice import Job, Runner, run_job
-from ogive.variation import model, samples, sensitivity
+from ogive.variation import samples, sensitivity
 
 RISE = "111->011"
 # a linear input edge: 20% to 80% in one unit, from 0 to 1 over 5/3 of it
 LINEAR = np.array([[0.0, 0.0], [5 / 6, 0.5], [5 / 3, 1.0]])
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return model.load_spec()
-
-
-@pytest.fixture(scope="module")
-def nand3(kit, corner):
-    return load_cell(kit, corner.name, "sg13g2_nand3_1")
 
 
 def test_central_difference_of_a_quadratic_response():

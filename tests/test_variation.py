@@ -15,11 +15,6 @@ from ogive.variation import model, report, samples
 LIBRARY = Path(__file__).parent.parent / "lib" / "typ_1p20V_25C"
 
 
-@pytest.fixture(scope="module")
-def spec():
-    return model.load_spec()
-
-
 def row_of(kit, cell, device, spec):
     return next(row for row in model.device_table(kit, cell, spec)
                 if row["device"].name == device)

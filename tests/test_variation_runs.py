@@ -5,22 +5,11 @@ import pytest
 
 from ogive import characterize
 from ogive import waveform as wave
-from ogive.cells import load_cell
 from ogive.spice import Job, Runner, run_job
 from ogive.variation import model, samples, sensitivity
 
 COPIES = 10
 RISE = "111->011"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return model.load_spec()
-
-
-@pytest.fixture(scope="module")
-def nand3(kit, corner):
-    return load_cell(kit, corner.name, "sg13g2_nand3_1")
 
 
 def copies_deck(kit, corner, spec, values, seed):

@@ -104,10 +104,10 @@ The chosen form, fitted on all 128 points, gives k from 0.955 to 1.022.
 
 | Quantity | Statistic | Chosen form | RMS held back | Lack of fit | Used by the release |
 | --- | --- | --- | ---: | ---: | --- |
-| delay | shift | log linear, shift | 0.9% | 0.0% | same |
-| delay | k | k constant, weighted | 8.3% | 4.0% | same |
-| slew | shift | linear quadratic, shift | 0.6% | 0.2% | same |
-| slew | k | k quadratic, weighted | 8.6% | 3.9% | same |
+| delay | shift | log linear, shift | 0.9% | 0.00% | same |
+| delay | k | k constant, weighted | 8.3% | 3.98% | same |
+| slew | shift | linear quadratic, shift | 0.6% | 0.23% | same |
+| slew | k | k quadratic, weighted | 8.6% | 3.88% | same |
 
 Every chosen form is the one the release uses, and k's lack of fit lies within 4.0% for delay and slew.
 
@@ -130,4 +130,4 @@ Every chosen form is the one the release uses, and k's lack of fit lies within 4
 
 Limits are two-sided chi-square limits at a false-alarm chance of 0.1% for the whole table.
 
-Made at commit 149a9c7.
+Made at commit 5e49417 with uncommitted changes.

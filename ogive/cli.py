@@ -451,7 +451,7 @@ def cmd_lvf(arguments):
             continue
         cell = load_cell(kit, corner.name, name)
         arguments.index_from = arguments.index_from or "lib"
-        index, _ = _committed_index(arguments, corner, name)
+        index, left_out = _committed_index(arguments, corner, name)
         decks, transients, cpu = lvf.planned(kit, cell, spec, index)
         factors = samples.step_factor(spec)
         print(f"{name} at {corner.name}, step factors {factors['arc']:g} (arcs) and "
@@ -462,7 +462,7 @@ def cmd_lvf(arguments):
         print(f"  in all about {sum(cpu.values()):.0f} s of CPU")
         runner = _runner(arguments, kit)
         started, cpu_started = time.time(), _children_cpu()
-        stats = lvf.release(runner, kit, corner, cell, spec, index)
+        stats = lvf.release(runner, kit, corner, cell, spec, index, left_out)
         from . import report
         stats["made_by"] = f"{arguments.made_by or _command_line()} at commit {report.commit()}"
         stats["cost"] = {"wall": time.time() - started, "cpu": _children_cpu() - cpu_started,

@@ -29,7 +29,6 @@ import numpy as np
 
 from .. import characterize, grid, liberty
 from .. import waveform as wave
-from ..cells import edge as output_edge
 from ..cells import when
 from . import draws, fit, model, samples, sensitivity
 
@@ -145,7 +144,6 @@ class Asker:
         self.runs = characterize.arc_runs(cell)
         self.log = log
         self.nldm = {}
-        self.linear = {}
         self.count = 0
 
     def __call__(self, points):
@@ -170,8 +168,6 @@ class Asker:
                                 if name != "capacitance"}
         linear = sensitivity.collect(shift_jobs, results[len(arc_jobs):], self.corner,
                                      self.shape)
-        for place in places:
-            self.linear[(place.slew, place.load)] = linear[place]
         for point, values in linear_values(linear, self.chosen).items():
             found.setdefault(point, {}).update(values)
         return found
@@ -192,9 +188,13 @@ def refinement_record(result):
                       for name, (ratio, point, measured, value) in result.worst.items()}}
 
 
-def refine_arcs(runner, kit, corner, cell, spec, shape, index, log=print):
-    """The arcs' index refined by the nominal and the sigma_lin rules, and what it measured."""
+def refine_arcs(runner, kit, corner, cell, spec, shape, index, left_out=(), log=print):
+    """The arcs' index refined by the nominal and the sigma_lin rules, and what it measured.
+
+    A pin left out of the committed library has no unconditional table to refine.
+    """
     _, names, _, merged = characterize.nominal_names(cell)
+    merged = [name for name in merged if name.split("-unconditional:")[0] not in left_out]
     chosen = arc_edges(cell)
     asker = Asker(runner, kit, corner, cell, spec, shape, chosen, True, log)
     quantities = names + merged + sigma_names(chosen)
@@ -367,11 +367,6 @@ def read_stats(path):
     return stats
 
 
-def cell_of(kit, corner, name):
-    from ..cells import load_cell
-    return load_cell(kit, corner.name, name)
-
-
 def planned(kit, cell, spec, index):
     """Decks and transients that a release runs before refinement adds points, with its CPU.
 
@@ -421,11 +416,8 @@ def unconverged(stats):
     return found
 
 
-def output_of(cell, edge):
-    return output_edge(cell, edge.transition.v0, edge.transition.v1)
-
-
-def release(runner, kit, corner, cell, spec, index, chosen_forms=None, shape=None, log=print):
+def release(runner, kit, corner, cell, spec, index, left_out=(), chosen_forms=None, shape=None,
+            log=print):
     """The stats of one cell at one corner from the training set and the refined tables."""
     shape = wave.load() if shape is None else shape
     chosen_forms = fit.CHOSEN if chosen_forms is None else chosen_forms
@@ -439,14 +431,14 @@ def release(runner, kit, corner, cell, spec, index, chosen_forms=None, shape=Non
     linear = sensitivity.measure(runner, kit, corner, cell, every, training_points, spec, shape,
                                  label="shifts at the training points")
 
-    arcs, arc_asker = refine_arcs(runner, kit, corner, cell, spec, shape, index, log)
+    arcs, arc_asker = refine_arcs(runner, kit, corner, cell, spec, shape, index, left_out, log)
     training_slews = [value * samples.NS for value in spec["training"]["slews"]]
     training_loads = [value * samples.PF for value in spec["training"]["loads"]]
     transitions, transition_asker = refine_transitions(runner, kit, corner, cell, spec, shape,
                                                        training_slews, training_loads, log)
     nldm = characterize.characterize(runner, kit, corner, cell, shape,
-                                     index=(arcs.slews, arcs.loads), known=arc_asker.nldm,
-                                     log=log)
+                                     index=(arcs.slews, arcs.loads), left_out=left_out,
+                                     known=arc_asker.nldm, log=log)
     stats = {"format": FORMAT, "cell": cell.name, "corner": corner.name,
              "samples": spec["training"]["samples"], "step": samples.step_factor(spec),
              "training": {"slews": training_slews, "loads": training_loads},

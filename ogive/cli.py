@@ -461,10 +461,11 @@ def cmd_lvf(arguments):
                   f"{cpu[key]:.0f} s of CPU")
         print(f"  in all about {sum(cpu.values()):.0f} s of CPU")
         runner = _runner(arguments, kit)
+        from . import report
+        made_by = f"{arguments.made_by or _command_line()} at commit {report.commit()}"
         started, cpu_started = time.time(), _children_cpu()
         stats = lvf.release(runner, kit, corner, cell, spec, index, left_out)
-        from . import report
-        stats["made_by"] = f"{arguments.made_by or _command_line()} at commit {report.commit()}"
+        stats["made_by"] = made_by
         stats["cost"] = {"wall": time.time() - started, "cpu": _children_cpu() - cpu_started,
                          "cores": runner.workers, "simulated": runner.simulated,
                          "cached": runner.hits}

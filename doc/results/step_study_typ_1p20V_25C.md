@@ -4,12 +4,12 @@ The same dies (training seeds, samples 0 to 49 of each point) and the same one-s
 
 | Factor | CPU of dies (s) | CPU of shift decks (s) |
 | ---: | ---: | ---: |
-| 1 | 0 | 0 |
-| 2 | 0 | 0 |
-| 4 | 0 | 0 |
-| 8 | 0 | 0 |
+| 1 | nan | nan |
+| 2 | nan | nan |
+| 4 | nan | nan |
+| 8 | nan | nan |
 
-CPU is of the whole decks, all 14 edges, on 8 cores.
+CPU is of the whole decks, all 14 edges, on 2 cores; nan where every deck of the factor was read from the run cache, so nothing was measured.
 
 ## Single-input arc states (011->111, 111->011, 101->111, 111->101, 110->111, 111->110)
 
@@ -35,4 +35,4 @@ Adopted for zero-skew transitions: factor 1.
 
 `[decks]` in spec/variation.toml holds the factor of each kind, which the die, shift and training decks take; NLDM decks keep their step.
 
-Made by `make step-study` at commit e305a94.
+Made by `make step-study` at commit 7a25a9c.

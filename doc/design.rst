@@ -620,6 +620,17 @@ that OpenSTA reports and not only its silence. Yosys maps with such a library as
 Parts not built yet
 -------------------
 
+nand3_1's first release at typ_1p20V_25C (``make release-lvf``, started three times, the last
+at commit 149a9c7, each reading the earlier starts' decks from the cache) ran its 3,232
+training dies, the last 1,899 of them in 24 minutes on 8 cores shared with other runs, with
+every device's drawn L and delvto inside the model's chi-square limits, then the 768 shift
+decks at the
+training points that the step study had not run, and the first refinement round of the
+arcs' index: 725 points (the committed 15 by 13 index and every midpoint), 219 NLDM decks and
+18,125 shift decks in 61 minutes. It had not finished the further rounds and the transitions'
+grid when its session ended, so no stats file is committed yet; its decks are in the run
+cache, from which a rerun reads them.
+
 The LVF checks at unseen points will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each
 output edge, so that swapped or stale sigmas cannot ship.

@@ -623,13 +623,17 @@ Parts not built yet
 nand3_1's first release at typ_1p20V_25C (``make release-lvf``, started three times, the last
 at commit 149a9c7, each reading the earlier starts' decks from the cache) ran its 3,232
 training dies, the last 1,899 of them in 24 minutes on 8 cores shared with other runs, with
-every device's drawn L and delvto inside the model's chi-square limits, then the 768 shift
-decks at the
-training points that the step study had not run, and the first refinement round of the
-arcs' index: 725 points (the committed 15 by 13 index and every midpoint), 219 NLDM decks and
-18,125 shift decks in 61 minutes. It had not finished the further rounds and the transitions'
-grid when its session ended, so no stats file is committed yet; its decks are in the run
-cache, from which a rerun reads them.
+every device's drawn L and delvto inside the model's chi-square limits. It then ran the 768
+shift decks at the training points that the step study had not run, and the first refinement
+round of the arcs' index: 725 points (the committed 15 by 13 index and every midpoint), 219
+NLDM decks and 18,125 shift decks in 61 minutes. On the committed index the nominal tables met
+their rule (worst 0.99 of it) and so did every delay sigma_lin table (worst 0.93), but the
+slew sigma_lin tables missed by up to 6.4 times the rule: B to Y fall's slew sigma_lin reads
+3.63 ps at 796.4 ps and 31.2 fF against 4.33 ps interpolated, and A to Y rise's 0.714 ps at
+44.0 ps and 1 fF against 0.824 ps (the first round's figures, read again from the run cache by
+a one-off script). The slew sigma bends where the delay does not, so the second round asked
+1,390 more points (34,750 shift decks), which the session had no time for. No stats file is
+committed yet; the decks are in the run cache, from which a rerun reads them.
 
 The LVF checks at unseen points will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each

@@ -1072,7 +1072,9 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - The release of one cell costs more than the session it started in. With arc states at
        factor 2 and transitions at 1, sigma_lin costs 44 s to 53 s of CPU a point for
        nand3_1's six arc states and 84 s to 133 s for its eight transitions, and the arcs' first
-       refinement round alone took 725 points and 61 minutes on 8 cores.
+       refinement round alone took 725 points and 61 minutes on 8 cores. On the committed index
+       the slew sigma_lin tables missed the 3% rule by up to 6.4 times (3.63 ps against 4.33 ps
+       interpolated at 796.4 ps and 31.2 fF), so the second round asked 1,390 more points.
      - serious
      - None yet. The run cache keeps every finished deck, so ``make release-lvf`` goes on from
        there. A step that follows the output edge (``ogive:build:fast-output-step``) would let

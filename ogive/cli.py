@@ -378,6 +378,9 @@ def cmd_samples(arguments):
     start, cpu = time.time(), training.children_cpu()
     grid = samples.points(spec, arguments.set)
     found = samples.measure(runner, kit, corner, cell, grid, spec, arguments.set, chosen=chosen)
+    from .variation import draws
+    spreads = draws.check(draws.unique_dies(found), kit, cell.name, spec)
+    print(f"the draws of {spreads[0].count} dies match the model")
     if arguments.shifts:
         from .variation import sensitivity
         sensitivity.measure(runner, kit, corner, cell, chosen or samples.edges(cell), grid, spec,
@@ -446,11 +449,9 @@ def cmd_lvf(arguments):
     found = []
     for name in arguments.cells:
         if arguments.stats_from:
-            found.append(lvf.read_stats(Path(arguments.stats_from) / corner.name
-                                        / f"{name}.stats.json"))
+            found.append(lvf.stats_of(arguments.stats_from, name, corner.name))
             continue
         cell = load_cell(kit, corner.name, name)
-        arguments.index_from = arguments.index_from or "lib"
         index, left_out = _committed_index(arguments, corner, name)
         decks, transients, cpu = lvf.planned(kit, cell, spec, index)
         factors = samples.step_factor(spec)

@@ -98,7 +98,12 @@ def made_up_stats(cell):
     names = [edge.name for edge in lvf.arc_edges(cell)]
     found, linear = synthetic(names)
     stats = {"format": lvf.FORMAT, "cell": cell.name, "corner": "typ_1p20V_25C",
-             "samples": 100, "nldm": nldm_of(cell, slews, loads), "edges": {}}
+             "samples": 100, "step": {"arc": 2, "transition": 1},
+             "training": {"slews": SLEWS, "loads": LOADS},
+             "refinement": {"arcs": {"rounds": 1, "converged": True, "log": [], "worst": {}},
+                            "transitions": {"rounds": 1, "converged": True, "log": [],
+                                            "worst": {}}},
+             "nldm": nldm_of(cell, slews, loads), "edges": {}}
     for number, edge in enumerate(lvf.arc_edges(cell)):
         entry = lvf.edge_entry(cell, edge, found, linear, fit.CHOSEN)
         entry["grid"] = {"slews": slews, "loads": loads}
@@ -225,3 +230,19 @@ def test_opensta_reads_the_lvf_library_with_no_warning(stats, kit, corner, tmp_p
     (tmp_path / "bad.lib").write_text(text)
     with pytest.raises(liberty.SigmaError, match="sigma_type"):
         liberty.read_sigmas(tmp_path / "bad.lib", "sg13g2_nand3_1")
+
+
+def test_stats_without_their_refinement_or_of_another_cell_fail(stats, tmp_path):
+    broken = json.loads(json.dumps(stats))
+    del broken["refinement"]
+    path = tmp_path / "typ_1p20V_25C" / "sg13g2_nand3_1.stats.json"
+    lvf.write_stats(path, broken)
+    with pytest.raises(lvf.LvfError, match="has no refinement"):
+        lvf.stats_of(tmp_path, "sg13g2_nand3_1", "typ_1p20V_25C")
+    lvf.write_stats(path, stats)
+    assert lvf.stats_of(tmp_path, "sg13g2_nand3_1", "typ_1p20V_25C")["cell"] == "sg13g2_nand3_1"
+    other = tmp_path / "typ_1p20V_25C" / "sg13g2_nor2_2.stats.json"
+    other.write_text(path.read_text())
+    with pytest.raises(lvf.LvfError, match="holds sg13g2_nand3_1 at typ_1p20V_25C, not "
+                                           "sg13g2_nor2_2"):
+        lvf.stats_of(tmp_path, "sg13g2_nor2_2", "typ_1p20V_25C")

@@ -338,7 +338,7 @@ def read_stats(path):
         raise LvfError(f"{path} is not JSON: {error}") from error
     if not isinstance(stats, dict) or stats.get("format") != FORMAT:
         raise LvfError(f"{path} is not a stats file of format {FORMAT!r}")
-    for key in ("cell", "corner", "nldm", "edges", "samples"):
+    for key in ("cell", "corner", "nldm", "edges", "samples", "step", "training", "refinement"):
         if key not in stats:
             raise LvfError(f"{path} has no {key}")
     edges = stats["edges"]
@@ -364,6 +364,16 @@ def read_stats(path):
             raise LvfError(f"{where}: missing or unreadable {error}") from error
         except fit.FitError as error:
             raise LvfError(str(error)) from error
+    return stats
+
+
+def stats_of(folder, cell, corner):
+    """The committed stats of a cell at a corner, refused if the file holds another."""
+    path = Path(folder) / corner / f"{cell}.stats.json"
+    stats = read_stats(path)
+    if (stats["cell"], stats["corner"]) != (cell, corner):
+        raise LvfError(f"{path} holds {stats['cell']} at {stats['corner']}, not {cell} at "
+                       f"{corner}")
     return stats
 
 

@@ -199,15 +199,15 @@ def kind_of(edge):
     return "arc" if len(edge.switching) == 1 else "transition"
 
 
-def draw_names(found):
+def draw_names(names):
     """Measurement names of each device's drawn L and delvto, {device: {parameter: name}}."""
-    return {device.name: {"l": f"d{number}_l", "delvto": f"d{number}_vt"}
-            for number, device in enumerate(found)}
+    return {name: {"l": f"d{number}_l", "delvto": f"d{number}_vt"}
+            for number, name in enumerate(names)}
 
 
 def draw_lines(found):
     """.control lines that print each device's drawn L and delvto under its measurement name."""
-    names = draw_names(found)
+    names = draw_names([device.name for device in found])
     lines = []
     for device in found:
         path = model.instance_path(device)
@@ -258,7 +258,7 @@ def deck_for(kit, corner, cell, chosen, point, shape, spec, seed=None, window=1.
     if seed is not None:
         found = model.devices(kit, cell.name)
         draws = draw_lines(found)
-        for names in draw_names(found).values():
+        for names in draw_names([device.name for device in found]).values():
             expected.update({name: None for name in names.values()})
     deck = render_deck(kit, corner, cell, runs, point.slew, point.load,
                        model.section(spec, corner), values, seed=seed,
@@ -334,9 +334,7 @@ def read_edges(job, values, corner, shape):
 def read_draws(job, values):
     """{device: {"l": metres, "delvto": volts}} of one die, from its printed draws."""
     found = {}
-    names = {name: {"l": f"d{number}_l", "delvto": f"d{number}_vt"}
-             for number, name in enumerate(job.tags.get("devices", []))}
-    for device, pair in names.items():
+    for device, pair in draw_names(job.tags.get("devices", [])).items():
         try:
             found[device] = {parameter: values[name] for parameter, name in pair.items()}
         except (KeyError, TypeError) as error:

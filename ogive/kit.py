@@ -174,6 +174,7 @@ class Kit:
     name: str = "ihp-sg13g2"
     root: Path = None
     _headers: dict = field(default_factory=dict, repr=False)
+    _cells: dict = field(default_factory=dict, repr=False)
 
     def __post_init__(self):
         if self.name not in KITS:
@@ -249,16 +250,32 @@ class Kit:
                       liberty=self.liberty(name))
 
     # cells
+    def cell_text(self):
+        """The kit's cell netlist, read once per Kit: deck writers ask for it per deck."""
+        if "text" not in self._cells:
+            self._cells["text"] = self.cell_spice.read_text()
+        return self._cells["text"]
+
     def subcircuit_ports(self, cell):
-        for line in self.cell_spice.read_text().splitlines():
+        if ("ports", cell) in self._cells:
+            return list(self._cells[("ports", cell)])
+        for line in self.cell_text().splitlines():
             words = line.split()
             if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                self._cells[("ports", cell)] = words[2:]
                 return words[2:]
         raise KitError(f"{cell} is not a subcircuit of {self.cell_spice}")
 
     def subcircuit_devices(self, cell):
+        """Each device of the cell as a new dict of its name, nodes, model and sizes."""
+        if ("devices", cell) not in self._cells:
+            self._cells[("devices", cell)] = self._read_devices(cell)
+        return [dict(device, nodes=list(device["nodes"]))
+                for device in self._cells[("devices", cell)]]
+
+    def _read_devices(self, cell):
         devices, inside = [], False
-        for line in self.cell_spice.read_text().splitlines():
+        for line in self.cell_text().splitlines():
             words = line.split()
             if not words:
                 continue

@@ -24,7 +24,7 @@ QUANTITIES = ("delay", "slew")
 
 def shifted_cell(kit, cell, device, length):
     """The kit cell's subcircuit under another name, with one device's drawn L replaced."""
-    text = kit.cell_spice.read_text()
+    text = kit.cell_text()
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise model.VariationError(f"{cell} is not a subcircuit of {kit.cell_spice}")

@@ -53,6 +53,15 @@ def miss(measured, predicted, share=THRESHOLD_SHARE, floor=THRESHOLD_FLOOR):
     return abs(predicted - measured) / max(share * abs(measured), floor)
 
 
+def check_points(slews, loads):
+    """The points a refinement round checks: interval midpoints on each axis, then cell centres."""
+    slew_mids = [midpoint(a, b) for a, b in zip(slews, slews[1:])]
+    load_mids = [midpoint(a, b) for a, b in zip(loads, loads[1:])]
+    return ([(s, l) for s in slew_mids for l in loads]
+            + [(s, l) for s in slews for l in load_mids]
+            + [(s, l) for s in slew_mids for l in load_mids])
+
+
 @dataclass
 class Refinement:
     slews: list
@@ -101,9 +110,7 @@ def refine(measure, slews, loads, quantities, max_rounds=MAX_ROUNDS, max_points=
         slew_mids = [midpoint(a, b) for a, b in zip(slews, slews[1:])]
         load_mids = [midpoint(a, b) for a, b in zip(loads, loads[1:])]
         grid = [(s, l) for s in slews for l in loads]
-        checks = ([(s, l) for s in slew_mids for l in loads]
-                  + [(s, l) for s in slews for l in load_mids]
-                  + [(s, l) for s in slew_mids for l in load_mids])
+        checks = check_points(slews, loads)
         ask(grid + checks)
 
         tables = {name: np.array([[known[(s, l)][name] for l in loads] for s in slews])

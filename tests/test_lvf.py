@@ -246,3 +246,21 @@ def test_stats_without_their_refinement_or_of_another_cell_fail(stats, tmp_path)
     with pytest.raises(lvf.LvfError, match="holds sg13g2_nand3_1 at typ_1p20V_25C, not "
                                            "sg13g2_nor2_2"):
         lvf.stats_of(tmp_path, "sg13g2_nor2_2", "typ_1p20V_25C")
+
+
+def test_planned_first_round_is_what_refine_first_asks(kit, cell):
+    """The printed plan counts the points of refine's first round, each with all its decks."""
+    index = ([20e-12, 80e-12, 300e-12], [1e-15, 5e-15, 20e-15, 80e-15])
+    asked = []
+
+    def measure(points):
+        asked.extend(points)
+        return {point: {"q": 1.0} for point in points}
+
+    from ogive import grid
+    grid.refine(measure, *index, ["q"], max_rounds=0)
+    decks, transients, _ = lvf.planned(kit, cell, SPEC, index)
+    per_point = 1 + len(sensitivity.shifts(kit, cell.name, SPEC))
+    assert decks["arc shifts, first round"] == len(asked) * per_point == (12 + 8 + 9 + 6) * per_point
+    assert transients["arc shifts, first round"] == len(asked) * per_point * len(
+        lvf.arc_edges(cell))

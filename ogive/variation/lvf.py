@@ -389,12 +389,9 @@ def planned(kit, cell, spec, index):
     dies = points * (spec["training"]["samples"] + 1)
     per_point = 1 + len(sensitivity.shifts(kit, cell.name, spec))
     index_points = len(index[0]) * len(index[1])
-    checks = ((len(index[0]) - 1) * len(index[1]) + len(index[0]) * (len(index[1]) - 1)
-              + (len(index[0]) - 1) * (len(index[1]) - 1))
-    transition_checks = ((len(spec["training"]["slews"]) - 1) * len(spec["training"]["loads"])
-                         + len(spec["training"]["slews"]) * (len(spec["training"]["loads"]) - 1)
-                         + (len(spec["training"]["slews"]) - 1)
-                         * (len(spec["training"]["loads"]) - 1))
+    checks = len(grid.check_points(*index))
+    training = (spec["training"]["slews"], spec["training"]["loads"])
+    transition_checks = len(grid.check_points(*training))
     transients = {"dies": dies * len(every),
                   "shifts at the training points": points * per_point * len(every),
                   "arc shifts, first round": (index_points + checks) * per_point * len(arcs),

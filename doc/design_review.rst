@@ -21,7 +21,7 @@ M12 come from a review of the variation model, the sample decks and the fresh Mo
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
 a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the proposed change
-alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, W3 from a trial release on a small grid, W8 from nand3_1's first release, and W4 to W7 from a fresh review of the step factors, the sigma_lin rule, the choice of k's form and the LVF library, made from the requirements and the proposed change alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, W3 from a trial release on a small grid, W8 from nand3_1's first release, W9 from reading the runs that draw dies, and W4 to W7 from a fresh review of the step factors, the sigma_lin rule, the choice of k's form and the LVF library, made from the requirements and the proposed change alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -1080,3 +1080,12 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        there. A step that follows the output edge (``ogive:build:fast-output-step``) would let
        more decks take a coarser step; the ``ogive:build:lvf`` row carries the release.
      - ``python -m ogive.variation.cost --shifts``; the release's printed cost
+   * - W9
+     - The agreement run's dies printed their drawn L and delvto, but only the training, dense
+       and release runs checked those draws against the model, so a wrapper fault that changed
+       the agreement dies' spread would have shown only as a sigma error.
+     - minor
+     - ``ogive agreement`` checks its dies' drawn spreads with the chi-square limits of the
+       other runs before any reference deck runs, fails naming the device, and lists the
+       spreads in its report.
+     - ``tests/test_training.py`` (a device 1% past its limit fails the run first)

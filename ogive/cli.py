@@ -425,10 +425,11 @@ def cmd_agreement(arguments):
         except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
             raise training.TrainingError(f"{arguments.scope}: no readable [agreement] with "
                                          f"dies, decks, points and edges: {error}") from error
-    agreements, rows, cost = training.agreement_run(runner, kit, corner, cell, spec, dies,
-                                                    decks, points, edges)
+    agreements, rows, cost, spreads = training.agreement_run(runner, kit, corner, cell, spec,
+                                                             dies, decks, points, edges)
     text = training.agreement_text(corner, cell, agreements, rows, cost, dies, decks,
-                                   arguments.made_by or _command_line(), report.commit())
+                                   arguments.made_by or _command_line(), report.commit(),
+                                   spreads)
     path = Path(arguments.build) / "report" / f"agreement_{cell.name}_{corner.name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -52,3 +52,33 @@ def test_unknown_edge_fails(kit, corner):
     with pytest.raises(training.TrainingError, match="not among"):
         training.agreement_run(None, kit, corner, cell, model.load_spec(), 10, 1,
                                chosen_edges=["up"])
+
+
+def test_the_agreement_run_fails_when_its_dies_draws_miss_the_model(kit, corner, monkeypatch):
+    """The dies' drawn spreads are checked before any reference deck runs."""
+    from ogive.cells import load_cell
+    from ogive.variation import draws
+    from test_draws import COUNT, dies_with
+
+    cell = load_cell(kit, corner.name, "sg13g2_nand3_1")
+    spec = model.load_spec()
+    _, high = draws.limits(COUNT, 12)
+    drawn = dies_with(kit, spec, {("XP1", "delvto"): high * 1.01})
+    point = samples.agreement(spec)[0]
+    edge = samples.select(cell, [training.ARCS["rise"]])[0].name
+    found = {point: {edge: samples.EdgeSamples(seeds=list(range(COUNT)), delays=[1e-11] * COUNT,
+                                               slews=[1e-11] * COUNT, nominal_delay=1e-11,
+                                               nominal_slew=1e-11, draws=drawn)}}
+
+    class Runner:
+        simulated = hits = 0
+        workers = 1
+
+        def run(self, jobs, label=""):
+            assert label == "agreement dies", f"{label} ran before the draws were checked"
+            return [None] * len(jobs)
+
+    monkeypatch.setattr(samples, "collect", lambda *arguments: found)
+    with pytest.raises(draws.DrawError, match="XP1 delvto"):
+        training.agreement_run(Runner(), kit, corner, cell, spec, 10, 1, chosen_points=[0],
+                               chosen_edges=["rise"], log=lambda line: None)

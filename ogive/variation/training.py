@@ -6,7 +6,7 @@ import time
 
 from .. import waveform as wave
 from ..checks import agreement, montecarlo
-from . import model, samples
+from . import draws, model, samples
 
 # A output edge of nand3_1 with B and C high, by the transition of its inputs ABC
 ARCS = {"rise": "111->011", "fall": "011->111"}
@@ -70,6 +70,8 @@ def agreement_run(runner, kit, corner, cell, spec, dies, decks, chosen_points=No
     start, cpu = time.time(), children_cpu()
     found = samples.collect(die_jobs, runner.run(die_jobs, label="agreement dies"), corner,
                             dies, shape, log)
+    spreads = draws.check(draws.unique_dies(found), kit, cell.name, spec)
+    log(f"{cell.name}: the draws of {spreads[0].count} agreement dies match the model")
     reference = montecarlo.run(runner, reference_jobs)
     cost = {"wall": time.time() - start, "cpu": children_cpu() - cpu,
             "simulated": runner.simulated, "cached": runner.hits, "cores": runner.workers,
@@ -92,7 +94,7 @@ def agreement_run(runner, kit, corner, cell, spec, dies, decks, chosen_points=No
                          "seeds": (die_samples.seeds[0], die_samples.seeds[-1],
                                    copies["seeds"][0], copies["seeds"][-1])})
         agreements[edge] = agreement.compare(f"{cell.name} A to Y {edge}", compared)
-    return agreements, rows, cost
+    return agreements, rows, cost, spreads
 
 
 def cost_text(cost):
@@ -113,7 +115,8 @@ def failures(agreements, limit=agreement.FALSE_MISS_LIMIT):
     return found
 
 
-def agreement_text(corner, cell, agreements, rows, cost, dies, decks, command, commit):
+def agreement_text(corner, cell, agreements, rows, cost, dies, decks, command, commit,
+                   spreads):
     lines = [
         f"# Characteriser samples against the fresh Monte Carlo, {cell.name} at {corner.name}",
         "",
@@ -151,6 +154,7 @@ def agreement_text(corner, cell, agreements, rows, cost, dies, decks, command, c
               + ("Every comparison passes." if not missed else
                  "The run fails: " + "; ".join(missed) + "."),
               "",
+              f"## Draws of the {spreads[0].count} dies", "", *draws.lines(spreads), "",
               cost_text(cost) + f" The estimate before it was {cost['estimate']:.0f} s of "
               "CPU for every deck.",
               "",

@@ -21,7 +21,7 @@ M12 come from a review of the variation model, the sample decks and the fresh Mo
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
 a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the proposed change
-alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, W3 from a trial release on a small grid, W8 from nand3_1's first release, W9 from reading the runs that draw dies, and W4 to W7 from a fresh review of the step factors, the sigma_lin rule, the choice of k's form and the LVF library, made from the requirements and the proposed change alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, W3 from a trial release on a small grid, W8 from nand3_1's first release, W9 from reading the runs that draw dies, W10 from nand3_1's release at its index cap, and W4 to W7 from a fresh review of the step factors, the sigma_lin rule, the choice of k's form and the LVF library, made from the requirements and the proposed change alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -1089,3 +1089,22 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        other runs before any reference deck runs, fails naming the device, and lists the
        spreads in its report.
      - ``tests/test_training.py`` (a device 1% past its limit fails the run first)
+   * - W10
+     - At the architecture's cap of 24 points per axis the arcs' shared index does not bring
+       nand3_1's slew sigma_lin tables within their 3% rule. Its rounds went from the committed
+       15 by 13 index to 24 by 23 and then 24 by 24, where both axes are full. There the
+       nominal tables (worst 0.48 of their rule) and the delay sigma_lin tables (worst 0.71)
+       pass, but every arc state's slew sigma_lin misses at 13 to 79 of its 1,633 midpoints
+       and centres, worst B to Y fall at 2.77 times the rule (11.14 ps
+       against 12.07 ps interpolated at 2196.0 ps and 75.6 fF) and A to Y rise at 1.67 times
+       (1.493 ps against 1.568 ps at 116.0 ps and 4.86 fF). The slew sigma bends along the
+       diagonal where the input slew meets the cell's own output time, and a diagonal ridge
+       costs points on both axes of a tensor index.
+     - serious
+     - None yet. By the architecture's own rule the cell stays out of the LVF library and
+       ``ogive lvf`` fails naming these tables; the rule and the cap stay as they are. Which
+       change serves (the sigma tables on an index of their own, or a different tabulated
+       quantity) is an architecture change that needs its own review; the ``ogive:build:lvf``
+       row carries the miss.
+     - ``make release-lvf`` (its refinement record); the figures here were read again from
+       the run cache by ``lvf.refine_arcs`` with a cache-only runner

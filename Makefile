@@ -135,12 +135,19 @@ fit-form: venv
 	$(BIN)/python -m ogive.variation.dense
 
 # statistics of one cell at a corner (training dies, sigma_lin on refined tables, k fitted),
-# committed as lib/CORNER/CELL.stats.json, and the corner's LVF library in build/
+# committed as lib/CORNER/CELL.stats.json, and the corner's LVF library in build/. A cell whose
+# tables miss their rule still has its stats and report copied, since they hold the measured
+# misses, and make then fails with the release's status.
 release-lvf: venv
-	$(OGIVE) lvf --corner $(CORNER) --cells $(CELL) --made-by "make release-lvf CELL=$(CELL)"
-	mkdir -p lib/$(CORNER) doc/results
-	cp build/lib/$(CORNER)/$(CELL).stats.json lib/$(CORNER)/
-	cp build/report/lvf_$(CORNER).md doc/results/
+	rm -f build/lib/$(CORNER)/$(CELL).stats.json build/report/lvf_$(CORNER).md
+	$(OGIVE) lvf --corner $(CORNER) --cells $(CELL) --made-by "make release-lvf CELL=$(CELL)"; \
+	status=$$?; \
+	if [ -f build/lib/$(CORNER)/$(CELL).stats.json ] && [ -f build/report/lvf_$(CORNER).md ]; then \
+	  mkdir -p lib/$(CORNER) doc/results && \
+	  cp build/lib/$(CORNER)/$(CELL).stats.json lib/$(CORNER)/ && \
+	  cp build/report/lvf_$(CORNER).md doc/results/ || exit 1; \
+	fi; \
+	exit $$status
 
 # the corner's LVF library in build/ written again from the committed stats, simulating nothing
 lvf: venv

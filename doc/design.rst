@@ -592,7 +592,10 @@ statistics):
   their nominal tables. It writes everything the LVF needs into
   ``lib/CORNER/CELL.stats.json``, and the corner's LVF library (``CORNER_lvf.lib``, NLDM and LVF
   together, sigma = k_fit x sigma_lin at every index point, an unconditional arc the largest
-  over its states) is written from those files alone.
+  over its states) is written from those files alone. A cell with a table that still misses
+  its rule after the last round is left out of that library whole, its section of the report
+  lists each miss, and the command fails naming them; ``make release-lvf`` still copies the
+  cell's stats and report, which hold the measured misses.
 
 The step of die and shift decks is set by a paired study (``make step-study``,
 doc/results/step_study_typ_1p20V_25C.md): 50 dies and the shift decks at the three agreement

@@ -478,19 +478,22 @@ def cmd_lvf(arguments):
               f"{stats['cost']['wall']:.0f} s of wall time and {stats['cost']['cpu']:.0f} s of "
               f"CPU time on {runner.workers} workers")
         found.append(lvf.read_stats(path))
-    missed = {stats["cell"]: lvf.unconverged(stats) for stats in found}
-    missed = {cell: items for cell, items in missed.items() if items}
-    if missed:
-        raise lvf.LvfError("no LVF library written; " + "; ".join(
-            f"{cell}: {len(items)} tables miss their rule after the last round, first "
-            f"{items[0]}" for cell, items in missed.items()))
-    path = Path(arguments.build) / "lib" / "combined" / f"{corner.name}_lvf.lib"
-    lvf.write_library(found, kit, corner, path, lvf.generated_text(found))
-    print(f"wrote {path}")
+    passing, missed = lvf.split(found)
     summary = Path(arguments.build) / "report" / f"lvf_{corner.name}.md"
     summary.parent.mkdir(parents=True, exist_ok=True)
-    summary.write_text(lvf.report_text(found, corner.name))
+    summary.write_text(lvf.report_text(found, corner.name, missed))
     print(f"wrote {summary}")
+    path = Path(arguments.build) / "lib" / "combined" / f"{corner.name}_lvf.lib"
+    if passing:
+        lvf.write_library(passing, kit, corner, path, lvf.generated_text(passing))
+        print(f"wrote {path} with {', '.join(stats['cell'] for stats in passing)}")
+    elif path.exists():
+        path.unlink()
+    if missed:
+        raise lvf.LvfError(("no LVF library written; " if not passing else "")
+                           + "; ".join(f"{cell} left out, tables that miss their rule after "
+                                       f"the last round: {len(items)}, first {items[0]}"
+                                       for cell, items in missed.items()))
 
 
 def cmd_variation_report(arguments):

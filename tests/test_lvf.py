@@ -264,3 +264,46 @@ def test_planned_first_round_is_what_refine_first_asks(kit, cell):
     assert decks["arc shifts, first round"] == len(asked) * per_point == (12 + 8 + 9 + 6) * per_point
     assert transients["arc shifts, first round"] == len(asked) * per_point * len(
         lvf.arc_edges(cell))
+
+
+def missing(stats, ratio=1.01):
+    """The stats with one slew sigma_lin table just past its refinement rule."""
+    broken = json.loads(json.dumps(stats))
+    broken["refinement"]["arcs"]["worst"]["111->011:sigma:slew"] = {
+        "ratio": ratio, "point": [116e-12, 4.86e-15], "measured": 1.4933e-12,
+        "interpolated": 1.568e-12}
+    broken["refinement"]["arcs"]["converged"] = ratio <= 1
+    return broken
+
+
+def test_a_cell_whose_table_misses_is_left_out_in_either_order(stats):
+    other = json.loads(json.dumps(stats))
+    other["cell"] = "sg13g2_nor2_2"
+    for first, second in ((missing(stats), other), (other, missing(stats))):
+        passing, missed = lvf.split([first, second])
+        assert [item["cell"] for item in passing] == ["sg13g2_nor2_2"]
+        assert list(missed) == ["sg13g2_nand3_1"]
+        assert "111->011:sigma:slew misses by 1.01 of its rule at 116.0 ps, 4.86 fF" in (
+            missed["sg13g2_nand3_1"][0])
+    passing, missed = lvf.split([missing(stats, ratio=1.0)])
+    assert len(passing) == 1 and not missed
+
+
+def test_lvf_from_stats_that_miss_writes_the_report_and_no_library(stats, tmp_path):
+    from ogive import cli
+    folder = tmp_path / "lib"
+    lvf.write_stats(folder / "typ_1p20V_25C" / "sg13g2_nand3_1.stats.json", missing(stats))
+    build = tmp_path / "build"
+    status = cli.main(["--build", str(build), "lvf", "--cells", "sg13g2_nand3_1",
+                       "--stats-from", str(folder)])
+    assert status == 1
+    assert not (build / "lib" / "combined" / "typ_1p20V_25C_lvf.lib").exists()
+    text = (build / "report" / "lvf_typ_1p20V_25C.md").read_text()
+    assert ("sg13g2_nand3_1 is left out of the LVF library. Tables that miss their refinement "
+            "rule after the last round: 1.") in text
+    assert "- arcs 111->011:sigma:slew misses by 1.01 of its rule" in text
+    lvf.write_stats(folder / "typ_1p20V_25C" / "sg13g2_nand3_1.stats.json", stats)
+    assert cli.main(["--build", str(build), "lvf", "--cells", "sg13g2_nand3_1",
+                     "--stats-from", str(folder)]) == 0
+    assert (build / "lib" / "combined" / "typ_1p20V_25C_lvf.lib").is_file()
+    assert "left out" not in (build / "report" / "lvf_typ_1p20V_25C.md").read_text()

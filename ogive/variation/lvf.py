@@ -423,6 +423,22 @@ def unconverged(stats):
     return found
 
 
+def split(stats_list):
+    """The cells whose every table met its rule, and {cell: misses} of the others.
+
+    A cell that misses is left out of the LVF library whole (architecture, Variation and
+    statistics), and the others are written without it.
+    """
+    passing, missed = [], {}
+    for stats in stats_list:
+        items = unconverged(stats)
+        if items:
+            missed[stats["cell"]] = items
+        else:
+            passing.append(stats)
+    return passing, missed
+
+
 def release(runner, kit, corner, cell, spec, index, left_out=(), chosen_forms=None, shape=None,
             log=print):
     """The stats of one cell at one corner from the training set and the refined tables."""
@@ -500,7 +516,9 @@ def _corners(values, slews, loads, scale=1e12):
                       for j in (0, len(loads) - 1))
 
 
-def report_text(stats_list, corner):
+def report_text(stats_list, corner, missed=None):
+    """The report of every released cell; missed gives the cells left out of the library."""
+    missed = missed or {}
     lines = [f"# Statistics and LVF at {corner}", "",
              "Sigma is written as k_fit times sigma_lin: sigma_lin is simulated at every table "
              "point from a +1 and a -1 sigma shift of each device's L and Vt at zero mismatch, "
@@ -521,6 +539,11 @@ def report_text(stats_list, corner):
                   f"{stats['step']['arc']:g} (arcs) and {stats['step']['transition']:g} "
                   "(transitions). Every figure below comes from that run, through the "
                   f"committed lib/{corner}/{stats['cell']}.stats.json.", ""]
+        if stats["cell"] in missed:
+            items = missed[stats["cell"]]
+            lines += [f"{stats['cell']} is left out of the LVF library. Tables that miss their "
+                      f"refinement rule after the last round: {len(items)}.", "",
+                      *[f"- {item}" for item in items], ""]
         arcs = stats["refinement"]["arcs"]
         transitions = stats["refinement"]["transitions"]
         nldm = stats["nldm"]

@@ -623,20 +623,31 @@ that OpenSTA reports and not only its silence. Yosys maps with such a library as
 Parts not built yet
 -------------------
 
-nand3_1's first release at typ_1p20V_25C (``make release-lvf``, started three times, the last
-at commit 149a9c7, each reading the earlier starts' decks from the cache) ran its 3,232
-training dies, the last 1,899 of them in 24 minutes on 8 cores shared with other runs, with
-every device's drawn L and delvto inside the model's chi-square limits. It then ran the 768
-shift decks at the training points that the step study had not run, and the first refinement
-round of the arcs' index: 725 points (the committed 15 by 13 index and every midpoint), 219
-NLDM decks and 18,125 shift decks in 61 minutes. On the committed index the nominal tables met
-their rule (worst 0.99 of it) and so did every delay sigma_lin table (worst 0.93), but the
-slew sigma_lin tables missed by up to 6.4 times the rule: B to Y fall's slew sigma_lin reads
-3.63 ps at 796.4 ps and 31.2 fF against 4.33 ps interpolated, and A to Y rise's 0.714 ps at
-44.0 ps and 1 fF against 0.824 ps (the first round's figures, read again from the run cache by
-a one-off script). The slew sigma bends where the delay does not, so the second round asked
-1,390 more points (34,750 shift decks), which the session had no time for. No stats file is
-committed yet; the decks are in the run cache, from which a rerun reads them.
+nand3_1's first release at typ_1p20V_25C (``make release-lvf``, started four times, the last
+at commit cf02ccf, each reading the earlier starts' decks from the cache) ran its 3,232
+training dies, with every device's drawn L and delvto inside the model's chi-square limits,
+the 768 shift decks at the training points that the step study had not run, and the arcs'
+refinement. On the committed 15 by 13 index (725 points with its midpoints and centres, 219
+NLDM decks and 18,125 shift decks in 61 minutes on 8 cores) the nominal tables met their rule
+(worst 0.99 of it) and so did every delay sigma_lin table (worst 0.93), but the slew sigma_lin
+tables missed by up to 6.4 times the rule (B to Y fall's 3.63 ps at 796.4 ps and 31.2 fF
+against 4.33 ps interpolated). The second round asked 1,390 points (417 NLDM and 34,750 shift
+decks; the fourth start ran the last 28,345 of them in 100 minutes on 8 workers, with a
+3-worker run of the transitions sharing the 8 cores) and grew the index to 24 by 23, and the
+third 94 points, to 24 by 24, where both axes reach the architecture's cap of 24. There the
+slew sigma_lin tables still miss at 13 to 79 of their 1,633 midpoints and centres, by up to
+2.77 times the rule (design review W10), so by the architecture's rule nand3_1 stays out of
+the LVF library. The figures of each round were read again from the run cache by
+``lvf.refine_arcs`` with a cache-only runner.
+
+The transitions' grid starts from the 8 by 4 training grid, where its tables miss by far more
+than the arcs' did on their index: a slew sigma_lin by up to 18.8 times its rule (100->111,
+3.83 ps at 1186.0 ps and 25.75 fF against 5.99 ps interpolated) and a nominal delay by 9.3
+times (111->000, 160.7 ps at 2507.4 ps and 25.75 fF against 131.0 ps). Its first round (105
+points, 2,625 shift decks at factor 1) ran in about an hour on 3 workers, its second asked 272
+points (6,800 decks) and its third 798 points (19,950 decks), which had started when the
+session ended. The decks are in the run cache, from which a rerun reads them; no stats file is
+committed yet.
 
 The LVF checks at unseen points will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas
 of the committed Liberty at the fresh Monte Carlo points, with at least one point for each

@@ -1075,6 +1075,11 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        refinement round alone took 725 points and 61 minutes on 8 cores. On the committed index
        the slew sigma_lin tables missed the 3% rule by up to 6.4 times (3.63 ps against 4.33 ps
        interpolated at 796.4 ps and 31.2 fF), so the second round asked 1,390 more points.
+       In the next session the arcs reached the 24 by 24 cap (2,209 points, about 55,000
+       shift decks) and the transitions, whose grid starts from the 8 by 4 training grid with
+       misses of up to 18.8 times the rule, were in their third round of 798 points (19,950
+       decks at factor 1); a transitions' grid that also reaches 24 by 24 would take about as
+       many decks as the arcs at about twice the CPU a deck.
      - serious
      - None yet. The run cache keeps every finished deck, so ``make release-lvf`` goes on from
        there. A step that follows the output edge (``ogive:build:fast-output-step``) would let

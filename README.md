@@ -86,9 +86,11 @@ fitted shift. Every die deck also prints each device's drawn L and delvto, and a
 their spread leaves the model's sigma. `make release-lvf CELL=...` writes a cell's statistics
 as `lib/CORNER/CELL.stats.json`, and `make lvf` writes the corner's LVF library
 (`build/lib/combined/CORNER_lvf.lib`, NLDM and LVF together) again from them without
-simulating. No statistics are committed yet, since nand3_1's first release has not finished
-(the `ogive:build:lvf` row), no LVF library is committed until its checks at unseen points pass
-(the `ogive:build:lvf-checks` row), and the per-cell NLDM files carry no sigma.
+simulating. A cell whose tables still miss their rule at the index cap is left out of that
+library. No statistics are committed yet: nand3_1's first release has not finished, and at the
+cap its arcs' slew sigma_lin tables still miss their 3% rule (the `ogive:build:lvf` row). No
+LVF library is committed until its checks at unseen points pass (the `ogive:build:lvf-checks`
+row), and the per-cell NLDM files carry no sigma.
 
 ## Signoff
 

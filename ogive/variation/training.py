@@ -154,10 +154,10 @@ def agreement_text(corner, cell, agreements, rows, cost, dies, decks, command, c
               + ("Every comparison passes." if not missed else
                  "The run fails: " + "; ".join(missed) + "."),
               "",
-              f"## Draws of the {spreads[0].count} dies", "", *draws.lines(spreads), "",
               cost_text(cost) + f" The estimate before it was {cost['estimate']:.0f} s of "
               "CPU for every deck.",
               "",
+              f"## Draws of the {spreads[0].count} dies", "", *draws.lines(spreads), "",
               f"Made by `{command}` at commit {commit}.", ""]
     return "\n".join(lines)
 

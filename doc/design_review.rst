@@ -1108,8 +1108,12 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - serious
      - None yet. By the architecture's own rule the cell stays out of the LVF library and
        ``ogive lvf`` fails naming these tables; the rule and the cap stay as they are. Which
-       change serves (the sigma tables on an index of their own, or a different tabulated
-       quantity) is an architecture change that needs its own review; the ``ogive:build:lvf``
-       row carries the miss.
+       change serves (the sigma tables on an index of their own, or a higher cap for them) is
+       an architecture change that needs its own review; the ``ogive:build:lvf`` row carries
+       the miss. OpenSTA does read a sigma table on an index of its own: with pin A's
+       ``ocv_sigma_cell_rise`` of the test library in ``tests/test_liberty_lvf.py`` given a
+       3 by 4 index beside its 2 by 3 ``cell_rise``, it reported 3.130 ps at 0.11 ns and
+       0.05 pF, the bilinear value on the sigma table's own index, with no warning (a one-off
+       script, not committed).
      - ``make release-lvf`` (its refinement record); the figures here were read again from
        the run cache by ``lvf.refine_arcs`` with a cache-only runner

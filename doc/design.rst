@@ -645,8 +645,9 @@ than the arcs' did on their index: a slew sigma_lin by up to 18.8 times its rule
 3.83 ps at 1186.0 ps and 25.75 fF against 5.99 ps interpolated) and a nominal delay by 9.3
 times (111->000, 160.7 ps at 2507.4 ps and 25.75 fF against 131.0 ps). Its first round (105
 points, 2,625 shift decks at factor 1) ran in about an hour on 3 workers, its second asked 272
-points (6,800 decks) and its third 798 points (19,950 decks), which had started when the
-session ended. The decks are in the run cache, from which a rerun reads them; no stats file is
+points (6,800 decks), its third 798 points (19,950 decks, run in 105 minutes on 8 workers that
+two CI runs shared for 50 minutes) and its fourth 940 points (23,500 decks), which had started
+when the session ended. The decks are in the run cache, from which a rerun reads them; no stats file is
 committed yet.
 
 The LVF checks at unseen points will hold the sigma to 12% with no 1 ps floor, and will also read the sigmas

@@ -1077,8 +1077,8 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        interpolated at 796.4 ps and 31.2 fF), so the second round asked 1,390 more points.
        In the next session the arcs reached the 24 by 24 cap (2,209 points, about 55,000
        shift decks) and the transitions, whose grid starts from the 8 by 4 training grid with
-       misses of up to 18.8 times the rule, were in their third round of 798 points (19,950
-       decks at factor 1); a transitions' grid that also reaches 24 by 24 would take about as
+       misses of up to 18.8 times the rule, had run their third round of 798 points (19,950
+       decks at factor 1) and asked 940 points in their fourth; a transitions' grid that also reaches 24 by 24 would take about as
        many decks as the arcs at about twice the CPU a deck.
      - serious
      - None yet. The run cache keeps every finished deck, so ``make release-lvf`` goes on from

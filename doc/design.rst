@@ -312,6 +312,16 @@ of ngspice at each of the six corners, the largest being +2.26% at fast_1p65V_m4
 times the chains at typ_1p20V_25C and at fast_1p65V_m40C (``make ci-chains``), and
 ``make paths`` the other four corners too.
 
+A chain's nets may also feed pins off the path, and a TOML file beside its Verilog can give
+loads of its own in fF (``output_load`` at the timed node, ``unread_load`` at every net that
+drives no pin), which OpenSTA takes by ``set_load`` and ngspice as capacitors to ground.
+``tests/cases/fanout/fanout.v`` uses both: nine stages whose nets feed 4 inv_8 A, 4 mux2_1 S,
+6 inv_8 A and other inputs, each fanout gate driving 2 fF. OpenSTA reads it 15.1% to 19.1%
+early at every corner, because the load gates' gate-to-drain charge holds each slow net near
+its middle after the 50% crossing, and no single pin capacitance keeps it and the gated paths
+within 10% together (design review P1). It is therefore not among the chains of
+``tests/cases/paths/``, which ``make chains`` and CI time.
+
 The chains drive little beside their next stage. ``ogive truepaths`` times a design that
 nobody here wrote, the flow's gcd (``tests/fixtures/gcd/``, origin and licence in its
 ``ORIGIN.md``). ``synth/gcd.tcl`` maps it with Yosys onto our combined library and, by

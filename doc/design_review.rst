@@ -21,7 +21,7 @@ M12 come from a review of the variation model, the sample decks and the fresh Mo
 nand3_1, made from the requirements and the design text alone, and from the runs that built them,
 and M13 and M14 from the first fits and the LVF writer. J1 and J2 come from the main job run on
 a fresh clone, and J3 to J10 from a review of its fix, made from the requirements and the proposed change
-alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, W3 from a trial release on a small grid, W8 from nand3_1's first release, W9 from reading the runs that draw dies, W10 from nand3_1's release at its index cap, and W4 to W7 from a fresh review of the step factors, the sigma_lin rule, the choice of k's form and the LVF library, made from the requirements and the proposed change alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
+alone. V6 to V14 come from the document Design review of the architecture (Found at the third review of the landed work, and Found by a fresh review of the sigma model), W1 and W2 from the step study of the die and shift decks, W3 from a trial release on a small grid, W8 from nand3_1's first release, W9 from reading the runs that draw dies, W10 from nand3_1's release at its index cap, P1 from a timed path through heavy fanout, and W4 to W7 from a fresh review of the step factors, the sigma_lin rule, the choice of k's form and the LVF library, made from the requirements and the proposed change alone. The fix for E1 replaced the tie and slew-step rules of D2, T1, T4 to T6 and
 K4 to K9, and those rows say so. A finding whose part is not built yet names that part,
 and the part's row in ``signoff/pending`` carries it until it is built.
 
@@ -263,8 +263,9 @@ and the part's row in ``signoff/pending`` carries it until it is built.
      - A capacitance that gets the delay to 50% right gives OpenSTA a net slew that is too
        fast, and nothing checks path-end slews.
      - minor
-     - None yet. The path delays, which carry each stage's slew into the next, lie within
-       1.8%. Path-end slews are not compared.
+     - None yet. The path delays of the four chains, which carry each stage's slew into the
+       next, lie within 2.3%. Path-end slews are not compared. Where a weak driver feeds
+       several inv_8 A or mux2_1 S inputs the short slew matters (P1).
      - doc/results/paths_typ_1p20V_25C.md
    * - C3
      - The half-swing charge depends on the input slew and on the load of the gate, and it is
@@ -1117,3 +1118,32 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        script, not committed).
      - ``make release-lvf`` (its refinement record); the figures here were read again from
        the run cache by ``lvf.refine_arcs`` with a cache-only runner
+   * - P1
+     - A path through heavy fanout reads 15.1% to 19.1% early in OpenSTA at all six corners
+       (``tests/cases/fanout/fanout.v``: nine stages whose nets feed 4 inv_8 A, 4 mux2_1 S,
+       6 inv_8 A and other pins, each fanout gate into 2 fF, 30 fF at the end). The load
+       gates draw their gate-to-drain charge after their input's 50% crossing, which holds
+       the net near its middle and delays the path's next gate. At typ_1p20V_25C with a
+       rising input, o21ai_1 B1 after nand3_1 B into 4 inv_8 A takes 502.4 ps in ngspice and
+       325.8 ps in OpenSTA, and inv_8 A after buf_1 A into 6 inv_8 A 129.4 ps against 66.0 ps.
+     - serious
+     - None found within one pin capacitance. Copies of the committed library with other
+       rise and fall capacitances were timed in OpenSTA against the same ngspice runs of the
+       four chains, this path and gcd's true paths: at typ_1p20V_25C the charge up to the
+       input's 50% or 80% crossing at each of the kit's 49 index points, and up to the 90%
+       crossing, over the 20% to 80% window, to the end of the edge and over the whole edge
+       at the middle point; at all six corners six rules besides the written one. The
+       55% to 70% crossings at every index point, and points at the slew that a reference
+       driver gives copies of the pin, were judged at all six corners from each cell's
+       measured sensitivity (its figures raised 20% in turn), which came within 0.2 points of
+       the direct trials. The best rule leaves some path 12.4% off. A figure large enough
+       for the slow nets of this path makes the chains that end on inv_8 A and gcd's nor2_2,
+       a21oi_1 and o21ai_1 stages read slow, most at the fast corners. The kit's own figures on our tables read gcd +12.1% at typ_1p20V_25C. Only
+       factors fitted to these very paths per cell (inv_8 1.22, mux2_1 1.25, buf_1 1.45,
+       a21oi_1 1.05 times the written figure) bring all within 7.9%, which is a fit and not a
+       measured definition. The effect is the shape of the receiving gate's input, which
+       NLDM cannot carry, so the written definition stays and the path is not among the gated
+       chains.
+     - ``ogive paths --chains tests/cases/fanout/fanout.v --hand-sum fanout --corner CORNER``
+       (the miss); ``tests/test_paths.py`` (its fanout and loads reach OpenSTA and the deck);
+       the trials were one-off scripts on the run cache, not committed

@@ -1,9 +1,11 @@
 """Timed paths through chains of cells, OpenSTA against ngspice."""
 
+import math
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -165,6 +167,7 @@ class Chain:
     levels: dict
     input: str
     timed: str
+    net_loads: dict = field(default_factory=dict)
 
     def edge(self, net, input_edge):
         """Edge of a net for an input edge."""
@@ -176,14 +179,45 @@ class Chain:
         return ", ".join(stage.label for stage in self.stages)
 
 
+LOAD_KEYS = {"output_load", "unread_load"}
+
+
+def read_loads(path):
+    """Output and unread-net loads in farads from a chain's TOML, given there in fF."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PathError(f"{path}: {error}") from error
+    unknown = sorted(set(data) - LOAD_KEYS)
+    if unknown:
+        raise PathError(f"{path}: unknown key {unknown[0]}")
+    loads = {}
+    for key in sorted(LOAD_KEYS):
+        value = data.get(key, 0.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise PathError(f"{path}: {key} = {value!r} is not a load in fF")
+        loads[key] = value * 1e-15
+    return loads
+
+
 def load_chain(kit, corner, path):
     path = Path(path)
     if not path.is_file():
         raise PathError(f"{path} is missing")
-    return chain_from_text(kit, corner, path.read_text(), str(path))
+    loads = path.with_suffix(".toml")
+    return chain_from_text(kit, corner, path.read_text(), str(path),
+                           read_loads(loads) if loads.is_file() else None)
 
 
-def chain_from_text(kit, corner, text, source="netlist"):
+def chain_from_text(kit, corner, text, source="netlist", loads=None):
+    """A path from the one input port to the one output port, with its side loads.
+
+    Every net of the path may drive pins off the path too. The stages' side inputs are tied,
+    and loads gives set_load at the timed node and on every net that drives no pin.
+    """
+    loads = loads or {"output_load": 0.0, "unread_load": 0.0}
     netlist = read_verilog(text, source)
     if len(netlist.inputs) != 1 or len(netlist.outputs) != 1:
         raise PathError(f"{source}: a chain has one input and one output port, the timed "
@@ -238,16 +272,30 @@ def chain_from_text(kit, corner, text, source="netlist"):
         levels.append(known)
     levels = {net: (levels[0][net], levels[1][net]) for net in drivers}
 
-    # the path
+    # nets from which the timed node is reached
     timed = netlist.outputs[0]
+    readers = {}
+    for instance in netlist.instances:
+        for pin in cells[instance.cell].inputs:
+            readers.setdefault(instance.pins[pin], []).append((instance, pin))
+    reaching = {timed}
+    for _ in netlist.instances:
+        for instance in netlist.instances:
+            cell = cells[instance.cell]
+            if instance.pins[cell.output] in reaching:
+                reaching.update(instance.pins[pin] for pin in cell.inputs)
+
+    # the path
     stages, net, seen = [], netlist.inputs[0], set()
+    if net not in reaching:
+        raise PathError(f"{source}: the timed node {timed} is not reached from {net}")
     while net != timed:
-        readers = [(instance, pin) for instance in netlist.instances
-                   for pin in cells[instance.cell].inputs if instance.pins[pin] == net]
-        if len(readers) != 1:
-            raise PathError(f"{source}: {net} drives {len(readers)} pins; a chain drives one "
-                            f"until the timed node {timed}")
-        instance, pin = readers[0]
+        onward = [(instance, pin) for instance, pin in readers.get(net, [])
+                  if instance.pins[cells[instance.cell].output] in reaching]
+        if len(onward) != 1:
+            raise PathError(f"{source}: {net} drives {len(onward)} pins towards the timed "
+                            f"node {timed}; a chain has one path")
+        instance, pin = onward[0]
         if instance.name in seen:
             raise PathError(f"{source}: the path loops at {instance.name}")
         seen.add(instance.name)
@@ -270,14 +318,23 @@ def chain_from_text(kit, corner, text, source="netlist"):
         stage.loads = [(instance.name, instance.cell, pin) for instance in netlist.instances
                        for pin in cells[instance.cell].inputs
                        if instance.pins[pin] == stage.net_out]
-        if not stage.loads:
-            raise PathError(f"{source}: {stage.net_out} drives no pin")
+        if not stage.loads and not (stage.net_out == timed and loads["output_load"] > 0):
+            raise PathError(f"{source}: {stage.net_out} drives no pin and has no load")
         low, high = levels[stage.net_out]
         if low == high:
             raise PathError(f"{source}: the side inputs of {stage.instance} do not sensitise "
                             f"{stage.pin}")
+
+    # set_load at the timed node and at every net that drives no pin
+    net_loads = {}
+    for net in drivers:
+        if net == timed:
+            net_loads[net] = loads["output_load"]
+        elif net not in readers:
+            net_loads[net] = loads["unread_load"]
+    net_loads = {net: value for net, value in net_loads.items() if value > 0}
     return Chain(netlist.name, source, netlist, cells, ports, stages, levels,
-                 netlist.inputs[0], timed)
+                 netlist.inputs[0], timed, net_loads)
 
 
 # our Liberty
@@ -380,7 +437,8 @@ def opensta_arc(arcs, side, where):
 
 
 def stage_load(chain, stage, libraries, edge):
-    return sum(libraries[cell].capacitance[pin][edge] for _, cell, pin in stage.loads)
+    return (sum(libraries[cell].capacitance[pin][edge] for _, cell, pin in stage.loads)
+            + chain.net_loads.get(stage.net_out, 0.0))
 
 
 def hand_sum(chain, libraries, slew, input_edge, largest_slew=True):
@@ -454,11 +512,12 @@ def run_sta(chain, liberty_folder, slews, log_path):
         liberty_file(liberty_folder, cell)
     arcs = " ".join(f"{stage.instance}/{stage.pin} {stage.instance}/{stage.output}"
                     for stage in chain.stages)
+    loads = " ".join(f"{net} {value * 1e15:.6g}" for net, value in chain.net_loads.items())
     environment = dict(os.environ, OGIVE_LIBERTY=str(liberty_folder),
                        OGIVE_VERILOG=str(chain.source), OGIVE_TOP=chain.name,
                        OGIVE_INPUT=chain.input, OGIVE_OUTPUT=chain.timed,
                        OGIVE_SLEWS=" ".join(slew_text(slew) for slew in slews),
-                       OGIVE_ARCS=arcs)
+                       OGIVE_ARCS=arcs, OGIVE_LOADS=loads)
     done = subprocess.run(["sta", "-no_init", "-exit", str(SCRIPT)], env=environment,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -686,6 +745,8 @@ def deck_for(corner, chain, slew, shape, loads, window=1.0, options=OPTIONS):
                   slew=f"{slew_text(slew)} ps", section=corner.section,
                   temp=_number(corner.temp), options=options, vdd=_number(vdd),
                   input=spice_node(chain.input), instances=instance_lines(chain),
+                  capacitors=[(spice_node(net), _number(value))
+                              for net, value in chain.net_loads.items()],
                   step=_number(step), edges=edges, input_mid=input_mid)
     return deck, expected
 
@@ -797,13 +858,32 @@ def _when(when):
     return "unconditional" if when is None else f"when {when}"
 
 
+def _fanout(chain):
+    return sum(len(stage.loads) for stage in chain.stages) - (len(chain.stages) - 1)
+
+
+def _loads(chain):
+    """The chain's own loads, grouped by value."""
+    if not chain.net_loads:
+        return "none"
+    parts = []
+    if chain.timed in chain.net_loads:
+        parts.append(f"{chain.net_loads[chain.timed] * 1e15:g} fF at {chain.timed}")
+    others = [value for net, value in chain.net_loads.items() if net != chain.timed]
+    for value in sorted(set(others)):
+        count = others.count(value)
+        parts.append(f"{value * 1e15:g} fF at each of {count} nets that drive no pin")
+    return ", ".join(parts)
+
+
 def _side(side):
     return ", ".join(f"{name}={level}" for name, level in side.items()) or "none"
 
 
 def report_text(chains, sta, rows, hand, corner, liberty_folder, command, commit, runner):
     bad = [row for row in rows if not row["pass"]]
-    chain_rows = [f"| {chain.name} | {chain.description} | {chain.timed} |" for chain in chains]
+    chain_rows = [f"| {chain.name} | {chain.description} | {chain.timed} | "
+                  f"{_fanout(chain)} | {_loads(chain)} |" for chain in chains]
     path_rows = [f"| {row['chain']} | {row['slew']} ps | {row['edge']} | {row['out_edge']} | "
                  f"{_ps(row['sta'])} | {_ps(row['spice'])} | {row['error']:+.2f}% | "
                  f"{'pass' if row['pass'] else 'FAIL'} |" for row in rows]
@@ -847,15 +927,16 @@ def report_text(chains, sta, rows, hand, corner, liberty_folder, command, commit
         f"# Timed paths at {corner}",
         "",
         f"OpenSTA {next(iter(sta.values())).version} times each chain with our Liberty from "
-        f"{liberty_folder}, with no wire load and",
-        "no load on the output port, from the chain input to the timed node, the net that",
-        "drives the load inverter. ngspice runs the same netlist of kit subcircuits with the",
-        "library input edge at the chain input, and each input edge is a transient of its",
-        "own from the DC operating point. An error is OpenSTA minus ngspice in percent of",
-        f"ngspice, and every path must lie within {LIMIT_PERCENT:g}%.",
+        f"{liberty_folder}, with no wire load,",
+        "from the chain input to the timed node. Every pin on a net of the path loads it, and a",
+        "chain's own loads are set with set_load in OpenSTA and are capacitors to ground in",
+        "ngspice. ngspice runs the same netlist of kit subcircuits with the library input edge",
+        "at the chain input, and each input edge is a transient of its own from the DC",
+        "operating point. An error is OpenSTA minus ngspice in percent of ngspice, and every",
+        f"path must lie within {LIMIT_PERCENT:g}%.",
         "",
-        "| Chain | Stages | Timed node |",
-        "| --- | --- | --- |",
+        "| Chain | Stages | Timed node | Pins off the path | Loads |",
+        "| --- | --- | --- | --- | --- |",
         *chain_rows,
         "",
         "| Chain | Input slew | Input edge | Timed node edge | OpenSTA | ngspice | Error | "

@@ -1,6 +1,6 @@
 # Path delays of one chain for `ogive paths`
 
-foreach name {OGIVE_LIBERTY OGIVE_VERILOG OGIVE_TOP OGIVE_INPUT OGIVE_OUTPUT OGIVE_SLEWS OGIVE_ARCS} {
+foreach name {OGIVE_LIBERTY OGIVE_VERILOG OGIVE_TOP OGIVE_INPUT OGIVE_OUTPUT OGIVE_SLEWS OGIVE_ARCS OGIVE_LOADS} {
   if {![info exists env($name)]} {
     puts "Error: $name is not set"
     exit 1
@@ -24,10 +24,17 @@ link_design $env(OGIVE_TOP)
 set_cmd_units -time ps -capacitance fF
 report_units
 
-# The load inverter's input is the only load. There is no wire load, no parasitics and no
-# set_load on the output port.
+# Pins are the only load but for the chain's own loads, which ngspice puts as capacitors on
+# the same nets. There is no wire load and no parasitics.
 set input [get_ports $env(OGIVE_INPUT)]
 set output [get_ports $env(OGIVE_OUTPUT)]
+foreach {net load} $env(OGIVE_LOADS) {
+  if {$net == $env(OGIVE_OUTPUT)} {
+    set_load -pin_load $load $output
+  } else {
+    set_load $load [get_nets $net]
+  }
+}
 foreach slew $env(OGIVE_SLEWS) {
   set_input_transition $slew $input
   foreach edge {rise fall} {

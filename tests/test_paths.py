@@ -164,3 +164,99 @@ def test_when_arc_of_the_side_state():
     assert paths.opensta_arc(arcs, {"A0": 0, "A1": 1}, "mux2 S").delay == "d2"
     with pytest.raises(PathError, match="0 when groups"):
         paths.opensta_arc(arcs, {"A0": 1, "A1": 1}, "mux2 S")
+
+
+# fanout and loads
+
+FANOUT_CASE = Path(__file__).parent / "cases" / "fanout" / "fanout.v"
+
+
+@pytest.fixture(scope="module")
+def fanout(kit, corner):
+    return paths.load_chain(kit, corner, FANOUT_CASE)
+
+
+def test_fanout_chain_follows_the_path_and_counts_every_pin(fanout):
+    assert [stage.label for stage in fanout.stages] == [
+        "inv_8 A", "nor2_2 B", "nand3_1 B", "o21ai_1 B1", "a21oi_1 A2", "mux2_1 A1", "buf_1 A",
+        "inv_8 A", "o21ai_1 A2"]
+    assert [len(stage.loads) for stage in fanout.stages] == [1, 5, 5, 5, 4, 4, 7, 5, 0]
+    assert fanout.net_loads["out"] == pytest.approx(30e-15)
+    unread = {net: load for net, load in fanout.net_loads.items() if net != "out"}
+    assert len(unread) == 28 and set(unread.values()) == {2e-15}
+    assert "n2" not in fanout.net_loads
+
+
+def test_fanout_loads_reach_the_deck(fanout, corner):
+    deck, _ = paths.deck_for(corner, fanout, 174 * PS, wave.load(), [5e-15] * 9)
+    assert "\ncout out 0 3e-14\n" in deck
+    assert "\ncf6_5 f6_5 0 2e-15\n" in deck
+    assert deck.count("\nc") == 29
+
+
+def test_fanout_loads_reach_opensta(fanout, tmp_path):
+    libraries = paths.read_libraries(LIBRARY, [fanout])
+    result = paths.run_sta(fanout, LIBRARY, [174 * PS], tmp_path / "sta.log")
+    for edge in paths.EDGES:
+        total, rows = paths.hand_sum(fanout, libraries, 174 * PS, edge)
+        assert total == pytest.approx(result.paths[("174", edge)].arrival, rel=0.001)
+        # five inv_8 A inputs and 30 fF, so a load that set_load misses would show
+        assert rows[-1]["load"] == pytest.approx(30e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("output_load = 30.0\nunread = 2.0\n", "unknown key unread"),
+    ("output_load = -1.0\n", "not a load"),
+    ("output_load = \"30\"\n", "not a load"),
+    ("output_load = true\n", "not a load"),
+    ("output_load = nan\n", "not a load"),
+    ("output_load = 30.0\nunread_load = \n", "fanout.toml"),
+])
+def test_bad_loads_fail(tmp_path, text, message):
+    path = tmp_path / "fanout.toml"
+    path.write_text(text)
+    with pytest.raises(PathError, match=message):
+        paths.read_loads(path)
+
+
+def test_missing_loads_file_fails(tmp_path):
+    with pytest.raises(PathError, match="fanout.toml"):
+        paths.read_loads(tmp_path / "fanout.toml")
+
+
+FANOUT = """module branch (in, out);
+  input in;
+  output out;
+  wire n0, n1, f0;
+
+  sg13g2_inv_8 drive (.A(in), .Y(n0));
+  {stages}
+endmodule
+"""
+
+
+@pytest.mark.parametrize("stages, message", [
+    # a second path from n0 to out
+    ("sg13g2_nand3_1 a (.A(n0), .B(1'b1), .C(1'b1), .Y(n1));\n"
+     "  sg13g2_nand3_1 b (.A(n1), .B(n0), .C(1'b1), .Y(out));\n"
+     "  sg13g2_inv_8 c (.A(n0), .Y(f0));", "n0 drives 2 pins towards the timed node"),
+    # nothing reaches the timed node from the input
+    ("sg13g2_inv_8 a (.A(n0), .Y(n1));\n"
+     "  sg13g2_inv_8 b (.A(1'b0), .Y(out));\n"
+     "  sg13g2_inv_8 c (.A(n1), .Y(f0));", "not reached"),
+])
+def test_bad_fanout_fails(kit, corner, stages, message):
+    with pytest.raises(PathError, match=message):
+        paths.chain_from_text(kit, corner, FANOUT.format(stages=stages))
+
+
+def test_timed_node_without_load_or_pin_fails(kit, corner):
+    text = FANOUT.format(stages="sg13g2_inv_8 a (.A(n0), .Y(n1));\n"
+                                "  sg13g2_inv_8 b (.A(n1), .Y(out));\n"
+                                "  sg13g2_inv_8 c (.A(n1), .Y(f0));")
+    with pytest.raises(PathError, match="out drives no pin and has no load"):
+        paths.chain_from_text(kit, corner, text)
+    chain = paths.chain_from_text(kit, corner, text, loads={"output_load": 1e-15,
+                                                            "unread_load": 0.0})
+    assert chain.net_loads == {"out": 1e-15}
+    assert [len(stage.loads) for stage in chain.stages] == [1, 2, 0]

@@ -9,6 +9,9 @@ vin {{ input }} 0 pwl(0 0 1 0)
 {% for instance in instances %}
 {{ instance }}
 {% endfor %}
+{% for node, value in capacitors %}
+c{{ node }} {{ node }} 0 {{ value }}
+{% endfor %}
 
 .control
 set num_threads=1

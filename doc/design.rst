@@ -319,8 +319,9 @@ drives no pin), which OpenSTA takes by ``set_load`` and ngspice as capacitors to
 6 inv_8 A and other inputs, each fanout gate driving 2 fF. OpenSTA reads it 15.1% to 19.1%
 early at every corner, because the load gates' gate-to-drain charge holds each slow net near
 its middle after the 50% crossing, and no single pin capacitance keeps it and the gated paths
-within 10% together (design review P1). It is therefore not among the chains of
-``tests/cases/paths/``, which ``make chains`` and CI time.
+within 10% together (design review P1, doc/results/paths_fanout_CORNER.md). It is
+therefore not among the chains of ``tests/cases/paths/``, which ``make chains`` and CI time,
+and ``tests/test_paths.py`` lists it as a miss against its typ_1p20V_25C report.
 
 The chains drive little beside their next stage. ``ogive truepaths`` times a design that
 nobody here wrote, the flow's gcd (``tests/fixtures/gcd/``, origin and licence in its

@@ -1145,5 +1145,6 @@ and the part's row in ``signoff/pending`` carries it until it is built.
        NLDM cannot carry, so the written definition stays and the path is not among the gated
        chains.
      - ``ogive paths --chains tests/cases/fanout/fanout.v --hand-sum fanout --corner CORNER``
-       (the miss); ``tests/test_paths.py`` (its fanout and loads reach OpenSTA and the deck);
+       (doc/results/paths_fanout_CORNER.md); ``tests/test_paths.py`` (its fanout and loads
+       reach OpenSTA and the deck, and the path is a listed miss);
        the trials were one-off scripts on the run cache, not committed

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -260,3 +261,30 @@ def test_timed_node_without_load_or_pin_fails(kit, corner):
                                                             "unread_load": 0.0})
     assert chain.net_loads == {"out": 1e-15}
     assert [len(stage.loads) for stage in chain.stages] == [1, 2, 0]
+
+
+# The fanout path misses 10% by 15% to 19% at every corner (design review P1), and no single
+# pin capacitance keeps it and the gated chains within the bound. It stays listed here, timed
+# against the ngspice figures of its committed report, until a library times it.
+FANOUT_REPORT = Path(__file__).parent.parent / "doc" / "results" / "paths_fanout_typ_1p20V_25C.md"
+FANOUT_ROW = re.compile(r"^\| fanout \| (\S+) ps \| (rise|fall) \| \w+ \| [\d.]+ ps \| ([\d.]+) ps \|")
+
+
+def fanout_spice():
+    found = {}
+    for line in FANOUT_REPORT.read_text().splitlines():
+        match = FANOUT_ROW.match(line)
+        if match:
+            found[(match.group(1), match.group(2))] = float(match.group(3)) * PS
+    assert len(found) == 4, f"{FANOUT_REPORT}: {len(found)} fanout rows, not 4"
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="design review P1: 15% to 19% early at every corner")
+def test_fanout_path_within_ten_percent(fanout, tmp_path):
+    spice = fanout_spice()
+    result = paths.run_sta(fanout, LIBRARY, [18.6 * PS, 174 * PS], tmp_path / "sta.log")
+    errors = {key: paths.error_percent(result.paths[key].arrival, value)
+              for key, value in spice.items()}
+    assert all(paths.within(result.paths[key].arrival, value) for key, value in spice.items()), \
+        errors

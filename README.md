@@ -108,8 +108,8 @@ release is cut while it holds a row. Signoff counts only rows under its configur
 
 Signoff figures come from `signoff run signoff/sg13g2.toml` on the committed library at commit
 4587fb9, after `make ci-rebuild`. Paths and mappings are in doc/results/ under each corner's
-name and name their run (chains and mapping by `make paths` and `make mapping` at commit
-4587fb9, gcd's true paths by `make truepaths` at commit c0ae0f4).
+name and name their run (chains by `ogive paths` at commit bf31ead, mapping by `make mapping`
+at commit 4587fb9, gcd's true paths by `make truepaths` at commit c0ae0f4).
 
 | Corner | Kit median error (plain netlists, bound 25%) | Signoff arcs items (5% or 2 ps) | Worst timed path of 16 (bound 10%) | Worst gcd true path of 10 (bound 10% at typ_1p20V_25C) | Yosys mapping of a 4-bit adder |
 | --- | ---: | ---: | ---: | ---: | --- |
@@ -125,6 +125,7 @@ name and name their run (chains and mapping by `make paths` and `make mapping` a
 | Index after refinement, per cell and corner | doc/results/nldm_CORNER.md | `make release` |
 | Library edge at the other corners against the typ shape | doc/results/waveform_corners.md | `make waveform-corners` |
 | Gate-driven input against the library edge | doc/results/waveform_typ_1p20V_25C.md | `ogive drive` |
+| A nine-stage path through heavy fanout, 15% to 19% early and not gated (design review P1) | doc/results/paths_fanout_CORNER.md | `ogive paths --chains tests/cases/fanout/fanout.v --hand-sum fanout` |
 | gcd's longest true paths against ngspice, OpenSTA's false worst path, each path with its off-path loads switching and held | doc/results/truepaths_CORNER.md | `make truepaths` |
 | Rule errors under multiple-input switching, five cells, for setup and hold | doc/results/mis_typ_1p20V_25C.md, which opens with the answer, and its figures | `make study` |
 | Every device's L and Vt sigma of nand3_1 | doc/results/variation_sg13g2_nand3_1.md | `make variation-report` |

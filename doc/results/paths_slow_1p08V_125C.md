@@ -1,18 +1,19 @@
 # Timed paths at slow_1p08V_125C
 
-OpenSTA 3.1.0 times each chain with our Liberty from lib/slow_1p08V_125C, with no wire load and
-no load on the output port, from the chain input to the timed node, the net that
-drives the load inverter. ngspice runs the same netlist of kit subcircuits with the
-library input edge at the chain input, and each input edge is a transient of its
-own from the DC operating point. An error is OpenSTA minus ngspice in percent of
-ngspice, and every path must lie within 10%.
+OpenSTA 3.1.0 times each chain with our Liberty from lib/slow_1p08V_125C, with no wire load,
+from the chain input to the timed node. Every pin on a net of the path loads it, and a
+chain's own loads are set with set_load in OpenSTA and are capacitors to ground in
+ngspice. ngspice runs the same netlist of kit subcircuits with the library input edge
+at the chain input, and each input edge is a transient of its own from the DC
+operating point. An error is OpenSTA minus ngspice in percent of ngspice, and every
+path must lie within 10%.
 
-| Chain | Stages | Timed node |
-| --- | --- | --- |
-| all_five | inv_8 A, nand3_1 A, nor2_2 A, a21oi_1 A1, o21ai_1 A1, mux2_1 A0 | out |
-| b1_select | inv_8 A, a21oi_1 B1, mux2_1 S, o21ai_1 B1, nand3_1 B | out |
-| nand_nor | inv_8 A, nand3_1 A, nor2_2 B, nand3_1 C, nor2_2 A | out |
-| second_pins | inv_8 A, nor2_2 B, o21ai_1 A2, mux2_1 A1, a21oi_1 A2, nand3_1 C | out |
+| Chain | Stages | Timed node | Pins off the path | Loads |
+| --- | --- | --- | --- | --- |
+| all_five | inv_8 A, nand3_1 A, nor2_2 A, a21oi_1 A1, o21ai_1 A1, mux2_1 A0 | out | 1 | none |
+| b1_select | inv_8 A, a21oi_1 B1, mux2_1 S, o21ai_1 B1, nand3_1 B | out | 1 | none |
+| nand_nor | inv_8 A, nand3_1 A, nor2_2 B, nand3_1 C, nor2_2 A | out | 1 | none |
+| second_pins | inv_8 A, nor2_2 B, o21ai_1 A2, mux2_1 A1, a21oi_1 A2, nand3_1 C | out | 1 | none |
 
 | Chain | Input slew | Input edge | Timed node edge | OpenSTA | ngspice | Error | Check |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -94,4 +95,4 @@ The hand sum is 644.14 ps and OpenSTA gives 644.14 ps, +0.000 ps or +0.0001% apa
 
 ngspice ran 8 decks, 0 of them in this run and 8 from the cache. 0 needed longer windows and 0 the fallback integration method.
 
-Made by `ogive -j 8 -q paths --corner slow_1p08V_125C` at commit 4587fb9.
+Made by `ogive -q -j 6 paths --corner slow_1p08V_125C` at commit bf31ead.

@@ -2,7 +2,8 @@
 
 ogive-skew measures how pessimistic per-arc worst-case delays are when two or more inputs of a
 gate switch close together, for users of the open SG13G2 kit. We characterise sg13g2_stdcell
-cells with our own ngspice runs, write Liberty that OpenSTA and Yosys read, and compare three
+cells with our own ngspice runs of the kit's plain cell netlists, which carry no layout
+parasitics, write Liberty that OpenSTA and Yosys read, and compare three
 arrival-propagation rules against ngspice.
 
 Built so far are the seven cells (sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_a21oi_1,
@@ -111,7 +112,7 @@ Signoff figures come from `signoff run signoff/sg13g2.toml` on the committed lib
 name and name their run (chains by `ogive paths` at commit bf31ead, mapping by `make mapping`
 at commit 4587fb9, gcd's true paths by `make truepaths` at commit c0ae0f4).
 
-| Corner | Kit median error (plain netlists, bound 25%) | Signoff arcs items (5% or 2 ps) | Worst timed path of 16 (bound 10%) | Worst gcd true path of 10 (bound 10% at typ_1p20V_25C) | Yosys mapping of a 4-bit adder |
+| Corner | Kit median error (plain netlists, bound 25%) | Signoff arcs items (5% or 2 ps, plain netlists) | Worst timed path of 16 (bound 10%) | Worst gcd true path of 10 (bound 10% at typ_1p20V_25C) | Yosys mapping of a 4-bit adder |
 | --- | ---: | ---: | ---: | ---: | --- |
 | typ_1p20V_25C | 2.74% | 224 of 224 | -1.77% | +5.88% | 47 cells, proved equal |
 | slow_1p08V_125C | 2.84% | 224 of 224 | -2.24% | +5.50% | 47 cells, proved equal |

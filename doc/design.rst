@@ -14,10 +14,10 @@ Kit and corners
 A corner is one of the six shipped Liberty files of sg13g2_stdcell. Its process word selects
 the cornerMOSlv section (``typ`` is ``mos_tt``, ``slow`` is ``mos_ss``, ``fast`` is
 ``mos_ff``), and its ``operating_conditions`` give VDD and temperature. Every deck sets
-``.temp`` to that temperature, because ngspice defaults to 27 C. Every deck instantiates the kit's
-plain cell netlist, so the tables and their agreement figures hold for the cells without
-layout parasitics. A kit name other than
-``ihp-sg13g2``, an unknown corner or a missing kit file is an error.
+``.temp`` to that temperature, because ngspice defaults to 27 C. Every deck instantiates the
+kit's plain cell netlist, so the tables and their agreement figures hold for the cells without
+layout parasitics. A kit name other than ``ihp-sg13g2``, an unknown corner or a missing kit
+file is an error.
 
 ``make release`` characterises every cell at all six corners, one corner after another, and
 each corner refines its own index from the kit's template index. ``make release-CORNER`` runs

@@ -201,7 +201,7 @@ def test_fanout_loads_reach_opensta(fanout, tmp_path):
     for edge in paths.EDGES:
         total, rows = paths.hand_sum(fanout, libraries, 174 * PS, edge)
         assert total == pytest.approx(result.paths[("174", edge)].arrival, rel=0.001)
-        # five inv_8 A inputs and 30 fF, so a load that set_load misses would show
+        # the last stage drives no pin, only its 30 fF, so a load set_load missed would show
         assert rows[-1]["load"] == pytest.approx(30e-15)
 
 
@@ -276,11 +276,20 @@ def fanout_spice():
         match = FANOUT_ROW.match(line)
         if match:
             found[(match.group(1), match.group(2))] = float(match.group(3)) * PS
-    assert len(found) == 4, f"{FANOUT_REPORT}: {len(found)} fanout rows, not 4"
+    if len(found) != 4:
+        raise PathError(f"{FANOUT_REPORT}: {len(found)} fanout rows, not 4")
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="design review P1: 15% to 19% early at every corner")
+def test_fanout_report_holds_its_four_paths():
+    assert sorted(fanout_spice()) == [("174", "fall"), ("174", "rise"), ("18.6", "fall"),
+                                      ("18.6", "rise")]
+
+
+# Only the bound's own assertion is the listed miss: a report that can't be read or an
+# OpenSTA run that fails raises PathError and fails the test.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="design review P1: 15% to 19% early at every corner")
 def test_fanout_path_within_ten_percent(fanout, tmp_path):
     spice = fanout_spice()
     result = paths.run_sta(fanout, LIBRARY, [18.6 * PS, 174 * PS], tmp_path / "sta.log")
